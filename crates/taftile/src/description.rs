@@ -1,0 +1,474 @@
+// ============================================================================
+// description.rs : cell description reader and checks
+// ============================================================================
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+use crate::rules;
+
+// ----------------------------------------------------------------------------
+// Errors
+// ----------------------------------------------------------------------------
+
+/// A fault in one description, naming the file and the key at fault.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DescriptionError {
+    pub file: PathBuf,
+    pub key: String,
+    pub message: String,
+}
+
+impl fmt::Display for DescriptionError {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        if self.key.is_empty() {
+            write!(formatter, "{}: {}", self.file.display(), self.message)
+        } else {
+            write!(formatter, "{}: key `{}`: {}", self.file.display(), self.key, self.message)
+        }
+    }
+}
+
+impl std::error::Error for DescriptionError {}
+
+// ----------------------------------------------------------------------------
+// Checked description
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum DeviceKind {
+    Nfet,
+    Pfet,
+}
+
+impl DeviceKind {
+    pub fn name(&self) -> &'static str {
+        match self {
+            DeviceKind::Nfet => "nfet_g5v0d10v5",
+            DeviceKind::Pfet => "pfet_g5v0d10v5",
+        }
+    }
+
+    /// Subcircuit name of the device in the kit's models.
+    pub fn model(&self) -> &'static str {
+        match self {
+            DeviceKind::Nfet => "sky130_fd_pr__nfet_g5v0d10v5",
+            DeviceKind::Pfet => "sky130_fd_pr__pfet_g5v0d10v5",
+        }
+    }
+
+    pub fn min_l(&self) -> i64 {
+        rules::G5V0D10V5_MIN_L
+    }
+
+    pub fn min_w(&self) -> i64 {
+        rules::G5V0D10V5_MIN_W
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub letter: char,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub units: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Pattern {
+    Rows(Vec<String>),
+    Abba,
+    Interdigitated,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum RingKind {
+    Substrate,
+    Nwell,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct GuardRing {
+    pub kind: RingKind,
+    /// Tap width in nm.
+    pub width: i64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Description {
+    pub name: String,
+    pub file: PathBuf,
+    pub kind: DeviceKind,
+    /// Width of one finger, in nm.
+    pub w: i64,
+    /// Gate length, in nm.
+    pub l: i64,
+    pub fingers: usize,
+    pub bulk: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+    pub pattern: Pattern,
+    /// Rows of a keyword pattern; explicit rows give their own count.
+    pub rows: usize,
+    pub dummy_ends: usize,
+    pub dummy_rows: usize,
+    pub guard_ring: Option<GuardRing>,
+}
+
+impl Description {
+    pub fn device(&self, letter: char) -> Option<&Device> {
+        self.devices.iter().find(|device| device.letter == letter)
+    }
+
+    /// Every net of the cell, in port order.
+    pub fn nets(&self) -> Vec<String> {
+        self.ports.clone()
+    }
+}
+
+/// Smallest tap width that holds a contact with its enclosure (licon.5c).
+pub const MIN_RING_WIDTH: i64 = rules::LICON_SIZE + 2 * rules::DIFF_ENCLOSE_LICON_ONE;
+
+// ----------------------------------------------------------------------------
+// File format
+// ----------------------------------------------------------------------------
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawDescription {
+    kind: String,
+    w: f64,
+    l: f64,
+    #[serde(default = "one")]
+    fingers: i64,
+    bulk: String,
+    ports: Vec<String>,
+    devices: BTreeMap<String, RawDevice>,
+    pattern: RawPattern,
+    rows: Option<i64>,
+    #[serde(default)]
+    dummies: RawDummies,
+    guard_ring: Option<RawRing>,
+}
+
+fn one() -> i64 {
+    1
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawDevice {
+    d: String,
+    g: String,
+    s: String,
+    units: i64,
+}
+
+#[derive(Deserialize)]
+#[serde(untagged)]
+enum RawPattern {
+    Keyword(String),
+    Rows(Vec<String>),
+}
+
+#[derive(Deserialize, Default)]
+#[serde(deny_unknown_fields)]
+struct RawDummies {
+    #[serde(default)]
+    ends: i64,
+    #[serde(default)]
+    rows: i64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawRing {
+    #[serde(rename = "type")]
+    kind: String,
+    width: f64,
+}
+
+// ----------------------------------------------------------------------------
+// Reading
+// ----------------------------------------------------------------------------
+
+/// Read and check one description file.
+pub fn load(path: &Path) -> Result<Description, DescriptionError> {
+    let text = std::fs::read_to_string(path).map_err(|error| DescriptionError {
+        file: path.to_path_buf(),
+        key: String::new(),
+        message: format!("cannot read the file: {error}"),
+    })?;
+    parse(path, &text)
+}
+
+/// Check a description held in memory; `path` names it in errors and gives
+/// the cell its name.
+pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
+    let fail = |key: &str, message: String| DescriptionError {
+        file: path.to_path_buf(),
+        key: key.to_string(),
+        message,
+    };
+
+    let raw: RawDescription = toml::from_str(text).map_err(|error| {
+        let message = error.message().to_string();
+        let key = quoted_key(&message).unwrap_or_default();
+        let place = error
+            .span()
+            .map(|span| format!(" (line {})", line_of(text, span.start)))
+            .unwrap_or_default();
+        fail(&key, format!("{message}{place}"))
+    })?;
+
+    let name = path
+        .file_stem()
+        .and_then(|stem| stem.to_str())
+        .filter(|stem| is_identifier(stem))
+        .ok_or_else(|| fail("", "the file name is not a valid cell name".to_string()))?
+        .to_string();
+
+    // Unit device
+    let kind = match raw.kind.as_str() {
+        "nfet_g5v0d10v5" => DeviceKind::Nfet,
+        "pfet_g5v0d10v5" => DeviceKind::Pfet,
+        other => {
+            return Err(fail(
+                "kind",
+                format!("unknown device kind `{other}`, expected nfet_g5v0d10v5 or pfet_g5v0d10v5"),
+            ))
+        }
+    };
+    let w = length_nm(raw.w).map_err(|message| fail("w", message))?;
+    let l = length_nm(raw.l).map_err(|message| fail("l", message))?;
+    if w < kind.min_w() {
+        return Err(fail(
+            "w",
+            format!("{} um is below the least finger width {} um of {}", um(w), um(kind.min_w()), kind.name()),
+        ));
+    }
+    if l < kind.min_l() {
+        return Err(fail(
+            "l",
+            format!("{} um is below the least gate length {} um of {}", um(l), um(kind.min_l()), kind.name()),
+        ));
+    }
+    if raw.fingers < 1 {
+        return Err(fail("fingers", format!("{} fingers, at least 1 is needed", raw.fingers)));
+    }
+
+    // Nets
+    if !is_identifier(&raw.bulk) {
+        return Err(fail("bulk", format!("`{}` is not a valid net name", raw.bulk)));
+    }
+    let mut seen = BTreeSet::new();
+    for port in &raw.ports {
+        if !is_identifier(port) {
+            return Err(fail("ports", format!("`{port}` is not a valid net name")));
+        }
+        if !seen.insert(port.clone()) {
+            return Err(fail("ports", format!("port `{port}` is listed twice")));
+        }
+    }
+
+    // Devices
+    if raw.devices.is_empty() {
+        return Err(fail("devices", "no device is described".to_string()));
+    }
+    let mut devices = Vec::new();
+    for (letter, device) in &raw.devices {
+        let key = format!("devices.{letter}");
+        let mut chars = letter.chars();
+        let letter_char = match (chars.next(), chars.next()) {
+            (Some(c), None) if c.is_ascii_uppercase() => c,
+            _ => return Err(fail(&key, "a device is named by one capital letter".to_string())),
+        };
+        if device.units < 1 {
+            return Err(fail(&format!("{key}.units"), format!("{} units, at least 1 is needed", device.units)));
+        }
+        for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s)] {
+            if !is_identifier(net) {
+                return Err(fail(&format!("{key}.{terminal}"), format!("`{net}` is not a valid net name")));
+            }
+        }
+        devices.push(Device {
+            letter: letter_char,
+            drain: device.d.clone(),
+            gate: device.g.clone(),
+            source: device.s.clone(),
+            units: device.units as usize,
+        });
+    }
+
+    // Every net must be a port, and every port a net
+    let mut nets = BTreeSet::new();
+    nets.insert(raw.bulk.clone());
+    for device in &devices {
+        nets.insert(device.drain.clone());
+        nets.insert(device.gate.clone());
+        nets.insert(device.source.clone());
+    }
+    for net in &nets {
+        if !seen.contains(net) {
+            return Err(fail("ports", format!("net `{net}` is not listed as a port")));
+        }
+    }
+    for port in &raw.ports {
+        if !nets.contains(port) {
+            return Err(fail("ports", format!("port `{port}` is on no device and is not the bulk net")));
+        }
+    }
+
+    // Dummies
+    if raw.dummies.ends < 0 {
+        return Err(fail("dummies.ends", format!("{} dummy units, the count cannot be negative", raw.dummies.ends)));
+    }
+    if raw.dummies.rows < 0 {
+        return Err(fail("dummies.rows", format!("{} dummy rows, the count cannot be negative", raw.dummies.rows)));
+    }
+
+    // Pattern
+    let (pattern, rows) = match raw.pattern {
+        RawPattern::Keyword(keyword) => {
+            let pattern = match keyword.as_str() {
+                "abba" => Pattern::Abba,
+                "interdigitated" => Pattern::Interdigitated,
+                "common_centroid" => {
+                    return Err(fail("pattern", "the common_centroid pattern is not built yet".to_string()))
+                }
+                other => {
+                    return Err(fail(
+                        "pattern",
+                        format!("unknown pattern `{other}`, expected abba, interdigitated or a list of rows"),
+                    ))
+                }
+            };
+            let rows = raw.rows.unwrap_or(1);
+            if rows < 1 {
+                return Err(fail("rows", format!("{rows} rows, at least 1 is needed")));
+            }
+            (pattern, rows as usize)
+        }
+        RawPattern::Rows(rows) => {
+            if raw.rows.is_some() {
+                return Err(fail("rows", "explicit pattern rows give their own count".to_string()));
+            }
+            if rows.is_empty() {
+                return Err(fail("pattern", "the pattern has no row".to_string()));
+            }
+            let count = rows.len();
+            (Pattern::Rows(rows), count)
+        }
+    };
+
+    // Guard ring
+    let guard_ring = match &raw.guard_ring {
+        None => None,
+        Some(ring) => {
+            let ring_kind = match ring.kind.as_str() {
+                "substrate" => RingKind::Substrate,
+                "nwell" => RingKind::Nwell,
+                other => {
+                    return Err(fail(
+                        "guard_ring.type",
+                        format!("unknown guard ring `{other}`, expected substrate or nwell"),
+                    ))
+                }
+            };
+            let expected = match kind {
+                DeviceKind::Nfet => RingKind::Substrate,
+                DeviceKind::Pfet => RingKind::Nwell,
+            };
+            if ring_kind != expected {
+                return Err(fail(
+                    "guard_ring.type",
+                    format!("a {} array takes a {} ring", kind.name(), ring_kind_name(expected)),
+                ));
+            }
+            let width = length_nm(ring.width).map_err(|message| fail("guard_ring.width", message))?;
+            if width < MIN_RING_WIDTH {
+                return Err(fail(
+                    "guard_ring.width",
+                    format!("{} um is below the least ring width {} um", um(width), um(MIN_RING_WIDTH)),
+                ));
+            }
+            Some(GuardRing { kind: ring_kind, width })
+        }
+    };
+    if kind == DeviceKind::Pfet && guard_ring.is_none() {
+        return Err(fail("guard_ring", "a pfet_g5v0d10v5 array needs an nwell ring to hold its well".to_string()));
+    }
+
+    let description = Description {
+        name,
+        file: path.to_path_buf(),
+        kind,
+        w,
+        l,
+        fingers: raw.fingers as usize,
+        bulk: raw.bulk,
+        ports: raw.ports,
+        devices,
+        pattern,
+        rows,
+        dummy_ends: raw.dummies.ends as usize,
+        dummy_rows: raw.dummies.rows as usize,
+        guard_ring,
+    };
+
+    // The pattern must expand cleanly before anything is drawn
+    crate::pattern::expand(&description).map_err(|error| fail(&error.key, error.message))?;
+    Ok(description)
+}
+
+// ----------------------------------------------------------------------------
+// Helpers
+// ----------------------------------------------------------------------------
+
+fn ring_kind_name(kind: RingKind) -> &'static str {
+    match kind {
+        RingKind::Substrate => "substrate",
+        RingKind::Nwell => "nwell",
+    }
+}
+
+/// Convert a length in um to nm on the manufacturing grid.
+fn length_nm(value: f64) -> Result<i64, String> {
+    if !value.is_finite() || value <= 0.0 {
+        return Err(format!("{value} um is not a positive length"));
+    }
+    let nm = value * 1000.0;
+    let rounded = nm.round();
+    if (nm - rounded).abs() > 1e-6 || rounded as i64 % rules::GRID != 0 {
+        return Err(format!("{value} um is off the {} nm grid", rules::GRID));
+    }
+    Ok(rounded as i64)
+}
+
+pub fn um(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+pub fn is_identifier(text: &str) -> bool {
+    let mut chars = text.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+fn quoted_key(message: &str) -> Option<String> {
+    if !(message.starts_with("unknown field") || message.starts_with("missing field")) {
+        return None;
+    }
+    let start = message.find('`')? + 1;
+    let end = start + message[start..].find('`')?;
+    Some(message[start..end].to_string())
+}
+
+fn line_of(text: &str, offset: usize) -> usize {
+    text[..offset.min(text.len())].matches('\n').count() + 1
+}
