@@ -217,7 +217,11 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
 
     let raw: RawDescription = toml::from_str(text).map_err(|error| {
         let message = error.message().to_string();
-        let key = quoted_key(&message).unwrap_or_default();
+        let table = error.span().and_then(|span| table_at(text, span.start));
+        let key = match (quoted_key(&message), table) {
+            (Some(key), Some(table)) => format!("{table}.{key}"),
+            (key, _) => key.unwrap_or_default(),
+        };
         let place = error
             .span()
             .map(|span| format!(" (line {})", line_of(text, span.start)))
@@ -386,7 +390,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
             if ring_kind != expected {
                 return Err(fail(
                     "guard_ring.type",
-                    format!("a {} array takes a {} ring", kind.name(), ring_kind_name(expected)),
+                    format!("{} arrays take {} rings", kind.name(), ring_kind_name(expected)),
                 ));
             }
             let width = length_nm(ring.width).map_err(|message| fail("guard_ring.width", message))?;
@@ -467,6 +471,17 @@ fn quoted_key(message: &str) -> Option<String> {
     let start = message.find('`')? + 1;
     let end = start + message[start..].find('`')?;
     Some(message[start..end].to_string())
+}
+
+/// Name of the [table] whose body holds the byte offset, if any.
+fn table_at(text: &str, offset: usize) -> Option<String> {
+    text[..offset.min(text.len())]
+        .lines()
+        .rev()
+        .map(str::trim)
+        .find(|line| line.starts_with('[') && !line.starts_with("[["))
+        .map(|line| line.trim_start_matches('[').split(']').next().unwrap_or("").trim().to_string())
+        .filter(|name| !name.is_empty())
 }
 
 fn line_of(text: &str, offset: usize) -> usize {

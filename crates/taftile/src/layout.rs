@@ -34,6 +34,26 @@ const TRACK_OVERHANG: i64 = 200;
 const LICON_PITCH: i64 = LICON_SIZE + LICON_SPACE;
 const MCON_PITCH: i64 = MCON_SIZE + MCON_SPACE;
 
+// Rules that the fixed dimensions above meet by construction
+const _: () = {
+    assert!(OUTER_SD >= DIFF_PAST_GATE);
+    assert!(DIFF_ENCLOSE_LICON_ONE >= DIFF_ENCLOSE_LICON);
+    assert!(TRACK_OVERHANG + DIFF_ENCLOSE_LICON_ONE >= MET1_ENCLOSE_MCON_ONE);
+    assert!(INNER_SD >= POLY_SPACE);
+    assert!(BAR_GAP >= POLY_TO_DIFF);
+    assert!(BAR_GAP + POLY_ENCLOSE_LICON_ONE - NPC_ENCLOSE_LICON + DIFF_ENCLOSE_LICON_ONE >= DIFF_LICON_TO_NPC);
+    assert!(LICON_SIZE + 2 * NPC_ENCLOSE_LICON >= NPC_WIDTH);
+    assert!(MV_NDIFF_TO_PTAP >= MV_DIFF_TO_TAP);
+    assert!(TRACK_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON && TRACK_WIDTH >= MET1_WIDTH);
+    assert!(TRACK_PITCH - VIA1_SIZE >= VIA1_SPACE && STRAP_PITCH - VIA1_SIZE >= VIA1_SPACE);
+    assert!(STRAP_WIDTH >= MET2_WIDTH);
+    assert!(G5V0D10V5_MIN_W + 2 * HVNTM_ENCLOSE >= HVNTM_WIDTH);
+    assert!(crate::description::MIN_RING_WIDTH + 2 * IMPLANT_ENCLOSE >= IMPLANT_WIDTH);
+    assert!(crate::description::MIN_RING_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON);
+    assert!(crate::description::MIN_RING_WIDTH >= VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1);
+    assert!(MV_DIFF_SPACE + 2 * DIFF_ENCLOSE_LICON_ONE >= MCON_SPACE);
+};
+
 /// Positions of cuts of `size` at `pitch`, centred in the span [start, end].
 fn cuts(start: i64, end: i64, size: i64, pitch: i64) -> Vec<i64> {
     let span = end - start;

@@ -74,8 +74,23 @@ pub fn library(cell: &Cell, description: &Description) -> LefLibrary {
     library
 }
 
+/// LEF text of the cell. lef21 0.2 ends the MACRO line with a semicolon,
+/// which the LEF grammar does not allow and lef21's own reader refuses, so
+/// that one line is rewritten.
+pub fn text(cell: &Cell, description: &Description) -> Result<String, String> {
+    let text = library(cell, description)
+        .to_string()
+        .map_err(|error| format!("cannot write LEF of {}: {error:?}", cell.name))?;
+    let macro_line = format!("MACRO {} ;", cell.name);
+    Ok(text
+        .lines()
+        .map(|line| if line.trim_end() == macro_line { format!("MACRO {}", cell.name) } else { line.trim_end().to_string() })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n")
+}
+
 pub fn write(cell: &Cell, description: &Description, path: &Path) -> Result<(), String> {
-    library(cell, description)
-        .save(path)
-        .map_err(|error| format!("{}: cannot write LEF: {error:?}", path.display()))
+    let text = text(cell, description)?;
+    std::fs::write(path, text).map_err(|error| format!("{}: cannot write LEF: {error}", path.display()))
 }

@@ -45,8 +45,8 @@ pub const PR_BOUNDARY: Layer = layer(235, 4);
 /// Manufacturing grid (x.1b).
 pub const GRID: i64 = 5;
 
-/// Least drawn gate length and finger width of each thick-oxide device, from
-/// the model bins of the kit (lmin and wmin of its device generators).
+/// Least gate length (poly.13) and transistor width (diff/tap.2) of the
+/// thick-oxide devices.
 pub const G5V0D10V5_MIN_L: i64 = 500;
 pub const G5V0D10V5_MIN_W: i64 = 420;
 
@@ -66,12 +66,6 @@ pub const DIFF_PAST_GATE: i64 = 250;
 pub const NWELL_ENCLOSE_MV_PDIFF: i64 = 330;
 /// N-well overlap of MV n-tap (diff/tap.19).
 pub const NWELL_ENCLOSE_MV_NTAP: i64 = 330;
-/// P-tap spacing to n-well (diff/tap.11), kept from the ring of an n array.
-pub const PTAP_TO_NWELL: i64 = 130;
-/// Tap overlap of its contact in one direction (licon.7).
-pub const TAP_ENCLOSE_LICON_ONE: i64 = 120;
-/// MV n-diffusion to n-well spacing (diff/tap.9).
-pub const MV_NDIFF_TO_NWELL: i64 = 340;
 
 // ----------------------------------------------------------------------------
 // Implants and markers
@@ -156,8 +150,6 @@ pub const MET1_ENCLOSE_MCON_ONE: i64 = 60;
 pub const MET1_WIDTH: i64 = 140;
 /// Spacing (met1.2).
 pub const MET1_SPACE: i64 = 140;
-/// Spacing to metal 1 wider than 3 um (met1.3b).
-pub const MET1_WIDE_SPACE: i64 = 280;
 
 // ----------------------------------------------------------------------------
 // Via 1 and metal 2
@@ -169,8 +161,6 @@ pub const VIA1_SIZE: i64 = 150;
 pub const VIA1_SPACE: i64 = 170;
 /// Metal 1 overlap of via (via.4a).
 pub const MET1_ENCLOSE_VIA1: i64 = 55;
-/// Metal 1 overlap of via on two adjacent edges (via.5a).
-pub const MET1_ENCLOSE_VIA1_ONE: i64 = 85;
 /// Metal 2 overlap of via (met2.4).
 pub const MET2_ENCLOSE_VIA1: i64 = 55;
 /// Metal 2 overlap of via on two adjacent edges (met2.5).

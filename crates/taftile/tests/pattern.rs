@@ -1,0 +1,180 @@
+// ============================================================================
+// pattern.rs : pattern expansion and drawn gate centroids
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use taftile::description::{self, Description};
+use taftile::pattern::{self, Slot};
+
+/// An n array of the given devices (letter, units) on the keyword `pattern`.
+fn array(pattern: &str, devices: &[(char, usize)], extra: &str) -> String {
+    let letters: Vec<String> = devices.iter().map(|(letter, _)| format!("D{letter}")).collect();
+    let mut text = format!(
+        "kind    = \"nfet_g5v0d10v5\"\n\
+         w       = 5.0\n\
+         l       = 2.0\n\
+         bulk    = \"VSS\"\n\
+         ports   = [\"IN\", {}, \"VSS\"]\n\
+         pattern = \"{pattern}\"\n\
+         {extra}\n",
+        letters.iter().map(|net| format!("\"{net}\"")).collect::<Vec<_>>().join(", ")
+    );
+    for (letter, units) in devices {
+        text.push_str(&format!("\n[devices.{letter}]\nd = \"D{letter}\"\ng = \"IN\"\ns = \"VSS\"\nunits = {units}\n"));
+    }
+    text
+}
+
+fn parse(text: &str) -> Result<Description, description::DescriptionError> {
+    description::parse(Path::new("array.toml"), text)
+}
+
+fn rows(text: &str) -> Vec<String> {
+    let description = parse(text).unwrap_or_else(|error| panic!("{error}"));
+    pattern::letters(&pattern::expand(&description).expect("pattern expands"))
+}
+
+/// Mean position of each letter in one row of letters.
+fn centroids(row: &str) -> BTreeMap<char, f64> {
+    let mut sums: BTreeMap<char, (f64, f64)> = BTreeMap::new();
+    for (index, letter) in row.chars().enumerate() {
+        let entry = sums.entry(letter).or_default();
+        entry.0 += index as f64;
+        entry.1 += 1.0;
+    }
+    sums.into_iter().map(|(letter, (sum, count))| (letter, sum / count)).collect()
+}
+
+// ----------------------------------------------------------------------------
+// ABBA
+// ----------------------------------------------------------------------------
+
+#[test]
+fn abba_two_units() {
+    assert_eq!(rows(&array("abba", &[('A', 2), ('B', 2)], "")), ["ABBA"]);
+}
+
+#[test]
+fn abba_four_units() {
+    assert_eq!(rows(&array("abba", &[('A', 4), ('B', 4)], "")), ["ABBAABBA"]);
+}
+
+#[test]
+fn abba_two_rows_repeat() {
+    assert_eq!(rows(&array("abba", &[('A', 4), ('B', 4)], "rows = 2")), ["ABBA", "ABBA"]);
+}
+
+#[test]
+fn abba_centroids_meet() {
+    for units in [2, 4, 8] {
+        for row in rows(&array("abba", &[('A', units), ('B', units)], "")) {
+            let centre = centroids(&row);
+            assert_eq!(centre[&'A'], centre[&'B'], "{row}");
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Interdigitated
+// ----------------------------------------------------------------------------
+
+#[test]
+fn interdigitated_one_to_two() {
+    assert_eq!(rows(&array("interdigitated", &[('A', 2), ('B', 4)], "")), ["BABBAB"]);
+}
+
+#[test]
+fn interdigitated_two_to_one() {
+    assert_eq!(rows(&array("interdigitated", &[('A', 4), ('B', 2)], "")), ["ABAABA"]);
+}
+
+#[test]
+fn interdigitated_centroids_meet() {
+    for counts in [[2, 4], [4, 2], [2, 6], [6, 4]] {
+        for row in rows(&array("interdigitated", &[('A', counts[0]), ('B', counts[1])], "")) {
+            let centre = centroids(&row);
+            assert_eq!(centre[&'A'], centre[&'B'], "{row}");
+        }
+    }
+}
+
+#[test]
+fn interdigitated_odd_device_in_centre() {
+    let row = &rows(&array("interdigitated", &[('A', 2), ('B', 2), ('C', 1)], ""))[0];
+    assert_eq!(row.len(), 5);
+    assert_eq!(row.chars().nth(2), Some('C'), "{row}");
+    let centre = centroids(row);
+    assert_eq!(centre[&'A'], 2.0, "{row}");
+    assert_eq!(centre[&'B'], 2.0, "{row}");
+}
+
+#[test]
+fn interdigitated_two_odd_counts() {
+    let error = parse(&array("interdigitated", &[('A', 1), ('B', 1)], "")).expect_err("two odd counts must fail");
+    assert!(error.to_string().contains("`pattern`"), "{error}");
+}
+
+// ----------------------------------------------------------------------------
+// Dummies
+// ----------------------------------------------------------------------------
+
+#[test]
+fn dummy_ends_and_rows() {
+    let text = array("abba", &[('A', 2), ('B', 2)], "[dummies]\nends = 1\nrows = 1");
+    let description = parse(&text).expect("description loads");
+    let expanded = pattern::expand(&description).expect("pattern expands");
+
+    assert_eq!(expanded.len(), 3);
+    assert!(expanded.iter().all(|row| row.len() == 6));
+    assert!(expanded[0].iter().all(|slot| *slot == Slot::Dummy));
+    assert!(expanded[2].iter().all(|slot| *slot == Slot::Dummy));
+    assert_eq!(expanded[1][0], Slot::Dummy);
+    assert_eq!(expanded[1][5], Slot::Dummy);
+    let dummies = expanded.iter().flatten().filter(|slot| **slot == Slot::Dummy).count();
+    assert_eq!(dummies, 14);
+    assert_eq!(pattern::letters(&expanded), ["ABBA"]);
+}
+
+// ----------------------------------------------------------------------------
+// Drawn gate centroids
+// ----------------------------------------------------------------------------
+
+/// Gate centres of A and B must meet within 5 nm in every row of the cell.
+fn drawn_centroids_meet(file: &str) {
+    let description = description::load(Path::new(file)).unwrap_or_else(|error| panic!("{error}"));
+    let cell = taftile::layout::draw(&description);
+
+    let mut rows: BTreeMap<i64, BTreeMap<char, Vec<i64>>> = BTreeMap::new();
+    for (slot, rect) in &cell.gates {
+        if let Slot::Unit(letter) = slot {
+            rows.entry(rect.y0).or_default().entry(*letter).or_default().push(rect.x0 + rect.x1);
+        }
+    }
+    assert!(!rows.is_empty(), "{file}: no gate is drawn");
+
+    for (y, letters) in &rows {
+        let mean = |letter: char| -> f64 {
+            let doubled = &letters[&letter];
+            doubled.iter().sum::<i64>() as f64 / doubled.len() as f64 / 2.0
+        };
+        let (a, b) = (mean('A'), mean('B'));
+        assert!((a - b).abs() <= 5.0, "{file}: row at y = {y} nm has A at {a} nm and B at {b} nm");
+    }
+}
+
+#[test]
+fn drawn_centroids_nmirror_abba() {
+    drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/nmirror_abba.toml"));
+}
+
+#[test]
+fn drawn_centroids_pmirror_abba() {
+    drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/pmirror_abba.toml"));
+}
+
+#[test]
+fn drawn_centroids_nmirror_1to2() {
+    drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/nmirror_1to2.toml"));
+}

@@ -1,0 +1,393 @@
+=====================
+taftile design review
+=====================
+
+taftile is a transresistance-mode precision full-wave rectifier on SKY130,
+built around a single OTRA, four MOS diodes and the MOS resistor pair MA/MB
+from nfet_g5v0d10v5 and pfet_g5v0d10v5 on a 5 V supply with VREF at 2.5 V.
+Before any design work its plan (the taftile architecture) was read against
+the requirements. Three separate readings each hunted one kind of failure:
+ordinary operation, limits and mode changes, and the budgets. Their numbers
+came from hand calculation and from short ngspice runs of the kit's devices
+with ideal virtual grounds. No OTRA cell existed, so nothing was simulated
+through a real core or an extracted layout. The diode table of the taftile
+architecture, Section 1.1, was worked through against equations (2) and (3)
+of Full-Phase Operation Transresistance-Mode Precision Full-Wave Rectifier
+Designs Using Single Operational Transresistance Amplifier (Section 2) and
+found correct in signs, conducting diodes and MODE polarity.
+
+
+1  Findings of the plan review
+==============================
+
+The table below lists every finding with its severity, the fix now in the
+plan and the test or run that must show it. Only the array compiler and
+three current-mirror cells exist so far. No OTRA, rectifier,
+sizing code, bench, layout check or planted fault exists yet, so nearly
+every test in the table is not written yet, and each row says so. The
+figures in the failing cases come from the readings' own hand calculations
+and ngspice runs, whose decks are not kept in the project. Each is to be
+reproduced by the test named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A 40/1 pair leaves MB about 60 mV of overdrive at tt, so MB
+       saturates when VO reaches VREF + 100 mV in mode 1. With 100 uA the
+       two half-wave peaks were 107.7 mV and 96.0 mV at tt against 100 mV.
+     - Blocker
+     - MB keeps at least 0.15 V of overdrive at the corner with the
+       highest threshold, and the sizing table fixes VB there. The pair is
+       sized near 20/1. Section 2.1 below finds that corner at the ss
+       -40 C crossing.
+     - The sizing code compares R at +/-100 mV with R at +/-10 mV at every
+       corner (within 2 %), and tran100k and dcsweep run on the schematic
+       at every corner. Not written yet, because neither the sizing code
+       nor the benches exist.
+   * - 2
+     - MA and MB both conduct from VO into the virtual grounds, so the
+       buffer (in mode 2 the input cells' p devices) supplies iA + iB
+       rather than abs(IIN). A 40/1 pair drew a mean of 223 uA and a peak
+       of 379 uA in mode 2 at ff -40 C, which put the supply near 537 uA
+       and the peak above the buffer's rating.
+     - Blocker
+     - The pair is sized near 20/1 (mean 145 uA, peak 243 uA at ff
+       -40 C). The supply budget is written for ff -40 C in mode 2 from the
+       simulated sum, with 200 uA quiescent and k = 0.4. The buffer and the
+       p devices are rated for the simulated peak.
+     - The sizing code prints the mean and peak of iA + iB for every
+       corner and mode, checked once against a hand calculation at tt.
+       tran100k supply_ua runs in both modes at ss_hot and ff_cold. Not
+       written yet.
+   * - 3
+     - At ff -40 C an 80/1 pair needs only 61 mV of VA - VB. gA/G rises
+       to 2.68, the input-node noise alone reaches 19 nA and the total
+       about 22 nA against 20 nA, and the offset sigma grows to 1.27 mV.
+     - Major
+     - The pair is sized near 20/1 for 1 kOhm. The 0.5 kOhm setting is a
+       stretch row whose unreachable corners are reported, and it is no
+       reason to widen the pair.
+     - The noise and zero benches at ff_cold on the schematic with the
+       chosen W/L. Not written yet.
+   * - 4
+     - At 10 uA the ideal peak is 10 mV, so a 1 mV systematic offset is
+       already 10 %. A servo set at +50 mV left the pair at 948 Ohm at
+       -10 mV, and a 10 MOhm bench shunt to VSS lost 0.41 uA with node B at
+       4.1 V. Mode 2 at ff -40 C would read about -18 %.
+     - Major
+     - Systematic offset stays under 0.2 mV at every corner, inside a
+       written low-level budget of 7.2 %. The servo is set at +/-10 mV and
+       averaged. The bench shunt is 1 GOhm to VREF, with rail clamps that
+       never conduct in normal operation.
+     - tran10u in both modes at tt and ff_cold, printing the shunt current
+       at each peak beside the nominal offset from the zero bench. Not
+       written yet.
+   * - 5
+     - Resistance between an input amplifier's regulated node and the star
+       where the diodes and MA or MB meet carries diode current on one
+       half-wave only. 10 Ohm in each route (about one single-cut via2 and
+       50 um of met3) gave 0.98 % asymmetry with an ideal core.
+     - Major
+     - Each input amplifier senses its node at the star point on a wire
+       of its own, and the star is joined with via arrays. The asymmetry
+       budget keeps 0.2 % for the remaining wiring.
+     - tran100k asymmetry on the schematic and on the extracted netlist at
+       every corner, and a probe with 10 Ohm inserted in the IP route
+       compared with r/R. Not written yet, because the rectifier and its
+       layout do not exist.
+   * - 6
+     - Patching ABBA over BAAB to AABB over BBAA puts both centroids at
+       (1.5, 0.5), so a check over the whole array passes. Cells written
+       as explicit rows are not touched by the patch at all.
+     - Major
+     - abba and interdigitated arrays are proved row by row and
+       common_centroid arrays over the whole array. The matched arrays of
+       otra_rect use the keyword patterns. The tiler's abba keyword writes
+       every row as A B B A, and never ABBA over BAAB, so each row must
+       hold its own centroid.
+     - A two-row AABB/BBAA case in tests/cases that must fail saying
+       centroid, and the abba_to_aabb fault on the MA/MB pair. The cargo
+       tests hold the tiler's rows to A B B A and their centroids to within
+       5 nm. The two-row case and the layout check are not written yet.
+   * - 7
+     - MA and MB share their drain VO. A check that names devices by the
+       drain net merges the two, so an AABB MA/MB array passes.
+     - Major
+     - Devices are identified by the gate net and both diffusion nets,
+       reached through the layout's own connectivity to the labelled ports.
+       Two devices of one matched group that resolve to the same identity
+       fail the check.
+     - An MA/MB case tiled AABB that must fail saying centroid, and its
+       ABBA twin that must pass. Not written yet. The layout check does not
+       exist and the differential pair that carries MA and MB is not
+       generated yet.
+   * - 8
+     - One unit device serves the whole MA/MB array, so halving the unit
+       width halves MB as well and R merely doubles. Halving the units of
+       A breaks the pattern and stops the build, which is a crash and not a
+       catch. Removing the floorplan strap to IP opens M2 and M3 together.
+     - Minor
+     - ma_width_half patches the tiler to draw and netlist only device A
+       of the resistor array at half width. m3_open gives the source of M3
+       a private net in the description of the diode quad. Both keep LVS
+       passing, so the extracted netlist carries the fault into the row.
+     - The extracted device list of each patched copy compared with the
+       clean one, then the two fault entries of the signoff configuration.
+       Not written yet. No fault patch exists, and neither the diode quad
+       nor the resistor array is generated.
+   * - 9
+     - The plan's 20-minute estimate on 8 cores is about 160 core-minutes,
+       or 80 minutes on the 2-core CI machine before build and tests.
+       Loading the kit's library takes about 6 s a start, so 120 offset
+       samples cost 12 core-minutes in loading alone.
+     - Blocker
+     - The signoff run is budgeted at 80 core-minutes with a measured
+       share for each bench. Transients start the servo from the sizing
+       table's VA and measure one settled period. The offset bench is one
+       operating point a sample, with MODE changed by alter inside the run.
+     - Partly met. .ci/run prints the wall time of each phase (install,
+       build, tests and each signoff check) in the CI log. The budget check
+       itself, .ci/run limited to two CPUs by taskset and finishing with
+       margin under 60 minutes, is not done yet, because the benches it
+       would time do not exist.
+   * - 10
+     - At the 28 uA per input device of the first budget, a 40/2
+       nfet_g5v0d10v5 gives 15 uV rms from 1 kHz to 1 MHz and a pfet
+       8.4 uV (tt) to 10.2 uV (ss 125 C), with flicker corners near 1 MHz.
+       Through sqrt(gA^2 + gB^2) the input-node line alone is 19.6 nA at
+       ss 125 C and the total about 22 nA. The flicker noise of MA (2.1 to
+       2.4 nA) was missing.
+     - Major
+     - The input amplifiers use pfet pairs of several hundred square
+       microns each. Every line of the noise budget is taken from .noise of
+       the kit devices at their chosen size and corner, and the flicker
+       noise of MA and MB is in the budget.
+     - .noise of one input cell alone at ss_hot and ff_cold, integrated
+       from 1 kHz to 1 MHz, then the full noise bench at ss_hot. Not
+       written yet.
+   * - 11
+     - The kit's nfet_g5v0d10v5 noise turns nan once VGS - VT exceeds about
+       2 V. With MODE high the pull-down of the MODE inverter sits at
+       VGS = 5 V and VDS = 0, and an inverter alone gave onoise_total =
+       -nan. Clamping negative switch contributions neither catches a nan
+       nor looks at the inverter.
+     - Major
+     - The figure is built from each device's integrated contribution in
+       the noise2 plot. Devices outside the signal path are excluded by
+       name and printed. A negative contribution of a signal-path switch
+       counts as zero and is printed, and a nan in any signal-path device
+       voids the figure.
+     - The mode 1 noise bench at tt must print a finite figure and name
+       the excluded pull-down, and its MA/MB channel term must match
+       4kT(gA + gB) worked by hand. Not written yet.
+
+
+2  Second review of the plan
+============================
+
+A second reading of the plan, by reading only, followed the comparator's
+input and the range of the tuning servo. Its two cases are listed below
+under the numbers 4.1 and 4.2 with which they were raised. Case 4.2 was
+then run on the kit's devices (Section 2.1), and case 4.1 could only be
+reasoned through (Section 2.2). Neither the comparator nor the servo is
+built, so both fixes are rules still to be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 4.1
+     - hyst_comp placed on VO, as the taftile architecture, Section 4,
+       proposes, sticks after its first edge. Its trip points lie at VREF
+       +/-2.5 to 7.5 mV for 5 to 15 mV of hysteresis. In mode 1 VO rises to
+       VREF + 100 mV and the output goes high, but at each zero crossing VO
+       only returns to VREF and never reaches the lower trip point, so the
+       output stays high (low in mode 2). The other input the plan names,
+       the diode node, has no pin and is B in mode 1 and C in mode 2.
+     - Major
+     - hyst_comp gets a pin table with its inputs on IIN and VREF. IIN is
+       above VREF for positive input and below it for negative input in
+       both modes (Section 2.2 below), so one connection serves both. The
+       comparator's input capacitance is counted with node B, because it
+       lengthens the dead-zone crossing.
+     - A bench with otra_rect driving hyst_comp in both modes, requiring
+       exactly one correct edge per input zero crossing. Not built yet.
+       Neither cell exists, so the case was reasoned through and not
+       simulated.
+   * - 4.2
+     - The ideal tuning servo has no output limit, so it can drive VA above
+       VDD and report an unreachable setting as met (taftile architecture,
+       Sections 1.4 and 5.1). With VB fixed from the highest CI-corner
+       threshold, the 20/1 pair at ss 125 C needs VA = 4.830 V for 1 kOhm
+       and 5.676 V for 0.5 kOhm, both above VDD - 0.25 V = 4.75 V. With VA
+       held at 4.75 V the pair gives 1119 Ohm, 11.9 % high. The binding rows
+       at ss_hot share the hole with tuning_500_ohm.
+     - Blocker
+     - The servo output is limited to VSS to VDD - 0.25 V in every bench,
+       VA is printed beside each figure, and the gain error that remains
+       reaches the row. The pair must be sized again with VB fixed at the
+       highest threshold, because 20/1 does not keep VA below 4.75 V at
+       ss 125 C.
+     - benches/review/va_headroom.sh gives the figures of Section 2.1. The
+       limited servo, the VA printout and the new sizing are not built yet,
+       because neither the sizing code nor any rectifier bench exists.
+
+
+2.1  Tuning headroom run
+------------------------
+
+Case 4.2 was run on one nfet_g5v0d10v5 pair (W/L = 20/1 as a single device,
+body on VSS) with its sources held at VREF = 2.5 V by ideal sources and its
+drains at VREF + 10 mV and VREF - 10 mV. R is 20 mV over the change in
+iA - iB between the two drain points, as the servo of the taftile
+architecture, Section 1.4, defines it, and VA is swept in 1 mV steps above
+VB. VB leaves MB 0.15 V of overdrive above the model's threshold at the
+bias of MB. The run is ``sh benches/review/va_headroom.sh`` from the top of
+the repository with PDK_ROOT set, on ngspice 45 in batch mode with one
+thread. It takes about 40 s.
+
+The threshold of MB at each corner is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Corner
+     - Temperature (C)
+     - Threshold (V)
+   * - tt
+     - 27
+     - 1.4505
+   * - ss
+     - 125
+     - 1.3826
+   * - ff
+     - -40
+     - 1.4863
+   * - ss (crossing)
+     - -40
+     - 1.5538
+
+The gate voltages for 1 kOhm and 0.5 kOhm follow for three choices of VB.
+The VB source "own" takes the corner's own threshold, "CI" the highest of
+the three CI corners (ff -40 C), and "crossing" the highest including ss
+-40 C. The last column is R with VA at the 4.75 V limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 10 12 12 12 12
+
+   * - Corner
+     - VB from
+     - VB (V)
+     - VA 1 kOhm (V)
+     - VA - VB (V)
+     - VA 0.5 kOhm (V)
+     - R at 4.75 V (Ohm)
+     - Exceeds 4.75 V
+   * - tt 27 C
+     - own
+     - 4.1005
+     - 4.4924
+     - 0.3920
+     - 4.9384
+     - 626.6
+     - 0.5 kOhm
+   * - ss 125 C
+     - own
+     - 4.0326
+     - 4.7127
+     - 0.6801
+     - 5.5304
+     - 952.0
+     - 0.5 kOhm
+   * - tt 27 C
+     - CI
+     - 4.1363
+     - 4.5312
+     - 0.3950
+     - 4.9836
+     - 665.4
+     - 0.5 kOhm
+   * - ss 125 C
+     - CI
+     - 4.1363
+     - 4.8298
+     - 0.6935
+     - 5.6757
+     - 1118.9
+     - 1 kOhm and 0.5 kOhm
+   * - tt 27 C
+     - crossing
+     - 4.2038
+     - 4.6066
+     - 0.4028
+     - 5.0719
+     - 754.5
+     - 0.5 kOhm
+   * - ss 125 C
+     - crossing
+     - 4.2038
+     - 4.9096
+     - 0.7058
+     - 5.7754
+     - 1266.4
+     - 1 kOhm and 0.5 kOhm
+
+The 1 kOhm gate voltages were cross-checked by a second method in the same
+run. With VA at each 1 kOhm value and VO at VREF, the inverse of the
+difference of the two devices' output conductances gives 981.5 to 987.8 Ohm
+in every row, within 2 % of the large-signal figure.
+
+The run confirms the hole and shows that case 4.2 understates it. The
+case's figures at ss 125 C (VA about 4.70 V, VB near 4.12 V, VA - VB about
+0.58 V) are not reproduced. With a fixed VB the pair needs 0.69 to 0.71 V of
+VA - VB, and 0.5 kOhm needs 2.2 times that rather than twice. The plan's
+4.67 to 4.72 V at ss 125 C is reproduced (4.713 V) only when VB follows the
+corner's own threshold, which the fixed VB of Section 1.4 does not allow.
+The 0.5 kOhm setting also runs out of VA at tt, not only at ss 125 C.
+
+The highest threshold lies at the ss -40 C crossing. With VB taken from the
+CI corners, MB there has 82 mV of overdrive, below the 0.15 V that finding 1
+requires. Taking VB from the crossing restores it but raises the 1 kOhm VA
+at ss 125 C to 4.910 V. The new sizing must settle both together.
+
+
+2.2  Comparator input
+---------------------
+
+Case 4.1 cannot be simulated, because neither hyst_comp nor otra_rect
+exists, and it was reasoned through on the plan. In mode 1 the ideal output
+is VREF + R abs(IIN), which never falls below VREF. A comparator whose trip
+points straddle VREF therefore switches once on the first half-wave and
+never again. The rectifier's own offset (the specification's offset rows
+allow 5 mV) and the disturbance while node B crosses its dead zone can move
+VO by a few millivolts, so at best the output toggles on those and not once
+per zero crossing. VO carries the magnitude of IIN and not its sign.
+
+IIN carries the sign. By the diode table of the taftile architecture,
+Section 1.1, positive input flows through M3 (mode 1) or M1 (mode 2), whose
+anode is the switched node, so IIN sits a diode drop above VREF. Negative
+input flows through M4 or M2, whose cathode is the switched node, so IIN
+sits below VREF. This holds in both modes.
+
+The crossing of VREF on IIN lags the input zero crossing, because the input
+must first charge node B through part of the dead zone. Near the crossing
+the charge grows with the square of time, so the lag is
+sqrt(2 C dV / (2 pi f Ipk)). With the plan's 0.3 pF and 1.7 V to 2.2 V
+from the conducting levels to VREF, a hand calculation gives about 0.4 us
+at 10 uA and 100 kHz and about 40 ns at 100 uA and 1 MHz. The comparator's
+input capacitance adds to C. The bench must therefore accept an edge within
+this lag plus the comparator delay of each zero crossing.

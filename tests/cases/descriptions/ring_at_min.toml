@@ -1,0 +1,27 @@
+# ============================================================================
+# ring_at_min.toml : guard ring at the least width
+# ============================================================================
+
+kind    = "nfet_g5v0d10v5"
+w       = 5.0
+l       = 2.0
+fingers = 1
+bulk    = "VSS"
+ports   = ["IN", "OUT", "VSS"]
+pattern = "abba"
+
+[devices.A]
+d     = "IN"
+g     = "IN"
+s     = "VSS"
+units = 2
+
+[devices.B]
+d     = "OUT"
+g     = "IN"
+s     = "VSS"
+units = 2
+
+[guard_ring]
+type  = "substrate"
+width = 0.29

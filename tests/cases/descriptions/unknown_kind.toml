@@ -1,0 +1,23 @@
+# ============================================================================
+# unknown_kind.toml : device kind outside the kit
+# ============================================================================
+
+kind    = "nokit"
+w       = 5.0
+l       = 2.0
+fingers = 1
+bulk    = "VSS"
+ports   = ["IN", "OUT", "VSS"]
+pattern = "abba"
+
+[devices.A]
+d     = "IN"
+g     = "IN"
+s     = "VSS"
+units = 2
+
+[devices.B]
+d     = "OUT"
+g     = "IN"
+s     = "VSS"
+units = 2

@@ -1,0 +1,23 @@
+# ============================================================================
+# w_below_min.toml : finger width just under the kit minimum
+# ============================================================================
+
+kind    = "nfet_g5v0d10v5"
+w       = 0.415
+l       = 2.0
+fingers = 1
+bulk    = "VSS"
+ports   = ["IN", "OUT", "VSS"]
+pattern = "abba"
+
+[devices.A]
+d     = "IN"
+g     = "IN"
+s     = "VSS"
+units = 2
+
+[devices.B]
+d     = "OUT"
+g     = "IN"
+s     = "VSS"
+units = 2
