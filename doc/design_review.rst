@@ -153,10 +153,10 @@ reproduced by the test named in its row.
        table's VA and measure one settled period. The offset bench is one
        operating point a sample, with MODE changed by alter inside the run.
      - Partly met. .ci/run prints the wall time of each phase (install,
-       build, tests and each signoff check) in the CI log. The budget check
-       itself, .ci/run limited to two CPUs by taskset and finishing with
-       margin under 60 minutes, is not done yet, because the benches it
-       would time do not exist.
+       build, tests and each signoff check) in the CI log. With only the
+       three mirror cells to sign off, a clean clone ran .ci/run in 66 s
+       under taskset on two CPUs (26 s on eight cores). The budget of the
+       benches is not checked yet, because no bench exists.
    * - 10
      - At the 28 uA per input device of the first budget, a 40/2
        nfet_g5v0d10v5 gives 15 uV rms from 1 kHz to 1 MHz and a pfet
@@ -185,8 +185,8 @@ reproduced by the test named in its row.
        counts as zero and is printed, and a nan in any signal-path device
        voids the figure.
      - The mode 1 noise bench at tt must print a finite figure and name
-       the excluded pull-down, and its MA/MB channel term must match
-       4kT(gA + gB) worked by hand. Not written yet.
+       the excluded pull-down, and its MA/MB channel term must match a
+       hand calculation of 4kT(gA + gB). Not written yet.
 
 
 2  Second review of the plan

@@ -123,11 +123,6 @@ impl Description {
     pub fn device(&self, letter: char) -> Option<&Device> {
         self.devices.iter().find(|device| device.letter == letter)
     }
-
-    /// Every net of the cell, in port order.
-    pub fn nets(&self) -> Vec<String> {
-        self.ports.clone()
-    }
 }
 
 /// Smallest tap width that holds a contact with its enclosure (licon.5c).

@@ -52,16 +52,8 @@ impl Rect {
         )
     }
 
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
     pub fn center_x(&self) -> i64 {
         (self.x0 + self.x1) / 2
-    }
-
-    pub fn center_y(&self) -> i64 {
-        (self.y0 + self.y1) / 2
     }
 }
 
