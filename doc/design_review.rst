@@ -154,8 +154,9 @@ reproduced by the test named in its row.
        operating point a sample, with MODE changed by alter inside the run.
      - Partly met. .ci/run prints the wall time of each phase (install,
        build, tests and each signoff check) in the CI log. With only the
-       three mirror cells to sign off, a clean clone ran .ci/run in 66 s
-       under taskset on two CPUs (26 s on eight cores). The budget of the
+       three mirror cells to sign off, two runs of .ci/run on clean clones
+       took 66 s and 85 s under taskset on two CPUs, and one took 26 s on
+       eight cores. The budget of the
        benches is not checked yet, because no bench exists.
    * - 10
      - At the 28 uA per input device of the first budget, a 40/2
