@@ -87,6 +87,26 @@ fn abba_unequal_units() {
 }
 
 #[test]
+fn missing_kind() {
+    fails("missing_kind.toml", "kind");
+}
+
+#[test]
+fn unknown_pattern() {
+    fails("unknown_pattern.toml", "pattern");
+}
+
+#[test]
+fn abba_one_unit_a_row() {
+    fails("abba_odd_rows.toml", "devices.B.units");
+}
+
+#[test]
+fn units_uneven_over_rows() {
+    fails("uneven_rows.toml", "devices.A.units");
+}
+
+#[test]
 fn zero_units() {
     fails("zero_units.toml", "devices.A.units");
 }
