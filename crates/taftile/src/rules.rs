@@ -19,6 +19,7 @@ const fn layer(number: i16, datatype: i16) -> Layer {
     Layer { number, datatype }
 }
 
+pub const DNWELL:      Layer = layer(64, 18);
 pub const NWELL:       Layer = layer(64, 20);
 pub const DIFF:        Layer = layer(65, 20);
 pub const TAP:         Layer = layer(65, 44);
@@ -66,6 +67,32 @@ pub const DIFF_PAST_GATE: i64 = 250;
 pub const NWELL_ENCLOSE_MV_PDIFF: i64 = 330;
 /// N-well overlap of MV n-tap (diff/tap.19).
 pub const NWELL_ENCLOSE_MV_NTAP: i64 = 330;
+/// MV n-tap in n-well to p-tap spacing (Magic's diff/tap.20 + diff/tap.17,19).
+pub const MV_NTAP_TO_PTAP: i64 = 760;
+/// High-voltage n-well to p-tap spacing (hvdifftap.20, not run by the
+/// sign-off decks).
+pub const HV_NWELL_TO_PTAP: i64 = 430;
+/// High-voltage n-diffusion to n-well spacing (hvdifftap.24).
+pub const HV_NDIFF_TO_NWELL: i64 = 430;
+/// HVI enclosure of diffusion and tap (hvdifftap.22, not run by the
+/// sign-off decks).
+pub const HVI_ENCLOSE_DIFFTAP: i64 = 180;
+
+// ----------------------------------------------------------------------------
+// Deep n-well
+// ----------------------------------------------------------------------------
+
+/// Width (dnwell.2 in Magic's deck).
+pub const DNWELL_WIDTH: i64 = 3000;
+/// Spacing between deep n-wells (dnwell.3), kept by whoever places cells.
+pub const DNWELL_SPACE: i64 = 6300;
+/// Deep n-well to unrelated n-well (nwell.7), kept by whoever places cells.
+pub const DNWELL_TO_NWELL: i64 = 4500;
+/// N-well reach outside the deep n-well edge (nwell.5).
+pub const NWELL_ENCLOSE_DNWELL: i64 = 400;
+/// N-well reach inside the deep n-well edge, the deep n-well's enclosure of
+/// the n-well hole (nwell.6).
+pub const DNWELL_ENCLOSE_NWELL_HOLE: i64 = 1030;
 
 // ----------------------------------------------------------------------------
 // Implants and markers
