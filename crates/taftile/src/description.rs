@@ -83,19 +83,27 @@ pub enum Pattern {
     Rows(Vec<String>),
     Abba,
     Interdigitated,
+    CommonCentroid,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum RingKind {
     Substrate,
     Nwell,
+    /// p+ tap ring on the bulk net in deep n-well, inside an n-well ring and
+    /// an outer substrate ring.
+    Isolated,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq)]
 pub struct GuardRing {
     pub kind: RingKind,
     /// Tap width in nm.
     pub width: i64,
+    /// Net of the n-well ring of an isolated array.
+    pub well: Option<String>,
+    /// Net of the outer substrate ring of an isolated array.
+    pub substrate: Option<String>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -123,10 +131,60 @@ impl Description {
     pub fn device(&self, letter: char) -> Option<&Device> {
         self.devices.iter().find(|device| device.letter == letter)
     }
+
+    /// Nets of the n-well and substrate rings of an isolated array.
+    pub fn ring_nets(&self) -> Vec<&String> {
+        match &self.guard_ring {
+            Some(ring) => ring.well.iter().chain(ring.substrate.iter()).collect(),
+            None => Vec::new(),
+        }
+    }
+}
+
+/// A standalone guard ring around an empty opening, for enclosing placed
+/// cells.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RingDescription {
+    pub name: String,
+    pub file: PathBuf,
+    /// Substrate or Nwell.
+    pub kind: RingKind,
+    pub net: String,
+    /// Tap width in nm.
+    pub width: i64,
+    /// Opening inside every ring layer but hvi, width and height in nm.
+    pub opening: (i64, i64),
+}
+
+/// What one file under cells/ describes.
+#[derive(Clone, Debug, PartialEq)]
+pub enum CellDescription {
+    Array(Description),
+    Ring(RingDescription),
+}
+
+impl CellDescription {
+    pub fn name(&self) -> &str {
+        match self {
+            CellDescription::Array(description) => &description.name,
+            CellDescription::Ring(ring) => &ring.name,
+        }
+    }
+
+    pub fn file(&self) -> &Path {
+        match self {
+            CellDescription::Array(description) => &description.file,
+            CellDescription::Ring(ring) => &ring.file,
+        }
+    }
 }
 
 /// Smallest tap width that holds a contact with its enclosure (licon.5c).
 pub const MIN_RING_WIDTH: i64 = rules::LICON_SIZE + 2 * rules::DIFF_ENCLOSE_LICON_ONE;
+
+/// Least opening of a standalone ring, the n-well spacing (nwell.2a), which
+/// also clears the implant and tap spacings of a substrate ring.
+pub const MIN_RING_OPENING: i64 = rules::NWELL_SPACE;
 
 // ----------------------------------------------------------------------------
 // File format
@@ -185,20 +243,127 @@ struct RawRing {
     #[serde(rename = "type")]
     kind: String,
     width: f64,
+    well: Option<String>,
+    substrate: Option<String>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawRingCell {
+    ring: String,
+    net: String,
+    width: f64,
+    opening: Vec<f64>,
 }
 
 // ----------------------------------------------------------------------------
 // Reading
 // ----------------------------------------------------------------------------
 
-/// Read and check one description file.
+/// Read and check one array description file.
 pub fn load(path: &Path) -> Result<Description, DescriptionError> {
+    match load_cell(path)? {
+        CellDescription::Array(description) => Ok(description),
+        CellDescription::Ring(_) => Err(DescriptionError {
+            file: path.to_path_buf(),
+            key: "ring".to_string(),
+            message: "the file describes a standalone ring, not an array".to_string(),
+        }),
+    }
+}
+
+/// Read and check one description file of either kind. A file with a
+/// top-level `ring` key describes a standalone ring.
+pub fn load_cell(path: &Path) -> Result<CellDescription, DescriptionError> {
     let text = std::fs::read_to_string(path).map_err(|error| DescriptionError {
         file: path.to_path_buf(),
         key: String::new(),
         message: format!("cannot read the file: {error}"),
     })?;
-    parse(path, &text)
+    parse_cell(path, &text)
+}
+
+/// Check a description of either kind held in memory.
+pub fn parse_cell(path: &Path, text: &str) -> Result<CellDescription, DescriptionError> {
+    let is_ring = text
+        .parse::<toml::Table>()
+        .map(|table| table.contains_key("ring"))
+        .unwrap_or(false);
+    if is_ring {
+        parse_ring(path, text).map(CellDescription::Ring)
+    } else {
+        parse(path, text).map(CellDescription::Array)
+    }
+}
+
+/// Turn a TOML error into a description error naming the key and line.
+fn toml_error(path: &Path, text: &str, error: toml::de::Error) -> DescriptionError {
+    let message = error.message().to_string();
+    let table = error.span().and_then(|span| table_at(text, span.start));
+    let key = match (quoted_key(&message), table) {
+        (Some(key), Some(table)) => format!("{table}.{key}"),
+        (key, _) => key.unwrap_or_default(),
+    };
+    let place = error
+        .span()
+        .map(|span| format!(" (line {})", line_of(text, span.start)))
+        .unwrap_or_default();
+    DescriptionError { file: path.to_path_buf(), key, message: format!("{message}{place}") }
+}
+
+fn cell_name(path: &Path) -> Result<String, DescriptionError> {
+    path.file_stem()
+        .and_then(|stem| stem.to_str())
+        .filter(|stem| is_identifier(stem))
+        .map(str::to_string)
+        .ok_or_else(|| DescriptionError {
+            file: path.to_path_buf(),
+            key: String::new(),
+            message: "the file name is not a valid cell name".to_string(),
+        })
+}
+
+/// Check a standalone ring description held in memory.
+pub fn parse_ring(path: &Path, text: &str) -> Result<RingDescription, DescriptionError> {
+    let fail = |key: &str, message: String| DescriptionError {
+        file: path.to_path_buf(),
+        key: key.to_string(),
+        message,
+    };
+    let raw: RawRingCell = toml::from_str(text).map_err(|error| toml_error(path, text, error))?;
+    let name = cell_name(path)?;
+
+    let kind = match raw.ring.as_str() {
+        "substrate" => RingKind::Substrate,
+        "nwell" => RingKind::Nwell,
+        other => {
+            return Err(fail("ring", format!("unknown standalone ring `{other}`, expected substrate or nwell")))
+        }
+    };
+    if !is_identifier(&raw.net) {
+        return Err(fail("net", format!("`{}` is not a valid net name", raw.net)));
+    }
+    let width = length_nm(raw.width).map_err(|message| fail("width", message))?;
+    if width < MIN_RING_WIDTH {
+        return Err(fail("width", format!("{} um is below the least ring width {} um", um(width), um(MIN_RING_WIDTH))));
+    }
+    let [opening_width, opening_height] = raw.opening[..] else {
+        return Err(fail("opening", format!("{} values given, expected width and height", raw.opening.len())));
+    };
+    let opening_width = length_nm(opening_width).map_err(|message| fail("opening", message))?;
+    let opening_height = length_nm(opening_height).map_err(|message| fail("opening", message))?;
+    if opening_width.min(opening_height) < MIN_RING_OPENING {
+        return Err(fail(
+            "opening",
+            format!(
+                "{} um by {} um is below the least opening {} um",
+                um(opening_width),
+                um(opening_height),
+                um(MIN_RING_OPENING)
+            ),
+        ));
+    }
+    Ok(RingDescription { name, file: path.to_path_buf(), kind, net: raw.net, width, opening: (opening_width, opening_height) })
 }
 
 /// Check a description held in memory; `path` names it in errors and gives
@@ -210,26 +375,8 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
         message,
     };
 
-    let raw: RawDescription = toml::from_str(text).map_err(|error| {
-        let message = error.message().to_string();
-        let table = error.span().and_then(|span| table_at(text, span.start));
-        let key = match (quoted_key(&message), table) {
-            (Some(key), Some(table)) => format!("{table}.{key}"),
-            (key, _) => key.unwrap_or_default(),
-        };
-        let place = error
-            .span()
-            .map(|span| format!(" (line {})", line_of(text, span.start)))
-            .unwrap_or_default();
-        fail(&key, format!("{message}{place}"))
-    })?;
-
-    let name = path
-        .file_stem()
-        .and_then(|stem| stem.to_str())
-        .filter(|stem| is_identifier(stem))
-        .ok_or_else(|| fail("", "the file name is not a valid cell name".to_string()))?
-        .to_string();
+    let raw: RawDescription = toml::from_str(text).map_err(|error| toml_error(path, text, error))?;
+    let name = cell_name(path)?;
 
     // Unit device
     let kind = match raw.kind.as_str() {
@@ -303,9 +450,79 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
         });
     }
 
+    // Guard ring
+    let guard_ring = match &raw.guard_ring {
+        None => None,
+        Some(ring) => {
+            let ring_kind = match ring.kind.as_str() {
+                "substrate" => RingKind::Substrate,
+                "nwell" => RingKind::Nwell,
+                "isolated" => RingKind::Isolated,
+                other => {
+                    return Err(fail(
+                        "guard_ring.type",
+                        format!("unknown guard ring `{other}`, expected substrate, nwell or isolated"),
+                    ))
+                }
+            };
+            let fits = matches!(
+                (kind, ring_kind),
+                (DeviceKind::Nfet, RingKind::Substrate) | (DeviceKind::Nfet, RingKind::Isolated) | (DeviceKind::Pfet, RingKind::Nwell)
+            );
+            if !fits {
+                let expected = match kind {
+                    DeviceKind::Nfet => "substrate or isolated",
+                    DeviceKind::Pfet => "nwell",
+                };
+                return Err(fail(
+                    "guard_ring.type",
+                    format!("{} arrays take {expected} rings, not {}", kind.name(), ring_kind_name(ring_kind)),
+                ));
+            }
+            let width = length_nm(ring.width).map_err(|message| fail("guard_ring.width", message))?;
+            if width < MIN_RING_WIDTH {
+                return Err(fail(
+                    "guard_ring.width",
+                    format!("{} um is below the least ring width {} um", um(width), um(MIN_RING_WIDTH)),
+                ));
+            }
+
+            // Nets of the two outer rings of an isolated array
+            let mut ring_nets = Vec::new();
+            for (key, net) in [("well", &ring.well), ("substrate", &ring.substrate)] {
+                let key = format!("guard_ring.{key}");
+                match (ring_kind, net) {
+                    (RingKind::Isolated, None) => {
+                        return Err(fail(&key, "an isolated ring needs the net of this ring".to_string()))
+                    }
+                    (RingKind::Isolated, Some(net)) => {
+                        if !is_identifier(net) {
+                            return Err(fail(&key, format!("`{net}` is not a valid net name")));
+                        }
+                        if *net == raw.bulk || ring_nets.contains(net) {
+                            return Err(fail(&key, format!("`{net}` is already the net of another ring")));
+                        }
+                        ring_nets.push(net.clone());
+                    }
+                    (_, Some(_)) => {
+                        return Err(fail(&key, format!("only an isolated ring takes this key, not a {} ring", ring.kind)))
+                    }
+                    (_, None) => {}
+                }
+            }
+            Some(GuardRing { kind: ring_kind, width, well: ring.well.clone(), substrate: ring.substrate.clone() })
+        }
+    };
+    if kind == DeviceKind::Pfet && guard_ring.is_none() {
+        return Err(fail("guard_ring", "a pfet_g5v0d10v5 array needs an nwell ring to hold its well".to_string()));
+    }
+
     // Every net must be a port, and every port a net
     let mut nets = BTreeSet::new();
     nets.insert(raw.bulk.clone());
+    if let Some(ring) = &guard_ring {
+        nets.extend(ring.well.iter().chain(ring.substrate.iter()).cloned());
+    }
     for device in &devices {
         nets.insert(device.drain.clone());
         nets.insert(device.gate.clone());
@@ -318,7 +535,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
     }
     for port in &raw.ports {
         if !nets.contains(port) {
-            return Err(fail("ports", format!("port `{port}` is on no device and is not the bulk net")));
+            return Err(fail("ports", format!("port `{port}` is on no device and on no ring")));
         }
     }
 
@@ -336,19 +553,20 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
             let pattern = match keyword.as_str() {
                 "abba" => Pattern::Abba,
                 "interdigitated" => Pattern::Interdigitated,
-                "common_centroid" => {
-                    return Err(fail("pattern", "the common_centroid pattern is not built yet".to_string()))
-                }
+                "common_centroid" => Pattern::CommonCentroid,
                 other => {
                     return Err(fail(
                         "pattern",
-                        format!("unknown pattern `{other}`, expected abba, interdigitated or a list of rows"),
+                        format!(
+                            "unknown pattern `{other}`, expected abba, interdigitated, common_centroid or a list of rows"
+                        ),
                     ))
                 }
             };
-            let rows = raw.rows.unwrap_or(1);
-            if rows < 1 {
-                return Err(fail("rows", format!("{rows} rows, at least 1 is needed")));
+            let least = if pattern == Pattern::CommonCentroid { 2 } else { 1 };
+            let rows = raw.rows.unwrap_or(least);
+            if rows < least {
+                return Err(fail("rows", format!("{rows} rows, at least {least} are needed for this pattern")));
             }
             (pattern, rows as usize)
         }
@@ -363,44 +581,6 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
             (Pattern::Rows(rows), count)
         }
     };
-
-    // Guard ring
-    let guard_ring = match &raw.guard_ring {
-        None => None,
-        Some(ring) => {
-            let ring_kind = match ring.kind.as_str() {
-                "substrate" => RingKind::Substrate,
-                "nwell" => RingKind::Nwell,
-                other => {
-                    return Err(fail(
-                        "guard_ring.type",
-                        format!("unknown guard ring `{other}`, expected substrate or nwell"),
-                    ))
-                }
-            };
-            let expected = match kind {
-                DeviceKind::Nfet => RingKind::Substrate,
-                DeviceKind::Pfet => RingKind::Nwell,
-            };
-            if ring_kind != expected {
-                return Err(fail(
-                    "guard_ring.type",
-                    format!("{} arrays take {} rings", kind.name(), ring_kind_name(expected)),
-                ));
-            }
-            let width = length_nm(ring.width).map_err(|message| fail("guard_ring.width", message))?;
-            if width < MIN_RING_WIDTH {
-                return Err(fail(
-                    "guard_ring.width",
-                    format!("{} um is below the least ring width {} um", um(width), um(MIN_RING_WIDTH)),
-                ));
-            }
-            Some(GuardRing { kind: ring_kind, width })
-        }
-    };
-    if kind == DeviceKind::Pfet && guard_ring.is_none() {
-        return Err(fail("guard_ring", "a pfet_g5v0d10v5 array needs an nwell ring to hold its well".to_string()));
-    }
 
     let description = Description {
         name,
@@ -428,10 +608,11 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
 // Helpers
 // ----------------------------------------------------------------------------
 
-fn ring_kind_name(kind: RingKind) -> &'static str {
+pub fn ring_kind_name(kind: RingKind) -> &'static str {
     match kind {
         RingKind::Substrate => "substrate",
         RingKind::Nwell => "nwell",
+        RingKind::Isolated => "isolated",
     }
 }
 

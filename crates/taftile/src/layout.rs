@@ -4,7 +4,7 @@
 
 use std::collections::BTreeMap;
 
-use crate::description::{Description, DeviceKind, RingKind};
+use crate::description::{Description, DeviceKind, GuardRing, RingDescription, RingKind};
 use crate::geometry::{Drawing, Rect};
 use crate::pattern::{expand, Slot};
 use crate::rules::*;
@@ -52,6 +52,12 @@ const _: () = {
     assert!(crate::description::MIN_RING_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON);
     assert!(crate::description::MIN_RING_WIDTH >= VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1);
     assert!(MV_DIFF_SPACE + 2 * DIFF_ENCLOSE_LICON_ONE >= MCON_SPACE);
+    assert!(HVI_ENCLOSE >= HVI_ENCLOSE_DIFFTAP);
+    assert!(HV_NWELL_TO_PTAP + NWELL_ENCLOSE_MV_NTAP >= MV_NTAP_TO_PTAP);
+    assert!(HV_NWELL_TO_PTAP >= PTAP_TO_NWELL);
+    assert!(DNWELL_ENCLOSE_NWELL_HOLE + NWELL_ENCLOSE_DNWELL >= NWELL_WIDTH);
+    assert!(HV_NWELL_TO_PTAP + DNWELL_ENCLOSE_NWELL_HOLE > IMPLANT_ENCLOSE);
+    assert!(MV_NDIFF_TO_PTAP + HV_NWELL_TO_PTAP >= HV_NDIFF_TO_NWELL);
 };
 
 /// Positions of cuts of `size` at `pitch`, centred in the span [start, end].
@@ -240,7 +246,7 @@ pub fn draw(description: &Description) -> Cell {
     // Guard ring, clear of the diffusion, poly, tracks and local interconnect
     let content = drawing.bounds().expect("at least one unit");
     let mut outer = content.grow(HVI_ENCLOSE);
-    if let Some(ring) = description.guard_ring {
+    if let Some(ring) = &description.guard_ring {
         let li_box = drawing.bounds_on(LI).expect("at least one unit");
         let track_box = drawing.bounds_on(MET1).expect("at least one track");
         let inner = diff_box
@@ -260,18 +266,17 @@ pub fn draw(description: &Description) -> Cell {
                 );
             }
         }
-        net_tracks
-            .entry(description.bulk.clone())
-            .or_default()
-            .push(snap_down(inner.y1 + ring.width / 2));
+        net_tracks.entry(description.bulk.clone()).or_default().push(top_side(inner, ring.width));
 
         outer = match ring.kind {
             RingKind::Substrate => ring_outer.grow(HVI_ENCLOSE),
-            RingKind::Nwell => ring_outer.grow(NWELL_ENCLOSE_MV_NTAP.max(NWELL_ENCLOSE_MV_PDIFF)),
+            RingKind::Nwell => {
+                let well = ring_outer.grow(NWELL_ENCLOSE_MV_NTAP.max(NWELL_ENCLOSE_MV_PDIFF));
+                drawing.add(NWELL, well);
+                well
+            }
+            RingKind::Isolated => draw_isolation(&mut drawing, ring_outer, ring, &mut net_tracks),
         };
-        if ring.kind == RingKind::Nwell {
-            drawing.add(NWELL, outer);
-        }
     }
     drawing.add(HVI, outer);
     drawing.add(PR_BOUNDARY, outer);
@@ -309,6 +314,88 @@ pub fn draw(description: &Description) -> Cell {
         boundary: shift(outer, dx, dy),
         gates,
     }
+}
+
+/// Centre line of the top side of a ring drawn around `inner`.
+fn top_side(inner: Rect, width: i64) -> i64 {
+    snap_down(inner.y1 + width / 2)
+}
+
+/// Draw the n-well ring over the deep n-well edge and the outer substrate
+/// ring around the p+ ring of an isolated array, whose outer edge is
+/// `ptap_outer`. Returns the outer edge of the cell.
+fn draw_isolation(
+    drawing: &mut Drawing,
+    ptap_outer: Rect,
+    ring: &GuardRing,
+    net_tracks: &mut BTreeMap<String, Vec<i64>>,
+) -> Rect {
+    let well = ring.well.as_ref().expect("isolated rings name their well net");
+    let substrate = ring.substrate.as_ref().expect("isolated rings name their substrate net");
+
+    // N-well ring with its n+ tap, reaching both sides of the deep n-well edge
+    let well_inner = ptap_outer.grow(HV_NWELL_TO_PTAP);
+    let ntap_inner = well_inner.grow(NWELL_ENCLOSE_MV_NTAP);
+    let ntap_outer = draw_ring(drawing, ntap_inner, ring.width, NSDM);
+    let dnwell = well_inner.grow(DNWELL_ENCLOSE_NWELL_HOLE);
+    let well_outer = ntap_outer.grow(NWELL_ENCLOSE_MV_NTAP).union(&dnwell.grow(NWELL_ENCLOSE_DNWELL));
+    draw_annulus(drawing, NWELL, well_inner, well_outer);
+    drawing.add(DNWELL, dnwell);
+    net_tracks.entry(well.clone()).or_default().push(top_side(ntap_inner, ring.width));
+
+    // Outer substrate ring
+    let outer_inner = well_outer.grow(HV_NWELL_TO_PTAP);
+    let outer_ring = draw_ring(drawing, outer_inner, ring.width, PSDM);
+    net_tracks.entry(substrate.clone()).or_default().push(top_side(outer_inner, ring.width));
+    outer_ring.grow(HVI_ENCLOSE)
+}
+
+/// Four rectangles on `layer` covering `outer` but not `inner`.
+fn draw_annulus(drawing: &mut Drawing, layer: Layer, inner: Rect, outer: Rect) {
+    drawing.add(layer, Rect::new(outer.x0, outer.y0, outer.x1, inner.y0));
+    drawing.add(layer, Rect::new(outer.x0, inner.y1, outer.x1, outer.y1));
+    drawing.add(layer, Rect::new(outer.x0, inner.y0, inner.x0, inner.y1));
+    drawing.add(layer, Rect::new(inner.x1, inner.y0, outer.x1, inner.y1));
+}
+
+// ----------------------------------------------------------------------------
+// Standalone ring
+// ----------------------------------------------------------------------------
+
+/// A closed ring around an empty opening with its lower-left corner at the
+/// origin. HVI covers the whole cell, opening included, so that the cells
+/// placed inside meet no hvi spacing.
+pub fn draw_ring_cell(ring: &RingDescription) -> Cell {
+    let mut drawing = Drawing::default();
+    let (width, height) = ring.opening;
+    let opening = Rect::new(0, 0, width, height);
+    let (tap_inner, implant, margin) = match ring.kind {
+        RingKind::Nwell => (opening.grow(NWELL_ENCLOSE_MV_NTAP), NSDM, NWELL_ENCLOSE_MV_NTAP),
+        RingKind::Substrate | RingKind::Isolated => (opening.grow(IMPLANT_ENCLOSE), PSDM, HVI_ENCLOSE),
+    };
+    let outer = draw_ring(&mut drawing, tap_inner, ring.width, implant).grow(margin);
+    if ring.kind == RingKind::Nwell {
+        draw_annulus(&mut drawing, NWELL, opening, outer);
+    }
+    drawing.add(HVI, outer);
+    drawing.add(PR_BOUNDARY, outer);
+
+    // Metal 2 pin from the top side to the cell edge
+    let y = top_side(tap_inner, ring.width);
+    let x = snap_down((opening.x0 + opening.x1 - STRAP_WIDTH) / 2);
+    let strap = Rect::new(x, y - VIA1_SIZE / 2 - MET2_ENCLOSE_VIA1_ONE, x + STRAP_WIDTH, outer.y1);
+    drawing.add(MET2, strap);
+    drawing.add(VIA1, Rect::centred(x + STRAP_WIDTH / 2, y, VIA1_SIZE, VIA1_SIZE));
+    drawing.pin(&ring.net, strap);
+
+    let (dx, dy) = (-outer.x0, -outer.y0);
+    for shape in &mut drawing.shapes {
+        shape.rect = shift(shape.rect, dx, dy);
+    }
+    for pin in &mut drawing.pins {
+        pin.rect = shift(pin.rect, dx, dy);
+    }
+    Cell { name: ring.name.clone(), drawing, boundary: shift(outer, dx, dy), gates: Vec::new() }
 }
 
 fn shift(rect: Rect, dx: i64, dy: i64) -> Rect {

@@ -9,7 +9,7 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::description::Description;
+use crate::description::{CellDescription, DeviceKind, RingKind};
 use crate::geometry::Rect;
 use crate::layout::Cell;
 
@@ -35,26 +35,54 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
+/// Port names in order, each with its LEF use: the substrate ring and the
+/// bulk of an n array are ground, the n-well rings and the bulk of a p array
+/// power, the rest analog.
+pub fn pin_uses(description: &CellDescription) -> Vec<(String, LefPinUse)> {
+    match description {
+        CellDescription::Ring(ring) => {
+            let usage = if ring.kind == RingKind::Nwell { LefPinUse::Power } else { LefPinUse::Ground };
+            vec![(ring.net.clone(), usage)]
+        }
+        CellDescription::Array(array) => {
+            let ring = array.guard_ring.as_ref();
+            array
+                .ports
+                .iter()
+                .map(|port| {
+                    let isolated = ring.is_some_and(|ring| ring.kind == RingKind::Isolated);
+                    let usage = if ring.is_some_and(|ring| ring.well.as_ref() == Some(port)) {
+                        LefPinUse::Power
+                    } else if ring.is_some_and(|ring| ring.substrate.as_ref() == Some(port)) {
+                        LefPinUse::Ground
+                    } else if *port == array.bulk && !isolated {
+                        match array.kind {
+                            DeviceKind::Nfet => LefPinUse::Ground,
+                            DeviceKind::Pfet => LefPinUse::Power,
+                        }
+                    } else {
+                        LefPinUse::Analog
+                    };
+                    (port.clone(), usage)
+                })
+                .collect()
+        }
+    }
+}
+
 /// A block abstract: every port a pin on met2, the rest of the metal under OBS.
-pub fn library(cell: &Cell, description: &Description) -> LefLibrary {
+pub fn library(cell: &Cell, description: &CellDescription) -> LefLibrary {
     let mut block = LefMacro::new(cell.name.clone());
     block.class = Some(LefMacroClass::Block { tp: None });
     block.origin = Some(LefPoint::new(decimal(0), decimal(0)));
     block.size = Some((decimal(cell.boundary.width()), decimal(cell.boundary.height())));
 
-    for port in &description.ports {
-        let shapes: Vec<Rect> = cell.drawing.pins.iter().filter(|pin| &pin.net == port).map(|pin| pin.rect).collect();
+    for (port, usage) in pin_uses(description) {
+        let shapes: Vec<Rect> = cell.drawing.pins.iter().filter(|pin| pin.net == port).map(|pin| pin.rect).collect();
         let mut pin = LefPin::default();
-        pin.name = port.clone();
+        pin.name = port;
         pin.direction = Some(LefPinDirection::Inout);
-        pin.use_ = Some(if *port == description.bulk {
-            match description.kind {
-                crate::description::DeviceKind::Nfet => LefPinUse::Ground,
-                crate::description::DeviceKind::Pfet => LefPinUse::Power,
-            }
-        } else {
-            LefPinUse::Analog
-        });
+        pin.use_ = Some(usage);
         pin.ports.push(LefPort { class: None, layers: vec![layer("met2", &shapes)] });
         block.pins.push(pin);
     }
@@ -77,7 +105,7 @@ pub fn library(cell: &Cell, description: &Description) -> LefLibrary {
 /// LEF text of the cell. lef21 0.2 ends the MACRO line with a semicolon,
 /// which the LEF grammar does not allow and lef21's own reader refuses, so
 /// that one line is rewritten.
-pub fn text(cell: &Cell, description: &Description) -> Result<String, String> {
+pub fn text(cell: &Cell, description: &CellDescription) -> Result<String, String> {
     let text = library(cell, description)
         .to_string()
         .map_err(|error| format!("cannot write LEF of {}: {error:?}", cell.name))?;
@@ -90,7 +118,7 @@ pub fn text(cell: &Cell, description: &Description) -> Result<String, String> {
         + "\n")
 }
 
-pub fn write(cell: &Cell, description: &Description, path: &Path) -> Result<(), String> {
+pub fn write(cell: &Cell, description: &CellDescription, path: &Path) -> Result<(), String> {
     let text = text(cell, description)?;
     std::fs::write(path, text).map_err(|error| format!("{}: cannot write LEF: {error}", path.display()))
 }

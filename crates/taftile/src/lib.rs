@@ -19,18 +19,18 @@ pub fn build(files: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
     let mut descriptions = Vec::new();
     let mut errors = Vec::new();
     for file in files {
-        match description::load(file) {
+        match description::load_cell(file) {
             Ok(description) => descriptions.push(description),
             Err(error) => errors.push(error.to_string()),
         }
     }
     let mut names = std::collections::BTreeMap::new();
     for description in &descriptions {
-        if let Some(other) = names.insert(description.name.clone(), description.file.clone()) {
+        if let Some(other) = names.insert(description.name().to_string(), description.file().to_path_buf()) {
             errors.push(format!(
                 "{}: cell name `{}` is also given by {}",
-                description.file.display(),
-                description.name,
+                description.file().display(),
+                description.name(),
                 other.display()
             ));
         }
@@ -42,10 +42,13 @@ pub fn build(files: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
     std::fs::create_dir_all(out).map_err(|error| format!("{}: {error}", out.display()))?;
     let mut written = Vec::new();
     for description in &descriptions {
-        let cell = layout::draw(description);
-        let base = out.join(&description.name);
+        let (cell, subcircuit) = match description {
+            description::CellDescription::Array(array) => (layout::draw(array), netlist::write(array)),
+            description::CellDescription::Ring(ring) => (layout::draw_ring_cell(ring), netlist::write_ring(ring)),
+        };
+        let base = out.join(description.name());
         let spice = base.with_extension("spice");
-        std::fs::write(&spice, netlist::write(description)).map_err(|error| format!("{}: {error}", spice.display()))?;
+        std::fs::write(&spice, subcircuit).map_err(|error| format!("{}: {error}", spice.display()))?;
         let gds_path = base.with_extension("gds");
         gds::write(&cell, &gds_path)?;
         let lef_path = base.with_extension("lef");

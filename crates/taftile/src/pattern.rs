@@ -26,6 +26,7 @@ pub fn expand(description: &Description) -> Result<Vec<Vec<Slot>>, PatternError>
         Pattern::Rows(rows) => explicit(description, rows)?,
         Pattern::Abba => abba(description)?,
         Pattern::Interdigitated => interdigitated(description)?,
+        Pattern::CommonCentroid => common_centroid(description)?,
     };
 
     let mut rows: Vec<Vec<Slot>> = core
@@ -163,6 +164,80 @@ fn interdigitated(description: &Description) -> Result<Vec<Vec<char>>, PatternEr
     }
     row.extend(half.iter().rev());
     Ok(vec![row; description.rows])
+}
+
+/// Two or more devices over two or more rows with every gate centroid on the
+/// centre of the array. Where each device divides evenly over the rows, every
+/// row reads the same from both ends and the order moves on by one device
+/// from row to row (ABBA over BAAB). Otherwise the array is point-symmetric
+/// about its centre.
+fn common_centroid(description: &Description) -> Result<Vec<Vec<char>>, PatternError> {
+    if description.devices.len() < 2 {
+        return Err(error("pattern", "common_centroid takes two or more devices".to_string()));
+    }
+    let rows = description.rows;
+    let total: usize = description.devices.iter().map(|device| device.units).sum();
+    if total % rows != 0 {
+        return Err(error("rows", format!("{total} units do not fill {rows} rows of equal length")));
+    }
+    if let Some(mirrored) = mirrored_rows(description) {
+        return Ok(mirrored);
+    }
+
+    // Point symmetry: unit i and unit total - 1 - i belong to one device
+    let odd: Vec<char> = description
+        .devices
+        .iter()
+        .filter(|device| device.units % 2 == 1)
+        .map(|device| device.letter)
+        .collect();
+    if odd.len() > 1 {
+        let names: Vec<String> = odd.iter().map(|letter| letter.to_string()).collect();
+        return Err(error(
+            "pattern",
+            format!(
+                "devices {} each have an odd number of units, and only one device can hold the centre of a common centroid array",
+                names.join(" and ")
+            ),
+        ));
+    }
+    let halves: Vec<(char, usize)> = description.devices.iter().map(|device| (device.letter, device.units / 2)).collect();
+    let half = spread(&halves);
+    let mut flat = half.clone();
+    flat.extend(odd.first());
+    flat.extend(half.iter().rev());
+    let columns = total / rows;
+    Ok(flat.chunks(columns).map(<[char]>::to_vec).collect())
+}
+
+/// Rows that each hold an equal share of every device and read the same from
+/// both ends, or None when the counts do not split that way.
+fn mirrored_rows(description: &Description) -> Option<Vec<Vec<char>>> {
+    let rows = description.rows;
+    if description.devices.iter().any(|device| device.units % rows != 0) {
+        return None;
+    }
+    let shares: Vec<(char, usize)> = description.devices.iter().map(|device| (device.letter, device.units / rows)).collect();
+    let odd: Vec<char> = shares.iter().filter(|(_, share)| share % 2 == 1).map(|(letter, _)| *letter).collect();
+    if odd.len() > 1 {
+        return None;
+    }
+    let half = spread(&shares.iter().map(|(letter, share)| (*letter, share / 2)).collect::<Vec<_>>());
+    if half.is_empty() {
+        return None;
+    }
+    Some(
+        (0..rows)
+            .map(|row| {
+                let mut left = half.clone();
+                left.rotate_left(row % half.len());
+                let mut full = left.clone();
+                full.extend(odd.first());
+                full.extend(left.iter().rev());
+                full
+            })
+            .collect(),
+    )
 }
 
 /// Interleave the counts as evenly as possible, always taking the letter that

@@ -67,6 +67,8 @@ pub const DIFF_PAST_GATE: i64 = 250;
 pub const NWELL_ENCLOSE_MV_PDIFF: i64 = 330;
 /// N-well overlap of MV n-tap (diff/tap.19).
 pub const NWELL_ENCLOSE_MV_NTAP: i64 = 330;
+/// P-tap to n-well spacing (diff/tap.11).
+pub const PTAP_TO_NWELL: i64 = 130;
 /// MV n-tap in n-well to p-tap spacing (Magic's diff/tap.20 + diff/tap.17,19).
 pub const MV_NTAP_TO_PTAP: i64 = 760;
 /// High-voltage n-well to p-tap spacing (hvdifftap.20, not run by the
@@ -77,6 +79,15 @@ pub const HV_NDIFF_TO_NWELL: i64 = 430;
 /// HVI enclosure of diffusion and tap (hvdifftap.22, not run by the
 /// sign-off decks).
 pub const HVI_ENCLOSE_DIFFTAP: i64 = 180;
+
+// ----------------------------------------------------------------------------
+// Wells
+// ----------------------------------------------------------------------------
+
+/// N-well width (nwell.1).
+pub const NWELL_WIDTH: i64 = 840;
+/// N-well spacing (nwell.2a).
+pub const NWELL_SPACE: i64 = 1270;
 
 // ----------------------------------------------------------------------------
 // Deep n-well
