@@ -7,6 +7,7 @@ pub mod gds;
 pub mod geometry;
 pub mod layout;
 pub mod lef;
+pub mod measure;
 pub mod netlist;
 pub mod pattern;
 pub mod rules;
