@@ -177,6 +177,14 @@ impl CellDescription {
             CellDescription::Ring(ring) => &ring.file,
         }
     }
+
+    /// Subcircuit port order.
+    pub fn ports(&self) -> Vec<String> {
+        match self {
+            CellDescription::Array(description) => description.ports.clone(),
+            CellDescription::Ring(ring) => vec![ring.net.clone()],
+        }
+    }
 }
 
 /// Smallest tap width that holds a contact with its enclosure (licon.5c).
@@ -300,7 +308,8 @@ pub fn parse_cell(path: &Path, text: &str) -> Result<CellDescription, Descriptio
 fn toml_error(path: &Path, text: &str, error: toml::de::Error) -> DescriptionError {
     let message = error.message().to_string();
     let table = error.span().and_then(|span| table_at(text, span.start));
-    let key = match (quoted_key(&message), table) {
+    let named = quoted_key(&message).or_else(|| error.span().and_then(|span| key_at(text, span.start)));
+    let key = match (named, table) {
         (Some(key), Some(table)) => format!("{table}.{key}"),
         (key, _) => key.unwrap_or_default(),
     };
@@ -658,6 +667,16 @@ fn table_at(text: &str, offset: usize) -> Option<String> {
         .find(|line| line.starts_with('[') && !line.starts_with("[["))
         .map(|line| line.trim_start_matches('[').split(']').next().unwrap_or("").trim().to_string())
         .filter(|name| !name.is_empty())
+}
+
+/// Key of the `key = value` line that holds the byte offset, if any.
+fn key_at(text: &str, offset: usize) -> Option<String> {
+    let offset = offset.min(text.len());
+    let start = text[..offset].rfind('\n').map_or(0, |index| index + 1);
+    let end = text[offset..].find('\n').map_or(text.len(), |index| offset + index);
+    let (key, _) = text[start..end].split_once('=')?;
+    let key = key.trim();
+    is_identifier(key).then(|| key.to_string())
 }
 
 fn line_of(text: &str, offset: usize) -> usize {

@@ -157,6 +157,162 @@ fn substrate_ring_on_pfet() {
 }
 
 // ----------------------------------------------------------------------------
+// Isolated ring
+// ----------------------------------------------------------------------------
+
+#[test]
+fn isolated_ring_loads() {
+    let ring = loads("isolated_good.toml").guard_ring.expect("ring is described");
+    assert_eq!(ring.kind, description::RingKind::Isolated);
+    assert_eq!((ring.well.as_deref(), ring.substrate.as_deref()), (Some("VDD"), Some("VSS")));
+}
+
+#[test]
+fn isolated_ring_on_pfet() {
+    let text = fails("isolated_on_pfet.toml", "guard_ring.type");
+    assert!(text.contains("isolated"), "{text}");
+}
+
+#[test]
+fn isolated_ring_without_well_net() {
+    fails("isolated_no_well.toml", "guard_ring.well");
+}
+
+#[test]
+fn isolated_ring_without_substrate_net() {
+    fails("isolated_no_substrate.toml", "guard_ring.substrate");
+}
+
+#[test]
+fn isolated_ring_garbled_net() {
+    fails("isolated_garbled_net.toml", "guard_ring.well");
+}
+
+#[test]
+fn isolated_ring_one_net_twice() {
+    fails("isolated_same_net.toml", "guard_ring.substrate");
+}
+
+#[test]
+fn isolated_ring_bulk_on_well() {
+    fails("isolated_bulk_as_well.toml", "guard_ring.well");
+}
+
+#[test]
+fn isolated_ring_net_not_a_port() {
+    let text = fails("isolated_net_not_port.toml", "ports");
+    assert!(text.contains("VSS"), "{text}");
+}
+
+#[test]
+fn well_net_on_substrate_ring() {
+    fails("well_on_substrate_ring.toml", "guard_ring.well");
+}
+
+// ----------------------------------------------------------------------------
+// Common centroid counts
+// ----------------------------------------------------------------------------
+
+#[test]
+fn common_centroid_one_row() {
+    fails("cc_one_row.toml", "rows");
+}
+
+#[test]
+fn common_centroid_two_odd_counts() {
+    let text = fails("cc_two_odd.toml", "pattern");
+    assert!(text.contains("A and B"), "{text}");
+}
+
+#[test]
+fn common_centroid_uneven_rows() {
+    fails("cc_uneven_rows.toml", "rows");
+}
+
+#[test]
+fn common_centroid_one_device() {
+    fails("cc_one_device.toml", "pattern");
+}
+
+#[test]
+fn common_centroid_default_rows() {
+    assert_eq!(loads("cc_default_rows.toml").rows, 2);
+}
+
+// ----------------------------------------------------------------------------
+// Standalone rings
+// ----------------------------------------------------------------------------
+
+fn ring_loads(name: &str) -> description::RingDescription {
+    match description::load_cell(&case(name)) {
+        Ok(description::CellDescription::Ring(ring)) => ring,
+        other => panic!("{name} must load as a ring: {other:?}"),
+    }
+}
+
+/// Like `fails`, through the reader of either kind of description.
+fn ring_fails(name: &str, key: &str) {
+    let path = case(name);
+    let text = match description::load_cell(&path) {
+        Ok(_) => panic!("{name} loaded, but it must fail on `{key}`"),
+        Err(error) => error.to_string(),
+    };
+    assert!(text.contains(&path.display().to_string()), "{name}: the message does not name the file: {text}");
+    assert!(text.contains(&format!("`{key}`")), "{name}: the message does not name `{key}`: {text}");
+}
+
+#[test]
+fn ring_cell_loads() {
+    let ring = ring_loads("ring_good.toml");
+    assert_eq!((ring.kind, ring.net.as_str(), ring.width, ring.opening), (description::RingKind::Substrate, "VSS", 340, (20000, 10000)));
+}
+
+#[test]
+fn ring_cell_is_not_an_array() {
+    fails("ring_good.toml", "ring");
+}
+
+#[test]
+fn ring_cell_unknown_type() {
+    ring_fails("ring_unknown_type.toml", "ring");
+}
+
+#[test]
+fn ring_cell_opening_count() {
+    ring_fails("ring_opening_count.toml", "opening");
+}
+
+#[test]
+fn ring_cell_opening_below_minimum() {
+    ring_fails("ring_opening_below_min.toml", "opening");
+}
+
+#[test]
+fn ring_cell_opening_at_minimum() {
+    assert_eq!(ring_loads("ring_opening_at_min.toml").opening, (1270, 10000));
+}
+
+#[test]
+fn ring_cell_garbled_width() {
+    ring_fails("ring_garbled_width.toml", "width");
+}
+
+#[test]
+fn ring_cell_width_below_minimum() {
+    ring_fails("ring_width_below_min.toml", "width");
+}
+
+#[test]
+fn ring_cell_unknown_key() {
+    ring_fails("ring_unknown_key.toml", "colour");
+}
+
+#[test]
+fn ring_cell_without_net() {
+    ring_fails("ring_no_net.toml", "net");
+}
+
+// ----------------------------------------------------------------------------
 // Build writes nothing on a fault
 // ----------------------------------------------------------------------------
 

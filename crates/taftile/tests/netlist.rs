@@ -4,24 +4,34 @@
 
 use std::path::Path;
 
-use taftile::description::{self, Description, DeviceKind};
+use taftile::description::{self, CellDescription, Description, DeviceKind};
 use taftile::pattern::{self, Slot};
 
-const CELLS: [&str; 3] = [
-    concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/nmirror_abba.toml"),
-    concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/pmirror_abba.toml"),
-    concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/nmirror_1to2.toml"),
-];
-
+/// Every array description under cells/, with its subcircuit.
 fn cells() -> Vec<(Description, String)> {
-    CELLS
+    let folder = concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells");
+    let mut files: Vec<_> = std::fs::read_dir(folder)
+        .expect("cells folder")
+        .map(|entry| entry.expect("folder entry").path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "toml"))
+        .collect();
+    files.sort();
+    let arrays: Vec<(Description, String)> = files
         .iter()
-        .map(|file| {
-            let description = description::load(Path::new(file)).unwrap_or_else(|error| panic!("{error}"));
-            let text = taftile::netlist::write(&description);
-            (description, text)
+        .filter_map(|file| match description::load_cell(file).unwrap_or_else(|error| panic!("{error}")) {
+            CellDescription::Array(description) => {
+                let text = taftile::netlist::write(&description);
+                Some((description, text))
+            }
+            CellDescription::Ring(_) => None,
         })
-        .collect()
+        .collect();
+    assert!(arrays.len() >= 10, "only {} arrays under cells/", arrays.len());
+    arrays
+}
+
+fn cell(name: &str) -> (Description, String) {
+    cells().into_iter().find(|(description, _)| description.name == name).unwrap_or_else(|| panic!("no cell {name}"))
 }
 
 fn instances(text: &str) -> Vec<Vec<&str>> {
@@ -129,4 +139,78 @@ fn width_spans_every_finger() {
             assert_eq!(value("nf"), description.fingers as f64, "{}: {fields:?}", description.name);
         }
     }
+}
+
+// ----------------------------------------------------------------------------
+// Primitive connections
+// ----------------------------------------------------------------------------
+
+/// (drain, gate, source, bulk) of every unit of one device.
+fn terminals<'a>(text: &'a str, letter: char) -> Vec<[&'a str; 4]> {
+    instances(text)
+        .into_iter()
+        .filter(|fields| fields[0].strip_prefix('X').and_then(|name| name.strip_prefix(letter)).is_some_and(|rest| rest.parse::<usize>().is_ok()))
+        .map(|fields| [fields[1], fields[2], fields[3], fields[4]])
+        .collect()
+}
+
+#[test]
+fn diode_quad_connections() {
+    let (_, text) = cell("diode_quad");
+    let expected = [
+        ('A', ["C", "C", "IN", "VSS"]),
+        ('B', ["IP", "IP", "C", "VSS"]),
+        ('C', ["B", "B", "IP", "VSS"]),
+        ('D', ["IN", "IN", "B", "VSS"]),
+    ];
+    for (letter, nets) in expected {
+        let units = terminals(&text, letter);
+        assert_eq!(units.len(), 2, "M{} of the quad", letter as u8 - b'A' + 1);
+        for unit in units {
+            assert_eq!(unit, nets, "M{} of the quad", letter as u8 - b'A' + 1);
+        }
+    }
+}
+
+#[test]
+fn capacitor_plates() {
+    let (description, text) = cell("mos_cap");
+    let units = terminals(&text, 'A');
+    assert_eq!(units.len(), 8);
+    for unit in units {
+        assert_eq!(unit, ["VSS", "TOP", "VSS", "VSS"]);
+    }
+    assert_eq!((description.w, description.l), (5000, 4000));
+}
+
+#[test]
+fn mos_resistor_in_isolated_well() {
+    let (description, text) = cell("mos_resistor");
+    assert_eq!(terminals(&text, 'A'), vec![["VO", "VA", "IN", "VREF"]; 4]);
+    assert_eq!(terminals(&text, 'B'), vec![["VO", "VB", "IP", "VREF"]; 4]);
+    let ring = description.guard_ring.expect("isolated ring");
+    assert_eq!((ring.well.as_deref(), ring.substrate.as_deref()), (Some("VDD"), Some("VSS")));
+}
+
+#[test]
+fn mode_switch_halves() {
+    let (_, n_text) = cell("mode_switch_n");
+    assert_eq!(terminals(&n_text, 'A'), vec![["B", "MODE", "IIN", "VSS"]; 2]);
+    assert_eq!(terminals(&n_text, 'B'), vec![["C", "MODEB", "IIN", "VSS"]; 2]);
+    assert_eq!(terminals(&n_text, 'C'), vec![["MODEB", "MODE", "VSS", "VSS"]; 1]);
+    let (_, p_text) = cell("mode_switch_p");
+    assert_eq!(terminals(&p_text, 'A'), vec![["B", "MODEB", "IIN", "VDD"]; 2]);
+    assert_eq!(terminals(&p_text, 'B'), vec![["C", "MODE", "IIN", "VDD"]; 2]);
+    assert_eq!(terminals(&p_text, 'C'), vec![["MODEB", "MODE", "VDD", "VDD"]; 1]);
+}
+
+#[test]
+fn ring_cell_holds_no_device() {
+    let file = concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/ring_nwell.toml");
+    let CellDescription::Ring(ring) = description::load_cell(Path::new(file)).unwrap_or_else(|error| panic!("{error}")) else {
+        panic!("ring_nwell is not a ring");
+    };
+    let text = taftile::netlist::write_ring(&ring);
+    assert!(instances(&text).is_empty(), "{text}");
+    assert!(text.contains(".subckt ring_nwell VDD\n"), "{text}");
 }

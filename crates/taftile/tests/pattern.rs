@@ -117,6 +117,74 @@ fn interdigitated_two_odd_counts() {
 }
 
 // ----------------------------------------------------------------------------
+// Common centroid
+// ----------------------------------------------------------------------------
+
+/// Mean (column, row) of each letter over the whole array.
+fn array_centroids(rows: &[String]) -> BTreeMap<char, (f64, f64)> {
+    let mut sums: BTreeMap<char, (f64, f64, f64)> = BTreeMap::new();
+    for (row_index, row) in rows.iter().enumerate() {
+        for (column, letter) in row.chars().enumerate() {
+            let entry = sums.entry(letter).or_default();
+            entry.0 += column as f64;
+            entry.1 += row_index as f64;
+            entry.2 += 1.0;
+        }
+    }
+    sums.into_iter().map(|(letter, (x, y, count))| (letter, (x / count, y / count))).collect()
+}
+
+/// Every device's centroid on the centre of the array, and every unit placed.
+fn centroids_coincide(devices: &[(char, usize)], rows_line: &str) -> Vec<String> {
+    let rows = rows(&array("common_centroid", devices, rows_line));
+    let centre = array_centroids(&rows);
+    let width = rows[0].len() as f64;
+    for (letter, units) in devices {
+        let placed: usize = rows.iter().map(|row| row.chars().filter(|c| c == letter).count()).sum();
+        assert_eq!(placed, *units, "{letter} in {rows:?}");
+        let (x, y) = centre[letter];
+        assert_eq!((x, y), ((width - 1.0) / 2.0, (rows.len() as f64 - 1.0) / 2.0), "{letter} in {rows:?}");
+    }
+    rows
+}
+
+#[test]
+fn common_centroid_abba_over_baab() {
+    assert_eq!(centroids_coincide(&[('A', 4), ('B', 4)], "rows = 2"), ["ABBA", "BAAB"]);
+}
+
+#[test]
+fn common_centroid_unequal_counts_both_orders() {
+    assert_eq!(centroids_coincide(&[('A', 2), ('B', 6)], "rows = 2"), ["BABB", "BBAB"]);
+    assert_eq!(centroids_coincide(&[('A', 6), ('B', 2)], "rows = 2"), ["AABA", "ABAA"]);
+}
+
+#[test]
+fn common_centroid_three_devices() {
+    assert_eq!(centroids_coincide(&[('A', 4), ('B', 4), ('C', 4)], "rows = 2"), ["ABCCBA", "BCAACB"]);
+    centroids_coincide(&[('A', 2), ('B', 2), ('C', 4)], "rows = 2");
+    centroids_coincide(&[('A', 4), ('B', 2), ('C', 2)], "rows = 2");
+}
+
+#[test]
+fn common_centroid_odd_device_at_centre() {
+    let rows = centroids_coincide(&[('A', 1), ('B', 4), ('C', 4)], "rows = 3");
+    assert_eq!(rows[1].chars().nth(1), Some('A'), "{rows:?}");
+}
+
+#[test]
+fn common_centroid_four_rows() {
+    centroids_coincide(&[('A', 8), ('B', 8)], "rows = 4");
+    centroids_coincide(&[('A', 4), ('B', 12)], "rows = 4");
+}
+
+#[test]
+fn common_centroid_two_odd_counts() {
+    let error = parse(&array("common_centroid", &[('A', 3), ('B', 5)], "rows = 2")).expect_err("two odd counts must fail");
+    assert!(error.to_string().contains("`pattern`"), "{error}");
+}
+
+// ----------------------------------------------------------------------------
 // Dummies
 // ----------------------------------------------------------------------------
 
@@ -141,7 +209,7 @@ fn dummy_ends_and_rows() {
 // Drawn gate centroids
 // ----------------------------------------------------------------------------
 
-/// Gate centres of A and B must meet within 5 nm in every row of the cell.
+/// Gate centres of every device must meet within 5 nm in every row of the cell.
 fn drawn_centroids_meet(file: &str) {
     let description = description::load(Path::new(file)).unwrap_or_else(|error| panic!("{error}"));
     let cell = taftile::layout::draw(&description);
@@ -159,8 +227,11 @@ fn drawn_centroids_meet(file: &str) {
             let doubled = &letters[&letter];
             doubled.iter().sum::<i64>() as f64 / doubled.len() as f64 / 2.0
         };
-        let (a, b) = (mean('A'), mean('B'));
-        assert!((a - b).abs() <= 5.0, "{file}: row at y = {y} nm has A at {a} nm and B at {b} nm");
+        let first = mean('A');
+        for letter in letters.keys() {
+            let centre = mean(*letter);
+            assert!((centre - first).abs() <= 5.0, "{file}: row at y = {y} nm has A at {first} nm and {letter} at {centre} nm");
+        }
     }
 }
 
@@ -177,4 +248,56 @@ fn drawn_centroids_pmirror_abba() {
 #[test]
 fn drawn_centroids_nmirror_1to2() {
     drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/nmirror_1to2.toml"));
+}
+
+#[test]
+fn drawn_centroids_comp_input_pair() {
+    drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/comp_input_pair.toml"));
+}
+
+#[test]
+fn drawn_centroids_mode_switch() {
+    drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/mode_switch_n.toml"));
+    drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/mode_switch_p.toml"));
+}
+
+#[test]
+fn drawn_centroids_mos_resistor() {
+    drawn_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/mos_resistor.toml"));
+}
+
+/// Gate centres of every device must meet within 5 nm in x and y over the
+/// whole cell.
+fn drawn_array_centroids_meet(file: &str) {
+    let description = description::load(Path::new(file)).unwrap_or_else(|error| panic!("{error}"));
+    let cell = taftile::layout::draw(&description);
+
+    let mut sums: BTreeMap<char, (i64, i64, i64)> = BTreeMap::new();
+    for (slot, rect) in &cell.gates {
+        if let Slot::Unit(letter) = slot {
+            let entry = sums.entry(*letter).or_default();
+            entry.0 += rect.x0 + rect.x1;
+            entry.1 += rect.y0 + rect.y1;
+            entry.2 += 2;
+        }
+    }
+    assert_eq!(sums.len(), description.devices.len(), "{file}: not every device is drawn");
+    let centres: Vec<(char, f64, f64)> = sums
+        .iter()
+        .map(|(letter, (x, y, count))| (*letter, *x as f64 / *count as f64, *y as f64 / *count as f64))
+        .collect();
+    let (_, x0, y0) = centres[0];
+    for (letter, x, y) in &centres {
+        assert!((x - x0).abs() <= 5.0 && (y - y0).abs() <= 5.0, "{file}: {letter} at ({x}, {y}) nm, first device at ({x0}, {y0}) nm");
+    }
+}
+
+#[test]
+fn drawn_array_centroids_amp_input_pair() {
+    drawn_array_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/amp_input_pair.toml"));
+}
+
+#[test]
+fn drawn_array_centroids_diode_quad() {
+    drawn_array_centroids_meet(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/diode_quad.toml"));
 }

@@ -6,23 +6,35 @@ use std::path::PathBuf;
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint};
 use lef21::{LefDecimal, LefGeometry, LefLibrary, LefMacroClass, LefShape};
-use taftile::description::{self, Description, DeviceKind};
+use taftile::description::{self, CellDescription, DeviceKind, RingKind};
 
-const CELLS: [&str; 3] = ["nmirror_abba", "pmirror_abba", "nmirror_1to2"];
+/// Every cell described under cells/.
+fn cells() -> Vec<String> {
+    let folder = concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells");
+    let mut names: Vec<String> = std::fs::read_dir(folder)
+        .expect("cells folder")
+        .map(|entry| entry.expect("folder entry").path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "toml"))
+        .map(|path| path.file_stem().and_then(|stem| stem.to_str()).expect("cell name").to_string())
+        .collect();
+    names.sort();
+    assert!(names.len() >= 12, "only {} cells under cells/", names.len());
+    names
+}
 
 /// Rectangle in nm as (x0, y0, x1, y1).
 type Extent = (i64, i64, i64, i64);
 
 struct Built {
-    description: Description,
+    description: CellDescription,
     gds: GdsLibrary,
     lef: LefLibrary,
 }
 
 /// Build one cell from cells/ into a fresh folder named after the test.
-fn build_into(cell: &str, test: &str) -> (Description, PathBuf) {
+fn build_into(cell: &str, test: &str) -> (CellDescription, PathBuf) {
     let file = PathBuf::from(format!("{}/../../cells/{cell}.toml", env!("CARGO_MANIFEST_DIR")));
-    let description = description::load(&file).unwrap_or_else(|error| panic!("{error}"));
+    let description = description::load_cell(&file).unwrap_or_else(|error| panic!("{error}"));
     let out = std::env::temp_dir().join(format!("taftile_{test}_{cell}_{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
     taftile::build(&[file], &out).unwrap_or_else(|error| panic!("{error}"));
@@ -94,7 +106,8 @@ fn lef_box(geometry: &LefGeometry) -> Extent {
 
 #[test]
 fn gds_holds_one_struct_in_nm() {
-    for cell in CELLS {
+    for cell in cells() {
+        let cell = cell.as_str();
         let built = build(cell, "gds_struct");
         assert_eq!(built.gds.structs.len(), 1, "{cell}");
         assert_eq!(built.gds.structs[0].name, cell);
@@ -106,9 +119,7 @@ fn gds_holds_one_struct_in_nm() {
 
 #[test]
 fn gds_layers() {
-    let common = [
-        ("diff",  (65, 20)),
-        ("poly",  (66, 20)),
+    let every = [
         ("tap",   (65, 44)),
         ("licon", (66, 44)),
         ("li",    (67, 20)),
@@ -118,23 +129,38 @@ fn gds_layers() {
         ("met2",  (69, 20)),
         ("hvi",   (75, 20)),
     ];
-    for cell in CELLS {
+    let devices = [("diff", (65, 20)), ("poly", (66, 20)), ("npc", (95, 20))];
+    for cell in cells() {
+        let cell = cell.as_str();
         let built = build(cell, "gds_layers");
-        for (name, layer) in common {
-            assert!(!extents(&built.gds, layer).is_empty(), "{cell}: nothing on {name} {}/{}", layer.0, layer.1);
+        let has = |layer: (i16, i16)| !extents(&built.gds, layer).is_empty();
+        for (name, layer) in every {
+            assert!(has(layer), "{cell}: nothing on {name} {}/{}", layer.0, layer.1);
         }
-        let pfet = built.description.kind == DeviceKind::Pfet;
-        assert_eq!(!extents(&built.gds, (64, 20)).is_empty(), pfet, "{cell}: nwell 64/20");
-        assert_eq!(!extents(&built.gds, (125, 20)).is_empty(), !pfet, "{cell}: hvntm 125/20");
+        let (array, nwell, hvntm, dnwell) = match &built.description {
+            CellDescription::Array(array) => {
+                let isolated = array.guard_ring.as_ref().is_some_and(|ring| ring.kind == RingKind::Isolated);
+                let pfet = array.kind == DeviceKind::Pfet;
+                (true, pfet || isolated, !pfet, isolated)
+            }
+            CellDescription::Ring(ring) => (false, ring.kind == RingKind::Nwell, false, false),
+        };
+        for (name, layer) in devices {
+            assert_eq!(has(layer), array, "{cell}: {name} {}/{}", layer.0, layer.1);
+        }
+        assert_eq!(has((64, 20)), nwell, "{cell}: nwell 64/20");
+        assert_eq!(has((125, 20)), hvntm, "{cell}: hvntm 125/20");
+        assert_eq!(has((64, 18)), dnwell, "{cell}: dnwell 64/18");
     }
 }
 
 #[test]
 fn gds_labels_every_port() {
-    for cell in CELLS {
+    for cell in cells() {
+        let cell = cell.as_str();
         let built = build(cell, "gds_labels");
         let found = labels(&built.gds);
-        for port in &built.description.ports {
+        for port in &built.description.ports() {
             assert!(found.iter().any(|(name, _, _)| name == port), "{cell}: no 69/5 label for {port}");
         }
     }
@@ -142,7 +168,8 @@ fn gds_labels_every_port() {
 
 #[test]
 fn gds_on_grid() {
-    for cell in CELLS {
+    for cell in cells() {
+        let cell = cell.as_str();
         let built = build(cell, "gds_grid");
         let mut points = Vec::new();
         for element in &built.gds.structs[0].elems {
@@ -165,7 +192,8 @@ fn gds_on_grid() {
 
 #[test]
 fn lef_reads_back_as_written() {
-    for cell in CELLS {
+    for cell in cells() {
+        let cell = cell.as_str();
         let (_, out) = build_into(cell, "lef_raw");
         let lef = LefLibrary::open(out.join(format!("{cell}.lef")));
         let _ = std::fs::remove_dir_all(&out);
@@ -176,7 +204,8 @@ fn lef_reads_back_as_written() {
 
 #[test]
 fn lef_macro_matches_boundary() {
-    for cell in CELLS {
+    for cell in cells() {
+        let cell = cell.as_str();
         let built = build(cell, "lef_macro");
         assert_eq!(built.lef.macros.len(), 1, "{cell}");
         let block = &built.lef.macros[0];
@@ -193,11 +222,12 @@ fn lef_macro_matches_boundary() {
 
 #[test]
 fn lef_pins_match_labelled_met2() {
-    for cell in CELLS {
+    for cell in cells() {
+        let cell = cell.as_str();
         let built = build(cell, "lef_pins");
         let block = &built.lef.macros[0];
         let names: Vec<&str> = block.pins.iter().map(|pin| pin.name.as_str()).collect();
-        assert_eq!(names, built.description.ports.iter().map(String::as_str).collect::<Vec<_>>(), "{cell}");
+        assert_eq!(names, built.description.ports().iter().map(String::as_str).collect::<Vec<_>>(), "{cell}");
 
         let met2 = extents(&built.gds, (69, 20));
         let found = labels(&built.gds);
@@ -230,7 +260,8 @@ fn lef_pins_match_labelled_met2() {
 
 #[test]
 fn lef_obstructs_li1_and_met1() {
-    for cell in CELLS {
+    for cell in cells() {
+        let cell = cell.as_str();
         let built = build(cell, "lef_obs");
         let layers: Vec<&str> = built.lef.macros[0].obs.iter().map(|layer| layer.layer_name.as_str()).collect();
         for name in ["li1", "met1"] {
