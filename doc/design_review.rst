@@ -21,10 +21,12 @@ found correct in signs, conducting diodes and MODE polarity.
 ==============================
 
 The table below lists every finding with its severity, the fix now in the
-plan and the test or run that must show it. Only the array compiler and
-three current-mirror cells exist so far. No OTRA, rectifier,
-sizing code, bench, layout check or planted fault exists yet, so nearly
-every test in the table is not written yet, and each row says so. The
+plan and the test or run that must show it. The array compiler and its
+primitive cells exist so far (the mirrors, the MA/MB array, the input pairs,
+the diode quad, the mode switch, the gain node capacitor and the standalone
+rings). No OTRA, rectifier, sizing code, rectifier bench, layout check or
+planted fault exists yet, so most tests in the table are not written yet, and
+each row says so. The
 figures in the failing cases come from the readings' own hand calculations
 and ngspice runs, whose decks are not kept in the project. Each is to be
 reproduced by the test named in its row.
@@ -47,8 +49,9 @@ reproduced by the test named in its row.
        highest threshold, and the sizing table fixes VB there. The pair is
        sized near 20/1. Section 2.1 below finds that corner at the ss
        -40 C crossing.
-     - The sizing code compares R at +/-100 mV with R at +/-10 mV at every
-       corner (within 2 %), and tran100k and dcsweep run on the schematic
+     - The sizing code reports vdsat - vds of MB at +100 mV at every
+       corner (finding 16 replaces the 2 % bound between R at +/-100 mV
+       and R at +/-10 mV), and tran100k and dcsweep run on the schematic
        at every corner. Not written yet, because neither the sizing code
        nor the benches exist.
    * - 2
@@ -125,9 +128,9 @@ reproduced by the test named in its row.
        Two devices of one matched group that resolve to the same identity
        fail the check.
      - An MA/MB case tiled AABB that must fail saying centroid, and its
-       ABBA twin that must pass. Not written yet. The layout check does not
-       exist and the differential pair that carries MA and MB is not
-       generated yet.
+       ABBA twin that must pass. Not written yet, because the layout check
+       does not exist. The MA/MB array (mos_resistor) is generated and
+       signed off.
    * - 8
      - One unit device serves the whole MA/MB array, so halving the unit
        width halves MB as well and R merely doubles. Halving the units of
@@ -140,8 +143,8 @@ reproduced by the test named in its row.
        passing, so the extracted netlist carries the fault into the row.
      - The extracted device list of each patched copy compared with the
        clean one, then the two fault entries of the signoff configuration.
-       Not written yet. No fault patch exists, and neither the diode quad
-       nor the resistor array is generated.
+       Not written yet. No fault patch exists. The diode quad and the
+       resistor array are generated and signed off.
    * - 9
      - The plan's 20-minute estimate on 8 cores is about 160 core-minutes,
        or 80 minutes on the 2-core CI machine before build and tests.
@@ -190,15 +193,17 @@ reproduced by the test named in its row.
        hand calculation of 4kT(gA + gB). Not written yet.
 
 
-2  Second review of the plan
-============================
+2  Second review and the MOS resistor change
+============================================
 
 A second reading of the plan, by reading only, followed the comparator's
-input and the range of the tuning servo. Its two cases are listed below
-under the numbers 4.1 and 4.2 with which they were raised. Case 4.2 was
-then run on the kit's devices (Section 2.1), and case 4.1 could only be
-reasoned through (Section 2.2). Neither the comparator nor the servo is
-built, so both fixes are rules still to be built.
+input and the range of the tuning servo (findings 12 and 13, first raised as
+cases 1 and 2 of that reading). Finding 13 was then run on the kit's devices
+(Section 2.1), and finding 12 could only be reasoned through (Section 2.2).
+The run moved MA and MB into an isolated p-well with the body on VREF, and
+findings 14 to 16 follow from that change. The figures of findings 14 to 16
+come from probes whose decks are not kept in the project. The sizing work
+enters findings 17 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -209,47 +214,98 @@ built, so both fixes are rules still to be built.
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - 4.1
-     - hyst_comp placed on VO, as the taftile architecture, Section 4,
-       proposes, sticks after its first edge. Its trip points lie at VREF
+   * - 12
+     - hyst_comp placed on VO, as the first plan of the comparator
+       proposed, sticks after its first edge. Its trip points lie at VREF
        +/-2.5 to 7.5 mV for 5 to 15 mV of hysteresis. In mode 1 VO rises to
        VREF + 100 mV and the output goes high, but at each zero crossing VO
        only returns to VREF and never reaches the lower trip point, so the
-       output stays high (low in mode 2). The other input the plan names,
-       the diode node, has no pin and is B in mode 1 and C in mode 2.
+       output stays high (low in mode 2). The other input named, the diode
+       node, has no pin and is B in mode 1 and C in mode 2.
      - Major
-     - hyst_comp gets a pin table with its inputs on IIN and VREF. IIN is
-       above VREF for positive input and below it for negative input in
-       both modes (Section 2.2 below), so one connection serves both. The
-       comparator's input capacitance is counted with node B, because it
-       lengthens the dead-zone crossing.
+     - hyst_comp compares IIN with VREF and has a pin table (taftile
+       architecture, Section 4). IIN is above VREF for positive input and
+       below it for negative input in both modes (Section 2.2 below), so one
+       connection serves both. The comparator's input capacitance is counted
+       with node B, because it lengthens the dead-zone crossing.
      - A bench with otra_rect driving hyst_comp in both modes, requiring
        exactly one correct edge per input zero crossing. Not built yet.
        Neither cell exists, so the case was reasoned through and not
-       simulated.
-   * - 4.2
+       simulated. The comparator's input pair (comp_input_pair) is
+       generated and signed off.
+   * - 13
      - The ideal tuning servo has no output limit, so it can drive VA above
        VDD and report an unreachable setting as met (taftile architecture,
-       Sections 1.4 and 5.1). With VB fixed from the highest CI-corner
-       threshold, the 20/1 pair at ss 125 C needs VA = 4.830 V for 1 kOhm
-       and 5.676 V for 0.5 kOhm, both above VDD - 0.25 V = 4.75 V. With VA
-       held at 4.75 V the pair gives 1119 Ohm, 11.9 % high. The binding rows
-       at ss_hot share the hole with tuning_500_ohm.
+       Sections 1.4 and 5.1). With the body on VSS and VB fixed from the
+       highest CI-corner threshold, the 20/1 pair at ss 125 C needs VA =
+       4.830 V for 1 kOhm and 5.676 V for 0.5 kOhm, both above VDD - 0.25 V
+       = 4.75 V. With VA held at 4.75 V the pair gives 1119 Ohm, 11.9 %
+       high. The binding rows at ss_hot share the hole with
+       tuning_500_ohm.
      - Blocker
      - The servo output is limited to VSS to VDD - 0.25 V in every bench,
        VA is printed beside each figure, and the gain error that remains
-       reaches the row. The pair must be sized again with VB fixed at the
-       highest threshold, because 20/1 does not keep VA below 4.75 V at
-       ss 125 C.
-     - benches/review/va_headroom.sh gives the figures of Section 2.1. The
-       limited servo, the VA printout and the new sizing are not built yet,
-       because neither the sizing code nor any rectifier bench exists.
+       reaches the row. MA and MB move into an isolated p-well with the body
+       on VREF, which lowers the threshold enough for a 13/1 to 20/1 pair to
+       reach 1 kOhm below the limit at every corner. The isolated array has
+       an outer substrate ring, because without it LVS cannot tell the
+       isolated well from the substrate.
+     - benches/review/va_headroom.sh gives the figures of Section 2.1.
+       mos_resistor (16/1, isolated ring, body VREF) passes drc, lvs, pex
+       and lef in CI. Section 2.3 shows that its LVS fails once the deep
+       n-well is removed. The limited servo, the VA printout and the new
+       sizing are not built yet, because neither the sizing code nor any
+       rectifier bench exists.
+   * - 14
+     - The supply and noise budgets were written for a 20/1 pair with the
+       body on VSS. With the body on VREF a 20/1 pair draws a mean iA + iB
+       of 207 uA in mode 2 at ff -40 C, which puts the supply at 495 uA
+       with k = 0.4, and its NF of 2.83 raises the input node noise line
+       to about 15 nA.
+     - Major
+     - The pair is 13/1 to 16/1, chosen by the sizing code, with k = 0.3,
+       a supply budget of 449 uA and an input node noise target of 5 uV rms.
+       The noise budget is written at ff -40 C and at ss 125 C. The
+       resistor array is drawn at 16/1 until the sizing code regenerates it.
+     - The sizing code's NF and iA + iB table, the supply bench in mode 2
+       at ff_cold and the noise bench at both extreme corners. Not written
+       yet.
+   * - 15
+     - The kit's KLayout deck states hvdifftap.20 (0.43 um from
+       high-voltage n-well to p+ tap) and hvdifftap.22 (0.18 um of HVI
+       around diffusion or tap), but neither Magic's deck nor the deck that
+       sign-off runs checks them. A trial isolated array with 0.13 um
+       passed.
+     - Minor
+     - The tiler keeps both by construction from named rule values, and
+       taftile build measures them with nwell.5, nwell.6 and the 0.76 um n+
+       to p+ tap spacing on every drawn cell, refusing a cell that breaks
+       one.
+     - The cargo tests in rings.rs measure the five distances on the
+       generated mos_resistor (each exactly at its rule value, HVI at
+       0.185 um) and move each by one 5 nm step under its value, which must
+       fail. They also measure the HVI enclosure of every n-well and
+       substrate array. Section 2.3 gives a run of the kit's decks with
+       their front-end rules on.
+   * - 16
+     - A probe of the pair found R at +100 mV 1.6 to 5.7 % above R at
+       +/-10 mV with MB well inside triode, and R at -100 mV 3 to 7 % above
+       it with both devices deep in triode. The 2 % bound that finding 1
+       planned between the two therefore fails a sound pair and says
+       nothing about saturation.
+     - Minor
+     - The sizing code reports vdsat - vds of MB at +100 mV and +250 mV,
+       which must be positive at +100 mV at every corner, and prints R at
+       +/-100 and +/-250 mV against R at +/-10 mV as the nonlinearity of
+       each mode.
+     - The sizing table at the five corners, with one point checked
+       against the device's operating-point vdsat. Not written yet.
 
 
 2.1  Tuning headroom run
 ------------------------
 
-Case 4.2 was run on one nfet_g5v0d10v5 pair (W/L = 20/1 as a single device,
+Finding 13 was run on one nfet_g5v0d10v5 pair (W/L = 20/1 as a single device,
 body on VSS) with its sources held at VREF = 2.5 V by ideal sources and its
 drains at VREF + 10 mV and VREF - 10 mV. R is 20 mV over the change in
 iA - iB between the two drain points, as the servo of the taftile
@@ -352,8 +408,8 @@ run. With VA at each 1 kOhm value and VO at VREF, the inverse of the
 difference of the two devices' output conductances gives 981.5 to 987.8 Ohm
 in every row, within 2 % of the large-signal figure.
 
-The run confirms the hole and shows that case 4.2 understates it. The
-case's figures at ss 125 C (VA about 4.70 V, VB near 4.12 V, VA - VB about
+The run confirms the hole and shows that the case as first raised
+understates it. Its figures at ss 125 C (VA about 4.70 V, VB near 4.12 V, VA - VB about
 0.58 V) are not reproduced. With a fixed VB the pair needs 0.69 to 0.71 V of
 VA - VB, and 0.5 kOhm needs 2.2 times that rather than twice. The plan's
 4.67 to 4.72 V at ss 125 C is reproduced (4.713 V) only when VB follows the
@@ -369,7 +425,7 @@ at ss 125 C to 4.910 V. The new sizing must settle both together.
 2.2  Comparator input
 ---------------------
 
-Case 4.1 cannot be simulated, because neither hyst_comp nor otra_rect
+Finding 12 cannot be simulated, because neither hyst_comp nor otra_rect
 exists, and it was reasoned through on the plan. In mode 1 the ideal output
 is VREF + R abs(IIN), which never falls below VREF. A comparator whose trip
 points straddle VREF therefore switches once on the first half-wave and
@@ -392,3 +448,28 @@ from the conducting levels to VREF, a hand calculation gives about 0.4 us
 at 10 uA and 100 kHz and about 40 ns at 100 uA and 1 MHz. The comparator's
 input capacitance adds to C. The bench must therefore accept an edge within
 this lag plus the comparator delay of each zero crossing.
+
+
+2.3  Isolated array runs
+------------------------
+
+Two runs outside CI back findings 13 and 15. Both used the cells built by
+``make`` from this commit.
+
+The first took a copy of the project, removed the deep n-well (64/18) from
+build/cells/mos_resistor.gds with KLayout's Python module, listed only
+mos_resistor in the copy's configuration and ran ``signoff run
+signoff/taftile.toml --only lvs,drc`` there. DRC passed and LVS failed with
+"the ports VREF and VSS are shorted (that net is the substrate's)", so with
+the outer ring in place LVS holds the isolated well.
+
+The second ran the kit's two KLayout decks on every cell with their
+front-end rules switched on: sky130A_mr.drc with ``-rd feol=true -rd
+beol=true -rd offgrid=true``, and a copy of the older sky130A.lydrc, which
+holds hvdifftap.17 to hvdifftap.25, with FEOL set to true. Both reported no
+item on any of the twelve cells. An earlier amp_input_pair with 10 um
+fingers showed twelve licon.12 items in the older deck, which codes that
+rule as a width test ("max. sd width without licon : 5.7um") on any
+diffusion under a gate. Its unit was redrawn as four 5 um fingers of the
+same gate area, and both decks pass it.
+

@@ -79,12 +79,13 @@ pub fn library(cell: &Cell, description: &CellDescription) -> LefLibrary {
 
     for (port, usage) in pin_uses(description) {
         let shapes: Vec<Rect> = cell.drawing.pins.iter().filter(|pin| pin.net == port).map(|pin| pin.rect).collect();
-        let mut pin = LefPin::default();
-        pin.name = port;
-        pin.direction = Some(LefPinDirection::Inout);
-        pin.use_ = Some(usage);
-        pin.ports.push(LefPort { class: None, layers: vec![layer("met2", &shapes)] });
-        block.pins.push(pin);
+        block.pins.push(LefPin {
+            name: port,
+            direction: Some(LefPinDirection::Inout),
+            use_: Some(usage),
+            ports: vec![LefPort { class: None, layers: vec![layer("met2", &shapes)] }],
+            ..Default::default()
+        });
     }
 
     // Local interconnect and metal 1 are covered whole; metal 2 carries only pins

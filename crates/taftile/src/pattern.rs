@@ -34,7 +34,7 @@ pub fn expand(description: &Description) -> Result<Vec<Vec<Slot>>, PatternError>
         .map(|row| {
             let mut full = vec![Slot::Dummy; description.dummy_ends];
             full.extend(row.into_iter().map(Slot::Unit));
-            full.extend(std::iter::repeat(Slot::Dummy).take(description.dummy_ends));
+            full.extend(std::iter::repeat_n(Slot::Dummy, description.dummy_ends));
             full
         })
         .collect();
@@ -177,7 +177,7 @@ fn common_centroid(description: &Description) -> Result<Vec<Vec<char>>, PatternE
     }
     let rows = description.rows;
     let total: usize = description.devices.iter().map(|device| device.units).sum();
-    if total % rows != 0 {
+    if !total.is_multiple_of(rows) {
         return Err(error("rows", format!("{total} units do not fill {rows} rows of equal length")));
     }
     if let Some(mirrored) = mirrored_rows(description) {

@@ -168,6 +168,12 @@ fn isolated_ring_loads() {
 }
 
 #[test]
+fn isolated_ring_unknown_kind() {
+    let text = fails("isolated_nokit.toml", "kind");
+    assert!(text.contains("nokit"), "{text}");
+}
+
+#[test]
 fn isolated_ring_on_pfet() {
     let text = fails("isolated_on_pfet.toml", "guard_ring.type");
     assert!(text.contains("isolated"), "{text}");

@@ -146,7 +146,7 @@ fn width_spans_every_finger() {
 // ----------------------------------------------------------------------------
 
 /// (drain, gate, source, bulk) of every unit of one device.
-fn terminals<'a>(text: &'a str, letter: char) -> Vec<[&'a str; 4]> {
+fn terminals(text: &str, letter: char) -> Vec<[&str; 4]> {
     instances(text)
         .into_iter()
         .filter(|fields| fields[0].strip_prefix('X').and_then(|name| name.strip_prefix(letter)).is_some_and(|rest| rest.parse::<usize>().is_ok()))

@@ -17,36 +17,74 @@ The main job and the tests each have one command.
 
 ## 2. Tools
 
-The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics and checks the LEF views. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
+The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views and simulates the capacitor bench on the extracted cell at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
 
 ## 3. Cell descriptions
 
-Each file in `cells/` describes one array. The keys are listed below, lengths in um.
+Each file in `cells/` describes one array or one standalone ring. The keys of an array are listed below, lengths in um.
 
-| Key                  | Meaning                                                                  |
-|----------------------|--------------------------------------------------------------------------|
-| `kind`               | `nfet_g5v0d10v5` or `pfet_g5v0d10v5`                                     |
-| `w`, `l`, `fingers`  | unit device: width of one finger, gate length, fingers (default 1)       |
-| `bulk`               | body net, also the net of every dummy terminal and of the guard ring     |
-| `ports`              | subcircuit port order; every net must be a port                           |
-| `devices.X`          | device letter X with nets `d`, `g`, `s` and `units`                      |
-| `pattern`            | `abba`, `interdigitated`, or explicit rows such as `["ABBA", "ABBA"]`    |
-| `rows`               | rows of a keyword pattern (default 1)                                    |
-| `dummies.ends`       | dummy units at each row end                                              |
-| `dummies.rows`       | dummy rows above and below                                               |
-| `guard_ring.type`    | `substrate` (p+ tap) for n arrays, `nwell` (n+ tap in n-well) for p arrays |
-| `guard_ring.width`   | tap width, at least 0.29                                                 |
+| Key                    | Meaning                                                                    |
+|------------------------|----------------------------------------------------------------------------|
+| `kind`                 | `nfet_g5v0d10v5` or `pfet_g5v0d10v5`                                       |
+| `w`, `l`, `fingers`    | unit device: width of one finger, gate length, fingers (default 1)         |
+| `bulk`                 | body net, also the net of every dummy terminal and of the inner guard ring |
+| `ports`                | subcircuit port order; every net must be a port                             |
+| `devices.X`            | device letter X with nets `d`, `g`, `s` and `units`                        |
+| `pattern`              | `abba`, `interdigitated`, `common_centroid`, or explicit rows such as `["ABBA", "ABBA"]` |
+| `rows`                 | rows of a keyword pattern (default 1, and 2 for `common_centroid`)         |
+| `dummies.ends`         | dummy units at each row end                                                |
+| `dummies.rows`         | dummy rows above and below                                                 |
+| `guard_ring.type`      | `substrate` (p+ tap) or `isolated` for n arrays, `nwell` (n+ tap in n-well) for p arrays |
+| `guard_ring.width`     | tap width, at least 0.29                                                   |
+| `guard_ring.well`      | net of the n-well ring of an isolated array                                |
+| `guard_ring.substrate` | net of the outer substrate ring of an isolated array                       |
 
-In `abba` every row reads A B B A, repeated for more units, so both centroids meet in each row. `interdigitated` spreads the units of each device evenly over the left half of a row and mirrors it, so A = 2 and B = 4 give B A B B A B. A description that cannot be built is refused with the file and the key at fault, and nothing is written.
+In `abba` every row reads A B B A, repeated for more units, so both centroids meet in each row. `interdigitated` spreads the units of each device evenly over the left half of a row and mirrors it, so A = 2 and B = 4 give B A B B A B. `common_centroid` places two or more devices over two or more rows so that every device's gate centroid lies on the centre of the array. When each device divides evenly over the rows, every row is mirrored and the order moves on by one device from row to row, which gives ABBA over BAAB. Otherwise the array is point-symmetric about its centre (A = 2 and B = 6 on two rows give B A B B over B B A B), and at most one device may have an odd count, which takes the centre unit.
+
+An isolated array sits in its own p-well. From the inside out it has a p+ tap ring on the bulk net inside deep n-well, an n-well ring with n+ tap that reaches 1.03 um inside the deep n-well edge (nwell.6) and 0.4 um outside it (nwell.5), and an outer p+ substrate ring. Each p+ ring keeps 0.43 um from the n-well (hvdifftap.20), the n+ tap keeps 0.76 um from each p+ tap, and HVI covers every diffusion and tap by at least 0.18 um (hvdifftap.22). The outer ring is needed, because without it LVS cannot tell the isolated well from the substrate. Neither sign-off deck runs hvdifftap.20 or hvdifftap.22, so `taftile build` measures the five distances on every drawn cell and refuses one that breaks them. Deep n-well must keep 6.3 um from other deep n-well and 4.5 um from unrelated n-well, which whoever places the cells must hold.
+
+A standalone ring is described by the keys below. It draws a closed tap ring around an empty opening, for enclosing placed cells, with one pin on met2 at the top edge and HVI over the whole cell.
+
+| Key       | Meaning                                                                        |
+|-----------|--------------------------------------------------------------------------------|
+| `ring`    | `substrate` (p+ tap) or `nwell` (n+ tap in an n-well annulus)                  |
+| `net`     | net of the ring and name of its one port                                       |
+| `width`   | tap width, at least 0.29                                                       |
+| `opening` | width and height of the opening, which no ring layer but HVI enters, at least 1.27 each |
+
+A description that cannot be built is refused with the file and the key at fault, and nothing is written.
 
 ## 4. Cells
 
-The signed-off cells are listed below. Each unit is one device of W = 5 um and L = 2 um.
+The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of `signoff run signoff/taftile.toml` on the cells built from this commit. Every array has one dummy unit at each row end.
 
-| Cell           | Devices                                      | Pattern        | Ring      |
-|----------------|----------------------------------------------|----------------|-----------|
-| `nmirror_abba` | n mirror 1:1, 2 + 2 units                    | abba           | substrate |
-| `pmirror_abba` | p mirror 1:1, 2 + 2 units of 2 x 2.5 um      | abba           | n-well    |
-| `nmirror_1to2` | n mirror 1:2, 2 + 4 units                    | interdigitated | substrate |
+| Cell              | Devices                                                             | Pattern                   | Ring      | Area (um2) |
+|-------------------|---------------------------------------------------------------------|---------------------------|-----------|-----------:|
+| `nmirror_abba`    | n mirror 1:1, 2 + 2 units of 5/2                                    | abba                      | substrate |     167.17 |
+| `pmirror_abba`    | p mirror 1:1, 2 + 2 units of 2 x 2.5/2                              | abba                      | n-well    |     219.77 |
+| `nmirror_1to2`    | n mirror 1:2, 2 + 4 units of 5/2                                    | interdigitated            | substrate |     218.46 |
+| `mos_resistor`    | MA and MB, 4 + 4 units of 4/1 (16/1 each), body VREF                | abba, 2 rows              | isolated  |     387.07 |
+| `amp_input_pair`  | input amplifier p pair, 4 + 4 units of 4 x 5/4 (320 um2 of gate each) | common_centroid, 2 rows | n-well    |    2006.30 |
+| `comp_input_pair` | comparator p pair, 2 + 2 units of 2 x 5/1                           | abba                      | n-well    |     207.32 |
+| `diode_quad`      | M1 to M4, 2 units of 5/1 each                                        | common_centroid, 2 rows   | substrate |     262.84 |
+| `mode_switch_n`   | n half of both transmission gates, 2 + 2 units, and the inverter pull-down, all 5/0.5 | interdigitated | substrate | 112.30 |
+| `mode_switch_p`   | p half of both transmission gates, 2 + 2 units, and the inverter pull-up, all 5/0.5  | interdigitated | n-well    | 118.53 |
+| `mos_cap`         | gain node capacitor, 8 units of 5/4, gate on TOP                    | rows AAAA, AAAA           | substrate |     463.11 |
+| `ring_substrate`  | standalone ring on VSS around a 20 x 10 opening                     |                           | substrate |     240.69 |
+| `ring_nwell`      | standalone ring on VDD around a 20 x 10 opening                     |                           | n-well    |     264.00 |
+
+In `diode_quad` devices A to D are M1 to M4 (M1 drain and gate C, source IN; M2 drain and gate IP, source C; M3 drain and gate B, source IP; M4 drain and gate IN, source B). In the mode switch, A passes IIN to B while MODE is high, B passes IIN to C while MODE is low, and C belongs to the MODE inverter, whose output MODEB joins the two arrays.
+
+The capacitance of `mos_cap` is a row of the signoff configuration (`gain_node_cap`, 0.45 pF to 0.55 pF), measured by `benches/cells/mos_cap.spice` at 1 MHz with TOP at VREF. The table below gives it from `signoff sim signoff/taftile.toml capbench --corner CORNER`, on the schematic (`--schematic`) and on the extracted cell.
+
+| Corner  | Schematic (pF) | Extracted (pF) |
+|---------|---------------:|---------------:|
+| tt      |          0.471 |          0.494 |
+| ss_hot  |          0.468 |          0.491 |
+| ff_cold |          0.474 |          0.497 |
+
+A hand calculation from the kit's model (toxe = 11.6 nm, so Cox = 2.98 fF/um2, and an effective length of 3.87 um) gives 57.6 fF of channel and 2.8 fF of overlap a unit, 483 fF for eight units, 2.4 % above the schematic figure at tt. An operating point of one unit at tt (not kept in the project) gives 3.3 % less intrinsic gate capacitance than the hand figure, which is the model's charge-centroid correction. The kit varies the oxide thickness only in the overlap terms, so the corners spread the figure by about 1 %, and the row leaves room for a 4 % oxide tolerance and for bias drift around VREF.
+
+The standalone rings hold no device, and signoff's LVS refuses a schematic without one, so their LVS items stand in `signoff/pending` as tool rows. The cargo test `standalone_rings_are_closed_and_pinned` checks in their place that tap, local interconnect and metal 1 each close and that the pin's via lands on the ring.
 
 The design review of the plan is kept in `doc/design_review.rst`.
