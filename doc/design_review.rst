@@ -156,11 +156,11 @@ reproduced by the test named in its row.
        table's VA and measure one settled period. The offset bench is one
        operating point a sample, with MODE changed by alter inside the run.
      - Partly met. .ci/run prints the wall time of each phase (install,
-       build, tests and each signoff check) in the CI log. With only the
-       three mirror cells to sign off, two runs of .ci/run on clean clones
-       took 66 s and 85 s under taskset on two CPUs, and one took 26 s on
-       eight cores. The budget of the
-       benches is not checked yet, because no bench exists.
+       build, tests and each signoff check) in the CI log. With the twelve
+       cells and the capacitor bench, .ci/run on a clean clone with an
+       empty HOME took 80 s under taskset on two CPUs (build 41 s, tests
+       28 s, signoff 10 s) and 32 s on eight cores. The budget of the
+       rectifier benches is not checked yet, because none exists.
    * - 10
      - At the 28 uA per input device of the first budget, a 40/2
        nfet_g5v0d10v5 gives 15 uV rms from 1 kHz to 1 MHz and a pfet
