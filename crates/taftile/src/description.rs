@@ -352,10 +352,7 @@ pub fn parse_ring(path: &Path, text: &str) -> Result<RingDescription, Descriptio
     if !is_identifier(&raw.net) {
         return Err(fail("net", format!("`{}` is not a valid net name", raw.net)));
     }
-    let width = length_nm(raw.width).map_err(|message| fail("width", message))?;
-    if width < MIN_RING_WIDTH {
-        return Err(fail("width", format!("{} um is below the least ring width {} um", um(width), um(MIN_RING_WIDTH))));
-    }
+    let width = ring_width(raw.width).map_err(|message| fail("width", message))?;
     let [opening_width, opening_height] = raw.opening[..] else {
         return Err(fail("opening", format!("{} values given, expected width and height", raw.opening.len())));
     };
@@ -488,13 +485,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
                     format!("{} arrays take {expected} rings, not {}", kind.name(), ring_kind_name(ring_kind)),
                 ));
             }
-            let width = length_nm(ring.width).map_err(|message| fail("guard_ring.width", message))?;
-            if width < MIN_RING_WIDTH {
-                return Err(fail(
-                    "guard_ring.width",
-                    format!("{} um is below the least ring width {} um", um(width), um(MIN_RING_WIDTH)),
-                ));
-            }
+            let width = ring_width(ring.width).map_err(|message| fail("guard_ring.width", message))?;
 
             // Nets of the two outer rings of an isolated array
             let mut ring_nets = Vec::new();
@@ -623,6 +614,15 @@ pub fn ring_kind_name(kind: RingKind) -> &'static str {
         RingKind::Nwell => "nwell",
         RingKind::Isolated => "isolated",
     }
+}
+
+/// Tap width of a ring in nm, at least the width that holds a contact.
+fn ring_width(value: f64) -> Result<i64, String> {
+    let width = length_nm(value)?;
+    if width < MIN_RING_WIDTH {
+        return Err(format!("{} um is below the least ring width {} um", um(width), um(MIN_RING_WIDTH)));
+    }
+    Ok(width)
 }
 
 /// Convert a length in um to nm on the manufacturing grid.

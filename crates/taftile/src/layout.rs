@@ -297,7 +297,12 @@ pub fn draw(description: &Description) -> Cell {
         drawing.pin(port, strap);
     }
 
-    // Origin at the lower-left corner of the boundary
+    placed(&description.name, drawing, outer, gates)
+}
+
+/// The cell moved so that the lower-left corner of its boundary `outer` lies
+/// at the origin.
+fn placed(name: &str, mut drawing: Drawing, outer: Rect, mut gates: Vec<(Slot, Rect)>) -> Cell {
     let (dx, dy) = (-outer.x0, -outer.y0);
     for shape in &mut drawing.shapes {
         shape.rect = shift(shape.rect, dx, dy);
@@ -308,12 +313,7 @@ pub fn draw(description: &Description) -> Cell {
     for (_, gate) in &mut gates {
         *gate = shift(*gate, dx, dy);
     }
-    Cell {
-        name: description.name.clone(),
-        drawing,
-        boundary: shift(outer, dx, dy),
-        gates,
-    }
+    Cell { name: name.to_string(), drawing, boundary: shift(outer, dx, dy), gates }
 }
 
 /// Centre line of the top side of a ring drawn around `inner`.
@@ -387,15 +387,7 @@ pub fn draw_ring_cell(ring: &RingDescription) -> Cell {
     drawing.add(MET2, strap);
     drawing.add(VIA1, Rect::centred(x + STRAP_WIDTH / 2, y, VIA1_SIZE, VIA1_SIZE));
     drawing.pin(&ring.net, strap);
-
-    let (dx, dy) = (-outer.x0, -outer.y0);
-    for shape in &mut drawing.shapes {
-        shape.rect = shift(shape.rect, dx, dy);
-    }
-    for pin in &mut drawing.pins {
-        pin.rect = shift(pin.rect, dx, dy);
-    }
-    Cell { name: ring.name.clone(), drawing, boundary: shift(outer, dx, dy), gates: Vec::new() }
+    placed(&ring.name, drawing, outer, Vec::new())
 }
 
 fn shift(rect: Rect, dx: i64, dy: i64) -> Rect {

@@ -144,14 +144,13 @@ fn interdigitated(description: &Description) -> Result<Vec<Vec<char>>, PatternEr
         return Err(error("pattern", "interdigitated takes two or more devices".to_string()));
     }
     let counts = per_row(description)?;
-    let odd: Vec<char> = counts.iter().filter(|(_, count)| count % 2 == 1).map(|(letter, _)| *letter).collect();
+    let odd = odd_letters(&counts);
     if odd.len() > 1 {
-        let names: Vec<String> = odd.iter().map(|letter| letter.to_string()).collect();
         return Err(error(
             "pattern",
             format!(
                 "devices {} each have an odd number of units in a row, so their centroids cannot meet",
-                names.join(" and ")
+                joined(&odd)
             ),
         ));
     }
@@ -185,23 +184,18 @@ fn common_centroid(description: &Description) -> Result<Vec<Vec<char>>, PatternE
     }
 
     // Point symmetry: unit i and unit total - 1 - i belong to one device
-    let odd: Vec<char> = description
-        .devices
-        .iter()
-        .filter(|device| device.units % 2 == 1)
-        .map(|device| device.letter)
-        .collect();
+    let counts: Vec<(char, usize)> = description.devices.iter().map(|device| (device.letter, device.units)).collect();
+    let odd = odd_letters(&counts);
     if odd.len() > 1 {
-        let names: Vec<String> = odd.iter().map(|letter| letter.to_string()).collect();
         return Err(error(
             "pattern",
             format!(
                 "devices {} each have an odd number of units, and only one device can hold the centre of a common centroid array",
-                names.join(" and ")
+                joined(&odd)
             ),
         ));
     }
-    let halves: Vec<(char, usize)> = description.devices.iter().map(|device| (device.letter, device.units / 2)).collect();
+    let halves: Vec<(char, usize)> = counts.iter().map(|(letter, count)| (*letter, count / 2)).collect();
     let half = spread(&halves);
     let mut flat = half.clone();
     flat.extend(odd.first());
@@ -218,7 +212,7 @@ fn mirrored_rows(description: &Description) -> Option<Vec<Vec<char>>> {
         return None;
     }
     let shares: Vec<(char, usize)> = description.devices.iter().map(|device| (device.letter, device.units / rows)).collect();
-    let odd: Vec<char> = shares.iter().filter(|(_, share)| share % 2 == 1).map(|(letter, _)| *letter).collect();
+    let odd = odd_letters(&shares);
     if odd.len() > 1 {
         return None;
     }
@@ -238,6 +232,14 @@ fn mirrored_rows(description: &Description) -> Option<Vec<Vec<char>>> {
             })
             .collect(),
     )
+}
+
+fn odd_letters(counts: &[(char, usize)]) -> Vec<char> {
+    counts.iter().filter(|(_, count)| count % 2 == 1).map(|(letter, _)| *letter).collect()
+}
+
+fn joined(letters: &[char]) -> String {
+    letters.iter().map(char::to_string).collect::<Vec<_>>().join(" and ")
 }
 
 /// Interleave the counts as evenly as possible, always taking the letter that
