@@ -157,9 +157,10 @@ reproduced by the test named in its row.
        operating point a sample, with MODE changed by alter inside the run.
      - Partly met. .ci/run prints the wall time of each phase (install,
        build, tests and each signoff check) in the CI log. With the twelve
-       cells and the capacitor bench, .ci/run on a clean clone with an
-       empty HOME took 80 s under taskset on two CPUs (build 41 s, tests
-       28 s, signoff 10 s) and 32 s on eight cores. The budget of the
+       cells and the capacitor bench, two runs of .ci/run on clean clones
+       with an empty HOME took 80 s and 86 s under taskset on two CPUs
+       (build 44 s, tests 31 s and signoff 12 s in the second) and one took
+       32 s on eight cores. The budget of the
        rectifier benches is not checked yet, because none exists.
    * - 10
      - At the 28 uA per input device of the first budget, a 40/2
