@@ -131,14 +131,6 @@ impl Description {
     pub fn device(&self, letter: char) -> Option<&Device> {
         self.devices.iter().find(|device| device.letter == letter)
     }
-
-    /// Nets of the n-well and substrate rings of an isolated array.
-    pub fn ring_nets(&self) -> Vec<&String> {
-        match &self.guard_ring {
-            Some(ring) => ring.well.iter().chain(ring.substrate.iter()).collect(),
-            None => Vec::new(),
-        }
-    }
 }
 
 /// A standalone guard ring around an empty opening, for enclosing placed

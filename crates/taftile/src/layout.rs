@@ -58,6 +58,7 @@ const _: () = {
     assert!(DNWELL_ENCLOSE_NWELL_HOLE + NWELL_ENCLOSE_DNWELL >= NWELL_WIDTH);
     assert!(HV_NWELL_TO_PTAP + DNWELL_ENCLOSE_NWELL_HOLE > IMPLANT_ENCLOSE);
     assert!(MV_NDIFF_TO_PTAP + HV_NWELL_TO_PTAP >= HV_NDIFF_TO_NWELL);
+    assert!(2 * (DNWELL_ENCLOSE_NWELL_HOLE + HV_NWELL_TO_PTAP + crate::description::MIN_RING_WIDTH) >= DNWELL_WIDTH);
 };
 
 /// Positions of cuts of `size` at `pitch`, centred in the span [start, end].

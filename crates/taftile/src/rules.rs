@@ -95,10 +95,6 @@ pub const NWELL_SPACE: i64 = 1270;
 
 /// Width (dnwell.2 in Magic's deck).
 pub const DNWELL_WIDTH: i64 = 3000;
-/// Spacing between deep n-wells (dnwell.3), kept by whoever places cells.
-pub const DNWELL_SPACE: i64 = 6300;
-/// Deep n-well to unrelated n-well (nwell.7), kept by whoever places cells.
-pub const DNWELL_TO_NWELL: i64 = 4500;
 /// N-well reach outside the deep n-well edge (nwell.5).
 pub const NWELL_ENCLOSE_DNWELL: i64 = 400;
 /// N-well reach inside the deep n-well edge, the deep n-well's enclosure of
