@@ -3,12 +3,14 @@
 # ============================================================================
 
 CARGO   ?= cargo
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
 BUILD   := build/cells
+REPORTS := build/layout_check
 TAFTILE := target/release/taftile
 CELLS   := $(wildcard cells/*.toml)
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(wildcard crates/taftile/src/*.rs)
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells check-layout test signoff clean
 
 all: cells
 
@@ -23,6 +25,26 @@ $(TAFTILE): $(SOURCES)
 # leaves build/cells untouched.
 cells: $(TAFTILE) $(CELLS)
 	$(TAFTILE) build --out $(BUILD) $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Layout check
+# ----------------------------------------------------------------------------
+
+# Each report goes to build/layout_check, and only the lines of a failing
+# cell are printed. The target reads the cells that make has built and does
+# not rebuild them, so its output names no cell that passes.
+check-layout:
+	@mkdir -p $(REPORTS)
+	@status=0; failed=0; \
+	for description in $(CELLS); do \
+	  name=$$(basename $$description .toml); \
+	  if ! $(PYTHON) checks/layout_check.py $$description $(BUILD)/$$name.gds > $(REPORTS)/$$name.txt 2>&1; then \
+	    grep -v ' pass$$' $(REPORTS)/$$name.txt; \
+	    status=1; failed=$$((failed + 1)); \
+	  fi; \
+	done; \
+	echo "layout check: $$failed of $(words $(CELLS)) cells fail, reports in $(REPORTS)"; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and signoff
