@@ -50,8 +50,10 @@ check-layout:
 # Tests and signoff
 # ----------------------------------------------------------------------------
 
-test:
+# The layout check's tests plant their faults in copies of the built cells.
+test: cells
 	$(CARGO) test --locked
+	$(PYTHON) checks/tests/test_layout_check.py
 
 signoff: cells
 	signoff run signoff/taftile.toml

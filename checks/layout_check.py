@@ -339,9 +339,9 @@ def check_rings(report, layout, description):
             continue
         closed.append((polygon.area(), polygon, hole))
 
-    if len(taps) != expected:
-        report.line("ring", False, f"{len(taps)} tap shapes, a {description.ring_kind} ring has {expected}")
-    if len(closed) != expected:
+    if len(closed) != expected or len(taps) != expected:
+        report.line("ring", False, f"{len(closed)} of {len(taps)} tap shapes are closed rings, "
+                                   f"the {description.ring_kind} guard ring needs {expected}")
         return
 
     # Isolated rings nest, and the deep n-well covers the inner ring

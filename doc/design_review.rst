@@ -116,9 +116,10 @@ reproduced by the test named in its row.
        every row as A B B A, and never ABBA over BAAB, so each row must
        hold its own centroid.
      - A two-row AABB/BBAA case in tests/cases that must fail saying
-       centroid, and the abba_to_aabb fault on the MA/MB pair. The cargo
-       tests hold the tiler's rows to A B B A and their centroids to within
-       5 nm. The two-row case and the layout check are not written yet.
+       centroid, and the abba_to_aabb fault on the MA/MB pair. Both hold
+       (Section 2.4): the case fails row 1 and row 2 at 3740 nm, the same
+       layout read as common_centroid passes, and the fault fails every
+       abba cell. The cargo tests hold the tiler's rows to A B B A.
    * - 7
      - MA and MB share their drain VO. A check that names devices by the
        drain net merges the two, so an AABB MA/MB array passes.
@@ -128,9 +129,8 @@ reproduced by the test named in its row.
        Two devices of one matched group that resolve to the same identity
        fail the check.
      - An MA/MB case tiled AABB that must fail saying centroid, and its
-       ABBA twin that must pass. Not written yet, because the layout check
-       does not exist. The MA/MB array (mos_resistor) is generated and
-       signed off.
+       ABBA twin that must pass. Both hold (Section 2.4). A description
+       that wires B like A fails saying identity.
    * - 8
      - One unit device serves the whole MA/MB array, so halving the unit
        width halves MB as well and R merely doubles. Halving the units of
@@ -474,3 +474,43 @@ rule as a width test ("max. sd width without licon : 5.7um") on any
 diffusion under a gate. Its unit was redrawn as four 5 um fingers of the
 same gate area, and both decks pass it.
 
+
+2.4  Layout check runs
+----------------------
+
+checks/layout_check.py extracts the transistors of a cell from its GDS
+with KLayout's Python module and names each one by its gate net and both
+diffusion nets, reached through the cell's own wiring to the met2 labels.
+It then proves the gate centroids of each array (row by row for abba and
+interdigitated, over the whole array otherwise, limit 5 nm), the dummies at
+both ends of every row, and the guard rings. ``make check-layout`` passes
+all twelve cells built from this commit.
+
+The tests of findings 6 and 7 are cases of tests/cases/layout/cases.toml,
+made from the built cells by checks/tests/make_layout_cases.py and run by
+``make test``. Their results in that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - mos_resistor tiled AABB over BBAA, read as abba (finding 6)
+     - fails saying centroid, 3740 nm in each row
+   * - the same layout read as common_centroid
+     - passes, both centroids on the centre of the array
+   * - mos_resistor tiled AABB, AABB (finding 7)
+     - fails saying centroid, A left of B by 3740 nm in each row
+   * - its ABBA twin
+     - passes
+   * - a description whose B has the gate and source of A (finding 7)
+     - fails saying identity, and device A and B are not found
+
+The 3740 nm is two unit pitches, 2 x (1.57 + 0.30) um, as the test of the
+centroid figure computes from the unit's drawn dimensions.
+
+Both planted faults ran under ``signoff run signoff/taftile.toml``, which
+passed its faults check with them. abba_to_aabb failed comp_input_pair,
+mos_resistor, nmirror_abba and pmirror_abba saying centroid, and
+guard_ring_cut failed every cell saying ring, because the cut side belongs
+to the ring generator that all of them share.

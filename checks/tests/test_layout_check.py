@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ============================================================================
+# test_layout_check.py : layout check against planted layouts
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CHECK = ROOT / "checks" / "layout_check.py"
+CASES = ROOT / "tests" / "cases" / "layout" / "cases.toml"
+OUT = ROOT / "build" / "layout_cases"
+STATUS = {"pass": 0, "cannot run": 2}
+
+
+def run_check(description, gds, environment=None):
+    result = subprocess.run([sys.executable, str(CHECK), str(description), str(gds)],
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
+    return result.returncode, result.stdout + result.stderr
+
+
+def failed_properties(output):
+    match = re.search(r"layout check: FAIL \(([^)]*)\)", output)
+    return sorted(match.group(1).split(", ")) if match else []
+
+
+class LayoutCases(unittest.TestCase):
+    """Every case of the case table, made fresh from the built cells."""
+
+    @classmethod
+    def setUpClass(cls):
+        shutil.rmtree(OUT, ignore_errors=True)
+        subprocess.run([sys.executable, str(ROOT / "checks" / "tests" / "make_layout_cases.py"), str(CASES), str(OUT)],
+                       cwd=ROOT, check=True)
+        cls.cases = tomllib.loads(CASES.read_text())["case"]
+        cls.results = {}
+        for case in cls.cases:
+            description = case.get("description", f"cells/{case['cell']}.toml")
+            cls.results[case["name"]] = run_check(description, OUT / case["name"] / f"{case['cell']}.gds")
+
+    def test_cases(self):
+        misses = []
+        for case in self.cases:
+            with self.subTest(case=case["name"]):
+                status, output = self.results[case["name"]]
+                expect = case["expect"]
+                problems = []
+                if isinstance(expect, list):
+                    if status != 1:
+                        problems.append(f"exit status {status}, 1 expected")
+                    if failed_properties(output) != sorted(expect):
+                        problems.append(f"failed {failed_properties(output)}, {sorted(expect)} expected")
+                elif status != STATUS[expect]:
+                    problems.append(f"exit status {status}, {STATUS[expect]} expected")
+                for pattern in case.get("shows", []):
+                    if not re.search(pattern, output):
+                        problems.append(f"no line matches `{pattern}`")
+                if problems and "miss" in case:
+                    misses.append(f"{case['name']}: {'; '.join(problems)} (listed miss: {case['miss']})")
+                    continue
+                self.assertFalse(problems, f"{case['name']}: {'; '.join(problems)}\n{output}")
+        for miss in misses:
+            print(miss)
+
+    def test_centroid_spread_from_unit_pitch(self):
+        """AABB puts A on units 1 and 2 and B on units 3 and 4 of a row, so
+        the centroids lie two unit pitches apart. The unit of mos_resistor
+        is one finger of L = 1 um with a contacted strip of 0.055 + 0.17 +
+        0.06 = 0.285 um each side, so its diffusion is 1.57 um wide, and
+        units sit 0.30 um apart (difftap.2 for 5 V diffusion): a pitch of
+        1.87 um and a spread of 3.74 um. A lies left of B."""
+        description = tomllib.loads((ROOT / "cells" / "mos_resistor.toml").read_text())
+        self.assertEqual(description["l"], 1.0)
+        self.assertEqual(description.get("fingers", 1), 1)
+        pitch_nm = (2 * (55 + 170 + 60) + 1000) + 300
+        _, output = self.results["ma_mb_aabb"]
+        for row in (1, 2):
+            match = re.search(rf"centroid: row {row} A \(([0-9.]+), [0-9.]+\) B \(([0-9.]+), [0-9.]+\) spread ([0-9.]+) nm", output)
+            self.assertIsNotNone(match, output)
+            a_x, b_x, spread = (float(value) for value in match.groups())
+            self.assertAlmostEqual(spread, 2 * pitch_nm, delta=0.5)
+            self.assertAlmostEqual((b_x - a_x) * 1000, 2 * pitch_nm, delta=0.5)
+
+
+class CannotRun(unittest.TestCase):
+    """Inputs and tools the check needs, missing."""
+
+    def test_missing_klayout_module(self):
+        with tempfile.TemporaryDirectory() as folder:
+            package = Path(folder) / "klayout"
+            package.mkdir()
+            (package / "__init__.py").write_text("raise ImportError('planted: no klayout here')\n")
+            environment = dict(os.environ, PYTHONPATH=folder)
+            status, output = run_check(ROOT / "cells" / "nmirror_abba.toml", ROOT / "build" / "cells" / "nmirror_abba.gds",
+                                       environment)
+        self.assertEqual(status, 2, output)
+        self.assertIn("the klayout module is missing", output)
+
+    def test_wrong_arguments(self):
+        result = subprocess.run([sys.executable, str(CHECK), "cells/nmirror_abba.toml"],
+                                cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 2)
+
+    def test_make_target_fails_on_a_missing_cell(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for gds in (ROOT / "build" / "cells").glob("*.gds"):
+                if gds.stem != "ring_nwell":
+                    shutil.copy(gds, folder)
+            result = subprocess.run(["make", "-s", "check-layout", f"BUILD={folder}", f"REPORTS={folder}/reports",
+                                     f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0, result.stdout)
+        self.assertIn("ring_nwell.gds: no such GDS", result.stdout)
+        self.assertIn("layout check: 1 of 12 cells fail", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

@@ -1,0 +1,189 @@
+# ============================================================================
+# cases.toml : layout check cases made from the built cells
+# ============================================================================
+# Each case starts from build/cells/CELL.gds, or from the cell rebuilt with
+# the pattern given in `tiled`, applies its edit and runs the layout check
+# against `description` (the cell's own description unless given). `expect`
+# is "pass", "cannot run" or the properties that must fail. Each `shows`
+# entry is a pattern that must match one line of the report.
+
+# ----------------------------------------------------------------------------
+# Centroid limit, one unit of device C moved
+# ----------------------------------------------------------------------------
+
+[[case]]
+name   = "gate_moved_4nm"
+cell   = "mode_switch_n"
+move   = [{ row = 1, slots = [3], dx = 4 }]
+expect = "pass"
+shows  = ['row 1 .* spread 4\.0 nm, limit 5 nm pass']
+
+[[case]]
+name   = "gate_moved_5nm"
+cell   = "mode_switch_n"
+move   = [{ row = 1, slots = [3], dx = 5 }]
+expect = "pass"
+shows  = ['row 1 .* spread 5\.0 nm, limit 5 nm pass']
+
+[[case]]
+name   = "gate_moved_6nm"
+cell   = "mode_switch_n"
+move   = [{ row = 1, slots = [3], dx = 6 }]
+expect = ["centroid"]
+shows  = ['row 1 .* spread 6\.0 nm, limit 5 nm FAIL']
+
+# ----------------------------------------------------------------------------
+# Unequal pairs in both orders
+# ----------------------------------------------------------------------------
+
+[[case]]
+name   = "a_left_of_b"
+cell   = "nmirror_abba"
+move   = [{ row = 1, slots = [1, 4], dx = -6 }]
+expect = ["centroid"]
+shows  = ['row 1 A \(9\.3490, .* B \(9\.3550, .* spread 6\.0 nm']
+
+[[case]]
+name   = "b_left_of_a"
+cell   = "nmirror_abba"
+move   = [{ row = 1, slots = [1, 4], dx = 6 }]
+expect = ["centroid"]
+shows  = ['row 1 A \(9\.3610, .* B \(9\.3550, .* spread 6\.0 nm']
+
+[[case]]
+name   = "row_1_worse"
+cell   = "mos_resistor"
+move   = [{ row = 1, slots = [1, 4], dx = 6 }, { row = 2, slots = [1, 4], dx = 2 }]
+expect = ["centroid"]
+shows  = ['row 1 .* spread 6\.0 nm, limit 5 nm FAIL', 'row 2 .* spread 2\.0 nm, limit 5 nm pass']
+
+[[case]]
+name   = "row_2_worse"
+cell   = "mos_resistor"
+move   = [{ row = 1, slots = [1, 4], dx = 2 }, { row = 2, slots = [1, 4], dx = 6 }]
+expect = ["centroid"]
+shows  = ['row 1 .* spread 2\.0 nm, limit 5 nm pass', 'row 2 .* spread 6\.0 nm, limit 5 nm FAIL']
+
+# ----------------------------------------------------------------------------
+# Tilings of the MA/MB pair (design review findings 6 and 7)
+# ----------------------------------------------------------------------------
+
+[[case]]
+name   = "aabb_over_bbaa"
+cell   = "mos_resistor"
+tiled  = ["AABB", "BBAA"]
+expect = ["centroid"]
+shows  = ['row 1 .* FAIL', 'row 2 .* FAIL']
+
+[[case]]
+name        = "aabb_over_bbaa_as_common_centroid"
+cell        = "mos_resistor"
+tiled       = ["AABB", "BBAA"]
+description = "tests/cases/layout/checked_as_common_centroid/mos_resistor.toml"
+expect      = "pass"
+shows       = ['centroid: array .* spread 0\.0 nm']
+
+[[case]]
+name   = "ma_mb_aabb"
+cell   = "mos_resistor"
+tiled  = ["AABB", "AABB"]
+expect = ["centroid"]
+shows  = ['row 1 .* FAIL', 'row 2 .* FAIL']
+
+[[case]]
+name   = "ma_mb_abba"
+cell   = "mos_resistor"
+tiled  = ["ABBA", "ABBA"]
+expect = "pass"
+
+[[case]]
+name        = "same_identity"
+cell        = "mos_resistor"
+description = "tests/cases/layout/same_identity/mos_resistor.toml"
+expect      = ["identity", "devices"]
+shows       = ['devices A and B both have gate VA', 'device B is not found']
+
+# ----------------------------------------------------------------------------
+# Dummies and rings
+# ----------------------------------------------------------------------------
+
+[[case]]
+name   = "no_end_dummy"
+cell   = "mos_resistor"
+remove = { row = 2, slot = -1 }
+expect = ["dummy"]
+shows  = ['row 2 ends with A ', 'row 1 begins and ends in a dummy pass']
+
+[[case]]
+name   = "ring_gap_one_grid_step"
+cell   = "nmirror_abba"
+cut    = { ring = 0, side = "right" }
+expect = ["ring"]
+shows  = ['not a closed ring \(0 holes\)']
+
+[[case]]
+name   = "isolated_outer_ring_cut"
+cell   = "mos_resistor"
+cut    = { ring = 2, side = "left" }
+expect = ["ring"]
+shows  = ['the tap shape at \(0\.185, 0\.185\) .* not a closed ring', '2 of 3 tap shapes are closed rings, the isolated guard ring needs 3']
+
+[[case]]
+name   = "isolated_inner_ring_cut"
+cell   = "mos_resistor"
+cut    = { ring = 0, side = "top" }
+expect = ["ring"]
+shows  = ['the tap shape at \(2\.815, 2\.815\) .* not a closed ring']
+
+[[case]]
+name         = "isolated_without_deep_nwell"
+cell         = "mos_resistor"
+remove_layer = [64, 18]
+expect       = ["ring"]
+shows        = ['deep n-well leaves part of the inner ring uncovered']
+
+# ----------------------------------------------------------------------------
+# Inputs the check cannot read
+# ----------------------------------------------------------------------------
+
+[[case]]
+name   = "missing_gds"
+cell   = "nmirror_abba"
+gds    = "missing"
+expect = "cannot run"
+shows  = ['no such GDS']
+
+[[case]]
+name   = "truncated_gds"
+cell   = "nmirror_abba"
+gds    = "truncated"
+expect = "cannot run"
+shows  = ['unreadable GDS']
+
+[[case]]
+name   = "garbled_gds"
+cell   = "nmirror_abba"
+gds    = "garbled"
+expect = "cannot run"
+shows  = ['unreadable GDS']
+
+[[case]]
+name        = "description_of_another_cell"
+cell        = "nmirror_abba"
+description = "cells/mos_resistor.toml"
+expect      = "cannot run"
+shows       = ['the cell is `nmirror_abba`, the description is `mos_resistor`']
+
+[[case]]
+name        = "missing_description"
+cell        = "nmirror_abba"
+description = "tests/cases/layout/nmirror_abba_missing.toml"
+expect      = "cannot run"
+shows       = ['no such description']
+
+[[case]]
+name        = "garbled_description"
+cell        = "nmirror_abba"
+description = "tests/cases/descriptions/garbled.toml"
+expect      = "cannot run"
+shows       = ['unreadable description']

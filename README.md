@@ -11,9 +11,9 @@ The main job and the tests each have one command.
 | Command     | What it does                                                                   |
 |-------------|--------------------------------------------------------------------------------|
 | `make`      | builds the compiler and writes every cell to `build/cells/NAME.{spice,gds,lef}` |
-| `make test` | runs the compiler's tests (`cargo test`)                                       |
+| `make test` | runs the compiler's tests (`cargo test`) and the tests of the layout check     |
 
-`.ci/run` installs what it needs, runs both, then signs the cells off and prints `signoff/pending`. It prints the wall time of each phase and of each signoff check.
+`.ci/run` installs what it needs, runs both and `make check-layout`, then signs the cells off and prints `signoff/pending`. It prints the wall time of each phase and of each signoff check.
 
 ## 2. Tools
 
@@ -86,5 +86,19 @@ The capacitance of `mos_cap` is a row of the signoff configuration (`gain_node_c
 A hand calculation from the kit's model (toxe = 11.6 nm, so Cox = 2.98 fF/um2, and an effective length of 3.87 um) gives 57.6 fF of channel and 2.8 fF of overlap a unit, 483 fF for eight units, 2.4 % above the schematic figure at tt. An operating point of one unit at tt (not kept in the project) gives 3.3 % less intrinsic gate capacitance than the hand figure, which is the model's charge-centroid correction. The kit varies the oxide thickness only in the overlap terms, so the corners spread the figure by about 1 %, and the row leaves room for a 4 % oxide tolerance and for bias drift around VREF.
 
 The standalone rings hold no device, and signoff's LVS refuses a schematic without one, so their LVS items stand in `signoff/pending` as tool rows. The cargo test `standalone_rings_are_closed_and_pinned` checks in their place that tap, local interconnect and metal 1 each close and that the pin's via lands on the ring.
+
+## 5. Layout check
+
+`make check-layout` proves the matching of every built cell from its GDS with `checks/layout_check.py`, run by the Python that holds KLayout's module (`$PYTHON_EXE`, or `PYTHON=` on the make line). The check extracts the transistors and names each one by its gate net and both diffusion nets, followed through the cell's own wiring to the met2 labels. From the description it reads only the devices' nets, the bulk net, the pattern keyword and the ring type. The properties are listed below.
+
+| Property   | Holds when                                                                                  |
+|------------|---------------------------------------------------------------------------------------------|
+| `identity` | every transistor is one device of the description or a dummy, and no two devices share gate and diffusion nets |
+| `devices`  | every device has the gates that its units and fingers give                                  |
+| `centroid` | the area-weighted gate centroids of all devices lie within 5 nm of each other, in each row for `abba` and `interdigitated`, over the whole array otherwise |
+| `dummy`    | every row begins and ends in a gate whose terminals are all on the bulk net                 |
+| `ring`     | each tap ring is one polygon with one hole around every diffusion, three nested rings for an isolated array with the deep n-well over the inner one |
+
+Each report goes to `build/layout_check/CELL.txt`, and the target prints only the lines of a failing cell. A missing or unreadable GDS or description, a cell whose name differs from its description and a missing KLayout module stop the check with exit status 2, and the target fails. The planted faults `abba_to_aabb` and `guard_ring_cut` of the signoff configuration must make the target fail saying centroid and ring. The check's own cases are in `tests/cases/layout/cases.toml`, and `make test` builds their layouts from the built cells with `checks/tests/make_layout_cases.py`.
 
 The design review of the plan is kept in `doc/design_review.rst`.
