@@ -32,6 +32,7 @@ MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 
 ROW_PATTERNS = ("abba", "interdigitated")
+ARRAY_PATTERNS = ("common_centroid",)
 RINGS_OF_KIND = {"substrate": 1, "nwell": 1, "isolated": 3}
 
 
@@ -66,6 +67,8 @@ class Description:
             else:
                 pattern = raw["pattern"]
                 self.pattern = pattern if isinstance(pattern, str) else "rows"
+                if isinstance(pattern, str) and pattern not in ROW_PATTERNS + ARRAY_PATTERNS:
+                    raise CannotRun(f"{path}: unknown pattern `{pattern}`")
                 self.bulk = raw["bulk"]
                 self.devices = {
                     letter: (device["g"], tuple(sorted((device["d"], device["s"]))), device["units"])
@@ -96,7 +99,7 @@ class Gate:
 
     def __init__(self, gate_net, diffusion_nets, x, y, area):
         self.gate_net = gate_net
-        self.diffusion_nets = tuple(sorted(diffusion_nets))
+        self.diffusion_nets = tuple(sorted(diffusion_nets, key=lambda net: net or ""))
         self.x = x
         self.y = y
         self.area = area
@@ -232,7 +235,7 @@ def identify(report, description, gates):
         report.line("identity", False, f"device {other} has every terminal on the bulk net {description.bulk}, like a dummy")
 
     for gate in gates:
-        if None in gate.identity()[1] or gate.gate_net is None:
+        if gate.gate_net is None or None in gate.diffusion_nets:
             report.line("identity", False, f"the transistor at {gate.where()} has a net that reaches no port label")
             continue
         matches = [letter for letter, identity in identities.items() if identity == gate.identity()]

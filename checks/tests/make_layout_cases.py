@@ -25,6 +25,7 @@ GRID = 5
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+MET2_LABEL = (69, 5)
 
 
 def layer_index(layout, pair):
@@ -94,6 +95,15 @@ def remove_layer(layout, cell, pair):
     cell.shapes(layer_index(layout, tuple(pair))).clear()
 
 
+def remove_label(layout, cell, net):
+    shapes = cell.shapes(layer_index(layout, MET2_LABEL))
+    labels = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == net]
+    if not labels:
+        raise SystemExit(f"no label {net} to remove")
+    for shape in labels:
+        shapes.erase(shape)
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -151,6 +161,8 @@ def make_case(case, out):
         cut_ring(layout, cell, case["cut"])
     if "remove_layer" in case:
         remove_layer(layout, cell, case["remove_layer"])
+    if "remove_label" in case:
+        remove_label(layout, cell, case["remove_label"])
     layout.write(str(target))
 
 

@@ -103,6 +103,13 @@ description = "tests/cases/layout/same_identity/mos_resistor.toml"
 expect      = ["identity", "devices"]
 shows       = ['devices A and B both have gate VA', 'device B is not found']
 
+[[case]]
+name         = "unlabelled_gate_net"
+cell         = "mos_resistor"
+remove_label = "VB"
+expect       = ["identity", "devices", "centroid"]
+shows        = ['the transistor at \(8\.050, 6\.955\) has a net that reaches no port label', 'device B is not found']
+
 # ----------------------------------------------------------------------------
 # Dummies and rings
 # ----------------------------------------------------------------------------
@@ -187,3 +194,10 @@ cell        = "nmirror_abba"
 description = "tests/cases/descriptions/garbled.toml"
 expect      = "cannot run"
 shows       = ['unreadable description']
+
+[[case]]
+name        = "unknown_pattern_keyword"
+cell        = "nmirror_abba"
+description = "tests/cases/descriptions/unknown_pattern.toml"
+expect      = "cannot run"
+shows       = ['unknown pattern `zigzag`']
