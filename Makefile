@@ -10,9 +10,9 @@ TAFTILE := target/release/taftile
 CELLS   := $(wildcard cells/*.toml)
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(wildcard crates/taftile/src/*.rs)
 
-.PHONY: all cells check-layout test signoff clean
+.PHONY: all cells sizing sizing-check check-layout test signoff clean
 
-all: cells
+all: cells sizing-check
 
 # ----------------------------------------------------------------------------
 # Compiler and cells
@@ -25,6 +25,18 @@ $(TAFTILE): $(SOURCES)
 # leaves build/cells untouched.
 cells: $(TAFTILE) $(CELLS)
 	$(TAFTILE) build --out $(BUILD) $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Sizing of the MA/MB pair
+# ----------------------------------------------------------------------------
+
+# sizing rewrites the committed outputs, sizing-check writes the same files
+# under build/sizing, where signoff compares them with the committed ones.
+sizing: $(TAFTILE)
+	$(TAFTILE) size --out .
+
+sizing-check: $(TAFTILE)
+	$(TAFTILE) size --out build/sizing
 
 # ----------------------------------------------------------------------------
 # Layout check

@@ -11,6 +11,9 @@ pub mod measure;
 pub mod netlist;
 pub mod pattern;
 pub mod rules;
+pub mod sizing;
+pub mod sizing_output;
+pub mod spice;
 
 use std::path::{Path, PathBuf};
 

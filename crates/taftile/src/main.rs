@@ -5,14 +5,29 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: taftile build --out DIR CELL.toml...";
+const USAGE: &str = "usage: taftile build --out DIR CELL.toml...\n       taftile size --out DIR [--runs DIR] [--jobs N]";
 
 fn main() -> ExitCode {
     let mut arguments = std::env::args().skip(1);
-    if arguments.next().as_deref() != Some("build") {
-        eprintln!("{USAGE}");
-        return ExitCode::from(2);
+    let result = match arguments.next().as_deref() {
+        Some("build") => build(arguments),
+        Some("size") => size(arguments),
+        _ => Err(USAGE.to_string()),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) if message == USAGE => {
+            eprintln!("{USAGE}");
+            ExitCode::from(2)
+        }
+        Err(message) => {
+            eprintln!("{message}");
+            ExitCode::FAILURE
+        }
     }
+}
+
+fn build(mut arguments: impl Iterator<Item = String>) -> Result<(), String> {
     let mut out = None;
     let mut files = Vec::new();
     while let Some(argument) = arguments.next() {
@@ -23,20 +38,35 @@ fn main() -> ExitCode {
         }
     }
     let (Some(out), false) = (out, files.is_empty()) else {
-        eprintln!("{USAGE}");
-        return ExitCode::from(2);
+        return Err(USAGE.to_string());
     };
+    for path in taftile::build(&files, &out)? {
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
 
-    match taftile::build(&files, &out) {
-        Ok(written) => {
-            for path in written {
-                println!("wrote {}", path.display());
-            }
-            ExitCode::SUCCESS
-        }
-        Err(message) => {
-            eprintln!("{message}");
-            ExitCode::FAILURE
+fn size(mut arguments: impl Iterator<Item = String>) -> Result<(), String> {
+    let mut out = None;
+    let mut runs = PathBuf::from("build/sizing/runs");
+    let mut jobs = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
+    while let Some(argument) = arguments.next() {
+        let value = arguments.next().ok_or_else(|| USAGE.to_string())?;
+        match argument.as_str() {
+            "--out" => out = Some(PathBuf::from(value)),
+            "--runs" => runs = PathBuf::from(value),
+            "--jobs" => jobs = value.parse().map_err(|_| USAGE.to_string())?,
+            _ => return Err(USAGE.to_string()),
         }
     }
+    let out = out.ok_or_else(|| USAGE.to_string())?;
+
+    let sizing = taftile::sizing::run(&runs, jobs)?;
+    for line in taftile::sizing_output::candidate_lines(&sizing) {
+        println!("{line}");
+    }
+    for path in taftile::sizing_output::write_all(&sizing, &out)? {
+        println!("wrote {}", path.display());
+    }
+    Ok(())
 }

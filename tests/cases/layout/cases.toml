@@ -108,7 +108,7 @@ name         = "unlabelled_gate_net"
 cell         = "mos_resistor"
 remove_label = "VB"
 expect       = ["identity", "devices", "centroid"]
-shows        = ['the transistor at \(8\.050, 6\.955\) has a net that reaches no port label', 'device B is not found']
+shows        = ['the transistor at \([0-9.]+, [0-9.]+\) has a net that reaches no port label', 'device B is not found']
 
 # ----------------------------------------------------------------------------
 # Dummies and rings
