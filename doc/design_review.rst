@@ -21,12 +21,12 @@ found correct in signs, conducting diodes and MODE polarity.
 ==============================
 
 The table below lists every finding with its severity, the fix now in the
-plan and the test or run that must show it. The array compiler and its
-primitive cells exist so far (the mirrors, the MA/MB array, the input pairs,
-the diode quad, the mode switch, the gain node capacitor and the standalone
-rings). No OTRA, rectifier, sizing code, rectifier bench, layout check or
-planted fault exists yet, so most tests in the table are not written yet, and
-each row says so. The
+plan and the test or run that must show it. The array compiler, its
+primitive cells (the mirrors, the MA/MB array, the input pairs, the diode
+quad, the mode switch, the gain node capacitor and the standalone rings),
+the layout check with its two planted faults and the sizing code exist so
+far. No OTRA, rectifier or rectifier bench exists yet, so many tests in the
+table are not written yet, and each row says so. The
 figures in the failing cases come from the readings' own hand calculations
 and ngspice runs, whose decks are not kept in the project. Each is to be
 reproduced by the test named in its row.
@@ -52,8 +52,9 @@ reproduced by the test named in its row.
      - The sizing code reports vdsat - vds of MB at +100 mV at every
        corner (finding 16 replaces the 2 % bound between R at +/-100 mV
        and R at +/-10 mV), and tran100k and dcsweep run on the schematic
-       at every corner. Not written yet, because neither the sizing code
-       nor the benches exist.
+       at every corner. The sizing run (Section 2.5) gives a margin of
+       32 mV (ff_cold) to 120 mV (ss_hot) at +100 mV for the chosen 13/1
+       pair at 1 kOhm. The benches are not written yet.
    * - 2
      - MA and MB both conduct from VO into the virtual grounds, so the
        buffer (in mode 2 the input cells' p devices) supplies iA + iB
@@ -66,9 +67,11 @@ reproduced by the test named in its row.
        simulated sum, with 200 uA quiescent and k = 0.4. The buffer and the
        p devices are rated for the simulated peak.
      - The sizing code prints the mean and peak of iA + iB for every
-       corner and mode, checked once against a hand calculation at tt.
-       tran100k supply_ua runs in both modes at ss_hot and ff_cold. Not
-       written yet.
+       corner and mode, and its cargo test checks the measurement against
+       a linear pair whose sum is NF times the mean input. The sizing run
+       gives 132.3 uA mean and 218.2 uA peak in mode 2 at ff_cold for the
+       13/1 pair at 1 kOhm, and a supply of 391 uA with the other lines of
+       the budget (Section 2.5). tran100k supply_ua is not written yet.
    * - 3
      - At ff -40 C an 80/1 pair needs only 61 mV of VA - VB. gA/G rises
        to 2.68, the input-node noise alone reaches 19 nA and the total
@@ -78,7 +81,9 @@ reproduced by the test named in its row.
        stretch row whose unreachable corners are reported, and it is no
        reason to widen the pair.
      - The noise and zero benches at ff_cold on the schematic with the
-       chosen W/L. Not written yet.
+       chosen W/L. Not written yet. The sizing run gives gA/G = 1.357 and
+       an output offset gain of 1.40 at ff_cold for the 13/1 pair, and
+       7.0 nA of input node noise through its 1.40 mS (Section 2.5).
    * - 4
      - At 10 uA the ideal peak is 10 mV, so a 1 mV systematic offset is
        already 10 %. A servo set at +50 mV left the pair at 948 Ohm at
@@ -203,8 +208,9 @@ cases 1 and 2 of that reading). Finding 13 was then run on the kit's devices
 (Section 2.1), and finding 12 could only be reasoned through (Section 2.2).
 The run moved MA and MB into an isolated p-well with the body on VREF, and
 findings 14 to 16 follow from that change. The figures of findings 14 to 16
-come from probes whose decks are not kept in the project. The sizing work
-enters findings 17 to 20.
+come from probes whose decks are not kept in the project. Findings 17 to 20
+come from a reading of the MOS resistor change with two single-device runs,
+and the sizing code is their first test.
 
 .. list-table::
    :header-rows: 1
@@ -252,11 +258,13 @@ enters findings 17 to 20.
        an outer substrate ring, because without it LVS cannot tell the
        isolated well from the substrate.
      - benches/review/va_headroom.sh gives the figures of Section 2.1.
-       mos_resistor (16/1, isolated ring, body VREF) passes drc, lvs, pex
-       and lef in CI. Section 2.3 shows that its LVS fails once the deep
-       n-well is removed. The limited servo, the VA printout and the new
-       sizing are not built yet, because neither the sizing code nor any
-       rectifier bench exists.
+       mos_resistor (isolated ring, body VREF) passes drc, lvs, pex and lef
+       in CI, and the layout check proves its three rings closed. Section
+       2.3 shows that its LVS fails once the deep n-well is removed. The
+       sizing run (Section 2.5) puts VA for 1 kOhm at or below 4.574 V at
+       every 5 V corner and at 4.169 V at the 4.5 V crossing, for the 13/1
+       pair with a tracking VB. The limited servo and the VA printout wait
+       for the rectifier benches.
    * - 14
      - The supply and noise budgets were written for a 20/1 pair with the
        body on VSS. With the body on VREF a 20/1 pair draws a mean iA + iB
@@ -266,11 +274,13 @@ enters findings 17 to 20.
      - Major
      - The pair is 13/1 to 16/1, chosen by the sizing code, with k = 0.3,
        a supply budget of 449 uA and an input node noise target of 5 uV rms.
-       The noise budget is written at ff -40 C and at ss 125 C. The
-       resistor array is drawn at 16/1 until the sizing code regenerates it.
+       The noise budget is written at ff -40 C and at ss 125 C. The sizing
+       code chose 13/1 and regenerated the resistor array.
      - The sizing code's NF and iA + iB table, the supply bench in mode 2
-       at ff_cold and the noise bench at both extreme corners. Not written
-       yet.
+       at ff_cold and the noise bench at both extreme corners. The sizing
+       run chose 13/1, below the 16/1 that was drawn, and gives NF 1.715
+       and a mean iA + iB of 132.3 uA in mode 2 at ff_cold (Section 2.5).
+       The benches are not written yet.
    * - 15
      - The kit's KLayout deck states hvdifftap.20 (0.43 um from
        high-voltage n-well to p+ tap) and hvdifftap.22 (0.18 um of HVI
@@ -300,7 +310,65 @@ enters findings 17 to 20.
        +/-100 and +/-250 mV against R at +/-10 mV as the nonlinearity of
        each mode.
      - The sizing table at the five corners, with one point checked
-       against the device's operating-point vdsat. Not written yet.
+       against the device's operating-point vdsat in a cargo test. The
+       margin at +100 mV is positive at every corner and negative at
+       +250 mV at every corner (Section 2.5).
+   * - 17
+     - An absolute VB fails the fast, hot, low-supply crossing. At ff
+       125 C and 4.5 V VREF is 2.25 V while VB stays at 3.59 V, so MB has
+       0.68 V of overdrive and NF is 2.91. A 16/1 pair then needs VA =
+       4.41 V for 1 kOhm and a 13/1 pair 4.62 V, against a limit of
+       4.25 V.
+     - Major
+     - VB is set above VREF, never as an absolute voltage, and the VA
+       limit is applied at the 4.5 V crossing too. A VB that tracks the
+       threshold is evaluated beside the fixed offset.
+     - Fixed. The sizing code runs ff 125 C at 4.5 V with VREF at 2.25 V
+       and sets VB as an offset or from a replica. A fixed offset rules
+       out 13/1 and 14/1 at 0.15 V (R = 1156 and 1070 Ohm at the limit)
+       and passes 15/1 and 16/1. The tracking VB keeps 13/1, whose VA for
+       1 kOhm there is 4.169 V (Section 2.5). tran10u at that crossing
+       waits for the rectifier.
+   * - 18
+     - R rises 4.5 to 5.6 % from 10 mV to 100 mV at ss -40 C with MB at
+       0.157 V of overdrive (vdsat 149 mV). Raising the overdrive to
+       0.36 V leaves 2.2 % and 5.5 %, while NF rises by about 1.3 and the
+       supply to about 560 uA.
+     - Major
+     - MB's vds at +100 mV is at most 0.8 of its vdsat at every corner,
+       and R(+/-100 mV)/R(+/-10 mV) is reported on each side as a figure
+       for the Verilog-A model and the low-level budget.
+     - Fixed. The sizing code applies the 0.8 bound to every candidate
+       at every corner, with a cargo test just past it (0.801 refused,
+       0.799 accepted). For the 13/1 pair vds/vdsat is 0.740 at ss_cold
+       and 0.756 at ff_cold, and R rises 4.5 % (+100 mV) and 5.5 %
+       (-100 mV) at ss_cold (Section 2.5), as the case found.
+   * - 19
+     - At the 20 uA a device that the supply budget allows, the white
+       noise of a pfet sense device is about 3.3 uV over the band, 4.6 to
+       5.0 uV for a pair at tt and about 6 uV at ss 125 C, so the 5 uV
+       input node target sits at that floor before flicker and load noise.
+     - Major
+     - Noise and supply are solved together from .noise of one input cell
+       at its budgeted current at ss_hot and ff_cold, before the core is
+       drawn.
+     - Open. The input cell is not drawn yet. The sizing run gives the
+       pair's side: sqrt(gA^2 + gB^2) is 1.40 mS at ff_cold and 1.27 mS at
+       ss_hot, so 5 uV gives 7.0 and 6.3 nA and 8 uV would give 11.2 and
+       10.1 nA (Section 2.5).
+   * - 20
+     - Rx gives gA Rx and gB Rx of gain error on the two half-waves. A
+       route between the measured VO and the pair's common drain adds
+       NF r/R, and MA's own route (gA/G)^2 r/R. A 50 um met3 track with a
+       via2 cut at each end is 21.6 Ohm at the high-resistance corner and
+       adds 4.0 %, which takes the low-level budget to 11.1 %.
+     - Major
+     - The VO pin is taken at the pair's common drain on a wire of its
+       own, and the budget carries gA Rx and the routes with their
+       multipliers.
+     - Open. The floorplan of otra_rect is not drawn yet. The sizing run
+       gives the multipliers of the 13/1 pair: gA Rx is 0.75 to 0.81 % at
+       6 Ohm and NF at 1 kOhm is 1.485 to 1.715 (Section 2.5).
 
 
 2.1  Tuning headroom run
@@ -514,3 +582,67 @@ passed its faults check with them. abba_to_aabb failed comp_input_pair,
 mos_resistor, nmirror_abba and pmirror_abba saying centroid, and
 guard_ring_cut failed every cell saying ring, because the cut side belongs
 to the ring generator that all of them share.
+
+
+2.5  Sizing runs
+----------------
+
+``make sizing`` runs ``taftile size``, which simulates one nfet_g5v0d10v5 of
+each candidate width at the five corners with its source and body at VREF,
+chooses the pair and then simulates the chosen pair alone with ideal virtual
+grounds at every corner and setting. doc/sizing.rst holds its full tables,
+and the figures below are from the run that wrote the committed files.
+
+The chosen pair is 13/1 (four units of 3.25/1 um), with VB taken from a
+diode-connected replica of MB at 33.6 uA so that MB keeps at least 0.15 V of
+overdrive at every corner. Its largest NF over the corners is 1.715, at
+ff_cold. The plan's 16/1 pair with VB fixed 0.15 V above the highest
+threshold also meets every binding constraint, with an NF of 2.315, and the
+code prefers the smaller NF. The resistor array was regenerated at 13/1 and
+signs off. The replica's current is not counted in the supply lines,
+because the VB source lies outside the block.
+
+VA for 1 kOhm is listed below for the chosen pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VA for 1 kOhm (V)
+     - Limit (V)
+     - VB (V)
+     - NF
+   * - tt, 27 C
+     - 4.141
+     - 4.75
+     - 3.504
+     - 1.598
+   * - ss, 125 C
+     - 4.574
+     - 4.75
+     - 3.473
+     - 1.485
+   * - ff, -40 C
+     - 3.921
+     - 4.75
+     - 3.513
+     - 1.715
+   * - ss, -40 C
+     - 4.021
+     - 4.75
+     - 3.589
+     - 1.700
+   * - ff, 125 C, 4.5 V
+     - 4.169
+     - 4.25
+     - 3.143
+     - 1.498
+
+The 0.5 kOhm setting is out of reach at tt, ss 125 C and the 4.5 V
+crossing, where VA at the limit gives 553.8, 880.2 and 935.7 Ohm. Scaled by
+equation (4), a re-tiled pair would need W/L = 24.3 to reach it at every
+corner. The 2 kOhm setting is reached everywhere. R from equation (4) with
+the operating-point kn' of the two devices lies 6.0 % below (ss 125 C) to
+1.4 % above (ff -40 C) the simulated R at 1 kOhm. At +250 mV MB leaves
+triode at every corner, and R at +250 mV is up to 24 % above R at +10 mV
+(ff -40 C), which bears on the 250 uA linearity stretch row.

@@ -128,12 +128,12 @@ pub fn worst(values: &[f64]) -> Option<(usize, f64)> {
 // Grid run: one device of each width, gate and drain swept
 // ----------------------------------------------------------------------------
 
-const GATE_START: f64 = 0.40;
-const GATE_STEP: f64 = 0.01;
-const GATE_POINTS: usize = 211;
-const DRAIN_START: f64 = -0.30;
-const DRAIN_STEP: f64 = 0.005;
-const DRAIN_POINTS: usize = 121;
+pub const GATE_START: f64 = 0.40;
+pub const GATE_STEP: f64 = 0.01;
+pub const GATE_POINTS: usize = 211;
+pub const DRAIN_START: f64 = -0.30;
+pub const DRAIN_STEP: f64 = 0.005;
+pub const DRAIN_POINTS: usize = 121;
 const GRID_COLUMNS: usize = 4;
 
 fn header(title: &str, corner: &Corner, library: &Path) -> String {
@@ -193,11 +193,24 @@ pub struct DeviceGrid {
     diode: Vec<f64>,
 }
 
-fn gate_of(index: usize) -> f64 {
+impl DeviceGrid {
+    /// A grid from its columns: drain current and vdsat over the gate and
+    /// drain sweeps (drain step major), the threshold at vds = 0 and the
+    /// replica current over the gate sweep.
+    pub fn new(current: Vec<f64>, vdsat: Vec<f64>, vth: f64, diode: Vec<f64>) -> Result<DeviceGrid, String> {
+        let points = GATE_POINTS * DRAIN_POINTS;
+        if current.len() != points || vdsat.len() != points || diode.len() != GATE_POINTS {
+            return Err(format!("a grid holds {points} points and {GATE_POINTS} replica points"));
+        }
+        Ok(DeviceGrid { current, vdsat, vth, diode })
+    }
+}
+
+pub fn gate_of(index: usize) -> f64 {
     GATE_START + GATE_STEP * index as f64
 }
 
-fn drain_of(index: usize) -> f64 {
+pub fn drain_of(index: usize) -> f64 {
     DRAIN_START + DRAIN_STEP * index as f64
 }
 
@@ -218,9 +231,9 @@ pub fn device_grids(table: &spice::Table) -> Result<Vec<DeviceGrid>, String> {
             let column = |offset: usize| table.column(GRID_COLUMNS * index + offset).collect::<Vec<f64>>();
             let vth = table.values[zero][GRID_COLUMNS * index + 1];
             let diode = column(3)[..GATE_POINTS].to_vec();
-            DeviceGrid { current: column(0), vdsat: column(2), vth, diode }
+            DeviceGrid::new(column(0), column(2), vth, diode)
         })
-        .collect())
+        .collect::<Result<Vec<_>, String>>()?)
 }
 
 fn interpolate(values: &[f64], position: f64) -> Result<f64, String> {

@@ -326,3 +326,73 @@ fn size_fails_without_pdk_root() {
     assert!(stderr.contains("PDK_ROOT"), "{stderr}");
     let _ = std::fs::remove_dir_all(&folder);
 }
+
+// ----------------------------------------------------------------------------
+// Synthetic grids
+// ----------------------------------------------------------------------------
+
+/// A device whose drain current is exactly k (vgs - vth) vds and whose
+/// replica carries k/2 (vgs - vth)^2, so that a pair of them follows
+/// equation (4) with no error.
+fn linear_grid(k: f64, vth: f64) -> sizing::DeviceGrid {
+    let mut current = Vec::new();
+    for drain in 0..sizing::DRAIN_POINTS {
+        for gate in 0..sizing::GATE_POINTS {
+            current.push(k * (sizing::gate_of(gate) - vth).max(0.0) * sizing::drain_of(drain));
+        }
+    }
+    let vdsat = current.iter().map(|_| 0.2).collect();
+    let diode = (0..sizing::GATE_POINTS).map(|gate| 0.5 * k * (sizing::gate_of(gate) - vth).max(0.0).powi(2)).collect();
+    sizing::DeviceGrid::new(current, vdsat, vth, diode).expect("grid has the swept size")
+}
+
+#[test]
+fn grid_of_the_wrong_size_is_refused() {
+    assert!(sizing::DeviceGrid::new(vec![0.0; 3], vec![0.0; 3], 0.8, vec![0.0; 3]).is_err());
+}
+
+#[test]
+fn va_of_a_linear_pair_follows_equation_4() {
+    // k = 2 mA/V2, so 1 kOhm needs VA - VB = 1/(k R) = 0.5 V
+    let grid = linear_grid(2e-3, 0.8);
+    let va = sizing::solve_va(&grid, 1.0, 1000.0, 2.25).expect("inside the grid").expect("below the ceiling");
+    assert!((va - 1.5).abs() < 1e-9, "{va}");
+    let ohms = sizing::servo_ohms(&grid, va, 1.0).expect("inside the grid");
+    assert!((ohms - 1000.0).abs() < 1e-6, "{ohms}");
+}
+
+#[test]
+fn va_above_the_ceiling_is_unreachable() {
+    let grid = linear_grid(2e-3, 0.8);
+    assert_eq!(sizing::solve_va(&grid, 1.0, 1000.0, 1.499).expect("inside the grid"), None);
+    assert!(sizing::solve_va(&grid, 1.0, 1000.0, 1.501).expect("inside the grid").is_some());
+}
+
+#[test]
+fn fixed_vb_takes_the_highest_threshold_in_either_order() {
+    let low = linear_grid(2e-3, 0.70);
+    let high = linear_grid(2e-3, 0.90);
+    for grids in [[&low, &high], [&high, &low]] {
+        let (gates, replica) = sizing::gate_b(&grids, 0.15, sizing::Way::Fixed).expect("inside the grid");
+        assert_eq!(replica, None);
+        for gate in gates {
+            assert!((gate - 1.05).abs() < 1e-12, "{gate}");
+        }
+    }
+}
+
+#[test]
+fn tracking_vb_gives_the_overdrive_where_k_is_highest_in_either_order() {
+    // The replica current is k/2 Vov^2 at the larger k, 22.5 uA, which
+    // gives the smaller k sqrt(2) times the overdrive
+    let strong = linear_grid(2e-3, 0.80);
+    let weak = linear_grid(1e-3, 0.80);
+    for (grids, strong_index) in [([&strong, &weak], 0), ([&weak, &strong], 1)] {
+        let (gates, replica) = sizing::gate_b(&grids, 0.15, sizing::Way::Tracking).expect("inside the grid");
+        let current = replica.expect("tracking has a replica");
+        assert!((current - 22.5e-6).abs() < 0.3e-6, "{current}");
+        let overdrive = |index: usize| gates[index] - 0.80;
+        assert!((overdrive(strong_index) - 0.15).abs() < 2e-3, "{}", overdrive(strong_index));
+        assert!((overdrive(1 - strong_index) - 0.15 * 2f64.sqrt()).abs() < 3e-3, "{}", overdrive(1 - strong_index));
+    }
+}

@@ -10,7 +10,7 @@ The main job and the tests each have one command.
 
 | Command     | What it does                                                                   |
 |-------------|--------------------------------------------------------------------------------|
-| `make`      | builds the compiler and writes every cell to `build/cells/NAME.{spice,gds,lef}` |
+| `make`      | builds the compiler, writes every cell to `build/cells/NAME.{spice,gds,lef}` and reruns the sizing into `build/sizing` |
 | `make test` | runs the compiler's tests (`cargo test`) and the tests of the layout check     |
 
 `.ci/run` installs what it needs, runs both and `make check-layout`, then signs the cells off and prints `signoff/pending`. It prints the wall time of each phase and of each signoff check.
@@ -63,7 +63,7 @@ The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of 
 | `nmirror_abba`    | n mirror 1:1, 2 + 2 units of 5/2                                    | abba                      | substrate |     167.17 |
 | `pmirror_abba`    | p mirror 1:1, 2 + 2 units of 2 x 2.5/2                              | abba                      | n-well    |     219.77 |
 | `nmirror_1to2`    | n mirror 1:2, 2 + 4 units of 5/2                                    | interdigitated            | substrate |     218.46 |
-| `mos_resistor`    | MA and MB, 4 + 4 units of 4/1 (16/1 each), body VREF                | abba, 2 rows              | isolated  |     387.07 |
+| `mos_resistor`    | MA and MB, 4 + 4 units of 3.25/1 (13/1 each), body VREF             | abba, 2 rows              | isolated  |     360.12 |
 | `amp_input_pair`  | input amplifier p pair, 4 + 4 units of 4 x 5/4 (320 um2 of gate each) | common_centroid, 2 rows | n-well    |    2006.30 |
 | `comp_input_pair` | comparator p pair, 2 + 2 units of 2 x 5/1                           | abba                      | n-well    |     207.32 |
 | `diode_quad`      | M1 to M4, 2 units of 5/1 each                                        | common_centroid, 2 rows   | substrate |     262.84 |
@@ -100,5 +100,20 @@ The standalone rings hold no device, and signoff's LVS refuses a schematic witho
 | `ring`     | each tap ring is one polygon with one hole around every diffusion, three nested rings for an isolated array with the deep n-well over the inner one |
 
 Each report goes to `build/layout_check/CELL.txt`, and the target prints only the lines of a failing cell. A missing or unreadable GDS or description, a cell whose name differs from its description and a missing KLayout module stop the check with exit status 2, and the target fails. The planted faults `abba_to_aabb` and `guard_ring_cut` of the signoff configuration must make the target fail saying centroid and ring. The check's own cases are in `tests/cases/layout/cases.toml`, and `make test` builds their layouts from the built cells with `checks/tests/make_layout_cases.py`.
+
+## 6. Sizing of the MOS resistor
+
+`make sizing` runs `taftile size`, which sizes the MA/MB pair from ngspice runs of the kit's nfet_g5v0d10v5 at five corners: tt at 27 C, ss at 125 C, ff at -40 C, and the crossings ss at -40 C and ff at 125 C with VDD at 4.5 V. It first sweeps the gate and drain of one device of each candidate width with source and body at VREF, and from that grid it finds, for every candidate, the VA that gives 0.5, 1 and 2 kOhm by the servo's definition (drains at VREF +-10 mV), the NF, the mean and peak of iA + iB over a 100 uA sine in both modes, vds/vdsat of MB at +100 mV and the pair's noise. The candidates are W/L from 12/1 to 20/1 in units of L = 1 um, an overdrive of MB from 0.10 V to 0.30 V, and VB either fixed above the highest threshold or following a diode-connected replica of MB at a fixed current. The candidate with the smallest NF that meets every binding constraint is chosen, and a second run simulates that pair alone at every corner and setting. Each ngspice run has its own folder under `build/sizing/runs` and one thread.
+
+The generated files are listed below. Each says that it is generated, and `make` writes the same files under `build/sizing`, where signoff's rebuilt check compares them with the committed ones.
+
+| File                           | Contents                                                           |
+|--------------------------------|--------------------------------------------------------------------|
+| `sizing/mos_resistor.toml`     | W/L, the VB rule, and VB, VA and the pair's figures at every corner and setting |
+| `benches/include/sizing.spice` | the same as `.param` lines for the benches                          |
+| `cells/mos_resistor.toml`      | the MA/MB array description that the tiler builds                   |
+| `doc/sizing.rst`               | the report, with every candidate and the budget lines that depend on the pair |
+
+The chosen pair is 13/1 with VB from a replica of MB at 33.6 uA, so whatever drives VB must follow MB's threshold in the same way. The sizing fails, and writes nothing, when ngspice, the kit or a result cannot be read.
 
 The design review of the plan is kept in `doc/design_review.rst`.
