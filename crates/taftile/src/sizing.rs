@@ -226,14 +226,14 @@ pub fn device_grids(table: &spice::Table) -> Result<Vec<DeviceGrid>, String> {
         }
     }
     let zero = drain_index(0.0) * GATE_POINTS;
-    Ok((0..UNIT_WIDTHS.len())
+    (0..UNIT_WIDTHS.len())
         .map(|index| {
             let column = |offset: usize| table.column(GRID_COLUMNS * index + offset).collect::<Vec<f64>>();
             let vth = table.values[zero][GRID_COLUMNS * index + 1];
             let diode = column(3)[..GATE_POINTS].to_vec();
             DeviceGrid::new(column(0), column(2), vth, diode)
         })
-        .collect::<Result<Vec<_>, String>>()?)
+        .collect()
 }
 
 fn interpolate(values: &[f64], position: f64) -> Result<f64, String> {
