@@ -104,6 +104,13 @@ pub fn noise_total(proof: &Proof, corner: &Corner) -> (f64, f64, f64) {
     (channel, node, total)
 }
 
+/// The project's ruled banner and the generated-file notice, in the comment
+/// syntax of the file.
+fn banner(comment: &str, file: &str, description: &str) -> String {
+    let rule = "=".repeat(76);
+    format!("{comment} {rule}\n{comment} {file} : {description}\n{comment} {rule}\n{comment} {GENERATED}\n")
+}
+
 // ----------------------------------------------------------------------------
 // Sizing table
 // ----------------------------------------------------------------------------
@@ -111,11 +118,7 @@ pub fn noise_total(proof: &Proof, corner: &Corner) -> (f64, f64, f64) {
 pub fn table(sizing: &Sizing) -> String {
     let winner = &sizing.considered[sizing.chosen];
     let candidate = &winner.candidate;
-    let mut text = String::new();
-    let _ = writeln!(text, "# {}", "=".repeat(76));
-    let _ = writeln!(text, "# mos_resistor.toml : MA/MB sizing at every corner and setting");
-    let _ = writeln!(text, "# {}", "=".repeat(76));
-    let _ = writeln!(text, "# {GENERATED}");
+    let mut text = banner("#", "mos_resistor.toml", "MA/MB sizing at every corner and setting");
     let _ = writeln!(text, "# Voltages in V against VSS, currents in uA, R in Ohm, kn' in uA/V2.\n");
     let _ = writeln!(text, "[pair]");
     let _ = writeln!(text, "device       = \"nfet_g5v0d10v5\"");
@@ -188,11 +191,8 @@ pub fn table(sizing: &Sizing) -> String {
 pub fn bench_parameters(sizing: &Sizing) -> String {
     let winner = &sizing.considered[sizing.chosen];
     let candidate = &winner.candidate;
-    let mut text = String::new();
-    let _ = writeln!(text, "* {}", "=".repeat(76));
-    let _ = writeln!(text, "* sizing.spice : MA/MB size, VB rule and start values of VA");
-    let _ = writeln!(text, "* {}", "=".repeat(76));
-    let _ = writeln!(text, "* {GENERATED}\n");
+    let mut text = banner("*", "sizing.spice", "MA/MB size, VB rule and start values of VA");
+    text.push('\n');
     let _ = writeln!(
         text,
         ".param mr_units={UNITS} mr_unit_w={:.2} mr_l={LENGTH:.2}",
@@ -226,11 +226,7 @@ pub fn bench_parameters(sizing: &Sizing) -> String {
 
 pub fn cell_description(sizing: &Sizing) -> String {
     let candidate = &sizing.considered[sizing.chosen].candidate;
-    let mut text = String::new();
-    let _ = writeln!(text, "# {}", "=".repeat(76));
-    let _ = writeln!(text, "# mos_resistor.toml : MA/MB resistor pair, ABBA, isolated p-well");
-    let _ = writeln!(text, "# {}", "=".repeat(76));
-    let _ = writeln!(text, "# {GENERATED}");
+    let mut text = banner("#", "mos_resistor.toml", "MA/MB resistor pair, ABBA, isolated p-well");
     let _ = writeln!(text, "# MA (A) joins VO to IN with its gate on VA, MB (B) joins VO to IP with its");
     let _ = writeln!(text, "# gate on VB.\n");
     let _ = write!(
