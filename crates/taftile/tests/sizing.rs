@@ -279,8 +279,8 @@ fn tt_1k_vdsat_of_mb_near_its_overdrive() {
     let (tt, setting) = tt_at_1k(&committed);
 
     // Square law puts vdsat at the overdrive, 3.5039 - 2.500 - 0.8164 =
-    // 0.1875 V. BSIM4 gives 0.1680 V, lowered by its bulk charge and
-    // velocity saturation terms, so allow 20 %.
+    // 0.1875 V. The committed table gives 0.1680 V, below the square-law
+    // figure, so allow 20 %.
     let overdrive = number(&tt, "vb") - number(&tt, "vref") - number(&tt, "vth_mb");
     let vdsat = number(&setting, "vdsat_mb_100");
     assert!((vdsat / overdrive - 1.0).abs() < 0.20, "vdsat {vdsat:.4} V, overdrive {overdrive:.4} V");
