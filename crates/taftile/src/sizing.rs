@@ -147,6 +147,24 @@ fn header(title: &str, corner: &Corner, library: &Path) -> String {
     )
 }
 
+/// One device of the kit with its source returned to VREF through a 0 V
+/// source `v{sense}` that measures its current.
+fn sensed_device(deck: &mut String, name: &str, drain: &str, gate: &str, sense: &str, width: f64) {
+    let _ = writeln!(deck, "x{name} {drain} {gate} {sense} ref {MODEL} w={width} l={LENGTH} m={UNITS}");
+    let _ = writeln!(deck, "v{sense} {sense} ref 0");
+}
+
+/// Save the listed vectors, run the analysis and write them to the table.
+fn control(deck: &mut String, saved: &[String], analysis: &str) {
+    let list = saved.join(" ");
+    let _ = write!(
+        deck,
+        "\n.control\nsave {list}\n{analysis}\nwrdata {table} {list}\necho {done}\n.endc\n.end\n",
+        table = spice::TABLE_FILE,
+        done = spice::DONE_MARKER,
+    );
+}
+
 fn parameter(instance: &str, name: &str) -> String {
     format!("@m.{instance}.m{MODEL}[{name}]")
 }
@@ -159,25 +177,17 @@ pub fn grid_deck(corner: &Corner, library: &Path) -> String {
     deck.push_str("vg g ref 1\nvo o ref 0\n\n");
     let mut saved = Vec::new();
     for (index, width) in UNIT_WIDTHS.iter().enumerate() {
-        let _ = writeln!(deck, "xt{index} o g s{index} ref {MODEL} w={width} l={LENGTH} m={UNITS}");
-        let _ = writeln!(deck, "vs{index} s{index} ref 0");
-        let _ = writeln!(deck, "xd{index} g g d{index} ref {MODEL} w={width} l={LENGTH} m={UNITS}");
-        let _ = writeln!(deck, "vd{index} d{index} ref 0");
+        sensed_device(&mut deck, &format!("t{index}"), "o", "g", &format!("s{index}"), *width);
+        sensed_device(&mut deck, &format!("d{index}"), "g", "g", &format!("d{index}"), *width);
         saved.push(format!("i(vs{index})"));
         saved.push(parameter(&format!("xt{index}"), "vth"));
         saved.push(parameter(&format!("xt{index}"), "vdsat"));
         saved.push(format!("i(vd{index})"));
     }
-    let list = saved.join(" ");
     let gate_end = GATE_START + GATE_STEP * (GATE_POINTS - 1) as f64;
     let drain_end = DRAIN_START + DRAIN_STEP * (DRAIN_POINTS - 1) as f64;
-    let _ = write!(
-        deck,
-        "\n.control\nsave {list}\ndc vg {GATE_START} {gate_end:.3} {GATE_STEP} vo {DRAIN_START} {drain_end:.3} {DRAIN_STEP}\n\
-         wrdata {table} {list}\necho {done}\n.endc\n.end\n",
-        table = spice::TABLE_FILE,
-        done = spice::DONE_MARKER,
-    );
+    let analysis = format!("dc vg {GATE_START} {gate_end:.3} {GATE_STEP} vo {DRAIN_START} {drain_end:.3} {DRAIN_STEP}");
+    control(&mut deck, &saved, &analysis);
     deck
 }
 
@@ -592,10 +602,8 @@ pub fn proof_deck(corner: &Corner, library: &Path, candidate: &Candidate, vb: f6
     let mut saved = Vec::new();
     for (index, gate) in va.iter().enumerate() {
         let _ = writeln!(deck, "\nvva{index} va{index} ref {gate:.6}");
-        let _ = writeln!(deck, "xa{index} o va{index} sa{index} ref {MODEL} w={width} l={LENGTH} m={UNITS}");
-        let _ = writeln!(deck, "vsa{index} sa{index} ref 0");
-        let _ = writeln!(deck, "xb{index} o vb sb{index} ref {MODEL} w={width} l={LENGTH} m={UNITS}");
-        let _ = writeln!(deck, "vsb{index} sb{index} ref 0");
+        sensed_device(&mut deck, &format!("a{index}"), "o", &format!("va{index}"), &format!("sa{index}"), width);
+        sensed_device(&mut deck, &format!("b{index}"), "o", "vb", &format!("sb{index}"), width);
         saved.push(format!("i(vsa{index})"));
         saved.push(format!("i(vsb{index})"));
         saved.push(parameter(&format!("xa{index}"), "vth"));
@@ -603,14 +611,8 @@ pub fn proof_deck(corner: &Corner, library: &Path, candidate: &Candidate, vb: f6
         saved.push(parameter(&format!("xb{index}"), "vdsat"));
     }
     saved.push("v(vb)".to_string());
-    let list = saved.join(" ");
     let end = PROOF_START + PROOF_STEP * (PROOF_POINTS - 1) as f64;
-    let _ = write!(
-        deck,
-        "\n.control\nsave {list}\ndc vo {PROOF_START} {end:.3} {PROOF_STEP}\nwrdata {table} {list}\necho {done}\n.endc\n.end\n",
-        table = spice::TABLE_FILE,
-        done = spice::DONE_MARKER,
-    );
+    control(&mut deck, &saved, &format!("dc vo {PROOF_START} {end:.3} {PROOF_STEP}"));
     deck
 }
 
