@@ -259,8 +259,9 @@ and the sizing code is their first test.
        isolated well from the substrate.
      - benches/review/va_headroom.sh gives the figures of Section 2.1.
        mos_resistor (isolated ring, body VREF) passes drc, lvs, pex and lef
-       in CI, and the layout check proves its three rings closed. Section
-       2.3 shows that its LVS fails once the deep n-well is removed. The
+       in CI, and the layout check proves its three rings closed. In
+       Section 2.3 the LVS of its 16/1 drawing failed once the deep n-well
+       was removed, a run not repeated at 13/1. The
        sizing run (Section 2.5) puts VA for 1 kOhm at or below 4.574 V at
        every 5 V corner and at 4.169 V at the 4.5 V crossing, for the 13/1
        pair with a tracking VB. The limited servo and the VA printout wait
@@ -522,8 +523,10 @@ this lag plus the comparator delay of each zero crossing.
 2.3  Isolated array runs
 ------------------------
 
-Two runs outside CI back findings 13 and 15. Both used the cells built by
-``make`` from this commit.
+Two runs outside CI back findings 13 and 15. Both first used the cells built
+by ``make`` when mos_resistor was drawn at 16/1. After the sizing code
+regenerated it at 13/1, the second run was repeated on the new
+mos_resistor, and the first was not.
 
 The first took a copy of the project, removed the deep n-well (64/18) from
 build/cells/mos_resistor.gds with KLayout's Python module, listed only
@@ -536,7 +539,7 @@ The second ran the kit's two KLayout decks on every cell with their
 front-end rules switched on: sky130A_mr.drc with ``-rd feol=true -rd
 beol=true -rd offgrid=true``, and a copy of the older sky130A.lydrc, which
 holds hvdifftap.17 to hvdifftap.25, with FEOL set to true. Both reported no
-item on any of the twelve cells. An earlier amp_input_pair with 10 um
+item on any of the twelve cells, and none on the 13/1 mos_resistor. An earlier amp_input_pair with 10 um
 fingers showed twelve licon.12 items in the older deck, which codes that
 rule as a width test ("max. sd width without licon : 5.7um") on any
 diffusion under a gate. Its unit was redrawn as four 5 um fingers of the
