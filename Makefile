@@ -8,7 +8,7 @@ BUILD   := build/cells
 REPORTS := build/layout_check
 TAFTILE := target/release/taftile
 CELLS   := $(wildcard cells/*.toml)
-SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(wildcard crates/taftile/src/*.rs)
+SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
 .PHONY: all cells sizing sizing-check check-layout test signoff clean
 

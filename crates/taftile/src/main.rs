@@ -40,7 +40,7 @@ fn build(mut arguments: impl Iterator<Item = String>) -> Result<(), String> {
     let (Some(out), false) = (out, files.is_empty()) else {
         return Err(USAGE.to_string());
     };
-    for path in taftile::build(&files, &out)? {
+    for path in taftile::tiler::build(&files, &out)? {
         println!("wrote {}", path.display());
     }
     Ok(())
@@ -62,10 +62,10 @@ fn size(mut arguments: impl Iterator<Item = String>) -> Result<(), String> {
     let out = out.ok_or_else(|| USAGE.to_string())?;
 
     let sizing = taftile::sizing::run(&runs, jobs)?;
-    for line in taftile::sizing_output::candidate_lines(&sizing) {
+    for line in taftile::sizing::output::candidate_lines(&sizing) {
         println!("{line}");
     }
-    for path in taftile::sizing_output::write_all(&sizing, &out)? {
+    for path in taftile::sizing::output::write_all(&sizing, &out)? {
         println!("wrote {}", path.display());
     }
     Ok(())

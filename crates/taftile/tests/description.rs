@@ -4,7 +4,8 @@
 
 use std::path::{Path, PathBuf};
 
-use taftile::description;
+use taftile::tiler::cell;
+use taftile::tiler::description;
 
 fn case(name: &str) -> PathBuf {
     Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/descriptions")).join(name)
@@ -24,7 +25,7 @@ fn fails(name: &str, key: &str) -> String {
     text
 }
 
-fn loads(name: &str) -> description::Description {
+fn loads(name: &str) -> cell::Description {
     description::load(&case(name)).unwrap_or_else(|error| panic!("{name} must load: {error}"))
 }
 
@@ -163,7 +164,7 @@ fn substrate_ring_on_pfet() {
 #[test]
 fn isolated_ring_loads() {
     let ring = loads("isolated_good.toml").guard_ring.expect("ring is described");
-    assert_eq!(ring.kind, description::RingKind::Isolated);
+    assert_eq!(ring.kind, cell::RingKind::Isolated);
     assert_eq!((ring.well.as_deref(), ring.substrate.as_deref()), (Some("VDD"), Some("VSS")));
 }
 
@@ -249,9 +250,9 @@ fn common_centroid_default_rows() {
 // Standalone rings
 // ----------------------------------------------------------------------------
 
-fn ring_loads(name: &str) -> description::RingDescription {
+fn ring_loads(name: &str) -> cell::RingDescription {
     match description::load_cell(&case(name)) {
-        Ok(description::CellDescription::Ring(ring)) => ring,
+        Ok(cell::CellDescription::Ring(ring)) => ring,
         other => panic!("{name} must load as a ring: {other:?}"),
     }
 }
@@ -270,7 +271,7 @@ fn ring_fails(name: &str, key: &str) {
 #[test]
 fn ring_cell_loads() {
     let ring = ring_loads("ring_good.toml");
-    assert_eq!((ring.kind, ring.net.as_str(), ring.width, ring.opening), (description::RingKind::Substrate, "VSS", 340, (20000, 10000)));
+    assert_eq!((ring.kind, ring.net.as_str(), ring.width, ring.opening), (cell::RingKind::Substrate, "VSS", 340, (20000, 10000)));
 }
 
 #[test]
@@ -329,7 +330,7 @@ fn build_stops_on_one_bad_description() {
 
     let files = [case("good_mirror.toml"), case("zero_fingers.toml")];
     loads("good_mirror.toml");
-    let result = taftile::build(&files, &out);
+    let result = taftile::tiler::build(&files, &out);
 
     let written: Vec<PathBuf> = match std::fs::read_dir(&out) {
         Ok(entries) => entries.map(|entry| entry.expect("folder entry").path()).collect(),

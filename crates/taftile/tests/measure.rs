@@ -2,9 +2,9 @@
 // measure.rs : well, tap and HVI figures on synthetic drawings
 // ============================================================================
 
-use taftile::geometry::{Drawing, Rect};
-use taftile::measure::{check, measure, WellFigures};
-use taftile::rules::{DIFF, DNWELL, HVI, NSDM, NWELL, PSDM, TAP};
+use taftile::tiler::geometry::{Drawing, Rect};
+use taftile::tiler::measure::{check, measure, WellFigures};
+use taftile::tiler::rules::{DIFF, DNWELL, HVI, NSDM, NWELL, PSDM, TAP};
 
 // ----------------------------------------------------------------------------
 // Isolated well at every limit
@@ -117,7 +117,7 @@ fn hvi_around_difftap_one_step_short() {
 // Least distance over several shapes
 // ----------------------------------------------------------------------------
 
-fn tap(drawing: &mut Drawing, rect: Rect, implant: taftile::rules::Layer) {
+fn tap(drawing: &mut Drawing, rect: Rect, implant: taftile::tiler::rules::Layer) {
     drawing.add(TAP, rect);
     drawing.add(implant, rect.grow(125));
 }

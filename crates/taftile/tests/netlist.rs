@@ -4,8 +4,9 @@
 
 use std::path::Path;
 
-use taftile::description::{self, CellDescription, Description, DeviceKind};
-use taftile::pattern::{self, Slot};
+use taftile::tiler::cell::{CellDescription, Description, DeviceKind};
+use taftile::tiler::description;
+use taftile::tiler::pattern::{self, Slot};
 
 /// Every array description under cells/, with its subcircuit.
 fn cells() -> Vec<(Description, String)> {
@@ -20,7 +21,7 @@ fn cells() -> Vec<(Description, String)> {
         .iter()
         .filter_map(|file| match description::load_cell(file).unwrap_or_else(|error| panic!("{error}")) {
             CellDescription::Array(description) => {
-                let text = taftile::netlist::write(&description);
+                let text = taftile::tiler::netlist::write(&description);
                 Some((description, text))
             }
             CellDescription::Ring(_) => None,
@@ -210,7 +211,7 @@ fn ring_cell_holds_no_device() {
     let CellDescription::Ring(ring) = description::load_cell(Path::new(file)).unwrap_or_else(|error| panic!("{error}")) else {
         panic!("ring_nwell is not a ring");
     };
-    let text = taftile::netlist::write_ring(&ring);
+    let text = taftile::tiler::netlist::write_ring(&ring);
     assert!(instances(&text).is_empty(), "{text}");
     assert!(text.contains(".subckt ring_nwell VDD\n"), "{text}");
 }

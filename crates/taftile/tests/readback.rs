@@ -6,7 +6,8 @@ use std::path::PathBuf;
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint};
 use lef21::{LefDecimal, LefGeometry, LefLibrary, LefMacroClass, LefShape};
-use taftile::description::{self, CellDescription, DeviceKind, RingKind};
+use taftile::tiler::cell::{CellDescription, DeviceKind, RingKind};
+use taftile::tiler::description;
 
 /// Every cell described under cells/.
 fn cells() -> Vec<String> {
@@ -37,7 +38,7 @@ fn build_into(cell: &str, test: &str) -> (CellDescription, PathBuf) {
     let description = description::load_cell(&file).unwrap_or_else(|error| panic!("{error}"));
     let out = std::env::temp_dir().join(format!("taftile_{test}_{cell}_{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
-    taftile::build(&[file], &out).unwrap_or_else(|error| panic!("{error}"));
+    taftile::tiler::build(&[file], &out).unwrap_or_else(|error| panic!("{error}"));
     (description, out)
 }
 

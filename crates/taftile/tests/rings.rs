@@ -4,11 +4,12 @@
 
 use std::path::Path;
 
-use taftile::description::{self, CellDescription, RingKind};
-use taftile::geometry::{Drawing, Rect};
-use taftile::layout::{self, Cell};
-use taftile::measure::{self, WellFigures};
-use taftile::rules::{self, Layer};
+use taftile::tiler::cell::{CellDescription, RingKind};
+use taftile::tiler::description;
+use taftile::tiler::geometry::{Drawing, Rect};
+use taftile::tiler::layout::{self, Cell};
+use taftile::tiler::measure::{self, WellFigures};
+use taftile::tiler::rules::{self, Layer};
 
 fn load(name: &str) -> CellDescription {
     let file = format!("{}/../../cells/{name}.toml", env!("CARGO_MANIFEST_DIR"));
@@ -120,10 +121,10 @@ fn hvi_around_difftap_limit() {
 fn build_refuses_a_broken_isolated_array() {
     let description = load("mos_resistor");
     let mut cell = draw(&description);
-    assert!(taftile::well_rules(&description, &cell).is_ok());
+    assert!(taftile::tiler::well_rules(&description, &cell).is_ok());
 
     cell.drawing = grown(&cell.drawing, rules::HVI, -10, |_| true);
-    let message = taftile::well_rules(&description, &cell).expect_err("a short HVI must fail");
+    let message = taftile::tiler::well_rules(&description, &cell).expect_err("a short HVI must fail");
     assert!(message.contains("hvdifftap.22") && message.contains("mos_resistor"), "{message}");
 }
 
@@ -132,7 +133,7 @@ fn build_refuses_an_isolated_array_without_deep_nwell() {
     let description = load("mos_resistor");
     let mut cell = draw(&description);
     cell.drawing.shapes.retain(|shape| shape.layer != rules::DNWELL);
-    let message = taftile::well_rules(&description, &cell).expect_err("a missing deep n-well must fail");
+    let message = taftile::tiler::well_rules(&description, &cell).expect_err("a missing deep n-well must fail");
     assert!(message.contains("every well figure"), "{message}");
 }
 

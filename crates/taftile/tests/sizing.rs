@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use taftile::sizing::{self, Evaluation, CORNERS};
-use taftile::spice;
+use taftile::sizing::spice;
 
 fn case(name: &str) -> PathBuf {
     Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/sizing")).join(name)

@@ -2,7 +2,7 @@
 // geometry.rs : rectangles, labels and the cell drawing
 // ============================================================================
 
-use crate::rules::Layer;
+use crate::tiler::rules::Layer;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub struct Rect {

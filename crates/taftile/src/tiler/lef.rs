@@ -9,9 +9,9 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::description::{CellDescription, DeviceKind, RingKind};
-use crate::geometry::Rect;
-use crate::layout::Cell;
+use crate::tiler::cell::{CellDescription, DeviceKind, RingKind};
+use crate::tiler::geometry::Rect;
+use crate::tiler::layout::Cell;
 
 fn decimal(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3)
@@ -89,8 +89,8 @@ pub fn library(cell: &Cell, description: &CellDescription) -> LefLibrary {
     }
 
     // Local interconnect and metal 1 are covered whole; metal 2 carries only pins
-    let li = cell.drawing.bounds_on(crate::rules::LI);
-    let met1 = cell.drawing.bounds_on(crate::rules::MET1);
+    let li = cell.drawing.bounds_on(crate::tiler::rules::LI);
+    let met1 = cell.drawing.bounds_on(crate::tiler::rules::MET1);
     for (name, bounds) in [("li1", li), ("met1", met1)] {
         if let Some(bounds) = bounds {
             block.obs.push(layer(name, &[bounds]));

@@ -1,11 +1,12 @@
 // ============================================================================
-// sizing.rs : MA/MB pair sizing from the kit's operating points
+// mod.rs : MA/MB pair sizing from the kit's operating points
 // ============================================================================
+
+pub mod output;
+pub mod spice;
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-
-use crate::spice;
 
 // ----------------------------------------------------------------------------
 // Corners, candidates and limits

@@ -4,10 +4,10 @@
 
 use std::collections::BTreeMap;
 
-use crate::description::{Description, DeviceKind, GuardRing, RingDescription, RingKind};
-use crate::geometry::{Drawing, Rect};
-use crate::pattern::{expand, Slot};
-use crate::rules::*;
+use crate::tiler::cell::{Description, DeviceKind, GuardRing, RingDescription, RingKind, MIN_RING_WIDTH};
+use crate::tiler::geometry::{Drawing, Rect};
+use crate::tiler::pattern::{expand, Slot};
+use crate::tiler::rules::*;
 
 // ----------------------------------------------------------------------------
 // Derived dimensions
@@ -48,9 +48,9 @@ const _: () = {
     assert!(TRACK_PITCH - VIA1_SIZE >= VIA1_SPACE && STRAP_PITCH - VIA1_SIZE >= VIA1_SPACE);
     assert!(STRAP_WIDTH >= MET2_WIDTH);
     assert!(G5V0D10V5_MIN_W + 2 * HVNTM_ENCLOSE >= HVNTM_WIDTH);
-    assert!(crate::description::MIN_RING_WIDTH + 2 * IMPLANT_ENCLOSE >= IMPLANT_WIDTH);
-    assert!(crate::description::MIN_RING_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON);
-    assert!(crate::description::MIN_RING_WIDTH >= VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1);
+    assert!(MIN_RING_WIDTH + 2 * IMPLANT_ENCLOSE >= IMPLANT_WIDTH);
+    assert!(MIN_RING_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON);
+    assert!(MIN_RING_WIDTH >= VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1);
     assert!(MV_DIFF_SPACE + 2 * DIFF_ENCLOSE_LICON_ONE >= MCON_SPACE);
     assert!(HVI_ENCLOSE >= HVI_ENCLOSE_DIFFTAP);
     assert!(HV_NWELL_TO_PTAP + NWELL_ENCLOSE_MV_NTAP >= MV_NTAP_TO_PTAP);
@@ -58,7 +58,7 @@ const _: () = {
     assert!(DNWELL_ENCLOSE_NWELL_HOLE + NWELL_ENCLOSE_DNWELL >= NWELL_WIDTH);
     assert!(HV_NWELL_TO_PTAP + DNWELL_ENCLOSE_NWELL_HOLE > IMPLANT_ENCLOSE);
     assert!(MV_NDIFF_TO_PTAP + HV_NWELL_TO_PTAP >= HV_NDIFF_TO_NWELL);
-    assert!(2 * (DNWELL_ENCLOSE_NWELL_HOLE + HV_NWELL_TO_PTAP + crate::description::MIN_RING_WIDTH) >= DNWELL_WIDTH);
+    assert!(2 * (DNWELL_ENCLOSE_NWELL_HOLE + HV_NWELL_TO_PTAP + MIN_RING_WIDTH) >= DNWELL_WIDTH);
 };
 
 /// Positions of cuts of `size` at `pitch`, centred in the span [start, end].
@@ -459,7 +459,7 @@ fn widen(rect: Rect, minimum: i64) -> Rect {
 
 /// Draw a closed tap ring of `width` around `inner`, contacted up to metal 1,
 /// and return its outer edge.
-pub fn draw_ring(drawing: &mut Drawing, inner: Rect, width: i64, implant: crate::rules::Layer) -> Rect {
+pub fn draw_ring(drawing: &mut Drawing, inner: Rect, width: i64, implant: Layer) -> Rect {
     let outer = inner.grow(width);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),

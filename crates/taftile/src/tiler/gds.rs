@@ -6,8 +6,8 @@ use std::path::Path;
 
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
-use crate::layout::Cell;
-use crate::rules::{Layer, MET2_LABEL, MET2_PIN};
+use crate::tiler::layout::Cell;
+use crate::tiler::rules::{Layer, MET2_LABEL, MET2_PIN};
 
 /// Fixed time stamp, so that a rebuilt cell is byte for byte the same.
 fn stamp() -> GdsDateTimes {
@@ -17,7 +17,7 @@ fn stamp() -> GdsDateTimes {
     GdsDateTimes { modified: epoch, accessed: epoch }
 }
 
-fn boundary(layer: Layer, rect: &crate::geometry::Rect) -> GdsElement {
+fn boundary(layer: Layer, rect: &crate::tiler::geometry::Rect) -> GdsElement {
     let point = |x: i64, y: i64| GdsPoint::new(x as i32, y as i32);
     GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.number,

@@ -2,8 +2,8 @@
 // netlist.rs : SPICE subcircuit from a cell description
 // ============================================================================
 
-use crate::description::{um, Description, RingDescription};
-use crate::pattern::{expand, Slot};
+use crate::tiler::cell::{um, Description, RingDescription};
+use crate::tiler::pattern::{expand, Slot};
 
 /// The subcircuit of one cell, one kit device instance for every unit.
 pub fn write(description: &Description) -> String {

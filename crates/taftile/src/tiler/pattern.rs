@@ -2,7 +2,7 @@
 // pattern.rs : expansion of array patterns into rows of units
 // ============================================================================
 
-use crate::description::{Description, Pattern};
+use crate::tiler::cell::{Description, Pattern};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Slot {

@@ -1,5 +1,5 @@
 // ============================================================================
-// description.rs : cell description reader and checks
+// description.rs : reader of cell description files
 // ============================================================================
 
 use std::collections::{BTreeMap, BTreeSet};
@@ -8,7 +8,11 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::rules;
+use crate::tiler::cell::{
+    ring_kind_name, um, CellDescription, Description, Device, DeviceKind, GuardRing, Pattern, RingDescription, RingKind,
+    MIN_RING_OPENING, MIN_RING_WIDTH,
+};
+use crate::tiler::{pattern, rules};
 
 // ----------------------------------------------------------------------------
 // Errors
@@ -33,158 +37,6 @@ impl fmt::Display for DescriptionError {
 }
 
 impl std::error::Error for DescriptionError {}
-
-// ----------------------------------------------------------------------------
-// Checked description
-// ----------------------------------------------------------------------------
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum DeviceKind {
-    Nfet,
-    Pfet,
-}
-
-impl DeviceKind {
-    pub fn name(&self) -> &'static str {
-        match self {
-            DeviceKind::Nfet => "nfet_g5v0d10v5",
-            DeviceKind::Pfet => "pfet_g5v0d10v5",
-        }
-    }
-
-    /// Subcircuit name of the device in the kit's models.
-    pub fn model(&self) -> &'static str {
-        match self {
-            DeviceKind::Nfet => "sky130_fd_pr__nfet_g5v0d10v5",
-            DeviceKind::Pfet => "sky130_fd_pr__pfet_g5v0d10v5",
-        }
-    }
-
-    pub fn min_l(&self) -> i64 {
-        rules::G5V0D10V5_MIN_L
-    }
-
-    pub fn min_w(&self) -> i64 {
-        rules::G5V0D10V5_MIN_W
-    }
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Device {
-    pub letter: char,
-    pub drain: String,
-    pub gate: String,
-    pub source: String,
-    pub units: usize,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub enum Pattern {
-    Rows(Vec<String>),
-    Abba,
-    Interdigitated,
-    CommonCentroid,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum RingKind {
-    Substrate,
-    Nwell,
-    /// p+ tap ring on the bulk net in deep n-well, inside an n-well ring and
-    /// an outer substrate ring.
-    Isolated,
-}
-
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct GuardRing {
-    pub kind: RingKind,
-    /// Tap width in nm.
-    pub width: i64,
-    /// Net of the n-well ring of an isolated array.
-    pub well: Option<String>,
-    /// Net of the outer substrate ring of an isolated array.
-    pub substrate: Option<String>,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Description {
-    pub name: String,
-    pub file: PathBuf,
-    pub kind: DeviceKind,
-    /// Width of one finger, in nm.
-    pub w: i64,
-    /// Gate length, in nm.
-    pub l: i64,
-    pub fingers: usize,
-    pub bulk: String,
-    pub ports: Vec<String>,
-    pub devices: Vec<Device>,
-    pub pattern: Pattern,
-    /// Rows of a keyword pattern; explicit rows give their own count.
-    pub rows: usize,
-    pub dummy_ends: usize,
-    pub dummy_rows: usize,
-    pub guard_ring: Option<GuardRing>,
-}
-
-impl Description {
-    pub fn device(&self, letter: char) -> Option<&Device> {
-        self.devices.iter().find(|device| device.letter == letter)
-    }
-}
-
-/// A standalone guard ring around an empty opening, for enclosing placed
-/// cells.
-#[derive(Clone, Debug, PartialEq)]
-pub struct RingDescription {
-    pub name: String,
-    pub file: PathBuf,
-    /// Substrate or Nwell.
-    pub kind: RingKind,
-    pub net: String,
-    /// Tap width in nm.
-    pub width: i64,
-    /// Opening inside every ring layer but hvi, width and height in nm.
-    pub opening: (i64, i64),
-}
-
-/// What one file under cells/ describes.
-#[derive(Clone, Debug, PartialEq)]
-pub enum CellDescription {
-    Array(Description),
-    Ring(RingDescription),
-}
-
-impl CellDescription {
-    pub fn name(&self) -> &str {
-        match self {
-            CellDescription::Array(description) => &description.name,
-            CellDescription::Ring(ring) => &ring.name,
-        }
-    }
-
-    pub fn file(&self) -> &Path {
-        match self {
-            CellDescription::Array(description) => &description.file,
-            CellDescription::Ring(ring) => &ring.file,
-        }
-    }
-
-    /// Subcircuit port order.
-    pub fn ports(&self) -> Vec<String> {
-        match self {
-            CellDescription::Array(description) => description.ports.clone(),
-            CellDescription::Ring(ring) => vec![ring.net.clone()],
-        }
-    }
-}
-
-/// Smallest tap width that holds a contact with its enclosure (licon.5c).
-pub const MIN_RING_WIDTH: i64 = rules::LICON_SIZE + 2 * rules::DIFF_ENCLOSE_LICON_ONE;
-
-/// Least opening of a standalone ring, the n-well spacing (nwell.2a), which
-/// also clears the implant and tap spacings of a substrate ring.
-pub const MIN_RING_OPENING: i64 = rules::NWELL_SPACE;
 
 // ----------------------------------------------------------------------------
 // File format
@@ -376,67 +228,106 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
     let raw: RawDescription = toml::from_str(text).map_err(|error| toml_error(path, text, error))?;
     let name = cell_name(path)?;
 
-    // Unit device
+    let (kind, w, l, fingers) = read_unit(&raw).map_err(|(key, message)| fail(key, message))?;
+    let ports = read_ports(&raw).map_err(|(key, message)| fail(key, message))?;
+    let devices = read_devices(&raw.devices).map_err(|(key, message)| fail(&key, message))?;
+    let guard_ring = read_guard_ring(&raw, kind).map_err(|(key, message)| fail(&key, message))?;
+    check_nets(&raw, &ports, &devices, guard_ring.as_ref()).map_err(|message| fail("ports", message))?;
+    let (dummy_ends, dummy_rows) = read_dummies(&raw.dummies).map_err(|(key, message)| fail(key, message))?;
+    let (pattern, rows) = read_pattern(raw.pattern, raw.rows).map_err(|(key, message)| fail(key, message))?;
+
+    let description = Description {
+        name,
+        file: path.to_path_buf(),
+        kind,
+        w,
+        l,
+        fingers,
+        bulk: raw.bulk,
+        ports: raw.ports,
+        devices,
+        pattern,
+        rows,
+        dummy_ends,
+        dummy_rows,
+        guard_ring,
+    };
+
+    // The pattern must expand cleanly before anything is drawn
+    pattern::expand(&description).map_err(|error| fail(&error.key, error.message))?;
+    Ok(description)
+}
+
+/// A fault found by one reader: the key and the message.
+type KeyError<K> = (K, String);
+
+/// Device kind, finger width, gate length and finger count.
+fn read_unit(raw: &RawDescription) -> Result<(DeviceKind, i64, i64, usize), KeyError<&'static str>> {
     let kind = match raw.kind.as_str() {
         "nfet_g5v0d10v5" => DeviceKind::Nfet,
         "pfet_g5v0d10v5" => DeviceKind::Pfet,
         other => {
-            return Err(fail(
+            return Err((
                 "kind",
                 format!("unknown device kind `{other}`, expected nfet_g5v0d10v5 or pfet_g5v0d10v5"),
             ))
         }
     };
-    let w = length_nm(raw.w).map_err(|message| fail("w", message))?;
-    let l = length_nm(raw.l).map_err(|message| fail("l", message))?;
+    let w = length_nm(raw.w).map_err(|message| ("w", message))?;
+    let l = length_nm(raw.l).map_err(|message| ("l", message))?;
     if w < kind.min_w() {
-        return Err(fail(
+        return Err((
             "w",
             format!("{} um is below the least finger width {} um of {}", um(w), um(kind.min_w()), kind.name()),
         ));
     }
     if l < kind.min_l() {
-        return Err(fail(
+        return Err((
             "l",
             format!("{} um is below the least gate length {} um of {}", um(l), um(kind.min_l()), kind.name()),
         ));
     }
     if raw.fingers < 1 {
-        return Err(fail("fingers", format!("{} fingers, at least 1 is needed", raw.fingers)));
+        return Err(("fingers", format!("{} fingers, at least 1 is needed", raw.fingers)));
     }
+    Ok((kind, w, l, raw.fingers as usize))
+}
 
-    // Nets
+/// The bulk net and the ports, each a valid name and no port twice.
+fn read_ports(raw: &RawDescription) -> Result<BTreeSet<String>, KeyError<&'static str>> {
     if !is_identifier(&raw.bulk) {
-        return Err(fail("bulk", format!("`{}` is not a valid net name", raw.bulk)));
+        return Err(("bulk", format!("`{}` is not a valid net name", raw.bulk)));
     }
     let mut seen = BTreeSet::new();
     for port in &raw.ports {
         if !is_identifier(port) {
-            return Err(fail("ports", format!("`{port}` is not a valid net name")));
+            return Err(("ports", format!("`{port}` is not a valid net name")));
         }
         if !seen.insert(port.clone()) {
-            return Err(fail("ports", format!("port `{port}` is listed twice")));
+            return Err(("ports", format!("port `{port}` is listed twice")));
         }
     }
+    Ok(seen)
+}
 
-    // Devices
-    if raw.devices.is_empty() {
-        return Err(fail("devices", "no device is described".to_string()));
+fn read_devices(raw: &BTreeMap<String, RawDevice>) -> Result<Vec<Device>, KeyError<String>> {
+    if raw.is_empty() {
+        return Err(("devices".to_string(), "no device is described".to_string()));
     }
     let mut devices = Vec::new();
-    for (letter, device) in &raw.devices {
+    for (letter, device) in raw {
         let key = format!("devices.{letter}");
         let mut chars = letter.chars();
         let letter_char = match (chars.next(), chars.next()) {
             (Some(c), None) if c.is_ascii_uppercase() => c,
-            _ => return Err(fail(&key, "a device is named by one capital letter".to_string())),
+            _ => return Err((key, "a device is named by one capital letter".to_string())),
         };
         if device.units < 1 {
-            return Err(fail(&format!("{key}.units"), format!("{} units, at least 1 is needed", device.units)));
+            return Err((format!("{key}.units"), format!("{} units, at least 1 is needed", device.units)));
         }
         for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s)] {
             if !is_identifier(net) {
-                return Err(fail(&format!("{key}.{terminal}"), format!("`{net}` is not a valid net name")));
+                return Err((format!("{key}.{terminal}"), format!("`{net}` is not a valid net name")));
             }
         }
         devices.push(Device {
@@ -447,107 +338,112 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
             units: device.units as usize,
         });
     }
+    Ok(devices)
+}
 
-    // Guard ring
-    let guard_ring = match &raw.guard_ring {
-        None => None,
-        Some(ring) => {
-            let ring_kind = match ring.kind.as_str() {
-                "substrate" => RingKind::Substrate,
-                "nwell" => RingKind::Nwell,
-                "isolated" => RingKind::Isolated,
-                other => {
-                    return Err(fail(
-                        "guard_ring.type",
-                        format!("unknown guard ring `{other}`, expected substrate, nwell or isolated"),
-                    ))
-                }
-            };
-            let fits = matches!(
-                (kind, ring_kind),
-                (DeviceKind::Nfet, RingKind::Substrate) | (DeviceKind::Nfet, RingKind::Isolated) | (DeviceKind::Pfet, RingKind::Nwell)
-            );
-            if !fits {
-                let expected = match kind {
-                    DeviceKind::Nfet => "substrate or isolated",
-                    DeviceKind::Pfet => "nwell",
-                };
-                return Err(fail(
-                    "guard_ring.type",
-                    format!("{} arrays take {expected} rings, not {}", kind.name(), ring_kind_name(ring_kind)),
-                ));
-            }
-            let width = ring_width(ring.width).map_err(|message| fail("guard_ring.width", message))?;
-
-            // Nets of the two outer rings of an isolated array
-            let mut ring_nets = Vec::new();
-            for (key, net) in [("well", &ring.well), ("substrate", &ring.substrate)] {
-                let key = format!("guard_ring.{key}");
-                match (ring_kind, net) {
-                    (RingKind::Isolated, None) => {
-                        return Err(fail(&key, "an isolated ring needs the net of this ring".to_string()))
-                    }
-                    (RingKind::Isolated, Some(net)) => {
-                        if !is_identifier(net) {
-                            return Err(fail(&key, format!("`{net}` is not a valid net name")));
-                        }
-                        if *net == raw.bulk || ring_nets.contains(net) {
-                            return Err(fail(&key, format!("`{net}` is already the net of another ring")));
-                        }
-                        ring_nets.push(net.clone());
-                    }
-                    (_, Some(_)) => {
-                        return Err(fail(&key, format!("only an isolated ring takes this key, not a {} ring", ring.kind)))
-                    }
-                    (_, None) => {}
-                }
-            }
-            Some(GuardRing { kind: ring_kind, width, well: ring.well.clone(), substrate: ring.substrate.clone() })
+fn read_guard_ring(raw: &RawDescription, kind: DeviceKind) -> Result<Option<GuardRing>, KeyError<String>> {
+    let fail = |key: &str, message: String| Err((key.to_string(), message));
+    let Some(ring) = &raw.guard_ring else {
+        if kind == DeviceKind::Pfet {
+            return fail("guard_ring", "a pfet_g5v0d10v5 array needs an nwell ring to hold its well".to_string());
+        }
+        return Ok(None);
+    };
+    let ring_kind = match ring.kind.as_str() {
+        "substrate" => RingKind::Substrate,
+        "nwell" => RingKind::Nwell,
+        "isolated" => RingKind::Isolated,
+        other => {
+            return fail(
+                "guard_ring.type",
+                format!("unknown guard ring `{other}`, expected substrate, nwell or isolated"),
+            )
         }
     };
-    if kind == DeviceKind::Pfet && guard_ring.is_none() {
-        return Err(fail("guard_ring", "a pfet_g5v0d10v5 array needs an nwell ring to hold its well".to_string()));
+    let fits = matches!(
+        (kind, ring_kind),
+        (DeviceKind::Nfet, RingKind::Substrate) | (DeviceKind::Nfet, RingKind::Isolated) | (DeviceKind::Pfet, RingKind::Nwell)
+    );
+    if !fits {
+        let expected = match kind {
+            DeviceKind::Nfet => "substrate or isolated",
+            DeviceKind::Pfet => "nwell",
+        };
+        return fail(
+            "guard_ring.type",
+            format!("{} arrays take {expected} rings, not {}", kind.name(), ring_kind_name(ring_kind)),
+        );
     }
+    let width = ring_width(ring.width).map_err(|message| ("guard_ring.width".to_string(), message))?;
 
-    // Every net must be a port, and every port a net
+    // Nets of the two outer rings of an isolated array
+    let mut ring_nets = Vec::new();
+    for (key, net) in [("well", &ring.well), ("substrate", &ring.substrate)] {
+        let key = format!("guard_ring.{key}");
+        match (ring_kind, net) {
+            (RingKind::Isolated, None) => return fail(&key, "an isolated ring needs the net of this ring".to_string()),
+            (RingKind::Isolated, Some(net)) => {
+                if !is_identifier(net) {
+                    return fail(&key, format!("`{net}` is not a valid net name"));
+                }
+                if *net == raw.bulk || ring_nets.contains(net) {
+                    return fail(&key, format!("`{net}` is already the net of another ring"));
+                }
+                ring_nets.push(net.clone());
+            }
+            (_, Some(_)) => return fail(&key, format!("only an isolated ring takes this key, not a {} ring", ring.kind)),
+            (_, None) => {}
+        }
+    }
+    Ok(Some(GuardRing { kind: ring_kind, width, well: ring.well.clone(), substrate: ring.substrate.clone() }))
+}
+
+/// Every net must be a port, and every port a net.
+fn check_nets(
+    raw: &RawDescription,
+    ports: &BTreeSet<String>,
+    devices: &[Device],
+    guard_ring: Option<&GuardRing>,
+) -> Result<(), String> {
     let mut nets = BTreeSet::new();
     nets.insert(raw.bulk.clone());
-    if let Some(ring) = &guard_ring {
+    if let Some(ring) = guard_ring {
         nets.extend(ring.well.iter().chain(ring.substrate.iter()).cloned());
     }
-    for device in &devices {
+    for device in devices {
         nets.insert(device.drain.clone());
         nets.insert(device.gate.clone());
         nets.insert(device.source.clone());
     }
-    for net in &nets {
-        if !seen.contains(net) {
-            return Err(fail("ports", format!("net `{net}` is not listed as a port")));
-        }
+    if let Some(net) = nets.iter().find(|net| !ports.contains(*net)) {
+        return Err(format!("net `{net}` is not listed as a port"));
     }
-    for port in &raw.ports {
-        if !nets.contains(port) {
-            return Err(fail("ports", format!("port `{port}` is on no device and on no ring")));
-        }
+    if let Some(port) = raw.ports.iter().find(|port| !nets.contains(*port)) {
+        return Err(format!("port `{port}` is on no device and on no ring"));
     }
+    Ok(())
+}
 
-    // Dummies
-    if raw.dummies.ends < 0 {
-        return Err(fail("dummies.ends", format!("{} dummy units, the count cannot be negative", raw.dummies.ends)));
+fn read_dummies(raw: &RawDummies) -> Result<(usize, usize), KeyError<&'static str>> {
+    if raw.ends < 0 {
+        return Err(("dummies.ends", format!("{} dummy units, the count cannot be negative", raw.ends)));
     }
-    if raw.dummies.rows < 0 {
-        return Err(fail("dummies.rows", format!("{} dummy rows, the count cannot be negative", raw.dummies.rows)));
+    if raw.rows < 0 {
+        return Err(("dummies.rows", format!("{} dummy rows, the count cannot be negative", raw.rows)));
     }
+    Ok((raw.ends as usize, raw.rows as usize))
+}
 
-    // Pattern
-    let (pattern, rows) = match raw.pattern {
+/// The pattern and its row count.
+fn read_pattern(raw: RawPattern, rows: Option<i64>) -> Result<(Pattern, usize), KeyError<&'static str>> {
+    match raw {
         RawPattern::Keyword(keyword) => {
             let pattern = match keyword.as_str() {
                 "abba" => Pattern::Abba,
                 "interdigitated" => Pattern::Interdigitated,
                 "common_centroid" => Pattern::CommonCentroid,
                 other => {
-                    return Err(fail(
+                    return Err((
                         "pattern",
                         format!(
                             "unknown pattern `{other}`, expected abba, interdigitated, common_centroid or a list of rows"
@@ -556,57 +452,28 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
                 }
             };
             let least = if pattern == Pattern::CommonCentroid { 2 } else { 1 };
-            let rows = raw.rows.unwrap_or(least);
+            let rows = rows.unwrap_or(least);
             if rows < least {
-                return Err(fail("rows", format!("{rows} rows, at least {least} are needed for this pattern")));
+                return Err(("rows", format!("{rows} rows, at least {least} are needed for this pattern")));
             }
-            (pattern, rows as usize)
+            Ok((pattern, rows as usize))
         }
-        RawPattern::Rows(rows) => {
-            if raw.rows.is_some() {
-                return Err(fail("rows", "explicit pattern rows give their own count".to_string()));
+        RawPattern::Rows(list) => {
+            if rows.is_some() {
+                return Err(("rows", "explicit pattern rows give their own count".to_string()));
             }
-            if rows.is_empty() {
-                return Err(fail("pattern", "the pattern has no row".to_string()));
+            if list.is_empty() {
+                return Err(("pattern", "the pattern has no row".to_string()));
             }
-            let count = rows.len();
-            (Pattern::Rows(rows), count)
+            let count = list.len();
+            Ok((Pattern::Rows(list), count))
         }
-    };
-
-    let description = Description {
-        name,
-        file: path.to_path_buf(),
-        kind,
-        w,
-        l,
-        fingers: raw.fingers as usize,
-        bulk: raw.bulk,
-        ports: raw.ports,
-        devices,
-        pattern,
-        rows,
-        dummy_ends: raw.dummies.ends as usize,
-        dummy_rows: raw.dummies.rows as usize,
-        guard_ring,
-    };
-
-    // The pattern must expand cleanly before anything is drawn
-    crate::pattern::expand(&description).map_err(|error| fail(&error.key, error.message))?;
-    Ok(description)
+    }
 }
 
 // ----------------------------------------------------------------------------
 // Helpers
 // ----------------------------------------------------------------------------
-
-pub fn ring_kind_name(kind: RingKind) -> &'static str {
-    match kind {
-        RingKind::Substrate => "substrate",
-        RingKind::Nwell => "nwell",
-        RingKind::Isolated => "isolated",
-    }
-}
 
 /// Tap width of a ring in nm, at least the width that holds a contact.
 fn ring_width(value: f64) -> Result<i64, String> {
@@ -630,10 +497,6 @@ fn length_nm(value: f64) -> Result<i64, String> {
     Ok(rounded as i64)
 }
 
-pub fn um(nm: i64) -> String {
-    let text = format!("{:.3}", nm as f64 / 1000.0);
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
-}
 
 pub fn is_identifier(text: &str) -> bool {
     let mut chars = text.chars();

@@ -1,5 +1,5 @@
 // ============================================================================
-// sizing_output.rs : sizing table, bench parameters, cell and report
+// output.rs : sizing table, bench parameters, cell and report
 // ============================================================================
 
 use std::fmt::Write as _;

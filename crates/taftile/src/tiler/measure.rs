@@ -7,8 +7,8 @@
 
 use std::fmt;
 
-use crate::geometry::{Drawing, Rect};
-use crate::rules::{
+use crate::tiler::geometry::{Drawing, Rect};
+use crate::tiler::rules::{
     Layer, DIFF, DNWELL, DNWELL_ENCLOSE_NWELL_HOLE, HVI, HVI_ENCLOSE_DIFFTAP, HV_NWELL_TO_PTAP, MV_NTAP_TO_PTAP, NSDM,
     NWELL, NWELL_ENCLOSE_DNWELL, PSDM, TAP,
 };
