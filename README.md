@@ -4,6 +4,13 @@ taftile is a transresistance-mode precision full-wave rectifier for the SKY130 p
 
 Every layout comes from a textual description of a matched device array in `cells/`, which the compiler in `crates/taftile` turns into a SPICE subcircuit, a GDS cell and a LEF abstract, one cell per file.
 
+The crate holds one program in each folder of `crates/taftile/src`, listed below, and `main.rs` gives each a subcommand of `taftile`.
+
+| Folder   | Command        | Contents                                                                                   |
+|----------|----------------|--------------------------------------------------------------------------------------------|
+| `tiler`  | `taftile build` | description reader (`description.rs`) and the checked description (`cell.rs`), pattern expansion, unit devices and rings (`layout.rs`), netlister, GDS and LEF writers, rule values and the drawn-rule measurements |
+| `sizing` | `taftile size`  | the MA/MB sizing (`mod.rs`), its generated files (`output.rs`) and the ngspice runner (`spice.rs`) |
+
 ## 1. Set-up
 
 The main job and the tests each have one command.
