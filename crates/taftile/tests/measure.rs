@@ -3,8 +3,8 @@
 // ============================================================================
 
 use taftile::tiler::geometry::{Drawing, Rect};
-use taftile::tiler::measure::{check, measure, WellFigures};
-use taftile::tiler::rules::{DIFF, DNWELL, HVI, NSDM, NWELL, PSDM, TAP};
+use taftile::tiler::measure::{check, check_latch_up, latch_up, measure, LatchUpFigures, WellFigures};
+use taftile::tiler::rules::{DIFF, DNWELL, HVI, LI, LICON, NSDM, NWELL, PSDM, TAP};
 
 // ----------------------------------------------------------------------------
 // Isolated well at every limit
@@ -247,4 +247,224 @@ fn zero_size_rectangle_is_refused() {
     drawing.add(HVI, Rect { x0: 500, y0: 0, x1: 400, y1: 2000 });
     let error = refused(&drawing);
     assert!(error.contains("HVI"), "{error}");
+}
+
+// ----------------------------------------------------------------------------
+// Latch-up reach
+// ----------------------------------------------------------------------------
+
+const REACH: i64 = taftile::tiler::rules::LATCHUP_REACH;
+
+/// A contacted tap with its cut at (x, y)-(x + 170, y + 170).
+fn contacted_tap(drawing: &mut Drawing, x: i64, y: i64, implant: taftile::tiler::rules::Layer) {
+    let cut = Rect::new(x, y, x + 170, y + 170);
+    tap(drawing, cut.grow(120), implant);
+    drawing.add(LICON, cut);
+    drawing.add(LI, cut.grow(80));
+}
+
+fn diffusion(drawing: &mut Drawing, rect: Rect, implant: taftile::tiler::rules::Layer) {
+    drawing.add(DIFF, rect);
+    drawing.add(implant, rect.grow(125));
+}
+
+/// One p-tap contact at the origin and one n-diffusion whose far edge lies
+/// `dx` right of the cut and whose top edge lies `dy` above it.
+fn reach_cell(dx: i64, dy: i64) -> Drawing {
+    let mut drawing = Drawing::default();
+    contacted_tap(&mut drawing, 0, 0, PSDM);
+    diffusion(&mut drawing, Rect::new(170 + dx - 2000, 170 + dy - 2000, 170 + dx, 170 + dy), NSDM);
+    drawing
+}
+
+fn latch_up_figures(drawing: &Drawing) -> LatchUpFigures {
+    latch_up(drawing).unwrap_or_else(|error| panic!("{error}"))
+}
+
+fn latch_up_failing(drawing: &Drawing) -> Vec<(&'static str, i64)> {
+    check_latch_up(&latch_up_figures(drawing)).iter().map(|violation| (violation.rule, violation.figure)).collect()
+}
+
+#[test]
+fn ptap_reach_just_inside_and_just_past_in_x() {
+    let inside = reach_cell(REACH, 0);
+    assert_eq!(latch_up_figures(&inside).ndiff_to_ptap, Some(REACH));
+    assert!(latch_up_failing(&inside).is_empty());
+
+    let past = reach_cell(REACH + 5, 0);
+    assert_eq!(latch_up_failing(&past), [("LU.2", REACH + 5)]);
+}
+
+#[test]
+fn ptap_reach_just_inside_and_just_past_in_y() {
+    let inside = reach_cell(0, REACH);
+    assert_eq!(latch_up_figures(&inside).ndiff_to_ptap, Some(REACH));
+    assert!(latch_up_failing(&inside).is_empty());
+
+    let past = reach_cell(0, REACH + 5);
+    assert_eq!(latch_up_failing(&past), [("LU.2", REACH + 5)]);
+}
+
+/// Magic grows the reach in squares, so a corner as far in x as in y is
+/// still reached.
+#[test]
+fn ptap_reach_is_square() {
+    assert_eq!(latch_up_figures(&reach_cell(REACH, REACH)).ndiff_to_ptap, Some(REACH));
+    assert_eq!(latch_up_failing(&reach_cell(REACH, REACH + 5)), [("LU.2", REACH + 5)]);
+}
+
+#[test]
+fn farther_diffusion_sets_the_figure_in_either_order() {
+    let near = Rect::new(2000, 0, 9170, 170);
+    let far = Rect::new(0, 4000, 170, 12170);
+    for order in [[near, far], [far, near]] {
+        let mut drawing = Drawing::default();
+        contacted_tap(&mut drawing, 0, 0, PSDM);
+        for rect in order {
+            diffusion(&mut drawing, rect, NSDM);
+        }
+        assert_eq!(latch_up_figures(&drawing).ndiff_to_ptap, Some(12000));
+    }
+}
+
+#[test]
+fn nearer_contact_sets_the_figure_in_either_order() {
+    for order in [[(0, 0), (20000, 0)], [(20000, 0), (0, 0)]] {
+        let mut drawing = Drawing::default();
+        for (x, y) in order {
+            contacted_tap(&mut drawing, x, y, PSDM);
+        }
+        diffusion(&mut drawing, Rect::new(6000, 0, 7000, 170), NSDM);
+        assert_eq!(latch_up_figures(&drawing).ndiff_to_ptap, Some(6830));
+    }
+}
+
+/// A diffusion between two contacts is covered from both sides, so its
+/// figure is set by the point midway between the cuts.
+#[test]
+fn diffusion_between_two_contacts() {
+    let mut drawing = Drawing::default();
+    contacted_tap(&mut drawing, 0, 0, PSDM);
+    contacted_tap(&mut drawing, 20000, 0, PSDM);
+    diffusion(&mut drawing, Rect::new(1000, 0, 19000, 170), NSDM);
+    assert_eq!(latch_up_figures(&drawing).ndiff_to_ptap, Some(9915));
+}
+
+#[test]
+fn ntap_reach_just_inside_and_just_past() {
+    let cell = |dx: i64| {
+        let mut drawing = Drawing::default();
+        contacted_tap(&mut drawing, 0, 0, NSDM);
+        diffusion(&mut drawing, Rect::new(170 + dx - 2000, 0, 170 + dx, 170), PSDM);
+        drawing.add(NWELL, Rect::new(-2000, -2000, 20000, 2000));
+        drawing
+    };
+    assert_eq!(latch_up_figures(&cell(REACH)).pdiff_to_ntap, Some(REACH));
+    assert!(latch_up_failing(&cell(REACH)).is_empty());
+    assert_eq!(latch_up_failing(&cell(REACH + 5)), [("LU.3", REACH + 5)]);
+}
+
+/// The n-tap reach stays in its n-well: p-diffusion in a second well is not
+/// reached, however near.
+#[test]
+fn ntap_reach_stops_at_its_well() {
+    let mut drawing = Drawing::default();
+    contacted_tap(&mut drawing, 0, 0, NSDM);
+    drawing.add(NWELL, Rect::new(-1000, -1000, 1500, 1500));
+    drawing.add(NWELL, Rect::new(2800, -1000, 6000, 1500));
+    diffusion(&mut drawing, Rect::new(3500, 0, 4500, 170), PSDM);
+    let error = latch_up(&drawing).expect_err("a diffusion in another well must not pass");
+    assert!(error.contains("LU.3") && error.contains("beyond the reach"), "{error}");
+}
+
+/// A closed n-well ring at least as wide as a grow step keeps the p-tap
+/// reach out of the diffusion inside it, while a wall with an end only makes
+/// the way longer. A ring narrower than the step is leapt, as in Magic's
+/// deck.
+#[test]
+fn nwell_ring_stops_the_ptap_reach() {
+    let base = |wall: &[Rect]| {
+        let mut drawing = Drawing::default();
+        contacted_tap(&mut drawing, 0, 0, PSDM);
+        diffusion(&mut drawing, Rect::new(4000, 0, 5000, 170), NSDM);
+        for rect in wall {
+            drawing.add(NWELL, *rect);
+        }
+        drawing
+    };
+    let straight = latch_up_figures(&base(&[])).ndiff_to_ptap.expect("reached");
+    assert_eq!(straight, 4830);
+
+    let wall = [Rect::new(2000, -3000, 3000, 3000)];
+    let around = latch_up_figures(&base(&wall)).ndiff_to_ptap.expect("reached around the wall");
+    assert!(around > straight, "{around} nm around the wall, {straight} nm straight");
+
+    let ring = |width: i64| {
+        let hole = Rect::new(3500, -500, 5500, 700);
+        let outer = hole.grow(width);
+        [
+            Rect::new(outer.x0, outer.y0, outer.x1, hole.y0),
+            Rect::new(outer.x0, hole.y1, outer.x1, outer.y1),
+            Rect::new(outer.x0, hole.y0, hole.x0, hole.y1),
+            Rect::new(hole.x1, hole.y0, outer.x1, hole.y1),
+        ]
+    };
+    let error = latch_up(&base(&ring(840))).expect_err("the ring must keep the reach out");
+    assert!(error.contains("LU.2") && error.contains("(4000, 0)-(5000, 170)"), "{error}");
+    assert!(latch_up_figures(&base(&ring(835))).ndiff_to_ptap.is_some());
+}
+
+/// LU.2.1 takes only p-tap contacts in the deep n-well, and LU.2 only
+/// diffusion outside it.
+#[test]
+fn deep_nwell_diffusion_needs_a_tap_in_the_deep_nwell() {
+    let mut drawing = Drawing::default();
+    drawing.add(DNWELL, Rect::new(-3000, -3000, 30000, 3000));
+    contacted_tap(&mut drawing, 0, 0, PSDM);
+    diffusion(&mut drawing, Rect::new(2000, 0, 170 + REACH, 170), NSDM);
+    let found = latch_up_figures(&drawing);
+    assert_eq!((found.ndiff_to_ptap, found.ndiff_to_dnwell_ptap), (None, Some(REACH)));
+
+    let mut outside = Drawing::default();
+    outside.add(DNWELL, Rect::new(-3000, -3000, 1000, 3000));
+    contacted_tap(&mut outside, -1000, 0, PSDM);
+    diffusion(&mut outside, Rect::new(8000, 0, 9000, 170), NSDM);
+    let error = latch_up(&outside).expect_err("the only tap lies in the deep n-well");
+    assert!(error.contains("LU.2:") && error.contains("no p-tap contact"), "{error}");
+}
+
+#[test]
+fn diffusion_without_tap_contact_is_refused() {
+    let mut drawing = Drawing::default();
+    diffusion(&mut drawing, Rect::new(0, 0, 1000, 1000), NSDM);
+    let error = latch_up(&drawing).expect_err("no tap at all");
+    assert!(error.contains("LU.2") && error.contains("no p-tap contact"), "{error}");
+
+    // A tap without a cut, and a cut without local interconnect
+    let mut drawing = Drawing::default();
+    tap(&mut drawing, Rect::new(-500, -500, 0, 0), PSDM);
+    diffusion(&mut drawing, Rect::new(1000, 0, 2000, 1000), NSDM);
+    assert!(latch_up(&drawing).is_err());
+    drawing.add(LICON, Rect::new(-335, -335, -165, -165));
+    assert!(latch_up(&drawing).is_err());
+    drawing.add(LI, Rect::new(-415, -335, -85, -165));
+    assert_eq!(latch_up_figures(&drawing).ndiff_to_ptap, Some(2165));
+}
+
+#[test]
+fn diffusion_without_implant_is_refused() {
+    let mut drawing = Drawing::default();
+    contacted_tap(&mut drawing, 0, 0, PSDM);
+    drawing.add(DIFF, Rect::new(1000, 0, 2000, 1000));
+    let error = latch_up(&drawing).expect_err("diffusion of no type");
+    assert!(error.contains("DIFF (1000, 0)-(2000, 1000)"), "{error}");
+}
+
+#[test]
+fn drawing_without_diffusion_has_no_latch_up_figure() {
+    let mut drawing = Drawing::default();
+    contacted_tap(&mut drawing, 0, 0, PSDM);
+    let found = latch_up_figures(&drawing);
+    assert_eq!(found, LatchUpFigures { ndiff_to_ptap: None, ndiff_to_dnwell_ptap: None, pdiff_to_ntap: None });
+    assert!(check_latch_up(&found).is_empty());
 }

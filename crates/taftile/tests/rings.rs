@@ -232,3 +232,41 @@ fn standalone_ring_opening() {
         }
     }
 }
+
+// ----------------------------------------------------------------------------
+// Latch-up reach
+// ----------------------------------------------------------------------------
+
+/// Each array is reached by the taps of its own kind and no other, and
+/// within the rule.
+#[test]
+fn latch_up_figures_of_every_cell() {
+    let cells = [
+        ("nmirror_abba", "LU.2"),
+        ("nmirror_1to2", "LU.2"),
+        ("diode_quad", "LU.2"),
+        ("mode_switch_n", "LU.2"),
+        ("mos_cap", "LU.2"),
+        ("mos_resistor", "LU.2.1"),
+        ("pmirror_abba", "LU.3"),
+        ("amp_input_pair", "LU.3"),
+        ("comp_input_pair", "LU.3"),
+        ("mode_switch_p", "LU.3"),
+    ];
+    for (name, rule) in cells {
+        let found = measure::latch_up(&draw(&load(name)).drawing).unwrap_or_else(|error| panic!("{name}: {error}"));
+        let measured = [
+            ("LU.2", found.ndiff_to_ptap),
+            ("LU.2.1", found.ndiff_to_dnwell_ptap),
+            ("LU.3", found.pdiff_to_ntap),
+        ];
+        for (other, figure) in measured {
+            assert_eq!(figure.is_some(), other == rule, "{name}: {other} figure {figure:?}");
+        }
+        assert!(measure::check_latch_up(&found).is_empty(), "{name}: {found:?}");
+    }
+    for name in ["ring_substrate", "ring_nwell"] {
+        let found = measure::latch_up(&draw(&load(name)).drawing).unwrap_or_else(|error| panic!("{name}: {error}"));
+        assert_eq!((found.ndiff_to_ptap, found.ndiff_to_dnwell_ptap, found.pdiff_to_ntap), (None, None, None), "{name}");
+    }
+}

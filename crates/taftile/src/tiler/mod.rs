@@ -19,11 +19,14 @@ use cell::{CellDescription, RingKind};
 
 
 /// Refuse a drawn cell that breaks a well or tap rule which the sign-off
-/// decks do not run. An isolated array must yield every figure.
+/// decks do not run, or a latch-up rule. An isolated array must yield every
+/// well figure.
 pub fn well_rules(description: &CellDescription, cell: &layout::Cell) -> Result<(), String> {
     let fail = |message: String| format!("{}: cell {}: {message}", description.file().display(), description.name());
     let figures = measure::measure(&cell.drawing).map_err(fail)?;
-    let violations = measure::check(&figures);
+    let latch_up = measure::latch_up(&cell.drawing).map_err(fail)?;
+    let mut violations = measure::check(&figures);
+    violations.extend(measure::check_latch_up(&latch_up));
     if !violations.is_empty() {
         let list: Vec<String> = violations.iter().map(ToString::to_string).collect();
         return Err(fail(format!("drawn geometry breaks {}", list.join(", "))));

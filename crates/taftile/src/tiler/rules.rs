@@ -115,6 +115,24 @@ pub const HVI_ENCLOSE: i64 = 185;
 pub const HVNTM_ENCLOSE: i64 = 185;
 /// HVNTM width (hvntm.1).
 pub const HVNTM_WIDTH: i64 = 700;
+/// HVNTM spacing (hvntm.2). Magic rebuilds HVNTM from the n-diffusion and
+/// cuts it 0.185 um around every p-tap before it checks this.
+pub const HVNTM_SPACE: i64 = 700;
+
+// ----------------------------------------------------------------------------
+// Latch-up
+// ----------------------------------------------------------------------------
+
+/// Reach of a tap contact (LU.2, LU.2.1, LU.3 in Magic's full deck). The
+/// deck grows the contact cuts in squares by this much, 15 um from the centre
+/// of a 0.17 um cut, and flags any diffusion left outside.
+pub const LATCHUP_REACH: i64 = 14915;
+/// Grow step of the p-tap reach (ptap_reach, dptap_reach), at most the
+/// n-well width, so that the reach never jumps an n-well.
+pub const PTAP_REACH_STEP: i64 = 840;
+/// Grow step of the n-tap reach (ntap_reach), at most the n-well spacing,
+/// so that the reach never jumps from one n-well to another.
+pub const NTAP_REACH_STEP: i64 = 1270;
 
 // ----------------------------------------------------------------------------
 // Poly
