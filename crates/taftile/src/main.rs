@@ -40,7 +40,16 @@ fn build(mut arguments: impl Iterator<Item = String>) -> Result<(), String> {
     let (Some(out), false) = (out, files.is_empty()) else {
         return Err(USAGE.to_string());
     };
-    for path in taftile::tiler::build(&files, &out)? {
+    let built = taftile::tiler::build(&files, &out)?;
+    for (name, strips) in &built.strips {
+        let list = |gaps: &[usize]| gaps.iter().map(ToString::to_string).collect::<Vec<_>>().join(" ");
+        println!(
+            "{name}: tap strips before rows [{}] and before columns [{}], counted from 0",
+            list(&strips.rows),
+            list(&strips.columns)
+        );
+    }
+    for path in &built.files {
         println!("wrote {}", path.display());
     }
     Ok(())

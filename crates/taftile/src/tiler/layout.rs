@@ -175,9 +175,53 @@ pub struct Cell {
     pub gates: Vec<(Slot, Rect)>,
 }
 
+/// Tap strips on the bulk net inside the inner guard ring. A strip at row
+/// g lies between rows g - 1 and g, counted from the bottom, and one at
+/// column k between columns k - 1 and k, counted from the left, dummies
+/// included.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Strips {
+    pub rows: Vec<usize>,
+    pub columns: Vec<usize>,
+}
+
+impl Strips {
+    pub fn is_empty(&self) -> bool {
+        self.rows.is_empty() && self.columns.is_empty()
+    }
+
+    pub fn count(&self) -> usize {
+        self.rows.len() + self.columns.len()
+    }
+}
+
+/// Diffusion to strip tap spacing of a column strip. The strip must sit at
+/// least as far from the n-diffusion as the ring does (diff/tap.15b), and
+/// for an n array the HVNTM of the columns on either side, grown 0.185 um
+/// from the diffusion, must keep the HVNTM spacing across the strip
+/// (hvntm.2).
+pub fn column_strip_space(kind: DeviceKind, width: i64) -> i64 {
+    match kind {
+        DeviceKind::Nfet => MV_NDIFF_TO_PTAP.max(snap_up((HVNTM_SPACE + 2 * HVNTM_ENCLOSE - width + 1) / 2)),
+        DeviceKind::Pfet => MV_NDIFF_TO_PTAP,
+    }
+}
+
+/// The array with the tap strips that the latch-up rules need, or with
+/// none when the description cannot be held (`taftile build` refuses it).
 pub fn draw(description: &Description) -> Cell {
+    let strips = crate::tiler::strips::plan(description).unwrap_or_default();
+    draw_with(description, &strips)
+}
+
+/// The array with the given tap strips. Strips need a guard ring and are
+/// left out without one.
+pub fn draw_with(description: &Description, strips: &Strips) -> Cell {
     let rows = expand(description).expect("description was checked when it was read");
     let frame = UnitFrame::new(description.w, description.l, description.fingers);
+    let no_strips = Strips::default();
+    let strips = if description.guard_ring.is_some() { strips } else { &no_strips };
+    let strip_width = description.guard_ring.as_ref().map_or(MIN_RING_WIDTH, |ring| ring.width);
     let has_dummies = rows.iter().flatten().any(|slot| *slot == Slot::Dummy);
     let (sd_nets, gate_nets) = track_nets(description, has_dummies);
 
@@ -192,16 +236,27 @@ pub fn draw(description: &Description) -> Cell {
     let row_top = gate_track(gate_nets.len() - 1) + TRACK_WIDTH / 2;
     let row_pitch = row_top - row_bottom + MET1_SPACE;
     let unit_pitch = frame.diff_width + MV_DIFF_SPACE;
-    let columns = rows[0].len() as i64;
+    let columns = rows[0].len();
+
+    // Unit origins, opened up where a strip runs between two rows or columns
+    let column_space = column_strip_space(description.kind, strip_width);
+    let column_extra = 2 * column_space + strip_width - MV_DIFF_SPACE;
+    let row_extra = strip_width + MET1_SPACE;
+    let before = |list: &[usize], index: usize| list.iter().filter(|gap| **gap <= index).count() as i64;
+    let column_x = |column: usize| column as i64 * unit_pitch + before(&strips.columns, column) * column_extra;
+    let row_y = |row: usize| row as i64 * row_pitch + before(&strips.rows, row) * row_extra;
 
     let track_x0 = -TRACK_OVERHANG;
-    let track_x1 = (columns - 1) * unit_pitch + frame.diff_width + TRACK_OVERHANG;
+    let track_x1 = column_x(columns - 1) + frame.diff_width + TRACK_OVERHANG;
 
     // Track centres of every net, per row
     let mut net_tracks: BTreeMap<String, Vec<i64>> = BTreeMap::new();
 
+    // Diffusion and poly extents of every unit, for the implants
+    let mut unit_boxes: Vec<(usize, usize, Rect, Rect)> = Vec::new();
+
     for (row_index, row) in rows.iter().enumerate() {
-        let oy = row_index as i64 * row_pitch;
+        let oy = row_y(row_index);
 
         // Tracks
         for (index, net) in sd_nets.iter().enumerate() {
@@ -217,7 +272,7 @@ pub fn draw(description: &Description) -> Cell {
 
         // Units
         for (column, slot) in row.iter().enumerate() {
-            let ox = column as i64 * unit_pitch;
+            let ox = column_x(column);
             let (nets, gate_net) = column_nets(description, *slot);
             let sd_y: Vec<i64> = nets
                 .iter()
@@ -228,20 +283,35 @@ pub fn draw(description: &Description) -> Cell {
             for gate_x in &frame.gates {
                 gates.push((*slot, Rect::new(ox + gate_x, oy, ox + gate_x + frame.l, oy + frame.w)));
             }
+            let bar = frame.bar();
+            unit_boxes.push((
+                row_index,
+                column,
+                Rect::new(ox, oy, ox + frame.diff_width, oy + frame.w),
+                Rect::new(ox + bar.x0, oy - POLY_ENDCAP, ox + bar.x1, oy + bar.y1),
+            ));
         }
     }
 
-    // Diffusion, implant and marker extents
+    // Implant and HVNTM over each block of units between strips, so that no
+    // strip lies under the device implant
     let diff_box = drawing.bounds_on(DIFF).expect("at least one unit");
     let poly_box = drawing.bounds_on(POLY).expect("at least one unit");
-    let device_box = diff_box.union(&poly_box);
     let (device_implant, ring_implant) = match description.kind {
         DeviceKind::Nfet => (NSDM, PSDM),
         DeviceKind::Pfet => (PSDM, NSDM),
     };
-    drawing.add(device_implant, device_box.grow(IMPLANT_ENCLOSE));
-    if description.kind == DeviceKind::Nfet {
-        drawing.add(HVNTM, diff_box.grow(HVNTM_ENCLOSE));
+    let mut blocks: BTreeMap<(i64, i64), (Rect, Rect)> = BTreeMap::new();
+    for (row, column, diff, poly) in &unit_boxes {
+        let block = (before(&strips.rows, *row), before(&strips.columns, *column));
+        let entry = blocks.entry(block).or_insert((*diff, *poly));
+        *entry = (entry.0.union(diff), entry.1.union(poly));
+    }
+    for (block_diff, block_poly) in blocks.values() {
+        drawing.add(device_implant, block_diff.union(block_poly).grow(IMPLANT_ENCLOSE));
+        if description.kind == DeviceKind::Nfet {
+            drawing.add(HVNTM, block_diff.grow(HVNTM_ENCLOSE));
+        }
     }
 
     // Guard ring, clear of the diffusion, poly, tracks and local interconnect
@@ -256,7 +326,14 @@ pub fn draw(description: &Description) -> Cell {
             .union(&li_box.grow(LI_SPACE))
             .union(&track_box.grow(MET1_SPACE));
         let inner = Rect::new(snap_down(inner.x0), snap_down(inner.y0), snap_up(inner.x1), snap_up(inner.y1));
-        let ring_outer = draw_ring(&mut drawing, inner, ring.width, ring_implant);
+
+        // Strips across the hole, each at its place between two rows or columns
+        let row_strips: Vec<i64> = strips.rows.iter().map(|row| row_y(row - 1) + row_top + MET1_SPACE).collect();
+        let column_strips: Vec<i64> =
+            strips.columns.iter().map(|column| column_x(column - 1) + frame.diff_width + column_space).collect();
+        let breaks: Vec<(i64, i64)> = row_strips.iter().map(|y| (*y, y + ring.width)).collect();
+        let ring_outer = draw_ring_around(&mut drawing, inner, ring.width, ring_implant, &breaks);
+        draw_strips(&mut drawing, inner, ring.width, ring_implant, &row_strips, &column_strips);
 
         // Bulk tracks run into the ring
         if let Some(ys) = net_tracks.get(&description.bulk) {
@@ -460,6 +537,12 @@ fn widen(rect: Rect, minimum: i64) -> Rect {
 /// Draw a closed tap ring of `width` around `inner`, contacted up to metal 1,
 /// and return its outer edge.
 pub fn draw_ring(drawing: &mut Drawing, inner: Rect, width: i64, implant: Layer) -> Rect {
+    draw_ring_around(drawing, inner, width, implant, &[])
+}
+
+/// Draw a closed tap ring whose left and right sides are met by strips in
+/// the y-bands `breaks`, which the contacts of those sides keep clear of.
+fn draw_ring_around(drawing: &mut Drawing, inner: Rect, width: i64, implant: Layer, breaks: &[(i64, i64)]) -> Rect {
     let outer = inner.grow(width);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
@@ -486,13 +569,75 @@ pub fn draw_ring(drawing: &mut Drawing, inner: Rect, width: i64, implant: Layer)
             drawing.add(MCON, Rect::new(x, y - MCON_SIZE / 2, x + MCON_SIZE, y - MCON_SIZE / 2 + MCON_SIZE));
         }
     }
+    let segments = spans_between(inner.y0, inner.y1, breaks);
     for x in [across(outer.x0, inner.x0, 0), across(inner.x1, outer.x1, 0)] {
-        for y in cuts(inner.y0 + clear, inner.y1 - clear, LICON_SIZE, LICON_PITCH) {
-            drawing.add(LICON, Rect::new(x - LICON_SIZE / 2, y, x - LICON_SIZE / 2 + LICON_SIZE, y + LICON_SIZE));
-        }
-        for y in cuts(inner.y0 + clear, inner.y1 - clear, MCON_SIZE, MCON_PITCH) {
-            drawing.add(MCON, Rect::new(x - MCON_SIZE / 2, y, x - MCON_SIZE / 2 + MCON_SIZE, y + MCON_SIZE));
+        for (start, end) in &segments {
+            for y in cuts(start + clear, end - clear, LICON_SIZE, LICON_PITCH) {
+                drawing.add(LICON, Rect::new(x - LICON_SIZE / 2, y, x - LICON_SIZE / 2 + LICON_SIZE, y + LICON_SIZE));
+            }
+            for y in cuts(start + clear, end - clear, MCON_SIZE, MCON_PITCH) {
+                drawing.add(MCON, Rect::new(x - MCON_SIZE / 2, y, x - MCON_SIZE / 2 + MCON_SIZE, y + MCON_SIZE));
+            }
         }
     }
     outer
+}
+
+/// The parts of start..end left between the bands.
+fn spans_between(start: i64, end: i64, bands: &[(i64, i64)]) -> Vec<(i64, i64)> {
+    let mut sorted = bands.to_vec();
+    sorted.sort_unstable();
+    let mut spans = Vec::new();
+    let mut from = start;
+    for (low, high) in sorted {
+        spans.push((from, low));
+        from = high;
+    }
+    spans.push((from, end));
+    spans
+}
+
+// ----------------------------------------------------------------------------
+// Tap strips
+// ----------------------------------------------------------------------------
+
+/// Draw tap strips of `width` across the hole `inner` of the inner ring,
+/// running into the ring at both ends so that their tap, local interconnect
+/// and implant merge with the ring's. A row strip starts at each y of
+/// `row_strips` and carries metal 1 like the ring. A column strip starts at
+/// each x of `column_strips`; it crosses the metal 1 tracks, so it carries
+/// tap, contacts and local interconnect only, and its contacts keep clear
+/// of the row strips.
+fn draw_strips(drawing: &mut Drawing, inner: Rect, width: i64, implant: Layer, row_strips: &[i64], column_strips: &[i64]) {
+    let outer = inner.grow(width);
+    let clear = LICON_SPACE;
+    for y in row_strips {
+        let strip = Rect::new(outer.x0, *y, outer.x1, y + width);
+        drawing.add(TAP, strip);
+        drawing.add(LI, strip);
+        drawing.add(MET1, strip);
+        drawing.add(implant, strip.grow(IMPLANT_ENCLOSE));
+        let centre = snap_down(y + width / 2);
+        for x in cuts(inner.x0, inner.x1, LICON_SIZE, LICON_PITCH) {
+            drawing.add(LICON, Rect::new(x, centre - LICON_SIZE / 2, x + LICON_SIZE, centre - LICON_SIZE / 2 + LICON_SIZE));
+        }
+        for x in cuts(inner.x0, inner.x1, MCON_SIZE, MCON_PITCH) {
+            drawing.add(MCON, Rect::new(x, centre - MCON_SIZE / 2, x + MCON_SIZE, centre - MCON_SIZE / 2 + MCON_SIZE));
+        }
+    }
+
+    let breaks: Vec<(i64, i64)> = row_strips.iter().map(|y| (*y, y + width)).collect();
+    let segments = spans_between(inner.y0, inner.y1, &breaks);
+    for x in column_strips {
+        let strip = Rect::new(*x, outer.y0, x + width, outer.y1);
+        drawing.add(TAP, strip);
+        drawing.add(LI, strip);
+        drawing.add(implant, strip.grow(IMPLANT_ENCLOSE));
+        let centre = snap_down(x + width / 2);
+        for (start, end) in &segments {
+            for y in cuts(start + clear, end - clear, LICON_SIZE, LICON_PITCH) {
+                drawing.add(LICON, Rect::new(centre - LICON_SIZE / 2, y, centre - LICON_SIZE / 2 + LICON_SIZE, y + LICON_SIZE));
+            }
+        }
+    }
 }

@@ -12,6 +12,7 @@ pub mod measure;
 pub mod netlist;
 pub mod pattern;
 pub mod rules;
+pub mod strips;
 
 use std::path::{Path, PathBuf};
 
@@ -49,9 +50,16 @@ pub fn well_rules(description: &CellDescription, cell: &layout::Cell) -> Result<
     Ok(())
 }
 
+/// What a build wrote, and the tap strips of each cell that has any.
+#[derive(Clone, Debug, Default)]
+pub struct Built {
+    pub files: Vec<PathBuf>,
+    pub strips: Vec<(String, layout::Strips)>,
+}
+
 /// Read every description first and write nothing unless all of them are
 /// sound; then write NAME.gds, NAME.lef and NAME.spice for each into `out`.
-pub fn build(files: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
+pub fn build(files: &[PathBuf], out: &Path) -> Result<Built, String> {
     let mut descriptions = Vec::new();
     let mut errors = Vec::new();
     for file in files {
@@ -77,9 +85,22 @@ pub fn build(files: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
 
     // Draw and check every cell before the first file is written
     let mut drawn = Vec::new();
+    let mut built = Built::default();
     for description in &descriptions {
         let (cell, subcircuit) = match description {
-            CellDescription::Array(array) => (layout::draw(array), netlist::write(array)),
+            CellDescription::Array(array) => match strips::plan(array) {
+                Ok(strips) => {
+                    if !strips.is_empty() {
+                        built.strips.push((array.name.clone(), strips.clone()));
+                    }
+                    (layout::draw_with(array, &strips), netlist::write(array))
+                }
+                Err(error) => {
+                    let refused = description::DescriptionError { file: array.file.clone(), key: error.key, message: error.message };
+                    errors.push(refused.to_string());
+                    continue;
+                }
+            },
             CellDescription::Ring(ring) => (layout::draw_ring_cell(ring), netlist::write_ring(ring)),
         };
         match well_rules(description, &cell) {
@@ -92,7 +113,6 @@ pub fn build(files: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
     }
 
     std::fs::create_dir_all(out).map_err(|error| format!("{}: {error}", out.display()))?;
-    let mut written = Vec::new();
     for (description, cell, subcircuit) in drawn {
         let base = out.join(description.name());
         let spice = base.with_extension("spice");
@@ -101,7 +121,7 @@ pub fn build(files: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
         gds::write(&cell, &gds_path)?;
         let lef_path = base.with_extension("lef");
         lef::write(&cell, description, &lef_path)?;
-        written.extend([spice, gds_path, lef_path]);
+        built.files.extend([spice, gds_path, lef_path]);
     }
-    Ok(written)
+    Ok(built)
 }
