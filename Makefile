@@ -5,14 +5,16 @@
 CARGO   ?= cargo
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 BUILD   := build/cells
+CASEOUT := build/cases
 REPORTS := build/layout_check
 TAFTILE := target/release/taftile
 CELLS   := $(wildcard cells/*.toml)
+CASES   := $(wildcard tests/cases/descriptions/lu_*.toml)
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
-.PHONY: all cells sizing sizing-check check-layout test signoff clean
+.PHONY: all cells cases sizing sizing-check check-layout test signoff clean
 
-all: cells sizing-check
+all: cells cases sizing-check
 
 # ----------------------------------------------------------------------------
 # Compiler and cells
@@ -25,6 +27,10 @@ $(TAFTILE): $(SOURCES)
 # leaves build/cells untouched.
 cells: $(TAFTILE) $(CELLS)
 	$(TAFTILE) build --out $(BUILD) $(CELLS)
+
+# The large arrays of the latch-up cases are signed off like the cells.
+cases: $(TAFTILE) $(CASES)
+	$(TAFTILE) build --out $(CASEOUT) $(CASES)
 
 # ----------------------------------------------------------------------------
 # Sizing of the MA/MB pair
@@ -43,19 +49,20 @@ sizing-check: $(TAFTILE)
 # ----------------------------------------------------------------------------
 
 # Each report goes to build/layout_check, and only the lines of a failing
-# cell are printed. The target reads the cells that make has built and does
-# not rebuild them, so its output names no cell that passes.
+# cell are printed. The target reads the cells and cases that make has built
+# and does not rebuild them, so its output names no cell that passes.
 check-layout:
 	@mkdir -p $(REPORTS)
 	@status=0; failed=0; \
-	for description in $(CELLS); do \
+	for entry in $(CELLS:%=%:$(BUILD)) $(CASES:%=%:$(CASEOUT)); do \
+	  description=$${entry%%:*}; folder=$${entry#*:}; \
 	  name=$$(basename $$description .toml); \
-	  if ! $(PYTHON) checks/layout_check.py $$description $(BUILD)/$$name.gds > $(REPORTS)/$$name.txt 2>&1; then \
+	  if ! $(PYTHON) checks/layout_check.py $$description $$folder/$$name.gds > $(REPORTS)/$$name.txt 2>&1; then \
 	    grep -v ' pass$$' $(REPORTS)/$$name.txt; \
 	    status=1; failed=$$((failed + 1)); \
 	  fi; \
 	done; \
-	echo "layout check: $$failed of $(words $(CELLS)) cells fail, reports in $(REPORTS)"; \
+	echo "layout check: $$failed of $(words $(CELLS) $(CASES)) cells fail, reports in $(REPORTS)"; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
@@ -63,7 +70,7 @@ check-layout:
 # ----------------------------------------------------------------------------
 
 # The layout check's tests plant their faults in copies of the built cells.
-test: cells
+test: cells cases
 	$(CARGO) test --locked
 	$(PYTHON) checks/tests/test_layout_check.py
 

@@ -318,6 +318,16 @@ def check_dummies(report, rows):
             report.line("dummy", True, f"row {index + 1} begins and ends in a dummy")
 
 
+def where_of(layout, box):
+    nm = layout.dbu_nm / 1000
+    return f"({box.left * nm:.3f}, {box.bottom * nm:.3f}) to ({box.right * nm:.3f}, {box.top * nm:.3f})"
+
+
+def is_box(points):
+    """True when a merged outline is a plain rectangle."""
+    return len(points) == 4
+
+
 def check_rings(report, layout, description):
     expected = RINGS_OF_KIND.get(description.ring_kind, 0)
     taps = list(layout.region(TAP).each())
@@ -326,21 +336,34 @@ def check_rings(report, layout, description):
         report.line("ring", not taps, "no guard ring is described" + (f" but {len(taps)} tap shapes are drawn" if taps else ""))
         return
 
-    # Each ring must be one polygon with one hole around the diffusions
+    # Each ring must be one polygon with a rectangular outline whose holes
+    # are rectangles around the diffusions. A ring with tap strips has one
+    # hole between each pair of strips; a strip cut from the ring or a cut
+    # side joins two holes, or a hole with the outside, into a shape that is
+    # no rectangle.
     closed = []
     for polygon in taps:
-        box = polygon.bbox()
-        where = f"({box.left * layout.dbu_nm / 1000:.3f}, {box.bottom * layout.dbu_nm / 1000:.3f}) to " \
-                f"({box.right * layout.dbu_nm / 1000:.3f}, {box.top * layout.dbu_nm / 1000:.3f})"
-        if polygon.holes() != 1:
-            report.line("ring", False, f"the tap shape at {where} is not a closed ring ({polygon.holes()} holes)")
+        where = where_of(layout, polygon.bbox())
+        if polygon.holes() == 0:
+            report.line("ring", False, f"the tap shape at {where} is not a closed ring (0 holes)")
             continue
-        hole = layout.db.Region(layout.db.Polygon(list(polygon.each_point_hole(0))))
+        if not is_box(list(polygon.each_point_hull())):
+            report.line("ring", False, f"the tap shape at {where} is not a closed ring (its outline is no rectangle)")
+            continue
+        holes = [layout.db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+        bent = [hole for hole in holes if not is_box(list(hole.each_point_hull()))]
+        if bent:
+            report.line("ring", False, f"the tap shape at {where} is not a closed ring (the hole at "
+                                       f"{where_of(layout, bent[0].bbox())} is no rectangle, so a strip or a side is cut)")
+            continue
+        hole = layout.db.Region()
+        for item in holes:
+            hole.insert(item)
         outside = diffusion - hole
         if not outside.is_empty():
-            report.line("ring", False, f"the ring at {where} leaves {outside.count()} diffusion shapes outside its hole")
+            report.line("ring", False, f"the ring at {where} leaves {outside.count()} diffusion shapes outside its holes")
             continue
-        closed.append((polygon.area(), polygon, hole))
+        closed.append((polygon.bbox().area(), polygon, hole.merged()))
 
     if len(closed) != expected or len(taps) != expected:
         report.line("ring", False, f"{len(closed)} of {len(taps)} tap shapes are closed rings, "
@@ -354,6 +377,8 @@ def check_rings(report, layout, description):
             report.line("ring", False, "the rings do not nest")
             return
     text = f"{expected} closed ring{'s' if expected > 1 else ''} around {diffusion.count()} diffusions"
+    if closed[0][1].holes() > 1:
+        text += f", the inner one with {closed[0][1].holes()} holes between its tap strips"
     if description.ring_kind == "isolated":
         uncovered = layout.db.Region(closed[0][1]) - layout.region(DNWELL)
         if not uncovered.is_empty():

@@ -69,14 +69,31 @@ def remove_unit(layout, cell, where):
     shapes.erase(rows[where["row"] - 1][where["slot"]])
 
 
+def rings_of(layout, cell):
+    """Tap rings from the innermost, each with the box of all its holes."""
+    index = layer_index(layout, TAP)
+    taps = sorted(db.Region(cell.begin_shapes_rec(index)).merged().each(), key=lambda polygon: polygon.bbox().area())
+    rings = []
+    for polygon in taps:
+        hole = db.Box()
+        for number in range(polygon.holes()):
+            hole += db.Polygon(list(polygon.each_point_hole(number))).bbox()
+        rings.append((polygon, hole))
+    return index, rings
+
+
+def slit(layout, cell, index, box):
+    remaining = db.Region(cell.begin_shapes_rec(index)) - db.Region(box)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(remaining)
+
+
 def cut_ring(layout, cell, where):
     """Cut a slit one grid step wide across one side of one tap ring,
     counted from the innermost."""
-    index = layer_index(layout, TAP)
-    taps = sorted(db.Region(cell.begin_shapes_rec(index)).merged().each(), key=lambda polygon: polygon.area())
-    ring = taps[where["ring"]]
+    index, rings = rings_of(layout, cell)
+    ring, hole = rings[where["ring"]]
     outer = ring.bbox()
-    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
     step = round(GRID / (layout.dbu * 1000))
     middle_x = (hole.left + hole.right) // 2
     middle_y = (hole.bottom + hole.top) // 2
@@ -86,9 +103,31 @@ def cut_ring(layout, cell, where):
         "bottom": db.Box(middle_x, outer.bottom - 1, middle_x + step, hole.bottom + 1),
         "top": db.Box(middle_x, hole.top - 1, middle_x + step, outer.top + 1),
     }
-    remaining = db.Region(cell.begin_shapes_rec(index)) - db.Region(slits[where["side"]])
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(remaining)
+    slit(layout, cell, index, slits[where["side"]])
+
+
+def cut_strip(layout, cell, where):
+    """Cut a slit one grid step wide across one tap strip of the innermost
+    ring, just inside the ring at the given end. Strips are counted from the
+    bottom for row strips and from the left for column strips."""
+    index, rings = rings_of(layout, cell)
+    ring, hole = rings[0]
+    strips = sorted((db.Region(ring) & db.Region(hole)).merged().each(),
+                    key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    if where["strip"] >= len(strips):
+        raise SystemExit(f"no strip {where['strip']} in a ring with {len(strips)}")
+    strip = strips[where["strip"]].bbox()
+    step = round(GRID / (layout.dbu * 1000))
+    end = where["end"]
+    if strip.width() == hole.width() and end in ("left", "right"):
+        x = hole.left if end == "left" else hole.right - step
+        box = db.Box(x, strip.bottom - 1, x + step, strip.top + 1)
+    elif strip.height() == hole.height() and end in ("bottom", "top"):
+        y = hole.bottom if end == "bottom" else hole.top - step
+        box = db.Box(strip.left - 1, y, strip.right + 1, y + step)
+    else:
+        raise SystemExit(f"strip {where['strip']} has no {end} end on the ring")
+    slit(layout, cell, index, box)
 
 
 def remove_layer(layout, cell, pair):
@@ -129,7 +168,7 @@ def make_case(case, out):
     target = folder / f"{cell_name}.gds"
     target.unlink(missing_ok=True)
 
-    source = BUILT / f"{cell_name}.gds"
+    source = Path(case.get("built", BUILT)) / f"{cell_name}.gds"
     if "tiled" in case:
         description = tiled_description(cell_name, case["tiled"], folder / "tiled")
         subprocess.run([str(TAFTILE), "build", "--out", str(folder / "tiled"), str(description)],
@@ -159,6 +198,8 @@ def make_case(case, out):
         remove_unit(layout, cell, case["remove"])
     if "cut" in case:
         cut_ring(layout, cell, case["cut"])
+    if "cut_strip" in case:
+        cut_strip(layout, cell, case["cut_strip"])
     if "remove_layer" in case:
         remove_layer(layout, cell, case["remove_layer"])
     if "remove_label" in case:

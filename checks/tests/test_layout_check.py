@@ -116,8 +116,9 @@ class CannotRun(unittest.TestCase):
             result = subprocess.run(["make", "-s", "check-layout", f"BUILD={folder}", f"REPORTS={folder}/reports",
                                      f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0, result.stdout)
+        cells = len(list((ROOT / "cells").glob("*.toml"))) + len(list((ROOT / "tests" / "cases" / "descriptions").glob("lu_*.toml")))
         self.assertIn("ring_nwell.gds: no such GDS", result.stdout)
-        self.assertIn("layout check: 1 of 12 cells fail", result.stdout)
+        self.assertIn(f"layout check: 1 of {cells} cells fail", result.stdout)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,12 @@
 # ============================================================================
 # cases.toml : layout check cases made from the built cells
 # ============================================================================
-# Each case starts from build/cells/CELL.gds, or from the cell rebuilt with
-# the pattern given in `tiled`, applies its edit and runs the layout check
-# against `description` (the cell's own description unless given). `expect`
-# is "pass", "cannot run" or the properties that must fail. Each `shows`
-# entry is a pattern that must match one line of the report.
+# Each case starts from build/cells/CELL.gds (or from CELL.gds in the folder
+# `built`), or from the cell rebuilt with the pattern given in `tiled`,
+# applies its edit and runs the layout check against `description` (the
+# cell's own description unless given). `expect` is "pass", "cannot run" or
+# the properties that must fail. Each `shows` entry is a pattern that must
+# match one line of the report.
 
 # ----------------------------------------------------------------------------
 # Centroid limit, one unit of device C moved
@@ -148,6 +149,72 @@ cell         = "mos_resistor"
 remove_layer = [64, 18]
 expect       = ["ring"]
 shows        = ['deep n-well leaves part of the inner ring uncovered']
+
+# ----------------------------------------------------------------------------
+# Rings with tap strips (issue 12)
+# ----------------------------------------------------------------------------
+
+[[case]]
+name        = "row_strip_joined"
+cell        = "lu_nfet_substrate"
+built       = "build/cases"
+description = "tests/cases/descriptions/lu_nfet_substrate.toml"
+expect      = "pass"
+shows       = ['1 closed ring around 28 diffusions, the inner one with 2 holes between its tap strips pass']
+
+[[case]]
+name        = "row_strip_cut_left"
+cell        = "lu_nfet_substrate"
+built       = "build/cases"
+description = "tests/cases/descriptions/lu_nfet_substrate.toml"
+cut_strip   = { strip = 0, end = "left" }
+expect      = ["ring"]
+shows       = ['not a closed ring \(the hole at .* is no rectangle, so a strip or a side is cut\)']
+
+[[case]]
+name        = "row_strip_cut_right_nwell"
+cell        = "lu_pfet_nwell"
+built       = "build/cases"
+description = "tests/cases/descriptions/lu_pfet_nwell.toml"
+cut_strip   = { strip = 0, end = "right" }
+expect      = ["ring"]
+shows       = ['hole at .* is no rectangle', '0 of 1 tap shapes are closed rings']
+
+[[case]]
+name        = "row_strip_cut_isolated"
+cell        = "lu_nfet_isolated"
+built       = "build/cases"
+description = "tests/cases/descriptions/lu_nfet_isolated.toml"
+cut_strip   = { strip = 0, end = "left" }
+expect      = ["ring"]
+shows       = ['hole at .* is no rectangle', '2 of 3 tap shapes are closed rings, the isolated guard ring needs 3']
+
+[[case]]
+name        = "column_strip_cut_top"
+cell        = "lu_columns"
+built       = "build/cases"
+description = "tests/cases/descriptions/lu_columns.toml"
+cut_strip   = { strip = 0, end = "top" }
+expect      = ["ring"]
+shows       = ['hole at .* is no rectangle']
+
+[[case]]
+name        = "column_strip_cut_bottom"
+cell        = "lu_columns"
+built       = "build/cases"
+description = "tests/cases/descriptions/lu_columns.toml"
+cut_strip   = { strip = 0, end = "bottom" }
+expect      = ["ring"]
+shows       = ['hole at .* is no rectangle']
+
+[[case]]
+name        = "ring_with_strips_cut_top"
+cell        = "lu_nfet_substrate"
+built       = "build/cases"
+description = "tests/cases/descriptions/lu_nfet_substrate.toml"
+cut         = { ring = 0, side = "top" }
+expect      = ["ring"]
+shows       = ['not a closed ring \(its outline is no rectangle\)']
 
 # ----------------------------------------------------------------------------
 # Inputs the check cannot read
