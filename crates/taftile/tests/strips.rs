@@ -131,6 +131,17 @@ fn strips_keep_the_centroids_together() {
     assert!(centroid_spread(&array, &layout::draw(&array)) < 1e-6);
 }
 
+/// An AABB row is unmatched with or without strips, so it takes its strips
+/// and the layout check fails it, as the abba_to_aabb fault needs.
+#[test]
+fn unmatched_row_still_takes_its_strips() {
+    let path = case("lu_columns.toml");
+    let text = std::fs::read_to_string(&path).expect("lu_columns.toml").replace("pattern = \"abba\"", "pattern = [\"AABB\"]");
+    let array = description::parse(&path, &text).unwrap_or_else(|error| panic!("{error}"));
+    assert!(centroid_spread(&array, &layout::draw_with(&array, &Strips::default())) > 5.0);
+    assert_eq!(plan(&array), Ok(strips(&[], &[3])));
+}
+
 // ----------------------------------------------------------------------------
 // Refused descriptions
 // ----------------------------------------------------------------------------

@@ -30,9 +30,10 @@ fn refuse(key: &str, message: String) -> StripError {
 
 /// The fewest tap strips that bring every diffusion of the array within the
 /// reach of a tap contact. Strips lie symmetrically about the centre of the
-/// array, in y between rows and in x between columns, and a set of strips is
-/// taken only when it leaves the gate centroids as close as the array
-/// without strips, or within the layout check's limit. Among sets of one
+/// array, in y between rows and in x between columns. Where the gate
+/// centroids meet within the layout check's limit without strips, a set of
+/// strips is taken only when they still do; a pattern whose centroids are
+/// apart already is left for the layout check to fail. Among sets of one
 /// size the smallest cell wins, then the one with fewer column strips.
 pub fn plan(description: &Description) -> Result<Strips, StripError> {
     let plain = Strips::default();
@@ -72,7 +73,7 @@ pub fn plan(description: &Description) -> Result<Strips, StripError> {
     }
 
     // Fewest strips first
-    let allowed = base_spread.max(CENTROID_LIMIT);
+    let allowed = if base_spread <= CENTROID_LIMIT { CENTROID_LIMIT } else { f64::INFINITY };
     for count in 1..=every.count() {
         let mut best: Option<(i64, usize, Strips)> = None;
         for row_strips in 0..=count {
