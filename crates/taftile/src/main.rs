@@ -5,7 +5,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: taftile build --out DIR CELL.toml...\n       taftile size --out DIR [--runs DIR] [--jobs N]";
+const USAGE: &str = "usage: taftile build --out DIR CELL.toml...\n       taftile size --out DIR [--runs DIR] [--jobs N] [--setting OHMS]";
 
 fn main() -> ExitCode {
     let mut arguments = std::env::args().skip(1);
@@ -50,23 +50,33 @@ fn size(mut arguments: impl Iterator<Item = String>) -> Result<(), String> {
     let mut out = None;
     let mut runs = PathBuf::from("build/sizing/runs");
     let mut jobs = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
+    let mut request = taftile::sizing::Request::Standard;
     while let Some(argument) = arguments.next() {
         let value = arguments.next().ok_or_else(|| USAGE.to_string())?;
         match argument.as_str() {
             "--out" => out = Some(PathBuf::from(value)),
             "--runs" => runs = PathBuf::from(value),
             "--jobs" => jobs = value.parse().map_err(|_| USAGE.to_string())?,
+            "--setting" => request = taftile::sizing::Request::Setting(setting(&value)?),
             _ => return Err(USAGE.to_string()),
         }
     }
     let out = out.ok_or_else(|| USAGE.to_string())?;
 
-    let sizing = taftile::sizing::run(&runs, jobs)?;
-    for line in taftile::sizing::output::candidate_lines(&sizing) {
+    let sizing = taftile::sizing::run(&runs, jobs, request)?;
+    for line in taftile::sizing::output::pair_lines(&sizing) {
         println!("{line}");
     }
     for path in taftile::sizing::output::write_all(&sizing, &out)? {
         println!("wrote {}", path.display());
     }
     Ok(())
+}
+
+/// A setting in whole Ohm, which also names its cell.
+fn setting(value: &str) -> Result<f64, String> {
+    match value.parse::<u32>() {
+        Ok(ohms) if ohms > 0 => Ok(ohms as f64),
+        _ => Err(format!("--setting takes a whole number of Ohm above 0, not `{value}`")),
+    }
 }

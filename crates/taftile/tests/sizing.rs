@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use taftile::sizing::{self, Evaluation, CORNERS};
+use taftile::sizing::{self, Candidate, Considered, Evaluation, Peak, SettingFigures, Way, CORNERS};
 use taftile::sizing::spice;
 
 fn case(name: &str) -> PathBuf {
@@ -99,6 +99,14 @@ fn table_with_nan_fails() {
 // ----------------------------------------------------------------------------
 
 #[test]
+fn six_corners_with_ss_hot_at_4v5() {
+    assert_eq!(CORNERS.len(), 6);
+    let low = corner("ss_hot_4v5");
+    assert_eq!((low.model, low.temp, low.vdd), ("ss", 125.0, 4.5));
+    assert_eq!(low.vref(), 2.25);
+}
+
+#[test]
 fn va_limit_at_5v() {
     let five = &CORNERS[0];
     assert_eq!(five.vdd, 5.0);
@@ -108,10 +116,12 @@ fn va_limit_at_5v() {
 
 #[test]
 fn va_limit_at_4v5() {
-    let low = corner("ff_hot_4v5");
-    assert_eq!(low.vdd, 4.5);
-    assert!(!sizing::reachable(4.251, low));
-    assert!(sizing::reachable(4.249, low));
+    for name in ["ff_hot_4v5", "ss_hot_4v5"] {
+        let low = corner(name);
+        assert_eq!(low.vdd, 4.5);
+        assert!(!sizing::reachable(4.251, low), "{name}");
+        assert!(sizing::reachable(4.249, low), "{name}");
+    }
 }
 
 #[test]
@@ -120,55 +130,210 @@ fn triode_limit() {
     assert!(sizing::in_triode(0.799));
 }
 
+#[test]
+fn settings_are_written_as_the_documents_write_them() {
+    assert_eq!(sizing::setting_text(500.0), "0.5 kOhm");
+    assert_eq!(sizing::setting_text(1000.0), "1 kOhm");
+    assert_eq!(sizing::setting_text(2000.0), "2 kOhm");
+    assert_eq!(sizing::setting_text(750.0), "750 Ohm");
+    assert_eq!(sizing::setting_text(100.0), "100 Ohm");
+}
+
 // ----------------------------------------------------------------------------
-// Worst corner
+// Worst corner and failures
 // ----------------------------------------------------------------------------
 
 #[test]
 fn worst_finds_the_greater_in_either_order() {
     assert_eq!(sizing::worst(&[1.0, 2.0]), Some((1, 2.0)));
     assert_eq!(sizing::worst(&[2.0, 1.0]), Some((0, 2.0)));
+    assert_eq!(sizing::worst(&[]), None);
 }
 
-/// Figures that meet every binding constraint at any corner.
-fn passing() -> Evaluation {
+/// Figures at one setting that meet every binding constraint at any corner.
+fn passing_at(ohms: f64) -> Evaluation {
     Evaluation {
         vb: 1.0,
-        overdrive: 0.15,
-        va: vec![Some(2.1), Some(1.64), Some(1.31)],
+        overdrive: 0.175,
         ohms_at_limit: 420.0,
-        nf: 1.6,
-        ga: 1.3e-3,
-        gb: 0.3e-3,
-        triode_ratio: 0.6,
-        sine: [Some((93.0e-6, 143.0e-6)), Some((117.0e-6, 190.0e-6))],
-        channel_noise: 5.1e-9,
-        node_noise: 6.7e-9,
+        settings: vec![SettingFigures {
+            ohms,
+            va: Some(1.64),
+            nf: 1.8,
+            ga: 1.4e-3,
+            gb: 0.4e-3,
+            peak: Some(Peak { drain: 0.1, vdsat: 0.16 }),
+            sine: [Some((105.0e-6, 160.0e-6)), Some((130.0e-6, 215.0e-6))],
+            channel_noise: 5.1e-9,
+            node_noise: 7.0e-9,
+        }],
     }
 }
 
-/// Failures with MB's ratio at 0.85 at `high` and 0.81 at `low`.
-fn triode_failures(high: &str, low: &str) -> Vec<String> {
+fn passing() -> Evaluation {
+    passing_at(1000.0)
+}
+
+fn index_of(name: &str) -> usize {
+    CORNERS.iter().position(|corner| corner.name == name).expect("corner is listed")
+}
+
+/// Failures with one figure set at `high` and a smaller one at `low`.
+fn failures_with(high: &str, low: &str, set: impl Fn(&mut Evaluation, bool)) -> Vec<String> {
     let mut evaluations = vec![passing(); CORNERS.len()];
-    for (name, ratio) in [(high, 0.85), (low, 0.81)] {
-        let index = CORNERS.iter().position(|corner| corner.name == name).expect("corner is listed");
-        evaluations[index].triode_ratio = ratio;
-    }
-    sizing::failures(&evaluations)
+    set(&mut evaluations[index_of(high)], true);
+    set(&mut evaluations[index_of(low)], false);
+    sizing::failures(&evaluations, 0)
 }
 
 #[test]
 fn passing_figures_give_no_failure() {
-    assert_eq!(sizing::failures(&vec![passing(); CORNERS.len()]), Vec::<String>::new());
+    assert_eq!(sizing::failures(&vec![passing(); CORNERS.len()], 0), Vec::<String>::new());
 }
 
 #[test]
 fn triode_failure_names_the_worst_corner_in_either_order() {
     for (high, low) in [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")] {
-        let found = triode_failures(high, low);
+        let found = failures_with(high, low, |evaluation, high| {
+            evaluation.settings[0].peak = Some(Peak { drain: if high { 0.136 } else { 0.1296 }, vdsat: 0.16 });
+        });
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(found[0].starts_with("MB vds/vdsat 0.850 "), "{}", found[0]);
         assert!(found[0].ends_with(&format!(" at {high}")), "{}", found[0]);
+    }
+}
+
+#[test]
+fn triode_just_past_the_limit_at_the_peak_fails() {
+    let mut evaluations = vec![passing(); CORNERS.len()];
+    evaluations[index_of("ff_cold")].settings[0].peak = Some(Peak { drain: 0.1282, vdsat: 0.16 });
+    let found = sizing::failures(&evaluations, 0);
+    assert_eq!(found, ["MB vds/vdsat 0.801 at the 100 uA peak at ff_cold"]);
+    evaluations[index_of("ff_cold")].settings[0].peak = Some(Peak { drain: 0.1278, vdsat: 0.16 });
+    assert_eq!(sizing::failures(&evaluations, 0), Vec::<String>::new());
+}
+
+#[test]
+fn a_peak_beyond_the_sweep_fails_the_triode_test() {
+    let mut evaluations = vec![passing(); CORNERS.len()];
+    evaluations[index_of("ss_cold")].settings[0].peak = None;
+    let found = sizing::failures(&evaluations, 0);
+    assert_eq!(found.len(), 1, "{found:?}");
+    assert!(found[0].starts_with("MB not tested") && found[0].ends_with("at ss_cold"), "{}", found[0]);
+}
+
+#[test]
+fn headroom_failure_names_the_worst_corner_in_either_order() {
+    for (high, low) in [("ss_hot_4v5", "ff_hot_4v5"), ("ff_hot_4v5", "ss_hot_4v5")] {
+        let found = failures_with(high, low, |evaluation, high| {
+            evaluation.settings[0].va = None;
+            evaluation.ohms_at_limit = if high { 1063.0 } else { 1018.0 };
+        });
+        assert_eq!(found, [format!("VA for 1 kOhm above the limit at 2 corners, R = 1063 Ohm at 4.25 V at {high}")]);
+    }
+}
+
+#[test]
+fn supply_failure_names_the_worst_corner_in_either_order() {
+    for (high, low) in [("ff_cold", "ss_hot"), ("ss_hot", "ff_cold")] {
+        let found = failures_with(high, low, |evaluation, high| {
+            evaluation.settings[0].sine[1] = Some((if high { 180.0e-6 } else { 178.0e-6 }, 290.0e-6));
+        });
+        assert_eq!(found, [format!("mean iA + iB 180.0 uA in mode 2 at {high}")]);
+    }
+}
+
+#[test]
+fn supply_just_past_its_share_fails() {
+    for (mean, fails) in [(177.1e-6, true), (176.9e-6, false)] {
+        let mut evaluations = vec![passing(); CORNERS.len()];
+        evaluations[index_of("ff_cold")].settings[0].sine[1] = Some((mean, 290.0e-6));
+        assert_eq!(!sizing::failures(&evaluations, 0).is_empty(), fails, "{mean}");
+    }
+}
+
+#[test]
+fn noise_failure_names_the_worst_corner_in_either_order() {
+    for (high, low) in [("ff_cold", "ss_hot"), ("ss_hot", "ff_cold")] {
+        let found = failures_with(high, low, |evaluation, high| {
+            evaluation.settings[0].node_noise = if high { 10.0e-9 } else { 9.5e-9 };
+        });
+        assert_eq!(found.len(), 1, "{found:?}");
+        assert!(found[0].starts_with("pair noise 11.2 nA at ") && found[0].contains(high), "{}", found[0]);
+    }
+}
+
+#[test]
+fn supply_and_noise_bind_only_at_1_kohm() {
+    let mut evaluation = passing_at(500.0);
+    evaluation.settings[0].sine[1] = Some((250.0e-6, 400.0e-6));
+    evaluation.settings[0].node_noise = 14.0e-9;
+    assert_eq!(sizing::failures(&vec![evaluation.clone(); CORNERS.len()], 0), Vec::<String>::new());
+    evaluation.settings[0].ohms = 1000.0;
+    assert_eq!(sizing::failures(&vec![evaluation; CORNERS.len()], 0).len(), 2);
+}
+
+// ----------------------------------------------------------------------------
+// Choice and refusal
+// ----------------------------------------------------------------------------
+
+fn entry(unit_width: f64, nf: f64, set: impl Fn(&mut Evaluation)) -> Considered {
+    let mut evaluation = passing();
+    evaluation.settings[0].nf = nf;
+    set(&mut evaluation);
+    Considered {
+        candidate: Candidate { units: 4, unit_width, overdrive: 0.175, way: Way::Tracking },
+        replica_current: Some(49.2e-6),
+        evaluations: vec![evaluation; CORNERS.len()],
+    }
+}
+
+fn short_of_headroom(ohms_at_limit: f64) -> impl Fn(&mut Evaluation) {
+    move |evaluation| {
+        evaluation.settings[0].va = None;
+        evaluation.ohms_at_limit = ohms_at_limit;
+    }
+}
+
+#[test]
+fn choice_takes_the_smallest_nf_that_meets_every_constraint_in_either_order() {
+    let low = entry(3.75, 1.97, |_| {});
+    let high = entry(4.0, 2.05, |_| {});
+    let noisy = entry(3.5, 1.90, |evaluation| evaluation.settings[0].node_noise = 12.0e-9);
+    for (list, winner) in [(vec![low.clone(), high.clone(), noisy.clone()], 0), (vec![noisy, high, low], 2)] {
+        let choice = sizing::choose(&list, 0).expect("a candidate meets every constraint");
+        assert_eq!(choice.chosen, winner);
+        assert!(choice.every_binding);
+    }
+}
+
+#[test]
+fn choice_falls_back_to_headroom_and_triode() {
+    let noisy = entry(3.75, 1.97, |evaluation| evaluation.settings[0].node_noise = 12.0e-9);
+    let short = entry(3.5, 1.90, short_of_headroom(1050.0));
+    let choice = sizing::choose(&[short, noisy], 0).expect("one candidate meets headroom and triode");
+    assert_eq!(choice.chosen, 1);
+    assert!(!choice.every_binding);
+}
+
+#[test]
+fn refusal_names_the_nearest_candidate_in_either_order() {
+    let near = entry(5.0, 1.9, short_of_headroom(1050.0));
+    let far = entry(3.0, 1.9, short_of_headroom(1300.0));
+    for list in [vec![near.clone(), far.clone()], vec![far, near]] {
+        let refusal = sizing::choose(&list, 0).expect_err("no candidate reaches the setting");
+        assert!(refusal.contains("The nearest, 20/1 (4 x 5.00)"), "{refusal}");
+        assert!(refusal.contains("gives 1050.0 Ohm at tt with VA at its 4.75 V limit, 5.0 % above the setting"), "{refusal}");
+    }
+}
+
+#[test]
+fn refusal_prefers_a_triode_shortfall_to_a_headroom_one() {
+    let short = entry(5.0, 1.9, short_of_headroom(1001.0));
+    let saturated = entry(3.0, 1.9, |evaluation| evaluation.settings[0].peak = Some(Peak { drain: 0.1, vdsat: 0.1 }));
+    for list in [vec![short.clone(), saturated.clone()], vec![saturated, short]] {
+        let refusal = sizing::choose(&list, 0).expect_err("no candidate reaches the setting");
+        assert!(refusal.contains("12/1 (4 x 3.00) tracking at 0.175 V, reaches it but leaves MB at vds/vdsat 1.000"), "{refusal}");
     }
 }
 
@@ -223,9 +388,9 @@ fn sine_currents_need_a_wide_enough_sweep() {
 // Committed sizing table against hand calculations
 // ----------------------------------------------------------------------------
 
-fn committed_table() -> toml::Table {
-    let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../../sizing/mos_resistor.toml");
-    let text = std::fs::read_to_string(path).unwrap_or_else(|error| panic!("{path}: {error}"));
+fn committed(relative: &str) -> toml::Table {
+    let path = format!("{}/../../{relative}", env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
     text.parse().unwrap_or_else(|error| panic!("{path}: {error}"))
 }
 
@@ -237,53 +402,107 @@ fn number(table: &toml::Table, key: &str) -> f64 {
     }
 }
 
-/// The tt corner and its 1 kOhm setting.
-fn tt_at_1k(committed: &toml::Table) -> (toml::Table, toml::Table) {
-    let corners = committed["corner"].as_array().expect("[[corner]] list");
-    let tt = corners
-        .iter()
-        .filter_map(toml::Value::as_table)
-        .find(|corner| corner["name"].as_str() == Some("tt"))
-        .expect("tt corner")
+fn tables<'a>(table: &'a toml::Table, key: &str) -> Vec<&'a toml::Table> {
+    table[key].as_array().unwrap_or_else(|| panic!("no [[{key}]] list")).iter().filter_map(toml::Value::as_table).collect()
+}
+
+/// A pair of the committed table by its cell, a corner of it and one of
+/// its settings there.
+fn committed_point(cell: &str, corner: &str, ohms: f64) -> (toml::Table, toml::Table, toml::Table) {
+    let table = committed("sizing/mos_resistor.toml");
+    let pair = tables(&table, "pair")
+        .into_iter()
+        .find(|pair| pair["cell"].as_str() == Some(cell))
+        .unwrap_or_else(|| panic!("no pair {cell}"))
         .clone();
-    let setting = tt["setting"]
-        .as_array()
-        .expect("[[corner.setting]] list")
-        .iter()
-        .filter_map(toml::Value::as_table)
-        .find(|setting| number(setting, "ohms") == 1000.0)
-        .expect("1000 Ohm setting at tt")
+    let at = tables(&pair, "corner")
+        .into_iter()
+        .find(|entry| entry["name"].as_str() == Some(corner))
+        .unwrap_or_else(|| panic!("no corner {corner} in {cell}"))
         .clone();
-    (tt, setting)
+    let setting = tables(&at, "setting")
+        .into_iter()
+        .find(|setting| number(setting, "ohms") == ohms)
+        .unwrap_or_else(|| panic!("no {ohms} Ohm setting at {corner} in {cell}"))
+        .clone();
+    (pair, at, setting)
+}
+
+/// R of equation (4) from the operating-point kn' of both devices.
+fn equation_4(pair: &toml::Table, at: &toml::Table, setting: &toml::Table) -> f64 {
+    let kn = 0.5 * (number(setting, "kn_ma") + number(setting, "kn_mb")) * 1e-6;
+    1.0 / (kn * number(pair, "w_over_l") * (number(setting, "va") - number(at, "vb")))
 }
 
 #[test]
 fn tt_1k_resistance_by_equation_4() {
-    let committed = committed_table();
-    let (tt, setting) = tt_at_1k(&committed);
-
-    // kn' = (121.51 + 123.06)/2 = 122.29 uA/V2, W/L = 13 and
-    // VA - VB = 4.1413 - 3.5039 = 0.6374 V give 1.0133 mS, or 986.9 Ohm,
-    // against 1000.1 Ohm from the servo
-    let kn = 0.5 * (number(&setting, "kn_ma") + number(&setting, "kn_mb")) * 1e-6;
-    let w_over_l = number(committed["pair"].as_table().expect("[pair]"), "w_over_l");
-    let gate_difference = number(&setting, "va") - number(&tt, "vb");
-    let hand = 1.0 / (kn * w_over_l * gate_difference);
+    // kn' = (122.36 + 123.81)/2 = 123.09 uA/V2, W/L = 15 and
+    // VA - VB = 4.0804 - 3.5313 = 0.5491 V give 1.0138 mS, or 986.4 Ohm,
+    // against 1000.0 Ohm from the servo
+    let (pair, at, setting) = committed_point("mos_resistor", "tt", 1000.0);
+    let hand = equation_4(&pair, &at, &setting);
     let simulated = number(&setting, "r_servo");
     assert!((hand / simulated - 1.0).abs() < 0.10, "hand calculation {hand:.1} Ohm, simulated {simulated:.1} Ohm");
 }
 
 #[test]
 fn tt_1k_vdsat_of_mb_near_its_overdrive() {
-    let committed = committed_table();
-    let (tt, setting) = tt_at_1k(&committed);
-
-    // Square law puts vdsat at the overdrive, 3.5039 - 2.500 - 0.8164 =
-    // 0.1875 V. The committed table gives 0.1680 V, below the square-law
-    // figure, so allow 20 %.
-    let overdrive = number(&tt, "vb") - number(&tt, "vref") - number(&tt, "vth_mb");
+    // Square law puts vdsat at the overdrive, 3.5313 - 2.500 - 0.8132 =
+    // 0.2181 V. The table gives 0.1879 V, below the square-law figure, so
+    // allow 20 %.
+    let (_, at, setting) = committed_point("mos_resistor", "tt", 1000.0);
+    let overdrive = number(&at, "vb") - number(&at, "vref") - number(&at, "vth_mb");
     let vdsat = number(&setting, "vdsat_mb_100");
     assert!((vdsat / overdrive - 1.0).abs() < 0.20, "vdsat {vdsat:.4} V, overdrive {overdrive:.4} V");
+}
+
+#[test]
+fn ff_cold_1k_triode_point_by_hand() {
+    // With MB's gate 10 mV low its conductance falls by 10 mV over its
+    // overdrive, so G rises by gB/G times that fraction and the peak moves
+    // down from R(+100 mV) x 100 uA. vdsat falls by the same fraction. At
+    // ff_cold the overdrive is 3.5357 - 2.500 - 0.8606 = 0.1751 V, gB/G =
+    // 0.4849 and R(+100 mV)/R(10 mV) = 1.0443, so the peak is about
+    // 1000.2 x 1.0443/(1 + 0.4849 x 0.0571) x 100 uA = 101.6 mV against
+    // 101.7 mV in the table, and vdsat 0.1481 x (1 - 0.0571) = 0.1396 V
+    // against 0.1419 V.
+    let (_, at, setting) = committed_point("mos_resistor", "ff_cold", 1000.0);
+    let overdrive = number(&at, "vb") - number(&at, "vref") - number(&at, "vth_mb");
+    let fraction = sizing::VB_ERROR / overdrive;
+    let ratio_100 = setting["r_ratio"].as_array().expect("r_ratio")[0].as_float().expect("a number");
+    let peak = number(&setting, "r_servo") * ratio_100 / (1.0 + number(&setting, "gb_over_g") * fraction) * sizing::SINE_PEAK;
+    let vdsat = number(&setting, "vdsat_mb_100") * (1.0 - fraction);
+    let (table_peak, table_vdsat) = (number(&setting, "peak_vo"), number(&setting, "vdsat_mb_peak"));
+    assert!((peak / table_peak - 1.0).abs() < 0.03, "peak {:.1} mV by hand, {:.1} mV in the table", peak * 1e3, table_peak * 1e3);
+    assert!((vdsat / table_vdsat - 1.0).abs() < 0.03, "vdsat {vdsat:.4} V by hand, {table_vdsat:.4} V in the table");
+    assert!((number(&setting, "ratio_mb_peak") - table_peak / table_vdsat).abs() < 1e-3);
+    assert!(sizing::in_triode(number(&setting, "ratio_mb_peak")));
+}
+
+#[test]
+fn tt_500_pair_by_equation_4() {
+    // MB has only 50 mV of overdrive, where gB over the overdrive
+    // overstates its kn' (142.58 uA/V2), so MA's kn' is taken for both.
+    // 122.23 uA/V2, W/L = 24 and VA - VB = 4.0746 - 3.3806 = 0.6940 V give
+    // 2.0359 mS, or 491.2 Ohm, against 500.0 Ohm from the servo. Its
+    // 100 uA peak then lies near 50 mV.
+    let (pair, at, setting) = committed_point("mos_resistor_500", "tt", 500.0);
+    let hand = 1.0 / (number(&setting, "kn_ma") * 1e-6 * number(&pair, "w_over_l") * (number(&setting, "va") - number(&at, "vb")));
+    let simulated = number(&setting, "r_servo");
+    assert!((hand / simulated - 1.0).abs() < 0.05, "hand calculation {hand:.1} Ohm, simulated {simulated:.1} Ohm");
+    let peak = number(&setting, "peak_vo");
+    assert!((peak / (simulated * sizing::SINE_PEAK) - 1.0).abs() < 0.05, "peak {:.1} mV", peak * 1e3);
+}
+
+#[test]
+fn committed_500_cell_is_the_table_pair() {
+    let (pair, _, _) = committed_point("mos_resistor_500", "tt", 500.0);
+    let cell = committed("cells/mos_resistor_500.toml");
+    assert_eq!(number(&cell, "w"), number(&pair, "unit_w"));
+    assert_eq!(number(&cell, "rows"), number(&pair, "rows"));
+    for device in ["A", "B"] {
+        assert_eq!(number(cell["devices"][device].as_table().expect("device"), "units"), number(&pair, "units"));
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -331,9 +550,9 @@ fn size_fails_without_pdk_root() {
 // Synthetic grids
 // ----------------------------------------------------------------------------
 
-/// A device whose drain current is exactly k (vgs - vth) vds and whose
-/// replica carries k/2 (vgs - vth)^2, so that a pair of them follows
-/// equation (4) with no error.
+/// A device whose drain current is exactly k (vgs - vth) vds, whose vdsat
+/// is vgs - vth and whose replica carries k/2 (vgs - vth)^2, so that a pair
+/// of them follows equation (4) with no error.
 fn linear_grid(k: f64, vth: f64) -> sizing::DeviceGrid {
     let mut current = Vec::new();
     for drain in 0..sizing::DRAIN_POINTS {
@@ -341,7 +560,10 @@ fn linear_grid(k: f64, vth: f64) -> sizing::DeviceGrid {
             current.push(k * (sizing::gate_of(gate) - vth).max(0.0) * sizing::drain_of(drain));
         }
     }
-    let vdsat = current.iter().map(|_| 0.2).collect();
+    let mut vdsat = Vec::new();
+    for _ in 0..sizing::DRAIN_POINTS {
+        vdsat.extend((0..sizing::GATE_POINTS).map(|gate| (sizing::gate_of(gate) - vth).max(0.0)));
+    }
     let diode = (0..sizing::GATE_POINTS).map(|gate| 0.5 * k * (sizing::gate_of(gate) - vth).max(0.0).powi(2)).collect();
     sizing::DeviceGrid::new(current, vdsat, vth, diode).expect("grid has the swept size")
 }
@@ -395,4 +617,131 @@ fn tracking_vb_gives_the_overdrive_where_k_is_highest_in_either_order() {
         assert!((overdrive(strong_index) - 0.15).abs() < 2e-3, "{}", overdrive(strong_index));
         assert!((overdrive(1 - strong_index) - 0.15 * 2f64.sqrt()).abs() < 3e-3, "{}", overdrive(1 - strong_index));
     }
+}
+
+#[test]
+fn scaled_grid_carries_units_times_the_current() {
+    let one = linear_grid(2e-3, 0.8);
+    let four = one.scaled(4);
+    let drain = sizing::DRAIN_POINTS - 1;
+    let (single, whole) = (one.current(1.2, drain).expect("inside"), four.current(1.2, drain).expect("inside"));
+    assert!((whole - 4.0 * single).abs() < 1e-15, "{whole} against {single}");
+    assert_eq!(four.vdsat(1.2, drain).expect("inside"), one.vdsat(1.2, drain).expect("inside"));
+}
+
+/// VA above VREF that puts the 100 uA peak of a linear pair (k = 2 mA/V2,
+/// vth = 0.8 V, VB = 1.0 V) at `ratio` of MB's vdsat with its gate 10 mV low.
+fn va_for_ratio(ratio: f64) -> f64 {
+    let vdsat = 1.0 - sizing::VB_ERROR - 0.8;
+    1.0 - sizing::VB_ERROR + sizing::SINE_PEAK / (2e-3 * ratio * vdsat)
+}
+
+#[test]
+fn triode_at_the_peak_takes_mb_10_mv_low() {
+    // The peak lies at 100 uA/(k (VA - VB + 10 mV)) and MB's vdsat is
+    // 1.0 - 0.01 - 0.8 = 0.19 V, not the 0.20 V of the table VB
+    let grid = linear_grid(2e-3, 0.8);
+    let va = va_for_ratio(0.75);
+    let peak = sizing::triode_at_peak(&grid, va, 1.0).expect("inside the grid").expect("peak in the sweep");
+    let drain = sizing::SINE_PEAK / (2e-3 * (va - 0.99));
+    assert!((peak.drain - drain).abs() < 1e-9, "{} against {drain}", peak.drain);
+    assert!((peak.vdsat - 0.19).abs() < 1e-9, "{}", peak.vdsat);
+    assert!((peak.ratio() - 0.75).abs() < 1e-9, "{}", peak.ratio());
+}
+
+#[test]
+fn triode_just_inside_and_just_past_the_limit_at_the_peak() {
+    let grid = linear_grid(2e-3, 0.8);
+    for (ratio, inside) in [(0.799, true), (0.801, false)] {
+        let peak = sizing::triode_at_peak(&grid, va_for_ratio(ratio), 1.0).expect("inside the grid").expect("peak in the sweep");
+        assert!((peak.ratio() - ratio).abs() < 1e-6, "{}", peak.ratio());
+        assert_eq!(sizing::in_triode(peak.ratio()), inside, "{ratio}");
+    }
+}
+
+#[test]
+fn triode_peak_beyond_the_sweep_is_none() {
+    // 20 mV between VA and MB's lowered gate gives 25 kOhm, which puts the
+    // 100 uA peak at 2.5 V
+    let grid = linear_grid(2e-3, 0.8);
+    assert_eq!(sizing::triode_at_peak(&grid, 1.01, 1.0).expect("inside the grid"), None);
+}
+
+#[test]
+fn peak_point_refuses_garbled_columns() {
+    let drains: Vec<f64> = (0..=10).map(|step| (step as f64 - 5.0) * 0.05).collect();
+    let difference: Vec<f64> = drains.iter().map(|vo| vo * 1e-3).collect();
+    let vdsat = vec![0.2; drains.len()];
+    let peak = sizing::peak_point(&drains, &difference, &vdsat).expect("columns agree").expect("peak in the sweep");
+    assert!((peak.drain - 0.1).abs() < 1e-12, "{}", peak.drain);
+
+    let error = sizing::peak_point(&drains, &difference[1..], &vdsat).expect_err("a short column must fail");
+    assert!(error.contains("one current and one vdsat"), "{error}");
+    let shifted: Vec<f64> = drains.iter().map(|vo| vo + 0.001).collect();
+    let error = sizing::peak_point(&shifted, &difference, &vdsat).expect_err("a sweep without VREF must fail");
+    assert!(error.contains("misses VREF"), "{error}");
+}
+
+// ----------------------------------------------------------------------------
+// taftile size --setting
+// ----------------------------------------------------------------------------
+
+fn size_setting(test: &str, value: Option<&str>) -> (PathBuf, std::process::Output) {
+    let folder = scratch(test);
+    let mut command = size_command(&folder);
+    command.arg("--jobs").arg("2").arg("--setting");
+    if let Some(value) = value {
+        command.arg(value);
+    }
+    let output = command.output().expect("taftile starts");
+    (folder, output)
+}
+
+#[test]
+fn size_refuses_a_garbled_setting() {
+    for (index, value) in [Some("0"), Some("-500"), Some("750.5"), Some("abc"), Some(""), None].into_iter().enumerate() {
+        let (folder, output) = size_setting(&format!("size_garbled_{index}"), value);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "{value:?} passed: {stderr}");
+        assert!(stderr.contains("--setting") || stderr.contains("usage"), "{value:?}: {stderr}");
+        assert!(!folder.join("runs").exists(), "{value:?} started a run");
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+}
+
+#[test]
+fn size_answers_750_ohm() {
+    let (folder, output) = size_setting("size_750", Some("750"));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "750 Ohm refused: {stderr}");
+
+    let description = std::fs::read_to_string(folder.join("cells/mos_resistor_750.toml")).expect("description written");
+    assert!(description.contains("mos_resistor_750.toml : MA/MB pair for 750 Ohm"), "{description}");
+    let table: toml::Table = std::fs::read_to_string(folder.join("sizing/mos_resistor_750.toml"))
+        .expect("table written")
+        .parse()
+        .expect("table parses");
+    let pair = tables(&table, "pair")[0];
+    assert_eq!(number(pair, "chosen_for"), 750.0);
+    let corners = tables(pair, "corner");
+    assert_eq!(corners.len(), CORNERS.len());
+    for at in corners {
+        let setting = tables(at, "setting")[0];
+        assert!(setting["reachable"].as_bool().expect("a flag"), "{at:?}");
+        assert!((number(setting, "r_servo") / 750.0 - 1.0).abs() < 0.005, "{setting:?}");
+        assert!(number(setting, "va") <= number(at, "va_limit"));
+        assert!(sizing::in_triode(number(setting, "ratio_mb_peak")));
+    }
+    let _ = std::fs::remove_dir_all(&folder);
+}
+
+#[test]
+fn size_refuses_100_ohm_naming_the_nearest_candidate() {
+    let (folder, output) = size_setting("size_100", Some("100"));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "100 Ohm accepted");
+    assert!(stderr.contains("no candidate reaches 100 Ohm"), "{stderr}");
+    assert!(stderr.contains("The nearest, 40/1 (8 x 5.00)") && stderr.contains("above the setting"), "{stderr}");
+    assert!(!folder.join("cells").exists(), "a refused setting wrote a description");
+    let _ = std::fs::remove_dir_all(&folder);
 }

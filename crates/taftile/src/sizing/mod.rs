@@ -35,30 +35,36 @@ impl Corner {
     }
 }
 
-pub const CORNERS: [Corner; 5] = [
-    Corner { name: "tt", model: "tt", temp: 27.0, vdd: 5.0 },
-    Corner { name: "ss_hot", model: "ss", temp: 125.0, vdd: 5.0 },
-    Corner { name: "ff_cold", model: "ff", temp: -40.0, vdd: 5.0 },
-    Corner { name: "ss_cold", model: "ss", temp: -40.0, vdd: 5.0 },
+pub const CORNERS: [Corner; 6] = [
+    Corner { name: "tt",         model: "tt", temp: 27.0,  vdd: 5.0 },
+    Corner { name: "ss_hot",     model: "ss", temp: 125.0, vdd: 5.0 },
+    Corner { name: "ff_cold",    model: "ff", temp: -40.0, vdd: 5.0 },
+    Corner { name: "ss_cold",    model: "ss", temp: -40.0, vdd: 5.0 },
     Corner { name: "ff_hot_4v5", model: "ff", temp: 125.0, vdd: 4.5 },
+    Corner { name: "ss_hot_4v5", model: "ss", temp: 125.0, vdd: 4.5 },
 ];
 
 /// Corners at which the supply and noise shares must hold.
 pub const BUDGET_CORNERS: [&str; 2] = ["ff_cold", "ss_hot"];
 
 pub const VA_HEADROOM: f64 = 0.25;
-/// MB's vds over its vdsat at +100 mV.
+/// MB's vds over its vdsat at the 100 uA peak.
 pub const TRIODE_LIMIT: f64 = 0.8;
-pub const TRIODE_SWING: f64 = 0.1;
+/// MB's gate below the table VB in the triode test, 3 sigma of the replica
+/// against MB.
+pub const VB_ERROR: f64 = 0.010;
 pub const SETTINGS: [f64; 3] = [500.0, 1000.0, 2000.0];
+/// The setting of the specification's binding rows, and the only one at
+/// which the supply and noise shares bind.
 pub const BINDING_SETTING: f64 = 1000.0;
 /// Drain offset of the servo's two points.
 pub const SERVO_STEP: f64 = 0.01;
 
-pub const UNITS: usize = 4;
 pub const LENGTH: f64 = 1.0;
+/// Units of MA and of MB. The array has one ABBA row for every four units.
+pub const UNIT_COUNTS: [usize; 3] = [4, 6, 8];
 pub const UNIT_WIDTHS: [f64; 9] = [3.0, 3.25, 3.5, 3.75, 4.0, 4.25, 4.5, 4.75, 5.0];
-pub const OVERDRIVES: [f64; 5] = [0.10, 0.15, 0.20, 0.25, 0.30];
+pub const OVERDRIVES: [f64; 12] = [0.025, 0.05, 0.075, 0.10, 0.125, 0.15, 0.175, 0.20, 0.225, 0.25, 0.275, 0.30];
 
 // Pair's share of the budgets of the architecture, Section 1.5
 pub const SUPPLY_SHARE_UA: f64 = 177.0;
@@ -74,7 +80,7 @@ const MODEL: &str = "sky130_fd_pr__nfet_g5v0d10v5";
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Way {
-    /// VB - VREF fixed from the highest threshold of the five corners.
+    /// VB - VREF fixed from the highest threshold over the corners.
     Fixed,
     /// VB - VREF is the gate-source voltage of a diode-connected replica of
     /// MB at a fixed current.
@@ -92,6 +98,7 @@ impl Way {
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Candidate {
+    pub units: usize,
     pub unit_width: f64,
     pub overdrive: f64,
     pub way: Way,
@@ -99,7 +106,33 @@ pub struct Candidate {
 
 impl Candidate {
     pub fn w_over_l(&self) -> f64 {
-        UNITS as f64 * self.unit_width / LENGTH
+        self.units as f64 * self.unit_width / LENGTH
+    }
+
+    /// ABBA rows of the array, two units of each device a row.
+    pub fn rows(&self) -> usize {
+        self.units / 2
+    }
+
+    pub fn label(&self) -> String {
+        format!(
+            "{}/1 ({} x {:.2}) {} at {:.3} V",
+            self.w_over_l(),
+            self.units,
+            self.unit_width,
+            self.way.name(),
+            self.overdrive
+        )
+    }
+}
+
+/// A setting as the documents write it, 0.5 kOhm or 750 Ohm.
+pub fn setting_text(ohms: f64) -> String {
+    let tenths = ohms / 100.0;
+    if ohms >= 500.0 && (tenths - tenths.round()).abs() < 1e-9 && tenths.round() as i64 % 5 == 0 {
+        format!("{} kOhm", ohms / 1000.0)
+    } else {
+        format!("{ohms} Ohm")
     }
 }
 
@@ -112,7 +145,7 @@ pub fn reachable(va: f64, corner: &Corner) -> bool {
     va <= corner.va_limit() + 1e-12
 }
 
-/// MB in triode at the binding swing.
+/// MB in triode at the 100 uA peak.
 pub fn in_triode(vds_over_vdsat: f64) -> bool {
     vds_over_vdsat <= TRIODE_LIMIT + 1e-12
 }
@@ -126,7 +159,7 @@ pub fn worst(values: &[f64]) -> Option<(usize, f64)> {
 }
 
 // ----------------------------------------------------------------------------
-// Grid run: one device of each width, gate and drain swept
+// Grid run: one unit of each width, gate and drain swept
 // ----------------------------------------------------------------------------
 
 pub const GATE_START: f64 = 0.40;
@@ -136,6 +169,7 @@ pub const DRAIN_START: f64 = -0.30;
 pub const DRAIN_STEP: f64 = 0.005;
 pub const DRAIN_POINTS: usize = 121;
 const GRID_COLUMNS: usize = 4;
+const DRAIN_END_MV: f64 = (DRAIN_START + DRAIN_STEP * (DRAIN_POINTS - 1) as f64) * 1e3;
 
 fn header(title: &str, corner: &Corner, library: &Path) -> String {
     format!(
@@ -150,8 +184,8 @@ fn header(title: &str, corner: &Corner, library: &Path) -> String {
 
 /// One device of the kit with its source returned to VREF through a 0 V
 /// source `v{sense}` that measures its current.
-fn sensed_device(deck: &mut String, name: &str, drain: &str, gate: &str, sense: &str, width: f64) {
-    let _ = writeln!(deck, "x{name} {drain} {gate} {sense} ref {MODEL} w={width} l={LENGTH} m={UNITS}");
+fn sensed_device(deck: &mut String, name: &str, drain: &str, gate: &str, sense: &str, width: f64, units: usize) {
+    let _ = writeln!(deck, "x{name} {drain} {gate} {sense} ref {MODEL} w={width} l={LENGTH} m={units}");
     let _ = writeln!(deck, "v{sense} {sense} ref 0");
 }
 
@@ -171,15 +205,17 @@ fn parameter(instance: &str, name: &str) -> String {
 }
 
 /// Deck of the grid run. Device t sits with its source and body at VREF and
-/// its drain at VREF + vo, device d is a diode-connected replica. Gate
-/// voltages are given above VREF.
+/// its drain at VREF + vo, device d is a diode-connected replica. Both are
+/// one unit, and the candidates scale their currents by their units, which
+/// is exact for m in the kit's nominal models. Gate voltages are given above
+/// VREF.
 pub fn grid_deck(corner: &Corner, library: &Path) -> String {
     let mut deck = header("MA/MB sizing grid", corner, library);
     deck.push_str("vg g ref 1\nvo o ref 0\n\n");
     let mut saved = Vec::new();
     for (index, width) in UNIT_WIDTHS.iter().enumerate() {
-        sensed_device(&mut deck, &format!("t{index}"), "o", "g", &format!("s{index}"), *width);
-        sensed_device(&mut deck, &format!("d{index}"), "g", "g", &format!("d{index}"), *width);
+        sensed_device(&mut deck, &format!("t{index}"), "o", "g", &format!("s{index}"), *width, 1);
+        sensed_device(&mut deck, &format!("d{index}"), "g", "g", &format!("d{index}"), *width, 1);
         saved.push(format!("i(vs{index})"));
         saved.push(parameter(&format!("xt{index}"), "vth"));
         saved.push(parameter(&format!("xt{index}"), "vdsat"));
@@ -214,6 +250,17 @@ impl DeviceGrid {
             return Err(format!("a grid holds {points} points and {GATE_POINTS} replica points"));
         }
         Ok(DeviceGrid { current, vdsat, vth, diode })
+    }
+
+    /// The same device with `units` units in parallel.
+    pub fn scaled(&self, units: usize) -> DeviceGrid {
+        let factor = units as f64;
+        DeviceGrid {
+            current: self.current.iter().map(|value| value * factor).collect(),
+            vdsat: self.vdsat.clone(),
+            vth: self.vth,
+            diode: self.diode.iter().map(|value| value * factor).collect(),
+        }
     }
 }
 
@@ -321,6 +368,51 @@ pub fn servo_ohms(grid: &DeviceGrid, va: f64, vb: f64) -> Result<f64, String> {
     Ok(2.0 * SERVO_STEP / (grid.servo(va)? - grid.servo(vb)?))
 }
 
+/// MB at the mode 1 peak of a 100 uA input: the drain above VREF and MB's
+/// vdsat there.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Peak {
+    pub drain: f64,
+    pub vdsat: f64,
+}
+
+impl Peak {
+    pub fn ratio(&self) -> f64 {
+        self.drain / self.vdsat
+    }
+}
+
+/// The first point above VREF at which iA - iB reaches `SINE_PEAK`, from
+/// iA - iB and vdsat of MB at each drain of `drains`, or None when the sweep
+/// ends first.
+pub fn peak_point(drains: &[f64], difference: &[f64], vdsat: &[f64]) -> Result<Option<Peak>, String> {
+    if difference.len() != drains.len() || vdsat.len() != drains.len() {
+        return Err("the peak needs one current and one vdsat for every drain point".to_string());
+    }
+    let centre = drains.iter().position(|vo| vo.abs() < 1e-9).ok_or("the drain sweep misses VREF")?;
+    for index in centre + 1..drains.len() {
+        if difference[index] >= SINE_PEAK {
+            let fraction = (SINE_PEAK - difference[index - 1]) / (difference[index] - difference[index - 1]);
+            let along = |values: &[f64]| values[index - 1] + fraction * (values[index] - values[index - 1]);
+            return Ok(Some(Peak { drain: along(drains), vdsat: along(vdsat) }));
+        }
+    }
+    Ok(None)
+}
+
+/// MB's triode point with MA at `va` and MB's gate `VB_ERROR` below `vb`.
+/// MA keeps its VA, because the servo's replica does not share MB's
+/// mismatch.
+pub fn triode_at_peak(grid: &DeviceGrid, va: f64, vb: f64) -> Result<Option<Peak>, String> {
+    let low = vb - VB_ERROR;
+    let drains: Vec<f64> = (0..DRAIN_POINTS).map(drain_of).collect();
+    let difference = (0..DRAIN_POINTS)
+        .map(|index| Ok(grid.current(va, index)? - grid.current(low, index)?))
+        .collect::<Result<Vec<f64>, String>>()?;
+    let vdsat = (0..DRAIN_POINTS).map(|index| grid.vdsat(low, index)).collect::<Result<Vec<f64>, String>>()?;
+    peak_point(&drains, &difference, &vdsat)
+}
+
 /// Mean and peak of iA + iB over a sine of `SINE_PEAK`, with iA - iB equal to
 /// its magnitude in mode 1 and to minus its magnitude in mode 2. `pair`
 /// gives (iA, iB) at each drain voltage of `drains`.
@@ -363,19 +455,19 @@ pub fn noise_lines(ga: f64, gb: f64, kelvin: f64) -> (f64, f64) {
     (channel, node)
 }
 
-/// Every figure of one candidate at one corner that the choice needs.
+/// Figures of one candidate at one corner and setting. Where VA lies above
+/// the limit they are taken with VA at the limit.
 #[derive(Clone, Debug)]
-pub struct Evaluation {
-    pub vb: f64,
-    pub overdrive: f64,
-    /// VA above VREF for each setting, None where it lies above the limit.
-    pub va: Vec<Option<f64>>,
-    /// R with VA at the limit.
-    pub ohms_at_limit: f64,
+pub struct SettingFigures {
+    pub ohms: f64,
+    /// VA above VREF, None where it lies above the limit.
+    pub va: Option<f64>,
     pub nf: f64,
     pub ga: f64,
     pub gb: f64,
-    pub triode_ratio: f64,
+    /// MB at the 100 uA peak with VB 10 mV low, None when the peak lies
+    /// beyond the drain sweep.
+    pub peak: Option<Peak>,
     /// Mean and peak iA + iB for mode 1 and mode 2, None when the drain
     /// leaves the swept range.
     pub sine: [Option<(f64, f64)>; 2],
@@ -383,10 +475,21 @@ pub struct Evaluation {
     pub node_noise: f64,
 }
 
-impl Evaluation {
+impl SettingFigures {
     pub fn noise_share(&self) -> f64 {
         self.channel_noise.hypot(self.node_noise)
     }
+}
+
+/// Every figure of one candidate at one corner that the choice needs.
+#[derive(Clone, Debug)]
+pub struct Evaluation {
+    pub vb: f64,
+    pub overdrive: f64,
+    /// R with VA at the limit.
+    pub ohms_at_limit: f64,
+    /// One entry for each evaluated setting.
+    pub settings: Vec<SettingFigures>,
 }
 
 fn conductances(grid: &DeviceGrid, va: f64, vb: f64) -> Result<(f64, f64), String> {
@@ -397,39 +500,34 @@ fn conductances(grid: &DeviceGrid, va: f64, vb: f64) -> Result<(f64, f64), Strin
     Ok((slope(va)?, slope(vb)?))
 }
 
-pub fn evaluate(grid: &DeviceGrid, corner: &Corner, vb: f64) -> Result<Evaluation, String> {
+pub fn evaluate(grid: &DeviceGrid, corner: &Corner, vb: f64, settings: &[f64]) -> Result<Evaluation, String> {
     let ceiling = corner.va_limit() - corner.vref();
-    let va = SETTINGS
-        .iter()
-        .map(|ohms| solve_va(grid, vb, *ohms, ceiling))
-        .collect::<Result<Vec<_>, String>>()?;
     let ohms_at_limit = servo_ohms(grid, ceiling, vb)?;
-    let binding = SETTINGS.iter().position(|ohms| *ohms == BINDING_SETTING).expect("binding setting is listed");
-    let gate = va[binding].unwrap_or(ceiling);
-
-    let (ga, gb) = conductances(grid, gate, vb)?;
-    let nf = (ga + gb) / (ga - gb);
-    let triode_ratio = TRIODE_SWING / grid.vdsat(vb, drain_index(TRIODE_SWING))?;
-
     let drains: Vec<f64> = (0..DRAIN_POINTS).map(drain_of).collect();
-    let pair = (0..DRAIN_POINTS)
-        .map(|index| Ok((grid.current(gate, index)?, grid.current(vb, index)?)))
+    let figures = settings
+        .iter()
+        .map(|ohms| {
+            let va = solve_va(grid, vb, *ohms, ceiling)?;
+            let gate = va.unwrap_or(ceiling);
+            let (ga, gb) = conductances(grid, gate, vb)?;
+            let pair = (0..DRAIN_POINTS)
+                .map(|index| Ok((grid.current(gate, index)?, grid.current(vb, index)?)))
+                .collect::<Result<Vec<_>, String>>()?;
+            let (channel_noise, node_noise) = noise_lines(ga, gb, corner.kelvin());
+            Ok(SettingFigures {
+                ohms: *ohms,
+                va,
+                nf: (ga + gb) / (ga - gb),
+                ga,
+                gb,
+                peak: triode_at_peak(grid, gate, vb)?,
+                sine: [sine_currents(&drains, &pair, 1).ok(), sine_currents(&drains, &pair, 2).ok()],
+                channel_noise,
+                node_noise,
+            })
+        })
         .collect::<Result<Vec<_>, String>>()?;
-    let sine = [sine_currents(&drains, &pair, 1).ok(), sine_currents(&drains, &pair, 2).ok()];
-    let (channel_noise, node_noise) = noise_lines(ga, gb, corner.kelvin());
-    Ok(Evaluation {
-        vb,
-        overdrive: vb - grid.vth,
-        va,
-        ohms_at_limit,
-        nf,
-        ga,
-        gb,
-        triode_ratio,
-        sine,
-        channel_noise,
-        node_noise,
-    })
+    Ok(Evaluation { vb, overdrive: vb - grid.vth, ohms_at_limit, settings: figures })
 }
 
 // ----------------------------------------------------------------------------
@@ -463,19 +561,21 @@ pub fn gate_b(grids: &[&DeviceGrid], overdrive: f64, way: Way) -> Result<(Vec<f6
 #[derive(Clone, Debug)]
 pub struct Considered {
     pub candidate: Candidate,
+    /// Current of the replica of all of MB's units.
     pub replica_current: Option<f64>,
     pub evaluations: Vec<Evaluation>,
-    pub failures: Vec<String>,
 }
 
 impl Considered {
-    /// Largest NF over the corners, the figure that the choice minimises.
-    pub fn nf(&self) -> f64 {
-        self.evaluations.iter().map(|evaluation| evaluation.nf).fold(f64::MIN, f64::max)
+    /// Largest NF over the corners at one setting, the figure that the
+    /// choice minimises.
+    pub fn nf(&self, setting: usize) -> f64 {
+        self.evaluations.iter().map(|evaluation| evaluation.settings[setting].nf).fold(f64::MIN, f64::max)
     }
 
-    fn meets_headroom_and_triode(&self) -> bool {
-        !self.failures.iter().any(|failure| failure.starts_with("VA") || failure.starts_with("MB"))
+    /// VA within the limit at every corner.
+    pub fn reaches(&self, setting: usize) -> bool {
+        self.evaluations.iter().all(|evaluation| evaluation.settings[setting].va.is_some())
     }
 }
 
@@ -483,40 +583,72 @@ fn corner_index(name: &str) -> usize {
     CORNERS.iter().position(|corner| corner.name == name).expect("corner is listed")
 }
 
-/// Failures of one candidate against the binding constraints.
-pub fn failures(evaluations: &[Evaluation]) -> Vec<String> {
-    let binding = SETTINGS.iter().position(|ohms| *ohms == BINDING_SETTING).expect("binding setting is listed");
+/// Failures of one candidate at one setting: VA within the limit and MB in
+/// triode at the 100 uA peak at every corner, and at the binding setting the
+/// supply and noise shares too. Each names its worst corner. Headroom and
+/// triode failures start with "VA" and "MB".
+pub fn failures(evaluations: &[Evaluation], setting: usize) -> Vec<String> {
     let mut found = Vec::new();
+    let Some(ohms) = evaluations.first().map(|evaluation| evaluation.settings[setting].ohms) else {
+        return vec!["no corner was evaluated".to_string()];
+    };
+
+    // Headroom
+    let above: Vec<f64> = evaluations
+        .iter()
+        .map(|evaluation| if evaluation.settings[setting].va.is_none() { evaluation.ohms_at_limit } else { f64::MIN })
+        .collect();
+    let count = above.iter().filter(|value| **value > f64::MIN).count();
+    if let Some((index, ohms_at_limit)) = worst(&above).filter(|(_, value)| *value > f64::MIN) {
+        found.push(format!(
+            "VA for {} above the limit at {count} {}, R = {ohms_at_limit:.0} Ohm at {:.2} V at {}",
+            setting_text(ohms),
+            if count == 1 { "corner" } else { "corners" },
+            CORNERS[index].va_limit(),
+            CORNERS[index].name
+        ));
+    }
+
+    // Triode at the peak
+    let mut ratios = Vec::new();
     for (corner, evaluation) in CORNERS.iter().zip(evaluations) {
-        if evaluation.va[binding].is_none() {
-            found.push(format!(
-                "VA for 1 kOhm above {:.2} V at {} (R = {:.0} Ohm at the limit)",
-                corner.va_limit(),
-                corner.name,
-                evaluation.ohms_at_limit
-            ));
-        }
-    }
-    let ratios: Vec<f64> = evaluations.iter().map(|evaluation| evaluation.triode_ratio).collect();
-    if let Some((index, ratio)) = worst(&ratios) {
-        if !in_triode(ratio) {
-            found.push(format!("MB vds/vdsat {ratio:.3} at +100 mV at {}", CORNERS[index].name));
-        }
-    }
-    for name in BUDGET_CORNERS {
-        let evaluation = &evaluations[corner_index(name)];
-        for (mode, sine) in evaluation.sine.iter().enumerate() {
-            match sine {
-                Some((mean, _)) if mean * 1e6 > SUPPLY_SHARE_UA => {
-                    found.push(format!("mean iA + iB {:.1} uA in mode {} at {name}", mean * 1e6, mode + 1))
-                }
-                Some(_) => {}
-                None => found.push(format!("VO leaves +-0.3 V over the sine in mode {} at {name}", mode + 1)),
+        match evaluation.settings[setting].peak {
+            Some(peak) => ratios.push(peak.ratio()),
+            None => {
+                found.push(format!("MB not tested, the 100 uA peak lies beyond +{DRAIN_END_MV:.0} mV at {}", corner.name));
+                ratios.push(f64::MIN);
             }
         }
-        let share = CHANNEL_NOISE_NA.hypot(NODE_NOISE_NA);
-        if evaluation.noise_share() * 1e9 > share {
-            found.push(format!("pair noise {:.1} nA at {name}, above {share:.1} nA", evaluation.noise_share() * 1e9));
+    }
+    if let Some((index, ratio)) = worst(&ratios) {
+        if ratio > f64::MIN && !in_triode(ratio) {
+            found.push(format!("MB vds/vdsat {ratio:.3} at the 100 uA peak at {}", CORNERS[index].name));
+        }
+    }
+
+    // Supply and noise shares
+    if ohms == BINDING_SETTING {
+        let mut sums = Vec::new();
+        let mut places = Vec::new();
+        for name in BUDGET_CORNERS {
+            for (mode, sine) in evaluations[corner_index(name)].settings[setting].sine.iter().enumerate() {
+                match sine {
+                    Some((mean, _)) => {
+                        sums.push(*mean);
+                        places.push(format!("mode {} at {name}", mode + 1));
+                    }
+                    None => found.push(format!("VO leaves +-0.3 V over the sine in mode {} at {name}", mode + 1)),
+                }
+            }
+        }
+        if let Some((index, mean)) = worst(&sums).filter(|(_, mean)| mean * 1e6 > SUPPLY_SHARE_UA) {
+            found.push(format!("mean iA + iB {:.1} uA in {}", mean * 1e6, places[index]));
+        }
+        let shares: Vec<f64> =
+            BUDGET_CORNERS.iter().map(|name| evaluations[corner_index(name)].settings[setting].noise_share()).collect();
+        let limit = CHANNEL_NOISE_NA.hypot(NODE_NOISE_NA);
+        if let Some((index, share)) = worst(&shares).filter(|(_, share)| share * 1e9 > limit) {
+            found.push(format!("pair noise {:.1} nA at {}, above {limit:.1} nA", share * 1e9, BUDGET_CORNERS[index]));
         }
     }
     found
@@ -526,102 +658,224 @@ pub fn candidates() -> Vec<Candidate> {
     let mut list = Vec::new();
     for way in [Way::Fixed, Way::Tracking] {
         for overdrive in OVERDRIVES {
-            for unit_width in UNIT_WIDTHS {
-                list.push(Candidate { unit_width, overdrive, way });
+            for units in UNIT_COUNTS {
+                for unit_width in UNIT_WIDTHS {
+                    list.push(Candidate { units, unit_width, overdrive, way });
+                }
             }
         }
     }
+    list.sort_by(|a, b| {
+        (a.way as u8)
+            .cmp(&(b.way as u8))
+            .then(a.overdrive.total_cmp(&b.overdrive))
+            .then(a.w_over_l().total_cmp(&b.w_over_l()))
+            .then(a.units.cmp(&b.units))
+    });
     list
 }
 
-/// Evaluate every candidate at every corner from the grids (corner major).
-pub fn consider(grids: &[Vec<DeviceGrid>]) -> Result<Vec<Considered>, String> {
+/// Evaluate every candidate at every corner and setting from the one-unit
+/// grids (corner major).
+pub fn consider(grids: &[Vec<DeviceGrid>], settings: &[f64]) -> Result<Vec<Considered>, String> {
+    let scaled: Vec<Vec<Vec<DeviceGrid>>> = UNIT_COUNTS
+        .iter()
+        .map(|units| grids.iter().map(|per_corner| per_corner.iter().map(|grid| grid.scaled(*units)).collect()).collect())
+        .collect();
     candidates()
         .into_iter()
         .map(|candidate| {
+            let count = UNIT_COUNTS.iter().position(|units| *units == candidate.units).expect("unit count is listed");
             let width = UNIT_WIDTHS.iter().position(|w| *w == candidate.unit_width).expect("width is listed");
-            let corner_grids: Vec<&DeviceGrid> = grids.iter().map(|per_corner| &per_corner[width]).collect();
+            let corner_grids: Vec<&DeviceGrid> = scaled[count].iter().map(|per_corner| &per_corner[width]).collect();
             let (gates, replica_current) = gate_b(&corner_grids, candidate.overdrive, candidate.way)?;
             let evaluations = CORNERS
                 .iter()
                 .zip(&corner_grids)
                 .zip(&gates)
-                .map(|((corner, grid), vb)| evaluate(grid, corner, *vb))
+                .map(|((corner, grid), vb)| evaluate(grid, corner, *vb, settings))
                 .collect::<Result<Vec<_>, String>>()?;
-            let failures = failures(&evaluations);
-            Ok(Considered { candidate, replica_current, evaluations, failures })
+            Ok(Considered { candidate, replica_current, evaluations })
         })
         .collect()
+}
+
+/// The choice at one setting.
+#[derive(Clone, Debug)]
+pub struct Choice {
+    pub ohms: f64,
+    /// Index of the setting in the evaluations.
+    pub setting: usize,
+    /// Failures of every considered candidate.
+    pub failures: Vec<Vec<String>>,
+    pub chosen: usize,
+    /// False when no candidate meets every binding constraint and the
+    /// chosen one meets only the headroom and triode constraints.
+    pub every_binding: bool,
+}
+
+fn headroom_and_triode(failures: &[String]) -> bool {
+    !failures.iter().any(|failure| failure.starts_with("VA") || failure.starts_with("MB"))
 }
 
 /// The candidate with the smallest NF that meets every binding constraint,
 /// or failing that the smallest NF that meets the headroom and triode
 /// constraints. Ties go to the smaller pair, then the smaller overdrive.
-pub fn choose(considered: &[Considered]) -> Result<usize, String> {
-    let pick = |accept: &dyn Fn(&Considered) -> bool| {
-        considered
-            .iter()
-            .enumerate()
-            .filter(|(_, entry)| accept(entry))
-            .min_by(|(_, a), (_, b)| {
-                a.nf()
-                    .total_cmp(&b.nf())
-                    .then(a.candidate.w_over_l().total_cmp(&b.candidate.w_over_l()))
-                    .then(a.candidate.overdrive.total_cmp(&b.candidate.overdrive))
-            })
-            .map(|(index, _)| index)
+/// The refusal names the nearest candidate and how far it falls short.
+pub fn choose(considered: &[Considered], setting: usize) -> Result<Choice, String> {
+    let failures: Vec<Vec<String>> = considered.iter().map(|entry| self::failures(&entry.evaluations, setting)).collect();
+    let pick = |accept: &dyn Fn(usize) -> bool| {
+        (0..considered.len()).filter(|index| accept(*index)).min_by(|a, b| {
+            let (a, b) = (&considered[*a], &considered[*b]);
+            a.nf(setting)
+                .total_cmp(&b.nf(setting))
+                .then(a.candidate.w_over_l().total_cmp(&b.candidate.w_over_l()))
+                .then(a.candidate.overdrive.total_cmp(&b.candidate.overdrive))
+        })
     };
-    pick(&|entry| entry.failures.is_empty())
-        .or_else(|| pick(&|entry| entry.meets_headroom_and_triode()))
-        .ok_or_else(|| "no candidate keeps VA within the limit and MB in triode at every corner".to_string())
+    let ohms = considered
+        .first()
+        .and_then(|entry| entry.evaluations.first())
+        .map(|evaluation| evaluation.settings[setting].ohms)
+        .ok_or("no candidate was evaluated")?;
+    if let Some(chosen) = pick(&|index| failures[index].is_empty()) {
+        return Ok(Choice { ohms, setting, failures, chosen, every_binding: true });
+    }
+    if let Some(chosen) = pick(&|index| headroom_and_triode(&failures[index])) {
+        return Ok(Choice { ohms, setting, failures, chosen, every_binding: false });
+    }
+    Err(refusal(considered, setting, ohms))
+}
+
+/// How far a candidate falls short of a setting: R at the VA limit over the
+/// setting at its worst corner, or where VA is reached everywhere, the worst
+/// vds/vdsat of MB over 0.8. The flag is set for a headroom shortfall, which
+/// ranks after every triode one.
+pub fn shortfall(entry: &Considered, setting: usize) -> (bool, f64, String) {
+    let ohms = entry.evaluations[0].settings[setting].ohms;
+    let excess: Vec<f64> = entry
+        .evaluations
+        .iter()
+        .map(|evaluation| if evaluation.settings[setting].va.is_none() { evaluation.ohms_at_limit / ohms - 1.0 } else { f64::MIN })
+        .collect();
+    if let Some((index, value)) = worst(&excess).filter(|(_, value)| *value > f64::MIN) {
+        let corner = &CORNERS[index];
+        let text = format!(
+            "gives {:.1} Ohm at {} with VA at its {:.2} V limit, {:.1} % above the setting",
+            entry.evaluations[index].ohms_at_limit,
+            corner.name,
+            corner.va_limit(),
+            value * 100.0
+        );
+        return (true, value, text);
+    }
+    let ratios: Vec<f64> = entry
+        .evaluations
+        .iter()
+        .map(|evaluation| evaluation.settings[setting].peak.map_or(f64::MAX, |peak| peak.ratio()))
+        .collect();
+    let (index, ratio) = worst(&ratios).unwrap_or((0, f64::MAX));
+    let text = if ratio == f64::MAX {
+        format!("has its 100 uA peak beyond +{DRAIN_END_MV:.0} mV at {}", CORNERS[index].name)
+    } else {
+        format!("reaches it but leaves MB at vds/vdsat {ratio:.3} at {}, above {TRIODE_LIMIT}", CORNERS[index].name)
+    };
+    (false, ratio - TRIODE_LIMIT, text)
+}
+
+/// The refusal of a setting that no candidate reaches, naming the nearest.
+pub fn refusal(considered: &[Considered], setting: usize, ohms: f64) -> String {
+    let nearest = considered
+        .iter()
+        .map(|entry| (entry, shortfall(entry, setting)))
+        .min_by(|(_, a), (_, b)| a.0.cmp(&b.0).then(a.1.total_cmp(&b.1)));
+    match nearest {
+        Some((entry, (_, _, text))) => format!(
+            "no candidate reaches {} with VA within its limit and MB in triode at every corner. The nearest, {}, {text}.",
+            setting_text(ohms),
+            entry.candidate.label()
+        ),
+        None => "no candidate was evaluated".to_string(),
+    }
 }
 
 // ----------------------------------------------------------------------------
-// Proof run: the chosen pair at every setting
+// Proof run: the chosen pairs at their settings
 // ----------------------------------------------------------------------------
 
 const PROOF_START: f64 = -0.30;
 const PROOF_STEP: f64 = 0.001;
 const PROOF_POINTS: usize = 601;
-const PROOF_COLUMNS: usize = 5;
 
-/// Deck of the proof run: one pair per setting with its drains swept
-/// together, MA at the setting's VA, MB at VB from a source or a replica.
-pub fn proof_deck(corner: &Corner, library: &Path, candidate: &Candidate, vb: f64, replica: Option<f64>, va: &[f64]) -> String {
+/// One pair of a proof deck: its candidate, VB above VREF and the replica
+/// current of a tracking VB, and VA above VREF for each proved setting.
+#[derive(Clone, Debug)]
+pub struct ProofPair {
+    pub candidate: Candidate,
+    pub vb: f64,
+    pub replica: Option<f64>,
+    pub settings: Vec<f64>,
+    pub va: Vec<f64>,
+}
+
+/// Deck of the proof run at one corner. Each pair gets its own VB node, from
+/// a source or from a replica of MB of all its units. A tracking pair also
+/// gets a one-unit replica at the current of one unit and a replica of
+/// separate one-unit devices at the full current, to size the VB source.
+/// Each setting gets MA at its VA, MB at VB and a copy of MB with its gate
+/// `VB_ERROR` lower, all drains swept together. Returns the deck and the
+/// saved vectors in table order.
+pub fn proof_deck(corner: &Corner, library: &Path, pairs: &[ProofPair]) -> (String, Vec<String>) {
     let mut deck = header("MA/MB pair proof", corner, library);
-    let width = candidate.unit_width;
     deck.push_str("vo o ref 0\n");
-    match replica {
-        Some(current) => {
-            let _ = writeln!(deck, "irep 0 vb {current:.6e}");
-            let _ = writeln!(deck, "xr vb vb ref ref {MODEL} w={width} l={LENGTH} m={UNITS}");
-        }
-        None => {
-            let _ = writeln!(deck, "vvb vb ref {vb:.6}");
-        }
-    }
     let mut saved = Vec::new();
-    for (index, gate) in va.iter().enumerate() {
-        let _ = writeln!(deck, "\nvva{index} va{index} ref {gate:.6}");
-        sensed_device(&mut deck, &format!("a{index}"), "o", &format!("va{index}"), &format!("sa{index}"), width);
-        sensed_device(&mut deck, &format!("b{index}"), "o", "vb", &format!("sb{index}"), width);
-        saved.push(format!("i(vsa{index})"));
-        saved.push(format!("i(vsb{index})"));
-        saved.push(parameter(&format!("xa{index}"), "vth"));
-        saved.push(parameter(&format!("xb{index}"), "vth"));
-        saved.push(parameter(&format!("xb{index}"), "vdsat"));
+    for (number, pair) in pairs.iter().enumerate() {
+        let width = pair.candidate.unit_width;
+        let units = pair.candidate.units;
+        let vb = format!("vb{number}");
+        let _ = writeln!(deck, "\n* Pair {number}, {}", pair.candidate.label());
+        match pair.replica {
+            Some(current) => {
+                let _ = writeln!(deck, "irep{number} 0 {vb} {current:.6e}");
+                let _ = writeln!(deck, "xr{number} {vb} {vb} ref ref {MODEL} w={width} l={LENGTH} m={units}");
+                let _ = writeln!(deck, "ione{number} 0 one{number} {:.6e}", current / units as f64);
+                let _ = writeln!(deck, "xone{number} one{number} one{number} ref ref {MODEL} w={width} l={LENGTH} m=1");
+                let _ = writeln!(deck, "isep{number} 0 sep{number} {current:.6e}");
+                for unit in 0..units {
+                    let _ = writeln!(deck, "xsep{number}_{unit} sep{number} sep{number} ref ref {MODEL} w={width} l={LENGTH} m=1");
+                }
+            }
+            None => {
+                let _ = writeln!(deck, "vvb{number} {vb} ref {:.6}", pair.vb);
+            }
+        }
+        let _ = writeln!(deck, "vlow{number} low{number} {vb} {:.3}", -VB_ERROR);
+        for (index, gate) in pair.va.iter().enumerate() {
+            let tag = format!("{number}_{index}");
+            let _ = writeln!(deck, "vva{tag} va{tag} ref {gate:.6}");
+            sensed_device(&mut deck, &format!("a{tag}"), "o", &format!("va{tag}"), &format!("sa{tag}"), width, units);
+            sensed_device(&mut deck, &format!("b{tag}"), "o", &vb, &format!("sb{tag}"), width, units);
+            sensed_device(&mut deck, &format!("l{tag}"), "o", &format!("low{number}"), &format!("sl{tag}"), width, units);
+            saved.push(format!("i(vsa{tag})"));
+            saved.push(format!("i(vsb{tag})"));
+            saved.push(parameter(&format!("xa{tag}"), "vth"));
+            saved.push(parameter(&format!("xb{tag}"), "vth"));
+            saved.push(parameter(&format!("xb{tag}"), "vdsat"));
+            saved.push(format!("i(vsl{tag})"));
+            saved.push(parameter(&format!("xl{tag}"), "vdsat"));
+        }
+        saved.push(format!("v({vb})"));
+        if pair.replica.is_some() {
+            saved.push(format!("v(one{number})"));
+            saved.push(format!("v(sep{number})"));
+        }
     }
-    saved.push("v(vb)".to_string());
     let end = PROOF_START + PROOF_STEP * (PROOF_POINTS - 1) as f64;
     control(&mut deck, &saved, &format!("dc vo {PROOF_START} {end:.3} {PROOF_STEP}"));
-    deck
+    (deck, saved)
 }
 
-pub fn proof_columns() -> usize {
-    PROOF_COLUMNS * SETTINGS.len() + 1
-}
-
-/// Figures of the chosen pair at one corner and setting.
+/// Figures of a chosen pair at one corner and setting.
 #[derive(Clone, Debug)]
 pub struct Proof {
     pub ohms: f64,
@@ -633,7 +887,8 @@ pub struct Proof {
     pub nonlinearity: [f64; 4],
     /// vdsat - vds of MB at +100 mV and +250 mV.
     pub triode_margin: [f64; 2],
-    pub vdsat_100: f64,
+    /// MB at the 100 uA peak with its gate 10 mV low.
+    pub peak: Option<Peak>,
     pub ga_over_g: f64,
     pub gb_over_g: f64,
     pub nf: f64,
@@ -645,9 +900,31 @@ pub struct Proof {
     pub ohms_equation: f64,
 }
 
-/// Figures of every setting of one proof table. `va` are the gates above
-/// VREF, absolute voltages are returned.
-pub fn proofs(table: &spice::Table, corner: &Corner, candidate: &Candidate, va: &[(f64, bool)]) -> Result<Vec<Proof>, String> {
+/// VB of the replicas of a tracking pair at one corner, against VSS.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Replicas {
+    /// All of MB's units as one instance at the replica current.
+    pub whole: f64,
+    /// One unit at the current of one unit.
+    pub one_unit: f64,
+    /// MB's units as separate one-unit instances at the replica current.
+    pub separate: f64,
+}
+
+fn column_of(saved: &[String], name: &str) -> Result<usize, String> {
+    saved.iter().position(|entry| entry == name).ok_or_else(|| format!("the proof saves no `{name}`"))
+}
+
+/// Figures of pair `number` of a proof table, with the reachability of each
+/// of its settings. Absolute voltages are returned.
+pub fn proofs(
+    table: &spice::Table,
+    saved: &[String],
+    corner: &Corner,
+    number: usize,
+    pair: &ProofPair,
+    reachable: &[bool],
+) -> Result<(Vec<Proof>, Option<Replicas>), String> {
     for (row, vo) in table.sweep.iter().enumerate() {
         if (vo - (PROOF_START + PROOF_STEP * row as f64)).abs() > 1e-9 {
             return Err(format!("row {}: drain {vo} V is off the sweep", row + 1));
@@ -656,17 +933,37 @@ pub fn proofs(table: &spice::Table, corner: &Corner, candidate: &Candidate, va: 
     let drains = &table.sweep;
     let at = |vo: f64| ((vo - PROOF_START) / PROOF_STEP).round() as usize;
     let centre = at(0.0);
-    let size = candidate.w_over_l();
-    let vb_column = PROOF_COLUMNS * SETTINGS.len();
+    let size = pair.candidate.w_over_l();
+    let vb_column = column_of(saved, &format!("v(vb{number})"))?;
     let vb = table.values[centre][vb_column] - corner.vref();
+    let replicas = match pair.replica {
+        Some(_) => Some(Replicas {
+            whole: table.values[centre][vb_column],
+            one_unit: table.values[centre][column_of(saved, &format!("v(one{number})"))?],
+            separate: table.values[centre][column_of(saved, &format!("v(sep{number})"))?],
+        }),
+        None => None,
+    };
 
-    SETTINGS
+    let figures = pair
+        .settings
         .iter()
-        .zip(va)
+        .zip(&pair.va)
+        .zip(reachable)
         .enumerate()
-        .map(|(index, (ohms, (gate, reachable)))| {
-            let column = |offset: usize| table.column(PROOF_COLUMNS * index + offset).collect::<Vec<f64>>();
-            let (ia, ib, vth_a, vth_b, vdsat_b) = (column(0), column(1), column(2), column(3), column(4));
+        .map(|(index, ((ohms, gate), reachable))| {
+            let tag = format!("{number}_{index}");
+            let column = |name: String| -> Result<Vec<f64>, String> {
+                let found = column_of(saved, &name)?;
+                Ok(table.column(found).collect())
+            };
+            let ia = column(format!("i(vsa{tag})"))?;
+            let ib = column(format!("i(vsb{tag})"))?;
+            let vth_a = column(parameter(&format!("xa{tag}"), "vth"))?;
+            let vth_b = column(parameter(&format!("xb{tag}"), "vth"))?;
+            let vdsat_b = column(parameter(&format!("xb{tag}"), "vdsat"))?;
+            let ib_low = column(format!("i(vsl{tag})"))?;
+            let vdsat_low = column(parameter(&format!("xl{tag}"), "vdsat"))?;
             let difference = |vo: f64| ia[at(vo)] - ib[at(vo)];
 
             let ohms_servo = 2.0 * SERVO_STEP / (difference(SERVO_STEP) - difference(-SERVO_STEP));
@@ -678,6 +975,8 @@ pub fn proofs(table: &spice::Table, corner: &Corner, candidate: &Candidate, va: 
                 side(-0.25) / side(-0.01),
             ];
             let triode_margin = [vdsat_b[at(0.1)] - 0.1, vdsat_b[at(0.25)] - 0.25];
+            let low_difference: Vec<f64> = ia.iter().zip(&ib_low).map(|(a, b)| a - b).collect();
+            let peak = peak_point(drains, &low_difference, &vdsat_low)?;
 
             let slope = |values: &[f64]| (values[centre + 1] - values[centre - 1]) / (2.0 * PROOF_STEP);
             let (ga, gb) = (slope(&ia), slope(&ib));
@@ -686,8 +985,8 @@ pub fn proofs(table: &spice::Table, corner: &Corner, candidate: &Candidate, va: 
             let kn_b = gb / (size * (vb - vth_b[centre]));
             let ohms_equation = 1.0 / (0.5 * (kn_a + kn_b) * size * (gate - vb));
 
-            let pair: Vec<(f64, f64)> = ia.iter().copied().zip(ib.iter().copied()).collect();
-            let sine = [sine_currents(drains, &pair, 1).ok(), sine_currents(drains, &pair, 2).ok()];
+            let currents: Vec<(f64, f64)> = ia.iter().copied().zip(ib.iter().copied()).collect();
+            let sine = [sine_currents(drains, &currents, 1).ok(), sine_currents(drains, &currents, 2).ok()];
 
             Ok(Proof {
                 ohms: *ohms,
@@ -697,7 +996,7 @@ pub fn proofs(table: &spice::Table, corner: &Corner, candidate: &Candidate, va: 
                 ohms_servo,
                 nonlinearity,
                 triode_margin,
-                vdsat_100: vdsat_b[at(0.1)],
+                peak,
                 ga_over_g: ga / g,
                 gb_over_g: gb / g,
                 nf: (ga + gb) / g,
@@ -709,20 +1008,94 @@ pub fn proofs(table: &spice::Table, corner: &Corner, candidate: &Candidate, va: 
                 ohms_equation,
             })
         })
-        .collect()
+        .collect::<Result<Vec<_>, String>>()?;
+    Ok((figures, replicas))
+}
+
+/// The proof must give the grid's R within 0.5 % at every reachable setting
+/// and MB's ratio at the peak within 0.01.
+pub fn agree(figures: &[Proof], evaluation: &Evaluation, indices: &[usize]) -> Result<(), String> {
+    for (proof, index) in figures.iter().zip(indices) {
+        if proof.reachable && (proof.ohms_servo / proof.ohms - 1.0).abs() > 0.005 {
+            return Err(format!(
+                "the proof gives {:.1} Ohm for the {:.0} Ohm setting, the grid run and the proof disagree",
+                proof.ohms_servo, proof.ohms
+            ));
+        }
+        match (proof.peak, evaluation.settings[*index].peak) {
+            (Some(proved), Some(grid)) if (proved.ratio() - grid.ratio()).abs() > 0.01 => {
+                return Err(format!(
+                    "the proof gives MB vds/vdsat {:.3} at the 100 uA peak of {:.0} Ohm against {:.3} from the grid",
+                    proved.ratio(),
+                    proof.ohms,
+                    grid.ratio()
+                ));
+            }
+            (Some(_), None) | (None, Some(_)) => {
+                return Err(format!("the proof and the grid disagree on whether the 100 uA peak of {:.0} Ohm lies in the sweep", proof.ohms));
+            }
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
 // Whole flow
 // ----------------------------------------------------------------------------
 
-pub struct Sizing {
-    pub considered: Vec<Considered>,
-    pub chosen: usize,
-    /// Proof of each corner, one entry a setting.
+/// What `taftile size` is asked for.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Request {
+    /// The 1 kOhm pair at every setting, and a pair for each setting whose
+    /// VA it cannot keep within the limit.
+    Standard,
+    /// One pair for one setting.
+    Setting(f64),
+}
+
+/// A chosen and proved pair.
+#[derive(Clone, Debug)]
+pub struct Pair {
+    pub choice: Choice,
+    /// Settings proved, with their index in the evaluations.
+    pub settings: Vec<(f64, usize)>,
+    /// Proof of each corner, one entry a proved setting.
     pub proofs: Vec<Vec<Proof>>,
-    /// Threshold of MB at vds = 0 at each corner, for the chosen width.
+    /// Replica voltages at each corner, for a tracking VB.
+    pub replicas: Vec<Option<Replicas>>,
+    /// Threshold of MB at vds = 0 at each corner.
     pub thresholds: Vec<f64>,
+}
+
+impl Pair {
+    pub fn candidate<'a>(&self, sizing: &'a Sizing) -> &'a Candidate {
+        &sizing.considered[self.choice.chosen].candidate
+    }
+
+    pub fn considered<'a>(&self, sizing: &'a Sizing) -> &'a Considered {
+        &sizing.considered[self.choice.chosen]
+    }
+
+    /// Name of its cell: mos_resistor for the binding setting's pair of a
+    /// standard run, mos_resistor_OHMS otherwise.
+    pub fn cell(&self, request: Request) -> String {
+        if request == Request::Standard && self.choice.ohms == BINDING_SETTING {
+            "mos_resistor".to_string()
+        } else {
+            format!("mos_resistor_{}", self.choice.ohms)
+        }
+    }
+}
+
+pub struct Sizing {
+    pub request: Request,
+    /// Settings evaluated for every candidate.
+    pub settings: Vec<f64>,
+    pub considered: Vec<Considered>,
+    /// The chosen pairs, the one of the binding setting first in a standard
+    /// run.
+    pub pairs: Vec<Pair>,
 }
 
 /// Run `job` on every corner, at most `jobs` at a time.
@@ -743,7 +1116,38 @@ fn each_corner<T: Send>(jobs: usize, job: impl Fn(&Corner) -> Result<T, String> 
     results.into_iter().map(|result| result.expect("every corner ran")).collect()
 }
 
-pub fn run(runs: &Path, jobs: usize) -> Result<Sizing, String> {
+/// The settings that a request evaluates.
+fn plan(request: Request) -> Result<Vec<f64>, String> {
+    match request {
+        Request::Standard => Ok(SETTINGS.to_vec()),
+        Request::Setting(ohms) if ohms.is_finite() && ohms > 0.0 => Ok(vec![ohms]),
+        Request::Setting(ohms) => Err(format!("a setting must be a positive resistance in Ohm, not {ohms}")),
+    }
+}
+
+/// Choices of a request, each with the settings that its proof runs: the
+/// binding setting first and then every setting whose VA its pair cannot
+/// keep within the limit, or the one setting asked for.
+pub fn choices(considered: &[Considered], settings: &[f64], request: Request) -> Result<Vec<(Choice, Vec<usize>)>, String> {
+    match request {
+        Request::Setting(_) => Ok(vec![(choose(considered, 0)?, vec![0])]),
+        Request::Standard => {
+            let binding = settings.iter().position(|ohms| *ohms == BINDING_SETTING).ok_or("the binding setting is not evaluated")?;
+            let first = choose(considered, binding)?;
+            let winner = &considered[first.chosen];
+            let mut list = vec![(first.clone(), (0..settings.len()).collect())];
+            for index in (0..settings.len()).filter(|index| *index != binding) {
+                if !winner.reaches(index) {
+                    list.push((choose(considered, index)?, vec![index]));
+                }
+            }
+            Ok(list)
+        }
+    }
+}
+
+pub fn run(runs: &Path, jobs: usize, request: Request) -> Result<Sizing, String> {
+    let settings = plan(request)?;
     let library = spice::model_library()?;
     let folder = |stage: &str, corner: &Corner| -> PathBuf { runs.join(stage).join(corner.name) };
 
@@ -755,36 +1159,63 @@ pub fn run(runs: &Path, jobs: usize) -> Result<Sizing, String> {
         device_grids(&table).map_err(|error| format!("{}: {error}", place.display()))
     })?;
 
-    let considered = consider(&grids)?;
-    let chosen = choose(&considered)?;
-    let winner = &considered[chosen];
-    let width = UNIT_WIDTHS.iter().position(|w| *w == winner.candidate.unit_width).expect("width is listed");
+    let considered = consider(&grids, &settings)?;
+    let chosen = choices(&considered, &settings, request)?;
 
-    // Proof of the chosen pair at every setting
-    let proofs = each_corner(jobs, |corner| {
-        let index = corner_index(corner.name);
-        let evaluation = &winner.evaluations[index];
+    // Proof of every chosen pair at its settings, one deck a corner
+    let proof_pairs = |number: usize| -> Vec<(ProofPair, Vec<bool>)> {
+        let corner = &CORNERS[number];
         let ceiling = corner.va_limit() - corner.vref();
-        let gates: Vec<(f64, bool)> = evaluation.va.iter().map(|va| (va.unwrap_or(ceiling), va.is_some())).collect();
-        let vas: Vec<f64> = gates.iter().map(|(gate, _)| *gate).collect();
+        chosen
+            .iter()
+            .map(|(choice, indices)| {
+                let entry = &considered[choice.chosen];
+                let evaluation = &entry.evaluations[number];
+                let va: Vec<Option<f64>> = indices.iter().map(|index| evaluation.settings[*index].va).collect();
+                let pair = ProofPair {
+                    candidate: entry.candidate,
+                    vb: evaluation.vb,
+                    replica: entry.replica_current,
+                    settings: indices.iter().map(|index| settings[*index]).collect(),
+                    va: va.iter().map(|gate| gate.unwrap_or(ceiling)).collect(),
+                };
+                (pair, va.iter().map(Option::is_some).collect())
+            })
+            .collect()
+    };
+    let proved = each_corner(jobs, |corner| {
+        let number = corner_index(corner.name);
+        let pairs = proof_pairs(number);
         let place = folder("proof", corner);
-        let deck = proof_deck(corner, &library, &winner.candidate, evaluation.vb, winner.replica_current, &vas);
+        let list: Vec<ProofPair> = pairs.iter().map(|(pair, _)| pair.clone()).collect();
+        let (deck, saved) = proof_deck(corner, &library, &list);
         let log = spice::run(&place, &deck)?;
-        let table = spice::read_table(&place, &log, proof_columns(), PROOF_POINTS)?;
-        let proofs = proofs(&table, corner, &winner.candidate, &gates).map_err(|error| format!("{}: {error}", place.display()))?;
-        for proof in proofs.iter().filter(|proof| proof.reachable) {
-            if (proof.ohms_servo / proof.ohms - 1.0).abs() > 0.005 {
-                return Err(format!(
-                    "{}: the proof gives {:.1} Ohm for the {:.0} Ohm setting, the grid run and the proof disagree",
-                    place.display(),
-                    proof.ohms_servo,
-                    proof.ohms
-                ));
-            }
+        let table = spice::read_table(&place, &log, saved.len(), PROOF_POINTS)?;
+        let mut results = Vec::new();
+        for (index, (pair, reachable)) in pairs.iter().enumerate() {
+            let (figures, replicas) =
+                proofs(&table, &saved, corner, index, pair, reachable).map_err(|error| format!("{}: {error}", place.display()))?;
+            agree(&figures, &considered[chosen[index].0.chosen].evaluations[number], &chosen[index].1)
+                .map_err(|error| format!("{}: {error}", place.display()))?;
+            results.push((figures, replicas));
         }
-        Ok(proofs)
+        Ok(results)
     })?;
 
-    let thresholds = grids.iter().map(|per_corner| per_corner[width].vth).collect();
-    Ok(Sizing { considered, chosen, proofs, thresholds })
+    let pairs = chosen
+        .into_iter()
+        .enumerate()
+        .map(|(index, (choice, indices))| {
+            let candidate = considered[choice.chosen].candidate;
+            let width = UNIT_WIDTHS.iter().position(|w| *w == candidate.unit_width).expect("width is listed");
+            Pair {
+                settings: indices.iter().map(|setting| (settings[*setting], *setting)).collect(),
+                proofs: proved.iter().map(|per_corner| per_corner[index].0.clone()).collect(),
+                replicas: proved.iter().map(|per_corner| per_corner[index].1).collect(),
+                thresholds: grids.iter().map(|per_corner| per_corner[width].vth).collect(),
+                choice,
+            }
+        })
+        .collect();
+    Ok(Sizing { request, settings, considered, pairs })
 }

@@ -1,5 +1,5 @@
 // ============================================================================
-// output.rs : sizing table, bench parameters, cell and report
+// output.rs : sizing tables, bench parameters, cells and report
 // ============================================================================
 
 use std::fmt::Write as _;
@@ -33,17 +33,20 @@ const NOISE_LIMIT_NA: f64 = 20.0;
 const CELL_OFFSET_MV: f64 = 0.4;
 const INPUT_RESISTANCE_OHM: f64 = 6.0;
 
-fn setting_name(ohms: f64) -> &'static str {
-    match ohms as u32 {
-        500 => "500",
-        1000 => "1k",
-        2000 => "2k",
-        _ => unreachable!("settings are fixed"),
+/// Largest difference between the replicas' VB that counts as the same.
+pub const REPLICA_AGREEMENT: f64 = 0.002;
+
+/// Short name of a setting in parameter names: 500, 1k, 2k or the Ohms.
+fn setting_name(ohms: f64) -> String {
+    if ohms >= 1000.0 && (ohms / 1000.0).fract() == 0.0 {
+        format!("{}k", ohms / 1000.0)
+    } else {
+        format!("{ohms}")
     }
 }
 
-fn binding_index() -> usize {
-    SETTINGS.iter().position(|ohms| *ohms == BINDING_SETTING).expect("binding setting is listed")
+fn binding_index(pair: &Pair) -> Option<usize> {
+    pair.settings.iter().position(|(ohms, _)| *ohms == BINDING_SETTING)
 }
 
 fn corner_index(name: &str) -> usize {
@@ -57,21 +60,37 @@ fn sine_text(sine: Option<(f64, f64)>) -> (String, String) {
     }
 }
 
+fn peak_text(peak: Option<Peak>) -> (String, String) {
+    match peak {
+        Some(peak) => (format!("{:.1}", peak.drain * 1e3), format!("{:.3}", peak.ratio())),
+        None => ("beyond the sweep".to_string(), "not tested".to_string()),
+    }
+}
+
+/// The constraints that a pair's choice applied and met.
+fn constraints_met(choice: &Choice) -> &'static str {
+    match (choice.ohms == BINDING_SETTING, choice.every_binding) {
+        (true, true) => "headroom, triode, supply and noise",
+        (true, false) => "headroom and triode only",
+        (false, _) => "headroom and triode",
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Derived figures
 // ----------------------------------------------------------------------------
 
-/// W/L that a re-tiled pair would need to reach each setting at every
-/// corner, scaled from the chosen pair by equation (4): at a reachable
-/// corner by (VA - VB)/(limit - VB), at an unreachable one by R at the limit
-/// over the setting.
-pub fn retiled_w_over_l(sizing: &Sizing) -> Vec<f64> {
-    let size = sizing.considered[sizing.chosen].candidate.w_over_l();
-    (0..SETTINGS.len())
+/// W/L that a re-tiled pair would need to reach each proved setting at every
+/// corner, scaled from the pair by equation (4): at a reachable corner by
+/// (VA - VB)/(limit - VB), at an unreachable one by R at the limit over the
+/// setting.
+pub fn retiled_w_over_l(sizing: &Sizing, pair: &Pair) -> Vec<f64> {
+    let size = pair.candidate(sizing).w_over_l();
+    (0..pair.settings.len())
         .map(|setting| {
             CORNERS
                 .iter()
-                .zip(&sizing.proofs)
+                .zip(&pair.proofs)
                 .map(|(corner, proofs)| {
                     let proof = &proofs[setting];
                     if proof.reachable {
@@ -115,29 +134,44 @@ fn banner(comment: &str, file: &str, description: &str) -> String {
 // Sizing table
 // ----------------------------------------------------------------------------
 
-pub fn table(sizing: &Sizing) -> String {
-    let winner = &sizing.considered[sizing.chosen];
-    let candidate = &winner.candidate;
-    let mut text = banner("#", "mos_resistor.toml", "MA/MB sizing at every corner and setting");
-    let _ = writeln!(text, "# Voltages in V against VSS, currents in uA, R in Ohm, kn' in uA/V2.\n");
-    let _ = writeln!(text, "[pair]");
+pub fn table(sizing: &Sizing, file: &str) -> String {
+    let mut text = banner("#", file, "MA/MB sizing at every corner and setting");
+    let _ = writeln!(text, "# Voltages in V against VSS, currents in uA, R in Ohm, kn' in uA/V2.");
+    for pair in &sizing.pairs {
+        pair_table(&mut text, sizing, pair);
+    }
+    text
+}
+
+fn pair_table(text: &mut String, sizing: &Sizing, pair: &Pair) {
+    let entry = pair.considered(sizing);
+    let candidate = &entry.candidate;
+    let settings: Vec<String> = pair.settings.iter().map(|(ohms, _)| format!("{ohms}")).collect();
+    let _ = writeln!(text, "\n[[pair]]");
+    let _ = writeln!(text, "cell         = \"{}\"", pair.cell(sizing.request));
+    let _ = writeln!(text, "chosen_for   = {}", pair.choice.ohms);
+    let _ = writeln!(text, "meets        = \"{}\"", constraints_met(&pair.choice));
+    let _ = writeln!(text, "settings     = [{}]", settings.join(", "));
     let _ = writeln!(text, "device       = \"nfet_g5v0d10v5\"");
-    let _ = writeln!(text, "units        = {UNITS}");
+    let _ = writeln!(text, "units        = {}", candidate.units);
     let _ = writeln!(text, "unit_w       = {:.2}", candidate.unit_width);
     let _ = writeln!(text, "l            = {LENGTH:.2}");
     let _ = writeln!(text, "w_over_l     = {:.2}", candidate.w_over_l());
+    let _ = writeln!(text, "rows         = {}", candidate.rows());
     let _ = writeln!(text, "vb_way       = \"{}\"", candidate.way.name());
     let _ = writeln!(text, "vb_overdrive = {:.3}", candidate.overdrive);
-    if let Some(current) = winner.replica_current {
+    if let Some(current) = entry.replica_current {
         let _ = writeln!(text, "replica_ua   = {:.3}", current * 1e6);
+        let _ = writeln!(text, "unit_ua      = {:.3}  # one-unit replica", current * 1e6 / candidate.units as f64);
     }
-    let retiled = retiled_w_over_l(sizing);
-    for (ohms, size) in SETTINGS.iter().zip(&retiled) {
-        let _ = writeln!(text, "retiled_w_over_l_{:<4} = {size:.1}", setting_name(*ohms));
+    if pair.settings.len() > 1 {
+        for ((ohms, _), size) in pair.settings.iter().zip(retiled_w_over_l(sizing, pair)) {
+            let _ = writeln!(text, "{:<20} = {size:.1}", format!("retiled_w_over_l_{}", setting_name(*ohms)));
+        }
     }
 
-    for ((corner, proofs), vth) in CORNERS.iter().zip(&sizing.proofs).zip(&sizing.thresholds) {
-        let _ = writeln!(text, "\n[[corner]]");
+    for (((corner, proofs), vth), replicas) in CORNERS.iter().zip(&pair.proofs).zip(&pair.thresholds).zip(&pair.replicas) {
+        let _ = writeln!(text, "\n[[pair.corner]]");
         let _ = writeln!(text, "name     = \"{}\"", corner.name);
         let _ = writeln!(text, "model    = \"{}\"", corner.model);
         let _ = writeln!(text, "temp     = {:.0}", corner.temp);
@@ -146,8 +180,12 @@ pub fn table(sizing: &Sizing) -> String {
         let _ = writeln!(text, "va_limit = {:.3}", corner.va_limit());
         let _ = writeln!(text, "vth_mb   = {vth:.4}");
         let _ = writeln!(text, "vb       = {:.4}", proofs[0].vb);
+        if let Some(replicas) = replicas {
+            let _ = writeln!(text, "vb_one_unit_mv = {:.3}  # one-unit replica less VB", (replicas.one_unit - replicas.whole) * 1e3);
+            let _ = writeln!(text, "vb_separate_mv = {:.3}  # separate units less VB", (replicas.separate - replicas.whole) * 1e3);
+        }
         for proof in proofs {
-            let _ = writeln!(text, "\n[[corner.setting]]");
+            let _ = writeln!(text, "\n[[pair.corner.setting]]");
             let _ = writeln!(text, "ohms          = {:.0}", proof.ohms);
             let _ = writeln!(text, "reachable     = {}", proof.reachable);
             let _ = writeln!(text, "va            = {:.4}", proof.va);
@@ -161,9 +199,19 @@ pub fn table(sizing: &Sizing) -> String {
             let _ = writeln!(text, "ga_over_g     = {:.4}", proof.ga_over_g);
             let _ = writeln!(text, "gb_over_g     = {:.4}", proof.gb_over_g);
             let _ = writeln!(text, "nf            = {:.4}", proof.nf);
-            let _ = writeln!(text, "vdsat_mb_100  = {:.4}", proof.vdsat_100);
+            let _ = writeln!(text, "vdsat_mb_100  = {:.4}", proof.triode_margin[0] + 0.1);
             let _ = writeln!(text, "margin_mb_100 = {:.4}", proof.triode_margin[0]);
             let _ = writeln!(text, "margin_mb_250 = {:.4}", proof.triode_margin[1]);
+            match proof.peak {
+                Some(peak) => {
+                    let _ = writeln!(text, "peak_vo       = {:.4}  # above VREF, 100 uA, VB 10 mV low", peak.drain);
+                    let _ = writeln!(text, "vdsat_mb_peak = {:.4}", peak.vdsat);
+                    let _ = writeln!(text, "ratio_mb_peak = {:.4}", peak.ratio());
+                }
+                None => {
+                    let _ = writeln!(text, "peak_vo       = []  # beyond +0.3 V");
+                }
+            }
             let _ = writeln!(
                 text,
                 "r_ratio       = [{:.4}, {:.4}, {:.4}, {:.4}]  # +100, +250, -100, -250 mV over +-10 mV",
@@ -179,9 +227,10 @@ pub fn table(sizing: &Sizing) -> String {
                     }
                 }
             }
+            let (channel, node, _) = noise_total(proof, corner);
+            let _ = writeln!(text, "noise_share   = {:.2}  # nA, channel and input node", channel.hypot(node));
         }
     }
-    text
 }
 
 // ----------------------------------------------------------------------------
@@ -189,33 +238,34 @@ pub fn table(sizing: &Sizing) -> String {
 // ----------------------------------------------------------------------------
 
 pub fn bench_parameters(sizing: &Sizing) -> String {
-    let winner = &sizing.considered[sizing.chosen];
-    let candidate = &winner.candidate;
-    let mut text = banner("*", "sizing.spice", "MA/MB size, VB rule and start values of VA");
-    text.push('\n');
-    let _ = writeln!(
-        text,
-        ".param mr_units={UNITS} mr_unit_w={:.2} mr_l={LENGTH:.2}",
-        candidate.unit_width
-    );
-    match winner.replica_current {
-        Some(current) => {
-            let _ = writeln!(text, "* VB from a diode-connected replica of MB at a fixed current");
-            let _ = writeln!(text, ".param vb_tracking=1 vb_replica_current={:.4e}", current);
+    let mut text = banner("*", "sizing.spice", "MA/MB sizes, VB rules and start values of VA");
+    for (number, pair) in sizing.pairs.iter().enumerate() {
+        let entry = pair.considered(sizing);
+        let candidate = &entry.candidate;
+        let prefix = if number == 0 { String::new() } else { setting_name(pair.choice.ohms) };
+        let _ = writeln!(text, "\n* {} ({})", pair.cell(sizing.request), candidate.label());
+        let _ = writeln!(
+            text,
+            ".param mr{prefix}_units={} mr{prefix}_unit_w={:.2} mr{prefix}_l={LENGTH:.2}",
+            candidate.units, candidate.unit_width
+        );
+        match entry.replica_current {
+            Some(current) => {
+                let _ = writeln!(text, ".param vb{prefix}_tracking=1 vb{prefix}_replica_current={current:.4e}");
+            }
+            None => {
+                let vb = pair.proofs[0][0].vb - CORNERS[0].vref();
+                let _ = writeln!(text, ".param vb{prefix}_tracking=0 vb{prefix}_offset={vb:.4}");
+            }
         }
-        None => {
-            let vb = sizing.proofs[0][0].vb - CORNERS[0].vref();
-            let _ = writeln!(text, "* VB a fixed offset above VREF");
-            let _ = writeln!(text, ".param vb_tracking=0 vb_offset={vb:.4}");
+        for (corner, proofs) in CORNERS.iter().zip(&pair.proofs) {
+            let mut line = format!(".param vb{prefix}_{}={:.4}", corner.name, proofs[0].vb);
+            for proof in proofs {
+                let name = if number == 0 { format!("va_{}", setting_name(proof.ohms)) } else { format!("va{prefix}") };
+                let _ = write!(line, " {name}_{}={:.4}", corner.name, proof.va);
+            }
+            let _ = writeln!(text, "{line}");
         }
-    }
-    let _ = writeln!(text, "\n* VB and the start value of VA at each corner, in V against VSS");
-    for (corner, proofs) in CORNERS.iter().zip(&sizing.proofs) {
-        let mut line = format!(".param vb_{}={:.4}", corner.name, proofs[0].vb);
-        for proof in proofs {
-            let _ = write!(line, " va_{}_{}={:.4}", setting_name(proof.ohms), corner.name, proof.va);
-        }
-        let _ = writeln!(text, "{line}");
     }
     text
 }
@@ -224,20 +274,28 @@ pub fn bench_parameters(sizing: &Sizing) -> String {
 // Cell description
 // ----------------------------------------------------------------------------
 
-pub fn cell_description(sizing: &Sizing) -> String {
-    let candidate = &sizing.considered[sizing.chosen].candidate;
-    let mut text = banner("#", "mos_resistor.toml", "MA/MB resistor pair, ABBA, isolated p-well");
+pub fn cell_description(sizing: &Sizing, pair: &Pair) -> String {
+    let candidate = pair.candidate(sizing);
+    let cell = pair.cell(sizing.request);
+    let description = if cell == "mos_resistor" {
+        "MA/MB resistor pair, ABBA, isolated p-well".to_string()
+    } else {
+        format!("MA/MB pair for {}, ABBA, isolated p-well", setting_text(pair.choice.ohms))
+    };
+    let mut text = banner("#", &format!("{cell}.toml"), &description);
     let _ = writeln!(text, "# MA (A) joins VO to IN with its gate on VA, MB (B) joins VO to IP with its");
     let _ = writeln!(text, "# gate on VB.\n");
     let _ = write!(
         text,
         "kind    = \"nfet_g5v0d10v5\"\nw       = {:.2}\nl       = {LENGTH:.1}\nfingers = 1\nbulk    = \"VREF\"\n\
-         ports   = [\"VO\", \"IN\", \"IP\", \"VA\", \"VB\", \"VREF\", \"VDD\", \"VSS\"]\npattern = \"abba\"\nrows    = 2\n\n\
-         [devices.A]\nd     = \"VO\"\ng     = \"VA\"\ns     = \"IN\"\nunits = {UNITS}\n\n\
-         [devices.B]\nd     = \"VO\"\ng     = \"VB\"\ns     = \"IP\"\nunits = {UNITS}\n\n\
+         ports   = [\"VO\", \"IN\", \"IP\", \"VA\", \"VB\", \"VREF\", \"VDD\", \"VSS\"]\npattern = \"abba\"\nrows    = {rows}\n\n\
+         [devices.A]\nd     = \"VO\"\ng     = \"VA\"\ns     = \"IN\"\nunits = {units}\n\n\
+         [devices.B]\nd     = \"VO\"\ng     = \"VB\"\ns     = \"IP\"\nunits = {units}\n\n\
          [dummies]\nends = 1\n\n\
          [guard_ring]\ntype      = \"isolated\"\nwidth     = 0.34\nwell      = \"VDD\"\nsubstrate = \"VSS\"\n",
-        candidate.unit_width
+        candidate.unit_width,
+        rows = candidate.rows(),
+        units = candidate.units,
     );
     text
 }
@@ -257,58 +315,316 @@ fn rst_table(text: &mut String, header: &[&str], rows: &[Vec<String>]) {
     text.push('\n');
 }
 
+/// A simple table of one line a row. The last column is as wide as its
+/// heading and its text runs on past the border, which reStructuredText
+/// allows.
+fn simple_table(text: &mut String, header: &[&str], rows: &[Vec<String>]) {
+    let last = header.len() - 1;
+    let widths: Vec<usize> = (0..header.len())
+        .map(|column| {
+            let cells = rows.iter().map(|row| if column == last { 0 } else { row[column].chars().count() });
+            cells.chain(std::iter::once(header[column].chars().count())).max().unwrap_or(1)
+        })
+        .collect();
+    let border = widths.iter().map(|width| "=".repeat(*width)).collect::<Vec<_>>().join("  ");
+    let line = |cells: &[String]| {
+        let padded: Vec<String> = cells
+            .iter()
+            .zip(&widths)
+            .enumerate()
+            .map(|(column, (cell, width))| if column == last { cell.clone() } else { format!("{cell:<width$}") })
+            .collect();
+        padded.join("  ")
+    };
+    let _ = writeln!(text, "{border}");
+    let _ = writeln!(text, "{}", line(&header.iter().map(|cell| cell.to_string()).collect::<Vec<_>>()));
+    let _ = writeln!(text, "{border}");
+    for row in rows {
+        let _ = writeln!(text, "{}", line(row));
+    }
+    let _ = writeln!(text, "{border}\n");
+}
+
+/// Items joined by commas, the last by "or".
+fn spoken_list(items: &[String]) -> String {
+    match items {
+        [] => String::new(),
+        [one] => one.clone(),
+        [rest @ .., last] => format!("{} or {last}", rest.join(", ")),
+    }
+}
+
 fn title(text: &mut String, line: &str, underline: char) {
     let _ = writeln!(text, "{line}\n{}\n", underline.to_string().repeat(line.chars().count()));
 }
 
-pub fn report(sizing: &Sizing) -> String {
-    let winner = &sizing.considered[sizing.chosen];
-    let candidate = &winner.candidate;
-    let binding = binding_index();
-    let mut text = String::new();
-    let _ = writeln!(text, ".. {GENERATED}\n");
-    let _ = writeln!(text, "{}\nMOS resistor sizing\n{}\n", "=".repeat(19), "=".repeat(19));
-
-    // Chosen pair
-    let rule = match winner.replica_current {
+fn vb_rule(sizing: &Sizing, pair: &Pair) -> String {
+    let entry = pair.considered(sizing);
+    let candidate = &entry.candidate;
+    match entry.replica_current {
         Some(current) => format!(
-            "VB is VREF plus the gate-source voltage of a diode-connected replica of MB \
-             ({UNITS} units of {:.2}/{LENGTH:.0}) at {:.2} uA, which gives MB at least {:.2} V of overdrive at every corner",
+            "VREF plus the gate-source voltage of a diode-connected replica of MB ({} units of {:.2}/{LENGTH:.0}) at \
+             {:.2} uA, which gives MB at least {:.3} V of overdrive at every corner",
+            candidate.units,
             candidate.unit_width,
             current * 1e6,
             candidate.overdrive
         ),
         None => format!(
-            "VB is VREF + {:.4} V, {:.2} V above the highest threshold of MB over the five corners",
-            sizing.proofs[0][0].vb - CORNERS[0].vref(),
+            "VREF + {:.4} V, {:.3} V above the highest threshold of MB over the corners",
+            pair.proofs[0][0].vb - CORNERS[0].vref(),
             candidate.overdrive
         ),
-    };
-    title(&mut text, "1  Chosen pair", '-');
+    }
+}
+
+pub fn report(sizing: &Sizing) -> String {
+    let first = &sizing.pairs[0];
+    let mut text = String::new();
+    let _ = writeln!(text, ".. {GENERATED}\n");
+    let _ = writeln!(text, "{}\nMOS resistor sizing\n{}\n", "=".repeat(19), "=".repeat(19));
+
+    // Chosen pairs
+    title(&mut text, "1  Chosen pairs", '-');
     let _ = writeln!(
         text,
-        "MA and MB are each {UNITS} units of {:.2}/{LENGTH:.0} um, W/L = {:.0}/1, in the ABBA array of \
-         cells/mos_resistor.toml. {rule}. Of the candidates in Section 4 that meet every binding constraint, \
-         this one has the smallest NF. The figures below come from ``make sizing``, which runs \
-         ``taftile size`` on ngspice with the kit's models, and equation (4) is that of \"Full-Phase Operation \
-         Transresistance-Mode Precision Full-Wave Rectifier Designs Using Single Operational Transresistance \
-         Amplifier\", Section 2, R = 1/(kn' (W/L) (VA - VB)).\n",
-        candidate.unit_width,
-        candidate.w_over_l()
+        "MA and MB of the rectifier are each {} units of {:.2}/{LENGTH:.0} um, W/L = {}/1, in the ABBA array of \
+         cells/mos_resistor.toml. VB is {}. Every setting that this pair cannot reach at every corner has a pair \
+         of its own, chosen by the same rule and proved by the same runs, for a user who re-tiles the resistor. \
+         The figures come from ``make sizing``, which runs ``taftile size`` on ngspice with the kit's models, and \
+         equation (4) is that of \"Full-Phase Operation Transresistance-Mode Precision Full-Wave Rectifier Designs \
+         Using Single Operational Transresistance Amplifier\", Section 2, R = 1/(kn' (W/L) (VA - VB)). The pairs \
+         are listed below.\n",
+        first.candidate(sizing).units,
+        first.candidate(sizing).unit_width,
+        first.candidate(sizing).w_over_l(),
+        vb_rule(sizing, first),
+    );
+    let mut rows = Vec::new();
+    for pair in &sizing.pairs {
+        let entry = pair.considered(sizing);
+        let candidate = &entry.candidate;
+        rows.push(vec![
+            pair.cell(sizing.request),
+            setting_text(pair.choice.ohms),
+            format!("{}/1", candidate.w_over_l()),
+            format!("{} x {:.2}/{LENGTH:.0}", candidate.units, candidate.unit_width),
+            format!("{}, {:.3} V", candidate.way.name(), candidate.overdrive),
+            entry.replica_current.map_or("none".to_string(), |current| format!("{:.2}", current * 1e6)),
+            format!("{:.3}", entry.nf(pair.choice.setting)),
+            constraints_met(&pair.choice).to_string(),
+        ]);
+    }
+    rst_table(
+        &mut text,
+        &["Cell", "Chosen for", "W/L", "Units of W/L (um)", "VB, overdrive", "Replica current (uA)", "Largest NF", "Constraints met"],
+        &rows,
+    );
+    let _ = writeln!(
+        text,
+        "The constraints are VA at or below VDD - {VA_HEADROOM} V at every corner (headroom), and vds/vdsat of MB at \
+         most {TRIODE_LIMIT} at the mode 1 peak of a 100 uA input with MB's gate {:.0} mV below VB, the three sigma \
+         of the replica against MB (triode). At 1 kOhm the pair's mean iA + iB of at most {SUPPLY_SHARE_UA:.0} uA in \
+         either mode and its noise share of at most {:.1} nA, both at ff_cold and ss_hot, bind as well, because the \
+         specification's supply and noise rows are written at 1 kOhm. At every other setting only headroom and \
+         triode bind, and the supply and noise figures are printed beside them. The rule takes the smallest NF \
+         (largest over the corners) among the candidates that meet every binding constraint, or failing that \
+         among those that meet headroom and triode.\n",
+        VB_ERROR * 1e3,
+        CHANNEL_NOISE_NA.hypot(NODE_NOISE_NA)
     );
 
-    // Corners and settings
-    title(&mut text, "2  Gate voltages", '-');
+    // Corners
+    let _ = writeln!(text, "The corners are listed below, with VREF at VDD/2.\n");
+    let rows: Vec<Vec<String>> = CORNERS
+        .iter()
+        .map(|corner| {
+            vec![
+                corner.name.to_string(),
+                corner.model.to_string(),
+                format!("{:.0}", corner.temp),
+                format!("{:.1}", corner.vdd),
+                format!("{:.2}", corner.va_limit()),
+            ]
+        })
+        .collect();
+    rst_table(&mut text, &["Corner", "Models", "Temperature (C)", "VDD (V)", "VA limit (V)"], &rows);
+    let _ = writeln!(
+        text,
+        "Every node of the pair is held against VREF, so at a 4.5 V corner the pair behaves as it would at 5 V \
+         with the same models and temperature, and only the room left for VA differs. ss_hot_4v5 therefore \
+         repeats the figures of ss_hot, with VA and VB 0.25 V lower.\n"
+    );
+
+    // Gate voltages of the first pair
+    title(&mut text, &format!("2  Gate voltages of {}", first.cell(sizing.request)), '-');
     let _ = writeln!(
         text,
         "The pair was simulated alone with ideal virtual grounds at VREF and its body on VREF. VA was found \
          from the drains at VREF + 10 mV and VREF - 10 mV, averaged as the benches' servo does, and the proof \
-         run then gives the R listed. A setting whose VA would exceed VDD - 0.25 V is marked unreachable, with \
-         VA at that limit and the R that it gives. The kn' of each device comes from its operating point at \
-         VO = VREF.\n"
+         run then gives the R listed. A setting whose VA would exceed VDD - {VA_HEADROOM} V is marked unreachable, \
+         with VA at that limit and the R that it gives. The kn' of each device comes from its operating point at \
+         VO = VREF. The gate voltages are listed below.\n"
     );
+    gate_table(&mut text, first);
+    let retiled = retiled_w_over_l(sizing, first);
+    let scaled: Vec<String> = first
+        .settings
+        .iter()
+        .zip(&retiled)
+        .map(|((ohms, _), size)| format!("{size:.1} for {}", setting_text(*ohms)))
+        .collect();
+    let _ = writeln!(
+        text,
+        "Scaled by equation (4) from this pair, a re-tiled pair would need W/L = {} to keep VA within the limit at \
+         every corner. These are estimates, and Section 4 gives the proved pairs.\n",
+        scaled.join(", ")
+    );
+
+    // Figures of the binding setting
+    if let Some(binding) = binding_index(first) {
+        title(&mut text, &format!("3  Figures of {} at 1 kOhm", first.cell(sizing.request)), '-');
+        let _ = writeln!(
+            text,
+            "The table below gives the figures of the 1 kOhm setting. Nonlinearity is R at +-100 mV and +-250 mV \
+             over R at +-10 mV on the same side. The triode margin is vdsat - vds of MB at +100 mV and +250 mV \
+             with MB at VB. The peak is the drain above VREF at which iA - iB reaches 100 uA with MB's gate {:.0} mV \
+             below VB, and vds/vdsat is that of MB there, which the rule holds at or below {TRIODE_LIMIT}. iA + iB is \
+             taken over a 100 uA sine with iA - iB equal to its magnitude in mode 1 and to minus its magnitude in \
+             mode 2.\n",
+            VB_ERROR * 1e3
+        );
+        let mut rows = Vec::new();
+        for (corner, proofs) in CORNERS.iter().zip(&first.proofs) {
+            let proof = &proofs[binding];
+            let (mean_1, peak_1) = sine_text(proof.sine[0]);
+            let (mean_2, peak_2) = sine_text(proof.sine[1]);
+            let (drain, ratio) = peak_text(proof.peak);
+            rows.push(vec![
+                corner.name.to_string(),
+                format!("{:.3} / {:.3}", proof.ga_over_g, proof.gb_over_g),
+                format!("{:.3}", proof.nf),
+                format!("{:.3} / {:.3}", proof.nonlinearity[0], proof.nonlinearity[1]),
+                format!("{:.3} / {:.3}", proof.nonlinearity[2], proof.nonlinearity[3]),
+                format!("{:.1} / {:.1}", proof.triode_margin[0] * 1e3, proof.triode_margin[1] * 1e3),
+                drain,
+                ratio,
+                format!("{mean_1} / {peak_1}"),
+                format!("{mean_2} / {peak_2}"),
+            ]);
+        }
+        rst_table(
+            &mut text,
+            &[
+                "Corner",
+                "gA/G / gB/G",
+                "NF",
+                "R ratio +100 / +250 mV",
+                "R ratio -100 / -250 mV",
+                "Triode margin +100 / +250 mV (mV)",
+                "Peak (mV)",
+                "vds/vdsat at the peak",
+                "iA + iB mode 1, mean / peak (uA)",
+                "iA + iB mode 2, mean / peak (uA)",
+            ],
+            &rows,
+        );
+        let others: Vec<String> = first
+            .settings
+            .iter()
+            .enumerate()
+            .filter(|(index, _)| *index != binding)
+            .map(|(index, (ohms, _))| {
+                let ratios: Vec<f64> =
+                    first.proofs.iter().map(|proofs| proofs[index].peak.map_or(f64::MAX, |peak| peak.ratio())).collect();
+                match worst(&ratios) {
+                    Some((corner, ratio)) if ratio < f64::MAX => {
+                        format!("{ratio:.3} at {} for {}", CORNERS[corner].name, setting_text(*ohms))
+                    }
+                    Some((corner, _)) => format!("beyond the sweep at {} for {}", CORNERS[corner].name, setting_text(*ohms)),
+                    None => String::new(),
+                }
+            })
+            .collect();
+        let _ = writeln!(
+            text,
+            "At the other settings MB's worst vds/vdsat at the 100 uA peak is {}.\n",
+            others.join(" and ")
+        );
+        for (index, (ohms, setting)) in first.settings.iter().enumerate() {
+            if index == binding || !first.proofs.iter().all(|proofs| proofs[index].reachable) {
+                continue;
+            }
+            let triode = failures(&first.considered(sizing).evaluations, *setting)
+                .iter()
+                .any(|failure| failure.starts_with("MB"));
+            if !triode {
+                continue;
+            }
+            let outcome = match choose(&sizing.considered, *setting) {
+                Ok(choice) => format!(
+                    "The rule would choose {} for it, which is not drawn.",
+                    sizing.considered[choice.chosen].candidate.label()
+                ),
+                Err(refusal) => format!("The rule finds no pair for it: {refusal}"),
+            };
+            let _ = writeln!(
+                text,
+                "The pair keeps VA within the limit at {} at every corner, so no pair of its own is chosen, but MB \
+                 leaves triode at its 100 uA peak. {outcome}\n",
+                setting_text(*ohms)
+            );
+        }
+    }
+
+    // Pairs of the other settings
+    title(&mut text, "4  Pairs of the other settings", '-');
+    if sizing.pairs.len() == 1 {
+        let _ = writeln!(text, "The pair of Section 1 reaches every setting at every corner, so no other pair is chosen.\n");
+    }
+    for pair in sizing.pairs.iter().skip(1) {
+        setting_pair(&mut text, sizing, pair);
+    }
+
+    // Candidates
+    title(&mut text, "5  Candidates", '-');
+    let _ = writeln!(
+        text,
+        "Every candidate was evaluated from one grid run a corner, in which one unit of each width had its gate and \
+         drain swept with source and body at VREF, and a replica of one unit its gate. A candidate of N units scales \
+         these currents by N. The candidates are W/L from {}/1 to {}/1 in {} units of {:.2} to {:.2} um, overdrives \
+         of MB from {:.3} to {:.3} V in steps of {:.0} mV, and VB fixed above the highest threshold or tracking it through a replica. NF \
+         is the largest over the corners, and the peak ratio is MB's worst vds/vdsat at the 100 uA peak. The tables \
+         below give the candidates at each chosen setting, and the winner is marked.\n",
+        UNIT_COUNTS[0] as f64 * UNIT_WIDTHS[0],
+        UNIT_COUNTS[UNIT_COUNTS.len() - 1] as f64 * UNIT_WIDTHS[UNIT_WIDTHS.len() - 1],
+        spoken_list(&UNIT_COUNTS.iter().map(|units| units.to_string()).collect::<Vec<_>>()),
+        UNIT_WIDTHS[0],
+        UNIT_WIDTHS[UNIT_WIDTHS.len() - 1],
+        OVERDRIVES[0],
+        OVERDRIVES[OVERDRIVES.len() - 1],
+        (OVERDRIVES[1] - OVERDRIVES[0]) * 1e3,
+    );
+    for (number, pair) in sizing.pairs.iter().enumerate() {
+        title(&mut text, &format!("5.{}  Candidates at {}", number + 1, setting_text(pair.choice.ohms)), '~');
+        candidate_table(&mut text, sizing, pair);
+    }
+
+    // VB source
+    title(&mut text, "6  VB source", '-');
+    vb_source(&mut text, sizing);
+
+    // Budgets
+    if let Some(binding) = binding_index(first) {
+        title(&mut text, "7  Budget lines that depend on the pair", '-');
+        budgets(&mut text, first, binding);
+    }
+    text
+}
+
+fn gate_table(text: &mut String, pair: &Pair) {
     let mut rows = Vec::new();
-    for ((corner, proofs), vth) in CORNERS.iter().zip(&sizing.proofs).zip(&sizing.thresholds) {
+    for ((corner, proofs), vth) in CORNERS.iter().zip(&pair.proofs).zip(&pair.thresholds) {
         for proof in proofs {
             rows.push(vec![
                 format!("{} ({:.0} C, {:.1} V)", corner.name, corner.temp, corner.vdd),
@@ -325,146 +641,219 @@ pub fn report(sizing: &Sizing) -> String {
         }
     }
     rst_table(
-        &mut text,
+        text,
         &["Corner", "Setting (Ohm)", "Vth MB (V)", "VB (V)", "VA (V)", "VA - VB (V)", "Reachable", "R (Ohm)", "kn' MA / MB (uA/V2)", "R of equation (4) (Ohm)"],
         &rows,
     );
-    let retiled = retiled_w_over_l(sizing);
-    let _ = writeln!(
-        text,
-        "Scaled by equation (4) from the chosen pair, a re-tiled pair would need W/L = {:.1} for 0.5 kOhm, \
-         {:.1} for 1 kOhm and {:.1} for 2 kOhm to keep VA within the limit at every corner.\n",
-        retiled[0], retiled[1], retiled[2]
-    );
+}
 
-    // Figures of the binding setting
-    title(&mut text, "3  Pair figures at 1 kOhm", '-');
+fn setting_pair(text: &mut String, sizing: &Sizing, pair: &Pair) {
+    let candidate = pair.candidate(sizing);
+    let ohms = setting_text(pair.choice.ohms);
+    let cell = pair.cell(sizing.request);
+    title(text, &format!("{cell}, {ohms}"), '~');
     let _ = writeln!(
         text,
-        "The table below gives the figures of the 1 kOhm setting. Nonlinearity is R at +-100 mV and +-250 mV \
-         over R at +-10 mV on the same side. The triode margin is vdsat - vds of MB, which must be positive at \
-         +100 mV, and the sizing rule holds vds/vdsat at or below {TRIODE_LIMIT} there. iA + iB is taken over a \
-         100 uA sine with iA - iB equal to its magnitude in mode 1 and to minus its magnitude in mode 2.\n"
+        "The pair of Section 1 cannot reach {ohms} at every corner. {cell} holds {} units of {:.2}/{LENGTH:.0} um \
+         for each device, W/L = {}/1, in {} ABBA rows, and VB is {}. Only headroom and triode bind at this \
+         setting. Its proof at every corner is listed below, with the supply and noise figures that would bind at \
+         1 kOhm.\n",
+        candidate.units,
+        candidate.unit_width,
+        candidate.w_over_l(),
+        candidate.rows(),
+        vb_rule(sizing, pair),
     );
     let mut rows = Vec::new();
-    for (corner, proofs) in CORNERS.iter().zip(&sizing.proofs) {
-        let proof = &proofs[binding];
-        let (mean_1, peak_1) = sine_text(proof.sine[0]);
+    for (corner, proofs) in CORNERS.iter().zip(&pair.proofs) {
+        let proof = &proofs[0];
+        let (drain, ratio) = peak_text(proof.peak);
+        let (mean_1, _) = sine_text(proof.sine[0]);
         let (mean_2, peak_2) = sine_text(proof.sine[1]);
+        let (channel, node, _) = noise_total(proof, corner);
         rows.push(vec![
             corner.name.to_string(),
-            format!("{:.3} / {:.3}", proof.ga_over_g, proof.gb_over_g),
+            format!("{:.4}", proof.vb),
+            format!("{:.4} / {:.2}", proof.va, corner.va_limit()),
+            format!("{:.4}", proof.va - proof.vb),
+            format!("{:.1}", proof.ohms_servo),
+            format!("{:.1} ({:+.1} %)", proof.ohms_equation, (proof.ohms_equation / proof.ohms_servo - 1.0) * 100.0),
             format!("{:.3}", proof.nf),
-            format!("{:.3} / {:.3}", proof.nonlinearity[0], proof.nonlinearity[1]),
-            format!("{:.3} / {:.3}", proof.nonlinearity[2], proof.nonlinearity[3]),
-            format!("{:.1} / {:.1}", proof.triode_margin[0] * 1e3, proof.triode_margin[1] * 1e3),
-            format!("{:.3}", TRIODE_SWING / proof.vdsat_100),
-            format!("{mean_1} / {peak_1}"),
-            format!("{mean_2} / {peak_2}"),
+            drain,
+            ratio,
+            format!("{mean_1} / {mean_2} / {peak_2}"),
+            format!("{:.1}", channel.hypot(node)),
         ]);
     }
     rst_table(
-        &mut text,
+        text,
         &[
             "Corner",
-            "gA/G / gB/G",
+            "VB (V)",
+            "VA / limit (V)",
+            "VA - VB (V)",
+            "R (Ohm)",
+            "R of equation (4) (Ohm)",
             "NF",
-            "R ratio +100 / +250 mV",
-            "R ratio -100 / -250 mV",
-            "Triode margin +100 / +250 mV (mV)",
-            "vds/vdsat at +100 mV",
-            "iA + iB mode 1, mean / peak (uA)",
-            "iA + iB mode 2, mean / peak (uA)",
+            "Peak (mV)",
+            "vds/vdsat at the peak",
+            "iA + iB mean mode 1 / mean mode 2 / peak mode 2 (uA)",
+            "Noise share (nA)",
         ],
         &rows,
     );
+}
 
-    // Candidates
-    title(&mut text, "4  Candidates", '-');
-    let _ = writeln!(
-        text,
-        "Every candidate was evaluated from one grid run a corner, in which one device of each width had its \
-         gate and drain swept with source and body at VREF. The binding constraints are VA at or below \
-         VDD - 0.25 V for 1 kOhm at every corner, vds/vdsat of MB at most {TRIODE_LIMIT} at +100 mV at every \
-         corner, a mean iA + iB of at most {SUPPLY_SHARE_UA:.0} uA in either mode at ff_cold and ss_hot, and \
-         the pair's noise share at ff_cold and ss_hot, the root sum of squares of its channel noise and of \
-         {NODE_NOISE_UV:.0} uV of input node noise through sqrt(gA^2 + gB^2), at most {:.1} nA \
-         (the {CHANNEL_NOISE_NA} nA and {NODE_NOISE_NA} nA lines of the noise budget). NF is the largest over \
-         the corners. The winner is marked.\n",
-        CHANNEL_NOISE_NA.hypot(NODE_NOISE_NA)
-    );
-    let winner_nf = winner.nf();
+fn candidate_table(text: &mut String, sizing: &Sizing, pair: &Pair) {
+    let choice = &pair.choice;
+    let setting = choice.setting;
+    let winner_nf = sizing.considered[choice.chosen].nf(setting);
+    let every = choice.ohms == BINDING_SETTING;
     let mut rows = Vec::new();
     for (index, entry) in sizing.considered.iter().enumerate() {
+        if !every && !entry.reaches(setting) {
+            continue;
+        }
         let highest = entry
             .evaluations
             .iter()
             .zip(CORNERS.iter())
-            .map(|(evaluation, corner)| match evaluation.va[binding] {
+            .map(|(evaluation, corner)| match evaluation.settings[setting].va {
                 Some(va) => (va + corner.vref(), format!("{:.3} ({})", va + corner.vref(), corner.name)),
                 None => (f64::MAX, format!("above limit ({})", corner.name)),
             })
             .max_by(|a, b| a.0.total_cmp(&b.0))
             .map(|(_, shown)| shown)
             .unwrap_or_default();
-        let cold = &entry.evaluations[corner_index("ff_cold")];
+        let ratios: Vec<f64> =
+            entry.evaluations.iter().map(|evaluation| evaluation.settings[setting].peak.map_or(f64::MAX, |peak| peak.ratio())).collect();
+        let ratio = match worst(&ratios) {
+            Some((_, value)) if value < f64::MAX => format!("{value:.3}"),
+            _ => "not tested".to_string(),
+        };
+        let cold = &entry.evaluations[corner_index("ff_cold")].settings[setting];
         let supply = cold.sine[1].map(|(mean, _)| format!("{:.1}", mean * 1e6)).unwrap_or_else(|| "off range".to_string());
-        let verdict = if index == sizing.chosen {
+        let failures = &choice.failures[index];
+        let verdict = if index == choice.chosen {
             "chosen".to_string()
-        } else if entry.failures.is_empty() {
-            format!("meets every constraint, NF {:.3} above {:.3}", entry.nf(), winner_nf)
+        } else if failures.is_empty() {
+            format!("meets every binding constraint, NF {:.3} above {winner_nf:.3}", entry.nf(setting))
         } else {
-            entry.failures.join("; ")
+            failures.join("; ")
         };
         rows.push(vec![
-            format!("{:.0}/1", entry.candidate.w_over_l()),
+            format!("{}/1", entry.candidate.w_over_l()),
+            format!("{} x {:.2}", entry.candidate.units, entry.candidate.unit_width),
             entry.candidate.way.name().to_string(),
-            format!("{:.2}", entry.candidate.overdrive),
-            format!("{:.3}", entry.nf()),
+            format!("{:.3}", entry.candidate.overdrive),
+            format!("{:.3}", entry.nf(setting)),
             highest,
+            ratio,
             supply,
             format!("{:.1}", cold.noise_share() * 1e9),
             verdict,
         ]);
     }
-    rst_table(
-        &mut text,
-        &["W/L", "VB", "Overdrive (V)", "NF", "Highest VA for 1 kOhm (V)", "iA + iB mode 2 at ff_cold (uA)", "Noise share at ff_cold (nA)", "Result"],
+    if every {
+        let _ = writeln!(
+            text,
+            "The candidates at {} are listed below, with the supply and noise figures at ff_cold.\n",
+            setting_text(choice.ohms)
+        );
+    } else {
+        let _ = writeln!(
+            text,
+            "{} of the {} candidates keep VA within the limit for {} at every corner. They are listed below, with \
+             the supply and noise figures at ff_cold, and the others fall short in headroom.\n",
+            rows.len(),
+            sizing.considered.len(),
+            setting_text(choice.ohms)
+        );
+    }
+    simple_table(
+        text,
+        &["W/L", "Units", "VB", "Vov (V)", "NF", "Highest VA (V)", "Peak ratio", "Mode 2 sum (uA)", "Noise (nA)", "Result"],
         &rows,
     );
-
-    // Budgets
-    title(&mut text, "5  Budget lines that depend on the pair", '-');
-    budgets(&mut text, sizing);
-    text
 }
 
-fn budgets(text: &mut String, sizing: &Sizing) {
-    let binding = binding_index();
+fn vb_source(text: &mut String, sizing: &Sizing) {
+    let tracking: Vec<&Pair> = sizing.pairs.iter().filter(|pair| pair.considered(sizing).replica_current.is_some()).collect();
+    if tracking.is_empty() {
+        let _ = writeln!(text, "No chosen pair takes VB from a replica, so VB is a fixed offset above VREF.\n");
+        return;
+    }
+    let _ = writeln!(
+        text,
+        "A tracking VB is the gate-source voltage of a diode-connected replica of MB above VREF. The proof run \
+         simulates, beside the replica of all of MB's units that sets VB, a replica of one unit at the current of \
+         one unit and a replica of MB's units drawn as separate one-unit devices at the full current. The \
+         differences from VB are listed below against {:.0} mV. In the kit's nominal models all three are the same \
+         device, so a difference only shows an error in the deck.\n",
+        REPLICA_AGREEMENT * 1e3
+    );
+    let mut rows = Vec::new();
+    for pair in &tracking {
+        let entry = pair.considered(sizing);
+        let current = entry.replica_current.expect("tracking pair");
+        for (corner, replicas) in CORNERS.iter().zip(&pair.replicas) {
+            let Some(replicas) = replicas else { continue };
+            let one = replicas.one_unit - replicas.whole;
+            let separate = replicas.separate - replicas.whole;
+            let within = one.abs() <= REPLICA_AGREEMENT && separate.abs() <= REPLICA_AGREEMENT;
+            rows.push(vec![
+                pair.cell(sizing.request),
+                corner.name.to_string(),
+                format!("{:.2} / {:.2}", current * 1e6, current * 1e6 / entry.candidate.units as f64),
+                format!("{:.4}", replicas.whole),
+                format!("{:+.3}", one * 1e3),
+                format!("{:+.3}", separate * 1e3),
+                if within { "within".to_string() } else { format!("beyond {:.0} mV", REPLICA_AGREEMENT * 1e3) },
+            ]);
+        }
+    }
+    rst_table(
+        text,
+        &["Cell", "Corner", "Current, whole / one unit (uA)", "VB (V)", "One unit less VB (mV)", "Separate units less VB (mV)", "Against 2 mV"],
+        &rows,
+    );
+    let first = tracking[0];
+    let entry = first.considered(sizing);
+    let current = entry.replica_current.expect("tracking pair");
+    let _ = writeln!(
+        text,
+        "The VB source of {} must therefore hold VB at VREF plus the gate-source voltage of nfet_g5v0d10v5 of \
+         {:.2}/{LENGTH:.0} um, one unit of MB, at {:.2} uA, or of {} such units at {:.2} uA. The replica must sit in \
+         an isolated p-well with its body and source on VREF, as MB does, so that its threshold follows MB's, and \
+         its current returns into VREF, which must sink it. The triode constraint allows VB to lie {:.0} mV below \
+         MB's own gate-source voltage at three sigma.\n",
+        first.cell(sizing.request),
+        entry.candidate.unit_width,
+        current * 1e6 / entry.candidate.units as f64,
+        entry.candidate.units,
+        current * 1e6,
+        VB_ERROR * 1e3
+    );
+}
+
+fn budgets(text: &mut String, pair: &Pair, binding: usize) {
     let _ = writeln!(
         text,
         "The supply lines of the architecture, Section 1.5, are recomputed below from the 1 kOhm figures. \
          The lines that do not depend on the pair are taken as written there ({:.0} uA in all), and the \
          copies into Z are {COPY_QUIESCENT_UA:.0} uA plus {COPY_FACTOR} of iA + iB and of the {MEAN_INPUT_UA:.1} uA \
-         mean input. The row limit is {SUPPLY_LIMIT_UA:.0} uA.{}\n",
+         mean input. The row limit is {SUPPLY_LIMIT_UA:.0} uA. The replica current of Section 6 is not in these \
+         lines, because the VB source lies outside the block.\n",
         SUPPLY_FIXED_UA.iter().map(|(_, value)| value).sum::<f64>(),
-        match sizing.considered[sizing.chosen].replica_current {
-            Some(current) => format!(
-                " The {:.1} uA of the VB replica is not in these lines, because the VB source lies outside the \
-                 block. A replica of one unit gives the same VB at a quarter of that current.",
-                current * 1e6
-            ),
-            None => String::new(),
-        }
     );
     let mut rows = Vec::new();
     for name in BUDGET_CORNERS {
-        let proof = &sizing.proofs[corner_index(name)][binding];
+        let proof = &pair.proofs[corner_index(name)][binding];
         for mode in 0..2 {
             let row = match supply_lines(proof, mode) {
-                Some((pair, copies, total)) => vec![
+                Some((sum, copies, total)) => vec![
                     format!("{name}, mode {}", mode + 1),
-                    format!("{pair:.1}"),
+                    format!("{sum:.1}"),
                     format!("{copies:.1}"),
                     format!("{total:.1}"),
                     if total <= SUPPLY_LIMIT_UA { "within".to_string() } else { format!("breaks the {SUPPLY_LIMIT_UA:.0} uA row") },
@@ -487,7 +876,7 @@ fn budgets(text: &mut String, sizing: &Sizing) {
     let mut rows = Vec::new();
     for name in BUDGET_CORNERS {
         let corner = &CORNERS[corner_index(name)];
-        let proof = &sizing.proofs[corner_index(name)][binding];
+        let proof = &pair.proofs[corner_index(name)][binding];
         let (channel, node, total) = noise_total(proof, corner);
         let g = 1.0 / proof.ohms_servo;
         rows.push(vec![
@@ -513,7 +902,7 @@ fn budgets(text: &mut String, sizing: &Sizing) {
          half-waves.\n"
     );
     let mut rows = Vec::new();
-    for (corner, proofs) in CORNERS.iter().zip(&sizing.proofs) {
+    for (corner, proofs) in CORNERS.iter().zip(&pair.proofs) {
         let proof = &proofs[binding];
         let scale = proof.ga_over_g.hypot(proof.gb_over_g);
         let g = 1.0 / proof.ohms_servo;
@@ -531,13 +920,36 @@ fn budgets(text: &mut String, sizing: &Sizing) {
 // Files
 // ----------------------------------------------------------------------------
 
-/// Paths of the generated files, relative to the top of the repository.
-pub const OUTPUTS: [&str; 4] = ["sizing/mos_resistor.toml", "benches/include/sizing.spice", "cells/mos_resistor.toml", "doc/sizing.rst"];
+/// The generated files and their text, paths relative to the top of the
+/// repository. A standard run writes the table, the bench parameters, the
+/// report and one description a pair. A run for one setting writes its
+/// description and its table.
+pub fn outputs(sizing: &Sizing) -> Vec<(String, String)> {
+    let mut files = Vec::new();
+    match sizing.request {
+        Request::Standard => {
+            files.push(("sizing/mos_resistor.toml".to_string(), table(sizing, "mos_resistor.toml")));
+            files.push(("benches/include/sizing.spice".to_string(), bench_parameters(sizing)));
+            for pair in &sizing.pairs {
+                let cell = pair.cell(sizing.request);
+                files.push((format!("cells/{cell}.toml"), cell_description(sizing, pair)));
+            }
+            files.push(("doc/sizing.rst".to_string(), report(sizing)));
+        }
+        Request::Setting(_) => {
+            for pair in &sizing.pairs {
+                let cell = pair.cell(sizing.request);
+                files.push((format!("cells/{cell}.toml"), cell_description(sizing, pair)));
+                files.push((format!("sizing/{cell}.toml"), table(sizing, &format!("{cell}.toml"))));
+            }
+        }
+    }
+    files
+}
 
 pub fn write_all(sizing: &Sizing, out: &Path) -> Result<Vec<PathBuf>, String> {
-    let texts = [table(sizing), bench_parameters(sizing), cell_description(sizing), report(sizing)];
     let mut written = Vec::new();
-    for (relative, text) in OUTPUTS.iter().zip(texts) {
+    for (relative, text) in outputs(sizing) {
         let path = out.join(relative);
         if let Some(parent) = path.parent() {
             fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
@@ -548,26 +960,20 @@ pub fn write_all(sizing: &Sizing, out: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(written)
 }
 
-/// One line a candidate, for the terminal.
-pub fn candidate_lines(sizing: &Sizing) -> Vec<String> {
+/// One line a chosen pair, for the terminal.
+pub fn pair_lines(sizing: &Sizing) -> Vec<String> {
     sizing
-        .considered
+        .pairs
         .iter()
-        .enumerate()
-        .map(|(index, entry)| {
-            let verdict = if index == sizing.chosen {
-                "chosen".to_string()
-            } else if entry.failures.is_empty() {
-                "meets every constraint, larger NF".to_string()
-            } else {
-                entry.failures.join("; ")
-            };
+        .map(|pair| {
+            let entry = pair.considered(sizing);
             format!(
-                "{:>4.0}/1 {:<8} overdrive {:.2} V  NF {:.3}  {verdict}",
-                entry.candidate.w_over_l(),
-                entry.candidate.way.name(),
-                entry.candidate.overdrive,
-                entry.nf()
+                "{}: {} for {}, NF {:.3}, meets {}",
+                pair.cell(sizing.request),
+                entry.candidate.label(),
+                setting_text(pair.choice.ohms),
+                entry.nf(pair.choice.setting),
+                constraints_met(&pair.choice)
             )
         })
         .collect()
