@@ -516,8 +516,11 @@ fn scratch(test: &str) -> PathBuf {
     folder
 }
 
+/// taftile size from the top of the repository, where it finds the replica
+/// study, writing into `folder`.
 fn size_command(folder: &Path) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_taftile"));
+    command.current_dir(concat!(env!("CARGO_MANIFEST_DIR"), "/../.."));
     command.arg("size").arg("--out").arg(folder).arg("--runs").arg(folder.join("runs"));
     command
 }
@@ -544,6 +547,114 @@ fn size_fails_without_pdk_root() {
     assert!(!output.status.success(), "taftile size passed without PDK_ROOT: {stderr}");
     assert!(stderr.contains("PDK_ROOT"), "{stderr}");
     let _ = std::fs::remove_dir_all(&folder);
+}
+
+#[test]
+fn size_fails_without_the_replica_study() {
+    let folder = scratch("size_no_study");
+
+    let output = size_command(&folder).current_dir(&folder).output().expect("taftile starts");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "taftile size passed without the study: {stderr}");
+    assert!(stderr.contains("replica_mismatch.toml") && stderr.contains("python3 sizing/replica_mismatch.py"), "{stderr}");
+    assert!(!folder.join("runs").exists(), "a run started without the study");
+    let _ = std::fs::remove_dir_all(&folder);
+}
+
+// ----------------------------------------------------------------------------
+// Replica study
+// ----------------------------------------------------------------------------
+
+fn study_fails(name: &str) -> String {
+    match sizing::study::parse(&read_case(name)) {
+        Ok(study) => panic!("{name} parsed as {study:?}, but it must fail"),
+        Err(error) => error,
+    }
+}
+
+#[test]
+fn study_of_two_pairs_parses() {
+    let study = sizing::study::parse(&read_case("study_good.toml")).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!((study.study.samples, study.study.seed, study.study.models.as_str()), (400, 1, "tt_mm"));
+    assert_eq!(study.pair.len(), 2);
+    assert_eq!(study.pair[1].cell, "mos_resistor_500");
+    assert_eq!(study.pair[0].separate_mv, [-0.013, 3.078]);
+}
+
+#[test]
+fn study_with_a_missing_sigma_fails() {
+    let error = study_fails("study_sigma_missing.toml");
+    assert!(error.contains("separate_mv"), "{error}");
+}
+
+#[test]
+fn study_with_a_garbled_count_fails() {
+    let error = study_fails("study_garbled.toml");
+    assert!(error.contains("samples"), "{error}");
+}
+
+#[test]
+fn study_with_nan_fails() {
+    let error = study_fails("study_nan.toml");
+    assert!(error.contains("mos_resistor_500: a figure is not finite"), "{error}");
+}
+
+#[test]
+fn study_with_a_zero_sigma_fails() {
+    let error = study_fails("study_zero_sigma.toml");
+    assert!(error.contains("mos_resistor: a figure is not finite or a sigma is not positive"), "{error}");
+}
+
+#[test]
+fn study_of_one_sample_fails() {
+    let error = study_fails("study_one_sample.toml");
+    assert!(error.contains("1 samples give no sigma"), "{error}");
+}
+
+#[test]
+fn study_with_an_unknown_key_fails() {
+    let error = study_fails("study_unknown_key.toml");
+    assert!(error.contains("threads"), "{error}");
+}
+
+#[test]
+fn study_matches_only_the_pair_that_it_ran() {
+    let study = sizing::study::parse(&read_case("study_good.toml")).unwrap_or_else(|error| panic!("{error}"));
+    let pair = &study.pair[0];
+    assert!(pair.matches(4, 3.75, 49.204));
+    assert!(pair.matches(4, 3.75, 49.2049));
+    assert!(!pair.matches(4, 3.75, 49.2055));
+    assert!(!pair.matches(4, 3.50, 49.204));
+    assert!(!pair.matches(8, 3.75, 49.204));
+}
+
+#[test]
+fn committed_study_ran_the_committed_pairs() {
+    let table = committed("sizing/mos_resistor.toml");
+    let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../../sizing/replica_mismatch.toml");
+    let study = sizing::study::read(Path::new(path)).unwrap_or_else(|error| panic!("{error}"));
+    for pair in tables(&table, "pair") {
+        let cell = pair["cell"].as_str().expect("a cell");
+        let ran = study.pair.iter().find(|ran| ran.cell == cell).unwrap_or_else(|| panic!("the study did not run {cell}"));
+        assert!(ran.matches(number(pair, "units") as usize, number(pair, "unit_w"), number(pair, "replica_ua")), "{cell}");
+    }
+}
+
+#[test]
+fn committed_study_sigma_against_the_kit_figure() {
+    // One 3.75/1 unit has 8.2/sqrt(3.75) = 4.23 mV of threshold sigma and
+    // MB's four units 2.12 mV, so a one-unit replica lies sqrt(4.23^2 +
+    // 2.12^2) = 4.73 mV from MB at one sigma and four separate units
+    // sqrt(2) x 2.12 = 3.00 mV. 400 samples give a sigma within about 4 %.
+    let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../../sizing/replica_mismatch.toml");
+    let study = sizing::study::read(Path::new(path)).unwrap_or_else(|error| panic!("{error}"));
+    let pair = study.pair.iter().find(|ran| ran.cell == "mos_resistor").expect("mos_resistor ran");
+    let unit = 8.2 / (pair.unit_w * sizing::LENGTH).sqrt();
+    let whole = unit / (pair.units as f64).sqrt();
+    let one = unit.hypot(whole);
+    let separate = whole * 2f64.sqrt();
+    assert!((pair.one_unit_mv[1] / one - 1.0).abs() < 0.10, "one unit {:.2} mV against {one:.2} mV", pair.one_unit_mv[1]);
+    assert!((pair.separate_mv[1] / separate - 1.0).abs() < 0.10, "separate {:.2} mV against {separate:.2} mV", pair.separate_mv[1]);
 }
 
 // ----------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 pub mod output;
 pub mod spice;
+pub mod study;
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -1096,6 +1097,8 @@ pub struct Sizing {
     /// The chosen pairs, the one of the binding setting first in a standard
     /// run.
     pub pairs: Vec<Pair>,
+    /// The replica mismatch study that a standard run's report quotes.
+    pub study: Option<study::Study>,
 }
 
 /// Run `job` on every corner, at most `jobs` at a time.
@@ -1148,6 +1151,10 @@ pub fn choices(considered: &[Considered], settings: &[f64], request: Request) ->
 
 pub fn run(runs: &Path, jobs: usize, request: Request) -> Result<Sizing, String> {
     let settings = plan(request)?;
+    let study = match request {
+        Request::Standard => Some(study::read(Path::new(study::STUDY_FILE))?),
+        Request::Setting(_) => None,
+    };
     let library = spice::model_library()?;
     let folder = |stage: &str, corner: &Corner| -> PathBuf { runs.join(stage).join(corner.name) };
 
@@ -1217,5 +1224,5 @@ pub fn run(runs: &Path, jobs: usize, request: Request) -> Result<Sizing, String>
             }
         })
         .collect();
-    Ok(Sizing { request, settings, considered, pairs })
+    Ok(Sizing { request, settings, considered, pairs, study })
 }
