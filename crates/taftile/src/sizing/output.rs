@@ -546,6 +546,16 @@ pub fn report(sizing: &Sizing) -> String {
                 }
             })
             .collect();
+        let margins: Vec<f64> =
+            CORNERS.iter().zip(&first.proofs).map(|(corner, proofs)| proofs[binding].va - corner.va_limit()).collect();
+        if let Some((index, margin)) = worst(&margins) {
+            let _ = writeln!(
+                text,
+                "At 1 kOhm VA comes closest to its limit at {}, {:.1} mV below it.\n",
+                CORNERS[index].name,
+                -margin * 1e3
+            );
+        }
         let _ = writeln!(
             text,
             "At the other settings MB's worst vds/vdsat at the 100 uA peak is {}.\n",
@@ -702,6 +712,19 @@ fn setting_pair(text: &mut String, sizing: &Sizing, pair: &Pair) {
         ],
         &rows,
     );
+    let margins: Vec<f64> = CORNERS.iter().zip(&pair.proofs).map(|(corner, proofs)| proofs[0].va - corner.va_limit()).collect();
+    let errors: Vec<f64> = pair.proofs.iter().map(|proofs| (proofs[0].ohms_equation / proofs[0].ohms_servo - 1.0) * 100.0).collect();
+    if let Some((index, margin)) = worst(&margins) {
+        let _ = writeln!(
+            text,
+            "VA comes closest to its limit at {}, {:.1} mV below it. R of equation (4) with the mean kn' of the two \
+             devices lies {:+.1} % to {:+.1} % from the simulated R.\n",
+            CORNERS[index].name,
+            -margin * 1e3,
+            errors.iter().copied().fold(f64::MAX, f64::min),
+            errors.iter().copied().fold(f64::MIN, f64::max),
+        );
+    }
 }
 
 fn candidate_table(text: &mut String, sizing: &Sizing, pair: &Pair) {
