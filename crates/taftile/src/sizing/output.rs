@@ -389,8 +389,9 @@ pub fn report(sizing: &Sizing) -> String {
     let _ = writeln!(
         text,
         "MA and MB of the rectifier are each {} units of {:.2}/{LENGTH:.0} um, W/L = {}/1, in the ABBA array of \
-         cells/mos_resistor.toml. VB is {}. Every setting that this pair cannot reach at every corner has a pair \
-         of its own, chosen by the same rule and proved by the same runs, for a user who re-tiles the resistor. \
+         cells/mos_resistor.toml. VB is {}. Every setting at which this pair would need VA above its limit at some \
+         corner has a pair of its own, chosen by the same rule and proved by the same runs, for a user who \
+         re-tiles the resistor. \
          The figures come from ``make sizing``, which runs ``taftile size`` on ngspice with the kit's models, and \
          equation (4) is that of \"Full-Phase Operation Transresistance-Mode Precision Full-Wave Rectifier Designs \
          Using Single Operational Transresistance Amplifier\", Section 2, R = 1/(kn' (W/L) (VA - VB)). The pairs \
@@ -601,7 +602,7 @@ pub fn report(sizing: &Sizing) -> String {
     let _ = writeln!(
         text,
         "Every candidate was evaluated from one grid run a corner, in which one unit of each width had its gate and \
-         drain swept with source and body at VREF, and a replica of one unit its gate. A candidate of N units scales \
+         drain swept with source and body at VREF, and a diode-connected unit its gate. A candidate of N units scales \
          these currents by N. The candidates are W/L from {}/1 to {}/1 in {} units of {:.2} to {:.2} um, overdrives \
          of MB from {:.3} to {:.3} V in steps of {:.0} mV, and VB fixed above the highest threshold or tracking it through a replica. NF \
          is the largest over the corners, and the peak ratio is MB's worst vds/vdsat at the 100 uA peak. The tables \
@@ -664,7 +665,7 @@ fn setting_pair(text: &mut String, sizing: &Sizing, pair: &Pair) {
     title(text, &format!("{cell}, {ohms}"), '~');
     let _ = writeln!(
         text,
-        "The pair of Section 1 cannot reach {ohms} at every corner. {cell} holds {} units of {:.2}/{LENGTH:.0} um \
+        "The pair of Section 1 would need VA above its limit for {ohms} at some corner. {cell} holds {} units of {:.2}/{LENGTH:.0} um \
          for each device, W/L = {}/1, in {} ABBA rows, and VB is {}. Only headroom and triode bind at this \
          setting. Its proof at every corner is listed below, with the supply and noise figures that would bind at \
          1 kOhm.\n",
