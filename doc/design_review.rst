@@ -53,8 +53,9 @@ reproduced by the test named in its row.
        corner (finding 16 replaces the 2 % bound between R at +/-100 mV
        and R at +/-10 mV), and tran100k and dcsweep run on the schematic
        at every corner. The sizing run (Section 2.5) gives a margin of
-       32 mV (ff_cold) to 120 mV (ss_hot) at +100 mV for the chosen 13/1
-       pair at 1 kOhm. The benches are not written yet.
+       48 mV (ff_cold) to 146 mV (ss_hot) at +100 mV for the chosen 15/1
+       pair at 1 kOhm, and finding 26 moves the bound to the 100 uA peak.
+       The benches are not written yet.
    * - 2
      - MA and MB both conduct from VO into the virtual grounds, so the
        buffer (in mode 2 the input cells' p devices) supplies iA + iB
@@ -69,8 +70,8 @@ reproduced by the test named in its row.
      - The sizing code prints the mean and peak of iA + iB for every
        corner and mode, and its cargo test checks the measurement against
        a linear pair whose sum is NF times the mean input. The sizing run
-       gives 132.3 uA mean and 218.2 uA peak in mode 2 at ff_cold for the
-       13/1 pair at 1 kOhm, and a supply of 391 uA with the other lines of
+       gives 152.3 uA mean and 251.3 uA peak in mode 2 at ff_cold for the
+       15/1 pair at 1 kOhm, and a supply of 417 uA with the other lines of
        the budget (Section 2.5). tran100k supply_ua is not written yet.
    * - 3
      - At ff -40 C an 80/1 pair needs only 61 mV of VA - VB. gA/G rises
@@ -81,9 +82,9 @@ reproduced by the test named in its row.
        stretch row whose unreachable corners are reported, and it is no
        reason to widen the pair.
      - The noise and zero benches at ff_cold on the schematic with the
-       chosen W/L. Not written yet. The sizing run gives gA/G = 1.357 and
-       an output offset gain of 1.40 at ff_cold for the 13/1 pair, and
-       7.0 nA of input node noise through its 1.40 mS (Section 2.5).
+       chosen W/L. Not written yet. The sizing run gives gA/G = 1.485 and
+       an output offset gain of 1.56 at ff_cold for the 15/1 pair, and
+       7.8 nA of input node noise through its 1.56 mS (Section 2.5).
    * - 4
      - At 10 uA the ideal peak is 10 mV, so a 1 mV systematic offset is
        already 10 %. A servo set at +50 mV left the pair at 948 Ohm at
@@ -261,10 +262,10 @@ and the sizing code is their first test.
        mos_resistor (isolated ring, body VREF) passes drc, lvs, pex and lef
        in CI, and the layout check proves its three rings closed. In
        Section 2.3 the LVS of its 16/1 drawing failed once the deep n-well
-       was removed, a run not repeated at 13/1. The
-       sizing run (Section 2.5) puts VA for 1 kOhm at or below 4.574 V at
-       every 5 V corner and at 4.169 V at the 4.5 V crossing, for the 13/1
-       pair with a tracking VB. The limited servo and the VA printout wait
+       was removed, a run not repeated at 13/1 or 15/1. The
+       sizing run (Section 2.5) puts VA for 1 kOhm at or below 4.449 V at
+       every 5 V corner and at or below 4.199 V at the two 4.5 V
+       crossings, for the 15/1 pair with a tracking VB. The limited servo and the VA printout wait
        for the rectifier benches.
    * - 14
      - The supply and noise budgets were written for a 20/1 pair with the
@@ -276,11 +277,12 @@ and the sizing code is their first test.
      - The pair is 13/1 to 16/1, chosen by the sizing code, with k = 0.3,
        a supply budget of 449 uA and an input node noise target of 5 uV rms.
        The noise budget is written at ff -40 C and at ss 125 C. The sizing
-       code chose 13/1 and regenerated the resistor array.
+       code chose 13/1, and 15/1 once its headroom corner was added
+       (finding 23), and regenerated the resistor array each time.
      - The sizing code's NF and iA + iB table, the supply bench in mode 2
        at ff_cold and the noise bench at both extreme corners. The sizing
-       run chose 13/1, below the 16/1 that was drawn, and gives NF 1.715
-       and a mean iA + iB of 132.3 uA in mode 2 at ff_cold (Section 2.5).
+       run chose 15/1 and gives NF 1.970 and a mean iA + iB of 152.3 uA in
+       mode 2 at ff_cold (Section 2.5).
        The benches are not written yet.
    * - 15
      - The kit's KLayout deck states hvdifftap.20 (0.43 um from
@@ -310,10 +312,10 @@ and the sizing code is their first test.
        which must be positive at +100 mV at every corner, and prints R at
        +/-100 and +/-250 mV against R at +/-10 mV as the nonlinearity of
        each mode.
-     - The sizing table at the five corners, with one point checked
-       against the device's operating-point vdsat in a cargo test. The
-       margin at +100 mV is positive at every corner and negative at
-       +250 mV at every corner (Section 2.5).
+     - The sizing table at the six corners, with one point checked
+       against the device's operating-point vdsat in a cargo test. For
+       the 15/1 pair the margin at +100 mV is positive at every corner and
+       negative at +250 mV at every corner (Section 2.5).
    * - 17
      - An absolute VB fails the fast, hot, low-supply crossing. At ff
        125 C and 4.5 V VREF is 2.25 V while VB stays at 3.59 V, so MB has
@@ -324,12 +326,12 @@ and the sizing code is their first test.
      - VB is set above VREF, never as an absolute voltage, and the VA
        limit is applied at the 4.5 V crossing too. A VB that tracks the
        threshold is evaluated beside the fixed offset.
-     - Fixed. The sizing code runs ff 125 C at 4.5 V with VREF at 2.25 V
-       and sets VB as an offset or from a replica. A fixed offset rules
-       out 13/1 and 14/1 at 0.15 V (R = 1156 and 1070 Ohm at the limit)
-       and passes 15/1 and 16/1. The tracking VB keeps 13/1, whose VA for
-       1 kOhm there is 4.169 V (Section 2.5). tran10u at that crossing
-       waits for the rectifier.
+     - Fixed. The sizing code runs ff and ss 125 C at 4.5 V with VREF at
+       2.25 V and sets VB as an offset or from a replica. With both 4.5 V
+       corners a fixed offset of 0.15 V leaves 13/1, 14/1 and 15/1 above
+       the limit at ss_hot_4v5 (R = 1206, 1115 and 1038 Ohm there). The
+       chosen 15/1 pair with a tracking VB needs 4.056 V at ff_hot_4v5
+       (Section 2.5). tran10u at that crossing waits for the rectifier.
    * - 18
      - R rises 4.5 to 5.6 % from 10 mV to 100 mV at ss -40 C with MB at
        0.157 V of overdrive (vdsat 149 mV). Raising the overdrive to
@@ -341,9 +343,10 @@ and the sizing code is their first test.
        for the Verilog-A model and the low-level budget.
      - Fixed. The sizing code applies the 0.8 bound to every candidate
        at every corner, with a cargo test just past it (0.801 refused,
-       0.799 accepted). For the 13/1 pair vds/vdsat is 0.740 at ss_cold
-       and 0.756 at ff_cold, and R rises 4.5 % (+100 mV) and 5.5 %
-       (-100 mV) at ss_cold (Section 2.5), as the case found.
+       0.799 accepted), at the point that finding 26 sets. For the 15/1
+       pair vds/vdsat there is 0.698 at ss_cold and 0.717 at ff_cold, and
+       R rises 4.1 % (+100 mV) and 5.6 % (-100 mV) at ss_cold
+       (Section 2.5), as the case found.
    * - 19
      - At the 20 uA a device that the supply budget allows, the white
        noise of a pfet sense device is about 3.3 uV over the band, 4.6 to
@@ -354,9 +357,9 @@ and the sizing code is their first test.
        at its budgeted current at ss_hot and ff_cold, before the core is
        drawn.
      - Open. The input cell is not drawn yet. The sizing run gives the
-       pair's side: sqrt(gA^2 + gB^2) is 1.40 mS at ff_cold and 1.27 mS at
-       ss_hot, so 5 uV gives 7.0 and 6.3 nA and 8 uV would give 11.2 and
-       10.1 nA (Section 2.5).
+       pair's side: sqrt(gA^2 + gB^2) is 1.56 mS at ff_cold and 1.37 mS at
+       ss_hot for the 15/1 pair, so 5 uV gives 7.8 and 6.8 nA and 8 uV
+       would give 12.5 and 10.9 nA (Section 2.5).
    * - 20
      - Rx gives gA Rx and gB Rx of gain error on the two half-waves. A
        route between the measured VO and the pair's common drain adds
@@ -368,8 +371,8 @@ and the sizing code is their first test.
        own, and the budget carries gA Rx and the routes with their
        multipliers.
      - Open. The floorplan of otra_rect is not drawn yet. The sizing run
-       gives the multipliers of the 13/1 pair: gA Rx is 0.75 to 0.81 % at
-       6 Ohm and NF at 1 kOhm is 1.485 to 1.715 (Section 2.5).
+       gives the multipliers of the 15/1 pair: gA Rx is 0.80 to 0.89 % at
+       6 Ohm and NF at 1 kOhm is 1.651 to 1.970 (Section 2.5).
 
 
 2.1  Tuning headroom run
@@ -539,7 +542,8 @@ The second ran the kit's two KLayout decks on every cell with their
 front-end rules switched on: sky130A_mr.drc with ``-rd feol=true -rd
 beol=true -rd offgrid=true``, and a copy of the older sky130A.lydrc, which
 holds hvdifftap.17 to hvdifftap.25, with FEOL set to true. Both reported no
-item on any of the twelve cells, and none on the 13/1 mos_resistor. An earlier amp_input_pair with 10 um
+item on any of the twelve cells, and none on the 13/1 mos_resistor
+(Section 3.1 gives the rerun on the 15/1 array). An earlier amp_input_pair with 10 um
 fingers showed twelve licon.12 items in the older deck, which codes that
 rule as a width test ("max. sd width without licon : 5.7um") on any
 diffusion under a gate. Its unit was redrawn as four 5 um fingers of the
@@ -555,7 +559,7 @@ diffusion nets, reached through the cell's own wiring to the met2 labels.
 It then proves the gate centroids of each array (row by row for abba and
 interdigitated, over the whole array otherwise, limit 5 nm), the dummies at
 both ends of every row, and the guard rings. ``make check-layout`` passes
-all twelve cells built from this commit.
+every cell and test array built from this commit, seventeen in all.
 
 The tests of findings 6 and 7 are cases of tests/cases/layout/cases.toml,
 made from the built cells by checks/tests/make_layout_cases.py and run by
@@ -581,31 +585,38 @@ The 3740 nm is two unit pitches, 2 x (1.57 + 0.30) um, as the test of the
 centroid figure computes from the unit's drawn dimensions.
 
 Both planted faults ran under ``signoff run signoff/taftile.toml``, which
-passed its faults check with them. abba_to_aabb failed comp_input_pair,
-mos_resistor, nmirror_abba and pmirror_abba saying centroid, and
-guard_ring_cut failed every cell saying ring, because the cut side belongs
-to the ring generator that all of them share.
+passed its faults check with them. In a copy with the patch applied and
+the cells rebuilt, abba_to_aabb failed comp_input_pair, mos_resistor,
+mos_resistor_500, nmirror_abba, pmirror_abba and the test array lu_columns
+saying centroid (6 of 17). guard_ring_cut failed every cell saying ring,
+because the cut side belongs to the ring generator that all of them share,
+tap strips included.
 
 
 2.5  Sizing runs
 ----------------
 
 ``make sizing`` runs ``taftile size``, which simulates one nfet_g5v0d10v5 of
-each candidate width at the five corners with its source and body at VREF,
-chooses the pair and then simulates the chosen pair alone with ideal virtual
-grounds at every corner and setting. doc/sizing.rst holds its full tables,
-and the figures below are from the run that wrote the committed files.
+each candidate width at six corners with its source and body at VREF,
+chooses the pair and then simulates each chosen pair alone with ideal
+virtual grounds at every corner and setting. The corners are tt, ss 125 C
+and ff -40 C at 5 V, the ss -40 C crossing, and ff and ss 125 C at 4.5 V
+with VREF at 2.25 V. doc/sizing.rst holds the full tables, and the figures
+below are from the run that wrote the committed files.
 
-The chosen pair is 13/1 (four units of 3.25/1 um), with VB taken from a
-diode-connected replica of MB at 33.6 uA so that MB keeps at least 0.15 V of
-overdrive at every corner. Its largest NF over the corners is 1.715, at
-ff_cold. The plan's 16/1 pair with VB fixed 0.15 V above the highest
-threshold also meets every binding constraint, with an NF of 2.315, and the
-code prefers the smaller NF. The resistor array was regenerated at 13/1 and
-signs off. The replica's current is not counted in the supply lines,
-because the VB source lies outside the block.
+The first sizing ran five corners and chose 13/1 (four units of 3.25/1 um)
+with VB from a replica at 33.6 uA. Adding ss 125 C at 4.5 V (finding 23)
+and taking MB's triode test at the 100 uA peak with VB 10 mV low
+(finding 26) moved the choice to 15/1, four units of 3.75/1 um, with VB
+from a diode-connected replica of MB at 49.2 uA, which gives MB at least
+0.175 V of overdrive at every corner. 13/1 gives 1063 Ohm at the limit at
+ss 125 C and 4.5 V, as finding 23 found, and every four-unit tracking
+candidate at 0.15 V of overdrive reads 0.815 to 0.816 at ff -40 C on the
+new triode test. The resistor array was regenerated at 15/1 (378.09 um2)
+and signs off.
 
-VA for 1 kOhm is listed below for the chosen pair.
+VA for 1 kOhm is listed below for the chosen pair, with the triode ratio
+at the 100 uA peak.
 
 .. list-table::
    :header-rows: 1
@@ -615,37 +626,268 @@ VA for 1 kOhm is listed below for the chosen pair.
      - Limit (V)
      - VB (V)
      - NF
+     - vds/vdsat of MB
    * - tt, 27 C
-     - 4.141
+     - 4.080
      - 4.75
-     - 3.504
-     - 1.598
+     - 3.531
+     - 1.808
+     - 0.554
    * - ss, 125 C
-     - 4.574
+     - 4.449
      - 4.75
-     - 3.473
-     - 1.485
+     - 3.508
+     - 1.651
+     - 0.417
    * - ff, -40 C
-     - 3.921
+     - 3.888
      - 4.75
-     - 3.513
-     - 1.715
+     - 3.536
+     - 1.970
+     - 0.717
    * - ss, -40 C
-     - 4.021
+     - 3.984
      - 4.75
-     - 3.589
-     - 1.700
+     - 3.612
+     - 1.952
+     - 0.698
    * - ff, 125 C, 4.5 V
-     - 4.169
+     - 4.056
      - 4.25
-     - 3.143
-     - 1.498
+     - 3.177
+     - 1.669
+     - 0.430
+   * - ss, 125 C, 4.5 V
+     - 4.199
+     - 4.25
+     - 3.258
+     - 1.651
+     - 0.417
 
-The 0.5 kOhm setting is out of reach at tt, ss 125 C and the 4.5 V
-crossing, where VA at the limit gives 553.8, 880.2 and 935.7 Ohm. Scaled by
-equation (4), a re-tiled pair would need W/L = 24.3 to reach it at every
-corner. The 2 kOhm setting is reached everywhere. R from equation (4) with
-the operating-point kn' of the two devices lies 6.0 % below (ss 125 C) to
-1.4 % above (ff -40 C) the simulated R at 1 kOhm. At +250 mV MB leaves
-triode at every corner, and R at +250 mV is up to 24 % above R at +10 mV
-(ff -40 C), which bears on the 250 uA linearity stretch row.
+The 15/1 pair cannot reach 0.5 kOhm at ss 125 C and at both 4.5 V corners,
+where VA at the limit gives 784.7, 838.7 and 953.9 Ohm, so the sizing
+chose a pair of its own for that setting (finding 27): 24/1, eight units of
+3.00/1 um in four ABBA rows, with VB from an eight-unit replica at
+14.7 uA (50 mV of overdrive). It gives 500.0 to 500.1 Ohm at all six
+corners, with VA at most 4.2494 V against 4.25 V at ss 125 C and 4.5 V and
+vds/vdsat at most 0.754 (ff -40 C). The 2 kOhm setting is reached with VA
+within its limit at every corner, but MB leaves triode at the 100 uA peak
+there (finding 28). R from equation (4) with the operating-point kn' of the
+two devices lies 5.7 % below (ss 125 C) to 1.1 % above (ff -40 C) the
+simulated R at 1 kOhm. At +250 mV MB leaves triode at every corner, and R at
++250 mV is up to 23 % above R at +10 mV (ff -40 C), which bears on the
+250 uA linearity stretch row.
+
+The VB source is set out in doc/sizing.rst, Section 6. In the nominal models
+a one-unit replica at a quarter of the current, four separate units and the
+replica that sets VB give the same VB within 1 uV at every corner, so the
+nominal run cannot tell them apart. The mismatch study
+``python3 sizing/replica_mismatch.py`` (tt_mm models, seed 1, 400 samples a
+pair, run outside CI) gives the replica less MB's own gate-source voltage
+as 3.08 mV sigma for four separate units (9.2 mV at mean plus three sigma)
+and 4.53 mV for one unit (13.7 mV), against the 10 mV that the triode test
+allows. The VB source must therefore be MB's units drawn as separate
+devices in an isolated p-well with body and source on VREF, and its
+49.2 uA returns into VREF. A replica drawn as one instance with m set to
+the units carries the mismatch of one unit in the kit's models.
+
+
+3  Review of the rectifier plan and repairs
+===========================================
+
+The plan's rectifier sections were read again before the schematic work,
+with probes of the sense pair, the latch-up rules and the generated
+resistor cell on the kit's combined models. Findings 21 to 26 came from
+that reading. Findings 27 and 28 came from the sizing runs that repaired
+findings 23 and 26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 21
+     - The input cell's sense pair drawn like amp_input_pair (16 units of
+       5/4 a device, 320 um2, L = 4) at 20 uA a device gives 14.1 uV rms
+       from 1 kHz to 1 MHz at ss 125 C, more than 90 % of it white.
+       Through the pair's 1.27 mS that is 17.8 nA from one node.
+     - Major
+     - Wide, short sense devices near weak inversion, with the load and
+       mirror noise taken from .noise of the chosen cells at ss_hot and
+       ff_cold before the core is drawn.
+     - Open. The input cell is not drawn yet.
+   * - 22
+     - A four-row common_centroid nfet array (3 fingers of 7/2 a unit,
+       4 + 4 + 12 units, substrate ring 0.29 um) built and passed the
+       layout check, but Magic's full deck gave 28 LU.2 items. The p array
+       and the isolated array of the same size gave 28 LU.3 and 28 LU.2.1
+       items. The middle rows lay 19.805 um from the nearest tap contact.
+     - Major
+     - taftile build measures the latch-up figure (the least square grow
+       of the tap contact cuts, kept to the wells as Magic's deck keeps it,
+       that covers every diffusion, limit 14.915 um) and draws the fewest
+       tap strips that hold it, symmetric about the centre of the array.
+       It refuses a cell past the limit, an n array without a ring and a
+       unit that no strip can reach.
+     - Fixed. Limit cases at 14.915 um (pass) and 14.920 um (fail) in x,
+       in y and on the diagonal, run through Magic and through the cargo
+       tests. The three arrays, each with one row strip (9.26 um), and
+       lu_columns with one column strip pass signoff drc, lvs, pex and lef
+       and the layout check in CI. Layout cases cut a strip from its ring
+       in each ring type, and guard_ring_cut still fails every cell
+       (Section 3.1).
+   * - 23
+     - At ss 125 C with VDD = 4.5 V and VREF = 2.25 V the 13/1 tracking
+       pair's VB from the four-unit replica at 33.6 uA is 3.223 V. With VA
+       limited to 4.25 V the pair gives 1063 Ohm, 6.3 % of the 10 %
+       low-level row on gain alone, and 1000 Ohm needs VA = 4.324 V. With
+       VB tracking VREF this corner leaves least room for VA, and the
+       sizing did not run it.
+     - Major
+     - The sizing runs ss 125 C at 4.5 V (VA limit 4.25 V) as its sixth
+       corner, in the grid, the constraints and the proof. The choice moved
+       to 15/1 with a 49.2 uA replica.
+     - Fixed. The sizing table reproduces the case (13/1 gives 1063 Ohm
+       at the limit there), and the proof gives 999.9 Ohm for the 15/1
+       pair with VA at 4.1986 V, 51 mV below the limit (Section 2.5).
+       Cargo tests hold the limit at both 4.5 V corners (4.251 V refused,
+       4.249 V accepted) and name the worst headroom corner in either
+       order. tran10u at that corner waits for the rectifier.
+   * - 24
+     - The kit gives pfet_g5v0d10v5 about 5.4 mV of threshold sigma for
+       one 5/1 unit. A 64 x 5/1 sense device (320 um2) then has 0.96 mV of
+       pair sigma, and through the pair's offset gain the sense pairs
+       alone give 4.0 mV at three sigma against the 5 mV row.
+     - Major
+     - The sense devices are sized from mismatch and noise together, and
+       the offset budget gets lines for the load, Ios R and the systematic
+       part.
+     - Open. The input cell is not drawn yet. The 15/1 pair raises the
+       offset gain to 1.56 at ff_cold (1.40 for 13/1), so 0.4 mV a cell
+       gives 1.87 mV at three sigma (doc/sizing.rst, Section 7).
+   * - 25
+     - At +50 uA the pair turns gate noise into input current through
+       about 115 uS from VA and 116 uS from VB at ff -40 C. A plain
+       limited servo passes the noise of its replicas into VA about five
+       times over, which adds 14 to 18 nA, and the VB replica adds 2 to
+       4 nA.
+     - Major
+     - VA and VB are inputs whose noise belongs to their source. The
+       noise bench holds them at their settled values with noiseless
+       sources and prints what a stated source noise adds.
+     - Open. The noise bench is not written yet.
+   * - 26
+     - At ff -40 C MB had 0.150 V of overdrive and vds/vdsat = 0.757 at
+       VREF + 100 mV, but the 100 uA peak sits at VREF + 104.9 mV, which
+       gives 0.793, and a VB 4 mV low gives 0.809. Replica-to-MB mismatch
+       is about 3.3 mV sigma.
+     - Minor
+     - The sizing takes MB's vds/vdsat at the mode 1 peak of a 100 uA
+       input with MB's gate 10 mV below VB and MA at its VA, and holds it
+       at or below 0.8 at every corner. That rules out 0.15 V of overdrive
+       (0.815 at ff_cold), and the pair moved to 0.175 V (0.717).
+       doc/sizing.rst, Section 6.2, states what the VB source must provide.
+     - Fixed. Cargo tests cover the new point: 0.799 accepted and 0.801
+       refused on a synthetic pair, a peak beyond the sweep refused, the
+       worst corner named in either order, and a hand check at ff_cold
+       (peak at 101.6 mV against 101.7 mV simulated, vdsat 0.1396 V
+       against 0.1419 V). The mismatch study gives 9.2 mV at mean plus
+       three sigma for a replica of four separate units (Section 2.5).
+   * - 27
+     - The sizing set no pair for 0.5 kOhm. The 13/1 pair reached it at
+       two corners only, and the report gave an equation (4) estimate
+       (W/L 24.3) of a kind already wrong for 12/1.
+     - Major
+     - taftile size chooses, by the same rule and proof, a pair for every
+       setting at which the 1 kOhm pair would need VA above its limit,
+       with headroom and triode binding, because the supply and noise rows
+       of the specification are written at 1 kOhm. The candidates reach
+       40/1. mos_resistor_500 is 24/1 with VB from an eight-unit replica
+       at 14.7 uA, and ``--setting OHMS`` sizes any other setting or
+       refuses it.
+     - Fixed. The proof gives 500.0 to 500.1 Ohm at all six corners
+       (Section 2.5). mos_resistor_500 passes drc, lvs, pex and lef, the
+       layout check and the rebuilt check in CI. Cargo tests check it by
+       hand at tt (491.2 Ohm from MA's kn'), accept 750 Ohm (18/1), refuse
+       100 Ohm naming 40/1 at 285.7 Ohm, and refuse garbled settings. The
+       rule picks the smallest NF, which leaves VA 0.6 mV below its limit
+       at ss 125 C and 4.5 V, so the pair has no headroom for a servo
+       offset there. The tune bench of tuning_500_ohm is not written yet.
+   * - 28
+     - At 2 kOhm the 100 uA peak sits up to VREF + 289 mV, and MB leaves
+       the 0.8 bound there at every corner (vds/vdsat 0.863 at ss 125 C to
+       2.040 at ff -40 C for the 15/1 pair). No candidate up to 40/1 at 0.30 V of
+       overdrive stays below 0.8 (0.884 at best).
+     - Minor
+     - None in the pair. The 2 kOhm setting is a stretch row, and VA
+       reaches it at every corner. The figure is printed in the sizing
+       table and in the pending reason of tuning_2k_ohm.
+     - The sizing table (doc/sizing.rst, Section 3). The tune bench is
+       not written yet.
+
+
+3.1  Latch-up runs
+------------------
+
+The latch-up rules LU.2 (n diffusion to p tap), LU.2.1 (n diffusion in deep
+n-well to p tap in it) and LU.3 (p diffusion to n tap) are run only by
+Magic's full deck. It grows the licon cuts on tap in squares by 14.915 um,
+in steps of 0.84 um for p taps and 1.27 um for n taps, and keeps each step
+to the wells. The runs of Magic's full deck on small drawn layouts and on
+the test arrays are listed below beside the figure of ``taftile build``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Magic (full)
+     - taftile figure
+   * - diffusion edge 14.915 um right of a cut
+     - clean
+     - 14915 nm, pass
+   * - diffusion edge 14.920 um right of a cut
+     - LU.2
+     - 14920 nm, fail
+   * - corner 14.915 um right of and above a cut
+     - clean
+     - 14915 nm, pass
+   * - the same, 14.920 um above
+     - LU.2
+     - 14920 nm, fail
+   * - diffusion inside a 0.84 um n-well ring
+     - LU.2
+     - not reached, refused
+   * - the same ring 0.835 um wide
+     - clean
+     - reached
+   * - lu_nfet_substrate without strips
+     - 28 LU.2
+     - 19805 nm
+   * - the same with one row strip
+     - clean
+     - 9260 nm
+   * - lu_columns without strips
+     - 16 LU.2
+     - 17503 nm
+   * - the same with one column strip
+     - clean
+     - 14855 nm
+
+The figure counts gate area as diffusion, which Magic leaves out, so it is
+never below Magic's. The layout check proves each ring closed with its
+strips joined to it, but it does not know how many strips a cell needs, so
+a strip that is not drawn at all is caught by ``taftile build`` and
+signoff's DRC, not by the layout check.
+
+The kit's two KLayout decks were rerun, as in Section 2.3, on
+mos_resistor (15/1), mos_resistor_500 and the four test arrays. The present
+deck (sky130A_mr.drc with feol, beol and offgrid on) reports no item on any
+of them. The older sky130A.lydrc with FEOL on reports licon.12 on every
+unit wider than 5.7 um, 28 items on each of the three 7 um arrays and 6 on
+lu_columns (32 um fingers), the width test of Section 2.3. These arrays are
+test cases with the widths of the failing description, and the sign-off
+DRC passes them. No other item was reported.

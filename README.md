@@ -17,7 +17,7 @@ The main job and the tests each have one command.
 
 | Command     | What it does                                                                   |
 |-------------|--------------------------------------------------------------------------------|
-| `make`      | builds the compiler, writes every cell to `build/cells/NAME.{spice,gds,lef}` and reruns the sizing into `build/sizing` |
+| `make`      | builds the compiler, writes every cell to `build/cells/NAME.{spice,gds,lef}` and the latch-up cases to `build/cases`, and reruns the sizing into `build/sizing` |
 | `make test` | runs the compiler's tests (`cargo test`) and the tests of the layout check     |
 
 `.ci/run` installs what it needs, runs both and `make check-layout`, then signs the cells off and prints `signoff/pending`. It prints the wall time of each phase and of each signoff check.
@@ -50,6 +50,8 @@ In `abba` every row reads A B B A, repeated for more units, so both centroids me
 
 An isolated array sits in its own p-well. From the inside out it has a p+ tap ring on the bulk net inside deep n-well, an n-well ring with n+ tap that reaches 1.03 um inside the deep n-well edge (nwell.6) and 0.4 um outside it (nwell.5), and an outer p+ substrate ring. Each p+ ring keeps 0.43 um from the n-well (hvdifftap.20), the n+ tap keeps 0.76 um from each p+ tap, and HVI covers every diffusion and tap by at least 0.18 um (hvdifftap.22). The outer ring is needed, because without it LVS cannot tell the isolated well from the substrate. Neither sign-off deck runs hvdifftap.20 or hvdifftap.22, so `taftile build` measures the five distances on every drawn cell and refuses one that breaks them. Deep n-well must keep 6.3 um from other deep n-well and 4.5 um from unrelated n-well, which whoever places the cells must hold.
 
+Every diffusion must lie within 14.915 um of a tap contact of its own well. Magic's latch-up rules (LU.2, LU.2.1 in deep n-well, LU.3 for p diffusion) grow the contact cuts on tap in squares by that distance, in steps that never cross an n-well edge, and `taftile build` measures the same figure on every drawn cell and refuses one past it. Where the guard ring alone is too far, the tiler draws tap strips on the bulk net between rows or between columns, joined to the ring at both ends, symmetric about the centre of the array and no more than the rule needs. Every row keeps its pattern, so the centroids do not move. A row strip carries tap, local interconnect and metal 1 like the ring. A column strip carries tap, contacts and local interconnect only, because the tracks cross it. The device implant and HVNTM are drawn per block of units between strips. The build prints the strips of each cell. An n array without a guard ring is refused with the key `guard_ring`, and a unit too large for any strip to reach with the key `w`.
+
 A standalone ring is described by the keys below. It draws a closed tap ring around an empty opening, for enclosing placed cells, with one pin on met2 at the top edge and HVI over the whole cell.
 
 | Key       | Meaning                                                                        |
@@ -70,7 +72,8 @@ The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of 
 | `nmirror_abba`    | n mirror 1:1, 2 + 2 units of 5/2                                    | abba                      | substrate |     167.17 |
 | `pmirror_abba`    | p mirror 1:1, 2 + 2 units of 2 x 2.5/2                              | abba                      | n-well    |     219.77 |
 | `nmirror_1to2`    | n mirror 1:2, 2 + 4 units of 5/2                                    | interdigitated            | substrate |     218.46 |
-| `mos_resistor`    | MA and MB, 4 + 4 units of 3.25/1 (13/1 each), body VREF             | abba, 2 rows              | isolated  |     360.12 |
+| `mos_resistor`    | MA and MB, 4 + 4 units of 3.75/1 (15/1 each), body VREF             | abba, 2 rows              | isolated  |     378.09 |
+| `mos_resistor_500`| MA and MB for 0.5 kOhm, 8 + 8 units of 3.00/1 (24/1 each), body VREF | abba, 4 rows             | isolated  |     586.36 |
 | `amp_input_pair`  | input amplifier p pair, 4 + 4 units of 4 x 5/4 (320 um2 of gate each) | common_centroid, 2 rows | n-well    |    2006.30 |
 | `comp_input_pair` | comparator p pair, 2 + 2 units of 2 x 5/1                           | abba                      | n-well    |     207.32 |
 | `diode_quad`      | M1 to M4, 2 units of 5/1 each                                        | common_centroid, 2 rows   | substrate |     262.84 |
@@ -79,6 +82,15 @@ The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of 
 | `mos_cap`         | gain node capacitor, 8 units of 5/4, gate on TOP                    | rows AAAA, AAAA           | substrate |     463.11 |
 | `ring_substrate`  | standalone ring on VSS around a 20 x 10 opening                     |                           | substrate |     240.69 |
 | `ring_nwell`      | standalone ring on VDD around a 20 x 10 opening                     |                           | n-well    |     264.00 |
+
+Four large arrays from `tests/cases/descriptions/lu_*.toml` are built into `build/cases` and signed off with the cells, to hold the tap strips to the kit's DRC and LVS. They are listed below.
+
+| Cell                | Devices                                                           | Ring      | Strips                 | Area (um2) |
+|---------------------|-------------------------------------------------------------------|-----------|------------------------|-----------:|
+| `lu_nfet_substrate` | nfet, 4 + 4 + 12 units of 3 x 7/2, common_centroid, 4 rows        | substrate | one row strip          |    2333.60 |
+| `lu_pfet_nwell`     | the same array in pfet                                            | n-well    | one row strip          |    2361.80 |
+| `lu_nfet_isolated`  | the same nfet array in an isolated p-well                         | isolated  | one row strip          |    2861.20 |
+| `lu_columns`        | nfet mirror, 2 + 2 units of 4 x 32/2, abba, one row              | substrate | one column strip       |    2165.20 |
 
 In `diode_quad` devices A to D are M1 to M4 (M1 drain and gate C, source IN; M2 drain and gate IP, source C; M3 drain and gate B, source IP; M4 drain and gate IN, source B). In the mode switch, A passes IIN to B while MODE is high, B passes IIN to C while MODE is low, and C belongs to the MODE inverter, whose output MODEB joins the two arrays.
 
@@ -104,23 +116,28 @@ The standalone rings hold no device, and signoff's LVS refuses a schematic witho
 | `devices`  | every device has the gates that its units and fingers give                                  |
 | `centroid` | the area-weighted gate centroids of all devices lie within 5 nm of each other, in each row for `abba` and `interdigitated`, over the whole array otherwise |
 | `dummy`    | every row begins and ends in a gate whose terminals are all on the bulk net                 |
-| `ring`     | each tap ring is one polygon with one hole around every diffusion, three nested rings for an isolated array with the deep n-well over the inner one |
+| `ring`     | each tap ring is one polygon with a rectangular outline whose rectangular holes hold every diffusion, one hole between each pair of tap strips, and three nested rings for an isolated array with the deep n-well over the inner one |
 
 Each report goes to `build/layout_check/CELL.txt`, and the target prints only the lines of a failing cell. A missing or unreadable GDS or description, a cell whose name differs from its description and a missing KLayout module stop the check with exit status 2, and the target fails. The planted faults `abba_to_aabb` and `guard_ring_cut` of the signoff configuration must make the target fail saying centroid and ring. The check's own cases are in `tests/cases/layout/cases.toml`, and `make test` builds their layouts from the built cells with `checks/tests/make_layout_cases.py`.
 
 ## 6. Sizing of the MOS resistor
 
-`make sizing` runs `taftile size`, which sizes the MA/MB pair from ngspice runs of the kit's nfet_g5v0d10v5 at five corners: tt at 27 C, ss at 125 C, ff at -40 C, and the crossings ss at -40 C and ff at 125 C with VDD at 4.5 V. It first sweeps the gate and drain of one device of each candidate width with source and body at VREF, and from that grid it finds, for every candidate, the VA that gives 0.5, 1 and 2 kOhm by the servo's definition (drains at VREF +-10 mV), the NF, the mean and peak of iA + iB over a 100 uA sine in both modes, vds/vdsat of MB at +100 mV and the pair's noise. The candidates are W/L from 12/1 to 20/1 in units of L = 1 um, an overdrive of MB from 0.10 V to 0.30 V, and VB either fixed above the highest threshold or following a diode-connected replica of MB at a fixed current. The candidate with the smallest NF that meets every binding constraint is chosen, and a second run simulates that pair alone at every corner and setting. Each ngspice run has its own folder under `build/sizing/runs` and one thread.
+`make sizing` runs `taftile size`, which sizes the MA/MB pair from ngspice runs of the kit's nfet_g5v0d10v5 at six corners: tt at 27 C, ss at 125 C, ff at -40 C, and the crossings ss at -40 C, and ff and ss at 125 C with VDD at 4.5 V. It sweeps the gate and drain of one unit of each candidate width with source and body at VREF. From that grid it finds, for every candidate and for 0.5, 1 and 2 kOhm, the VA that gives the setting by the servo's definition (drains at VREF +-10 mV), the NF, the mean and peak of iA + iB over a 100 uA sine in both modes, the pair's noise, and vds/vdsat of MB at the mode 1 peak of a 100 uA input with MB's gate 10 mV below VB. The candidates are 4, 6 or 8 units of 3.0 to 5.0 um at L = 1 um (12/1 to 40/1), an overdrive of MB from 25 mV to 0.30 V in 25 mV steps, and VB either fixed above the highest threshold or following a diode-connected replica of MB at a fixed current.
+
+At 1 kOhm the candidate with the smallest NF is chosen among those that keep VA at or below VDD - 0.25 V and vds/vdsat at or below 0.8 at every corner, and meet the pair's supply and noise shares at ff_cold and ss_hot. Every setting at which that pair would need VA above its limit gets a pair of its own, chosen by the same rule with only headroom and triode binding, because the specification's supply and noise rows are written at 1 kOhm. A second run simulates every chosen pair alone at every corner. Each ngspice run has its own folder under `build/sizing/runs` and one thread.
 
 The generated files are listed below. Each says that it is generated, and `make` writes the same files under `build/sizing`, where signoff's rebuilt check compares them with the committed ones.
 
 | File                           | Contents                                                           |
 |--------------------------------|--------------------------------------------------------------------|
-| `sizing/mos_resistor.toml`     | W/L, the VB rule, and VB, VA and the pair's figures at every corner and setting |
-| `benches/include/sizing.spice` | the same as `.param` lines for the benches                          |
-| `cells/mos_resistor.toml`      | the MA/MB array description that the tiler builds                   |
-| `doc/sizing.rst`               | the report, with every candidate and the budget lines that depend on the pair |
+| `sizing/mos_resistor.toml`     | W/L, the VB rule, and VB, VA and the figures of each chosen pair at every corner and setting |
+| `benches/include/sizing.spice` | the same as `.param` lines, `mr_` and `vb_` for the 1 kOhm pair and `mr500_`, `vb500_` and `va500_` for the 0.5 kOhm pair |
+| `cells/mos_resistor.toml`      | the MA/MB array of the rectifier                                   |
+| `cells/mos_resistor_500.toml`  | the MA/MB array for 0.5 kOhm                                       |
+| `doc/sizing.rst`               | the report, with every candidate, the VB source and the budget lines that depend on the pair |
 
-The chosen pair is 13/1 with VB from a replica of MB at 33.6 uA, so whatever drives VB must follow MB's threshold in the same way. The sizing fails, and writes nothing, when ngspice, the kit or a result cannot be read.
+The rectifier's pair is 15/1 (4 units of 3.75/1 um) with VB from a replica of MB at 49.2 uA. The 0.5 kOhm pair is 24/1 (8 units of 3.00/1 um) with VB from a replica at 14.7 uA. Whatever drives VB must be a replica of MB's units drawn as separate devices in an isolated p-well, with body and source on VREF and its current returning into VREF. A one-unit replica at a quarter of the current gives the same nominal VB, but its mismatch breaks the 10 mV that the sizing allows. That mismatch study (`python3 sizing/replica_mismatch.py`, run outside CI) writes `sizing/replica_mismatch.toml`, which the report quotes, and the sizing fails without it.
+
+`taftile size --out DIR --setting OHMS` sizes another setting, in whole Ohm, by the same rule and writes `DIR/cells/mos_resistor_OHMS.toml` and `DIR/sizing/mos_resistor_OHMS.toml`, or exits non-zero naming the nearest candidate and how far it falls short. The sizing fails, and writes nothing, when ngspice, the kit, the study or a result cannot be read.
 
 The design review of the plan is kept in `doc/design_review.rst`.
