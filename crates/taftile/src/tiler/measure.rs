@@ -118,13 +118,31 @@ pub fn check_latch_up(figures: &LatchUpFigures) -> Vec<Violation> {
 // Measurement
 // ----------------------------------------------------------------------------
 
+/// The front-end layers that both measurements read, each shape with area.
+struct FrontEnd {
+    dnwell: Vec<Rect>,
+    nwell: Vec<Rect>,
+    diff: Vec<Rect>,
+    tap: Vec<Rect>,
+    nsdm: Vec<Rect>,
+    psdm: Vec<Rect>,
+}
+
+impl FrontEnd {
+    fn read(drawing: &Drawing) -> Result<FrontEnd, String> {
+        Ok(FrontEnd {
+            dnwell: shapes(drawing, DNWELL, "DNWELL")?,
+            nwell: shapes(drawing, NWELL, "NWELL")?,
+            diff: shapes(drawing, DIFF, "DIFF")?,
+            tap: shapes(drawing, TAP, "TAP")?,
+            nsdm: shapes(drawing, NSDM, "NSDM")?,
+            psdm: shapes(drawing, PSDM, "PSDM")?,
+        })
+    }
+}
+
 pub fn measure(drawing: &Drawing) -> Result<WellFigures, String> {
-    let dnwell = shapes(drawing, DNWELL, "DNWELL")?;
-    let nwell = shapes(drawing, NWELL, "NWELL")?;
-    let diff = shapes(drawing, DIFF, "DIFF")?;
-    let tap = shapes(drawing, TAP, "TAP")?;
-    let nsdm = shapes(drawing, NSDM, "NSDM")?;
-    let psdm = shapes(drawing, PSDM, "PSDM")?;
+    let FrontEnd { dnwell, nwell, diff, tap, nsdm, psdm } = FrontEnd::read(drawing)?;
     let hvi = shapes(drawing, HVI, "HVI")?;
     if diff.is_empty() && tap.is_empty() {
         return Err("drawing holds no diffusion or tap".to_string());
@@ -188,12 +206,7 @@ fn by_implant(rects: &[Rect], name: &str, nsdm: &[Rect], psdm: &[Rect]) -> Resul
 /// n-well and n-tap contacts inside it. A diffusion that no contact reaches
 /// at all is an error, never a pass.
 pub fn latch_up(drawing: &Drawing) -> Result<LatchUpFigures, String> {
-    let dnwell = shapes(drawing, DNWELL, "DNWELL")?;
-    let nwell = shapes(drawing, NWELL, "NWELL")?;
-    let diff = shapes(drawing, DIFF, "DIFF")?;
-    let tap = shapes(drawing, TAP, "TAP")?;
-    let nsdm = shapes(drawing, NSDM, "NSDM")?;
-    let psdm = shapes(drawing, PSDM, "PSDM")?;
+    let FrontEnd { dnwell, nwell, diff, tap, nsdm, psdm } = FrontEnd::read(drawing)?;
     let licon = shapes(drawing, LICON, "LICON")?;
     let li = shapes(drawing, LI, "LI")?;
     let (ndiff, pdiff) = by_implant(&diff, "DIFF", &nsdm, &psdm)?;
