@@ -18,7 +18,7 @@ fn load(name: &str) -> CellDescription {
 
 fn draw(description: &CellDescription) -> Cell {
     match description {
-        CellDescription::Array(array) => layout::draw(array),
+        CellDescription::Array(array) => layout::draw(array).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message)),
         CellDescription::Ring(ring) => layout::draw_ring_cell(ring),
     }
 }

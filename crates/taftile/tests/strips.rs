@@ -12,6 +12,11 @@ use taftile::tiler::measure::{self, LatchUpFigures};
 use taftile::tiler::rules::{self, Layer};
 use taftile::tiler::strips::{centroid_spread, plan, symmetric};
 
+/// The cell with its planned strips; a refused description fails the test.
+fn drawn(description: &Description) -> Cell {
+    layout::draw(description).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message))
+}
+
 const REACH: i64 = rules::LATCHUP_REACH;
 
 fn case(name: &str) -> PathBuf {
@@ -60,7 +65,7 @@ fn cells_need_no_strip() {
             continue;
         };
         assert_eq!(plan(&array), Ok(Strips::default()), "{}", path.display());
-        let drawn = layout::draw(&array);
+        let drawn = drawn(&array);
         let plain = layout::draw_with(&array, &Strips::default());
         assert_eq!(drawn.drawing.shapes, plain.drawing.shapes, "{}", path.display());
     }
@@ -79,7 +84,7 @@ fn issue_array_takes_one_row_strip() {
     assert_eq!(plain.ndiff_to_ptap, Some(19805));
 
     assert_eq!(plan(&array), Ok(strips(&[2], &[])));
-    let cell = layout::draw(&array);
+    let cell = drawn(&array);
     let found = figures(&cell);
     assert_eq!((found.ndiff_to_dnwell_ptap, found.pdiff_to_ntap), (None, None));
     assert!(found.ndiff_to_ptap.is_some_and(|figure| figure <= REACH), "{found:?}");
@@ -95,7 +100,7 @@ fn pfet_and_isolated_arrays_take_one_row_strip() {
         assert_eq!(plain.iter().map(|violation| violation.rule).collect::<Vec<_>>(), [rule], "{name}");
 
         assert_eq!(plan(&array), Ok(strips(&[2], &[])), "{name}");
-        let cell = layout::draw(&array);
+        let cell = drawn(&array);
         assert!(measure::check_latch_up(&figures(&cell)).is_empty(), "{name}");
         assert!(centroid_spread(&array, &cell) < 1e-6, "{name}");
         let description = taftile::tiler::cell::CellDescription::Array(array);
@@ -107,7 +112,7 @@ fn pfet_and_isolated_arrays_take_one_row_strip() {
 fn tall_row_takes_a_column_strip() {
     let array = load("lu_columns.toml");
     assert_eq!(plan(&array), Ok(strips(&[], &[3])));
-    let cell = layout::draw(&array);
+    let cell = drawn(&array);
     assert!(measure::check_latch_up(&figures(&cell)).is_empty());
     assert!(centroid_spread(&array, &cell) < 1e-6);
 }
@@ -128,7 +133,7 @@ fn strips_keep_the_centroids_together() {
     assert!((centroid_spread(&array, &pair) - 390.0).abs() < 1e-6, "{}", centroid_spread(&array, &pair));
 
     assert_eq!(plan(&array), Ok(strips(&[], &[2, 4, 7, 9])));
-    assert!(centroid_spread(&array, &layout::draw(&array)) < 1e-6);
+    assert!(centroid_spread(&array, &drawn(&array)) < 1e-6);
 }
 
 /// An AABB row is unmatched with or without strips, so it takes its strips
@@ -204,7 +209,7 @@ fn least_space(rects: &[Rect]) -> i64 {
 #[test]
 fn strip_contacts_and_implants_keep_their_spacings() {
     for name in ["lu_nfet_substrate.toml", "lu_pfet_nwell.toml", "lu_nfet_isolated.toml", "lu_columns.toml"] {
-        let cell = layout::draw(&load(name));
+        let cell = drawn(&load(name));
         assert!(least_space(&on(&cell, rules::LICON)) >= rules::LICON_SPACE, "{name}: licon");
         assert!(least_space(&on(&cell, rules::MCON)) >= rules::MCON_SPACE, "{name}: mcon");
         let hvntm = on(&cell, rules::HVNTM);
@@ -227,7 +232,7 @@ fn strip_contacts_and_implants_keep_their_spacings() {
     // A ring of the least width needs the strip moved out to 0.39 um
     let array = load("lu_columns.toml");
     assert_eq!(array.guard_ring.as_ref().map(|ring| ring.width), Some(290));
-    let cell = layout::draw(&array);
+    let cell = drawn(&array);
     let hvntm = on(&cell, rules::HVNTM);
     assert_eq!(hvntm.len(), 2);
     assert_eq!(gap(&hvntm[0], &hvntm[1]), rules::HVNTM_SPACE);
@@ -240,7 +245,7 @@ fn strip_contacts_and_implants_keep_their_spacings() {
 /// local interconnect but the ring's and the strips'.
 #[test]
 fn column_strip_crosses_only_its_own_net() {
-    let cell = layout::draw(&load("lu_columns.toml"));
+    let cell = drawn(&load("lu_columns.toml"));
     let taps = on(&cell, rules::TAP);
     let strip = *taps.iter().max_by_key(|rect| rect.height() - rect.width()).expect("taps");
     assert!(strip.height() > strip.width());

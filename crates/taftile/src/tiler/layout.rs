@@ -207,11 +207,11 @@ pub fn column_strip_space(kind: DeviceKind, width: i64) -> i64 {
     }
 }
 
-/// The array with the tap strips that the latch-up rules need, or with
-/// none when the description cannot be held (`taftile build` refuses it).
-pub fn draw(description: &Description) -> Cell {
-    let strips = crate::tiler::strips::plan(description).unwrap_or_default();
-    draw_with(description, &strips)
+/// The array with the tap strips that the latch-up rules need, or the
+/// reason why no set of strips can hold it.
+pub fn draw(description: &Description) -> Result<Cell, crate::tiler::strips::StripError> {
+    let strips = crate::tiler::strips::plan(description)?;
+    Ok(draw_with(description, &strips))
 }
 
 /// The array with the given tap strips. Strips need a guard ring and are

@@ -18,7 +18,6 @@ use std::path::{Path, PathBuf};
 
 use cell::{CellDescription, RingKind};
 
-
 /// Refuse a drawn cell that breaks a well or tap rule which the sign-off
 /// decks do not run, or a latch-up rule. An isolated array must yield every
 /// well figure.
