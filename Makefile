@@ -73,6 +73,7 @@ check-layout:
 test: cells cases
 	$(CARGO) test --locked
 	$(PYTHON) checks/tests/test_layout_check.py
+	python3 benches/tests/test_measure.py
 
 signoff: cells
 	signoff run signoff/taftile.toml
