@@ -12,6 +12,10 @@
 * and leaves the window limits measure_t0 and measure_t1 (vectors, s) in
 * the current plot. A fault prints a line starting with "measure error:"
 * and ends ngspice with exit code 1, before any figure is printed.
+*
+* The scripts source each other by name, so the bench must set sourcepath
+* to this folder. Each one starts with *ng_script, because source would
+* otherwise load the file as a circuit in place of the bench's own.
 
 .control
 
