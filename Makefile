@@ -8,13 +8,16 @@ BUILD   := build/cells
 CASEOUT := build/cases
 REPORTS := build/layout_check
 TAFTILE := target/release/taftile
+XSCHEM  ?= xschem
+NETLIST := build/xschem
 CELLS   := $(wildcard cells/*.toml)
 CASES   := $(wildcard tests/cases/descriptions/lu_*.toml)
+TOPS    :=
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
-.PHONY: all cells cases sizing sizing-check check-layout test signoff clean
+.PHONY: all cells cases sizing sizing-check symbols check-symbols netlists check-layout test signoff clean
 
-all: cells cases sizing-check
+all: cells cases sizing-check netlists
 
 # ----------------------------------------------------------------------------
 # Compiler and cells
@@ -45,6 +48,41 @@ sizing-check: $(TAFTILE)
 	$(TAFTILE) size --out build/sizing
 
 # ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+
+# TOPS names the top schematics xschem/NAME.sch, each netlisted with the
+# subcircuits below it into build/xschem/NAME.spice. The cells' symbols carry
+# no body, which signoff takes from build/cells.
+symbols:
+	$(PYTHON) xschem/make_symbols.py
+
+check-symbols:
+	$(PYTHON) xschem/make_symbols.py --check
+
+netlists: $(TOPS:%=$(NETLIST)/%.spice)
+
+# xschem crashes without HOME and quits silently when HOME does not exist,
+# so it runs with its own. It reports errors and open nets only in its log
+# and still writes the netlist, so both are searched and a failing netlist
+# is removed.
+$(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch xschem/*.sym xschem/symbols/*.sym)
+	@mkdir -p $(NETLIST)/home
+	@rm -f $@
+	@HOME=$(abspath $(NETLIST)/home) $(XSCHEM) --netlist --spice --no_x --quit \
+	  --rcfile xschem/xschemrc --netlist_path $(NETLIST) --netlist_filename $*.spice \
+	  --log $(NETLIST)/$*.log $< < /dev/null > $(NETLIST)/$*.out 2>&1; \
+	status=$$?; \
+	problems=$$(grep -h -E '^(Error|Warning)|not found|unable to' $(NETLIST)/$*.log; \
+	            grep -h -E 'IS MISSING|__UNCONNECTED_PIN__' $@ 2>/dev/null); \
+	if [ $$status -ne 0 ] || [ ! -s $@ ] || [ -n "$$problems" ]; then \
+	  cat $(NETLIST)/$*.out; echo "$$problems"; \
+	  echo "xschem: $< fails (exit $$status), log in $(NETLIST)/$*.log"; \
+	  rm -f $@; exit 1; \
+	fi; \
+	echo "xschem: $@"
+
+# ----------------------------------------------------------------------------
 # Layout check
 # ----------------------------------------------------------------------------
 
@@ -72,6 +110,7 @@ check-layout:
 # The layout check's tests plant their faults in copies of the built cells.
 test: cells cases
 	$(CARGO) test --locked
+	$(PYTHON) xschem/make_symbols.py --check
 	$(PYTHON) checks/tests/test_layout_check.py
 
 signoff: cells
