@@ -51,7 +51,7 @@ def spread(count):
 
 
 def place(ports):
-    """Return {port: (side, x, y)} with x, y at the pin's end."""
+    """Return each port's side and pin end, and the body's half width and height."""
     top = [port for port in ports if port in TOP_PORTS]
     bottom = [port for port in ports if port in BOTTOM_PORTS]
     signals = [port for port in ports if port not in TOP_PORTS | BOTTOM_PORTS]
