@@ -12,7 +12,7 @@ XSCHEM  ?= xschem
 NETLIST := build/xschem
 CELLS   := $(wildcard cells/*.toml)
 CASES   := $(wildcard tests/cases/descriptions/lu_*.toml)
-TOPS    :=
+TOPS    := otra_rect
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
 .PHONY: all cells cases sizing sizing-check symbols check-symbols netlists check-layout test signoff clean
