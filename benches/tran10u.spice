@@ -1,0 +1,34 @@
+Rectifier peak error at 10 uA and 100 kHz
+* ============================================================================
+* tran10u.spice : low-level peak error at 10 uA and 100 kHz
+* ============================================================================
+
+.param vdd=5.0
+.param input_peak=10u input_frequency=100k
+
+.include include/sizing.spice
+.include include/rectifier_bench.spice
+
+xdut  vdd_dut  0  iin  vo  vref  va  vb  mode  ibias  otra_rect
+
+.control
+set num_threads=1
+setcs sourcepath = ( $ROOT/benches/measure )
+set measure_start = 10u
+set measure_period = 10u
+set measure_ideal = 10m
+
+foreach mode 1 2
+  if $mode = 2
+    alter vmode dc=0
+  end
+  tran 40n 20u 0 40n
+
+  let vout = v(vo) - v(vref)
+  set measure_mode = $mode
+  source peak_error.ctl
+  source $ROOT/benches/include/bench_readout.ctl
+end
+.endc
+
+.end
