@@ -1,7 +1,7 @@
 * ============================================================================
 * rectifier_bench.spice : supplies, input, load and tuning of otra_rect
 * ============================================================================
-* Needs sizing.spice, and input_peak and input_frequency from the deck.
+* Included after sizing.spice. The deck sets input_peak and input_frequency.
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -77,11 +77,11 @@ xservo_b_low4   drain_low   vb  source_b_low   vref  sky130_fd_pr__nfet_g5v0d10v
 vsense_a_low    source_a_low   vref  0
 vsense_b_low    source_b_low   vref  0
 
-* The amplifier starts from the sizing table's VA, picked by temperature
-* and supply because the deck is not told the corner's name: above 100 C
-* ss_hot (ss_hot_4v5 below 4.75 V), below 0 C ff_cold, else tt. The
-* operating point solves the loop from there, since the replicas never see
-* the DUT.
+* The amplifier is centred on the sizing table's VA for 1 kOhm. The deck is
+* not told the corner's name, so the entry is chosen by temperature and
+* supply: ss_hot above 100 C (ss_hot_4v5 below 4.75 V), ff_cold below 0 C
+* and tt otherwise. The operating point solves the loop from there, because
+* the replicas never see the DUT.
 bservo  servo_out  0  v = max(0, min(va_limit,
 +   (temper > 100 ? (vdd < 4.75 ? va_1k_ss_hot_4v5 : va_1k_ss_hot) : (temper < 0 ? va_1k_ff_cold : va_1k_tt))
 +   - servo_gain*(((i(vsense_a_high) - i(vsense_b_high)) - (i(vsense_a_low) - i(vsense_b_low)))/2 - servo_step/servo_ohms)))
