@@ -15,7 +15,12 @@ meas tran vb_applied avg v(vb) from=$&measure_t0 to=$&measure_t1
 let readout_servo = -1e6*i(vdrain_high)
 let readout_replica = 1e6*i(vreplica)
 let readout_clamp = 1e6*(abs(i(vclamp_high)) + abs(i(vclamp_low)))
+
+* IIN sits at a diode node, not at VREF, so the 1 GOhm shunt takes a little
+* of the input. One volt across it is 1 nA.
+let readout_shunt = abs(v(iin) - v(vref))
 meas tran servo_ua avg readout_servo from=$&measure_t0 to=$&measure_t1
 meas tran replica_ua avg readout_replica from=$&measure_t0 to=$&measure_t1
 meas tran clamp_ua max readout_clamp from=$&measure_t0 to=$&measure_t1
+meas tran shunt_na max readout_shunt from=$&measure_t0 to=$&measure_t1
 .endc
