@@ -719,7 +719,9 @@ findings 23 and 26.
      - Wide, short sense devices near weak inversion, with the load and
        mirror noise taken from .noise of the chosen cells at ss_hot and
        ff_cold before the core is drawn.
-     - Open. The input cell is not drawn yet.
+     - Fixed by 640/1 um sense devices at 30 uA (findings 24 and 32).
+       The noise table of Section 4.1 gives 9.2 nA from the sense pairs
+       and 18.8 nA in all at ss_hot. The noise bench is not written yet.
    * - 22
      - A four-row common_centroid nfet array (3 fingers of 7/2 a unit,
        4 + 4 + 12 units, substrate ring 0.29 um) built and passed the
@@ -766,9 +768,10 @@ findings 23 and 26.
      - The sense devices are sized from mismatch and noise together, and
        the offset budget gets lines for the load, Ios R and the systematic
        part.
-     - Open. The input cell is not drawn yet. The 15/1 pair raises the
-       offset gain to 1.56 at ff_cold (1.40 for 13/1), so 0.4 mV a cell
-       gives 1.87 mV at three sigma (doc/sizing.rst, Section 7).
+     - Open. The sense devices are 640 um2 (0.75 mV of pair sigma at
+       ff_cold), and the offset table of Section 4.1 holds the 5 mV row at
+       ss_hot by only 0.14 mV over 40 samples, because the core's offset
+       current dominates there. The offset bench is not written yet.
    * - 25
      - At +50 uA the pair turns gate noise into input current through
        about 115 uS from VA and 116 uS from VB at ff -40 C. A plain
@@ -891,3 +894,472 @@ unit wider than 5.7 um, 28 items on each of the three 7 um arrays and 6 on
 lu_columns (32 um fingers), the width test of Section 2.3. These arrays are
 test cases with the widths of the failing description, and the sign-off
 DRC passes them. No other item was reported.
+
+
+4  Rectifier schematic
+======================
+
+The OTRA of otra_rect is drawn in xschem/otra.sch from fourteen generated
+cells, and otra_rect in xschem/otra_rect.sch adds mos_resistor, diode_quad
+and the two mode switch arrays. Each input cell holds its node at VREF with
+a pfet sense pair of 640/1 um a device at 30 uA a device, near weak
+inversion. Its drains are cascoded by pfets whose gate bias hangs from the
+tail (otra_vcs), and it is loaded by a cascoded n mirror. The amplifier
+output G carries two mos_cap cells and drives a class-AB diamond. The
+diamond's n and p followers meet at the input node, and their drain
+currents are sensed by diode-connected mirrors in the core. The core copies
+the IN cell's follower currents into Z with gain k = 1/2 through
+wide-swing cascoded mirrors, and the IP cell's through a second 1:1 mirror
+that inverts them. Nine mos_cap cells (4.2 pF) load Z, and a second diamond
+buffers Z onto VO. Everything is biased from IBIAS (10 uA) through
+otra_nbias and otra_pbias.
+
+The new cells are listed below. Each passes signoff drc, lvs, pex and lef
+and make check-layout. Areas are the CELL.area_um2 figures of signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 12
+
+   * - Cell
+     - Devices
+     - Area (um2)
+   * - otra_sense_pair
+     - pfet, 16 + 16 units of 8 x 5/1, common centroid
+     - 3653.1
+   * - otra_sense_cascode
+     - pfet, 4 + 4 units of 2 x 5/1, abba
+     - 384.0
+   * - otra_amp_load
+     - nfet, 2 + 2 mirror and 4 + 4 cascode units of 10/8
+     - 2106.8
+   * - otra_vcs
+     - pfet, the two sense cascode gate diodes, 5/4
+     - 323.2
+   * - otra_diamond_n, otra_diamond_p
+     - n and p inputs of the three diamonds, 0.9/2 and 1.8/4
+     - 185.0, 359.8
+   * - otra_follow_n, otra_follow_p
+     - followers of both input cells and of the buffer, 5/1
+     - 273.0, 445.9
+   * - otra_core_n
+     - nfet, 4 x 5/4 units, both cells' sensors, copies and cascodes
+     - 9422.9
+   * - otra_core_p
+     - pfet, 2 x 5/1 units, the same for the p side
+     - 3244.6
+   * - otra_nbias, otra_pbias
+     - bias mirrors from IBIAS, 2.5 uA a unit
+     - 1391.9, 3611.7
+   * - otra_ndiode, otra_pdiodes
+     - VCN and VCP diodes of the core cascodes
+     - 95.1, 111.9
+
+4.1  Budgets
+------------
+
+The three tables below were recomputed on this schematic, not on the
+plan's 16/1 pair. The supply table splits the operating point at IIN = 0
+(an op of build/xschem/otra_rect.spice with VA and VB from
+benches/include/sizing.spice) by branch, and adds the mean with signal
+from tran100k in mode 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Part, quiescent (uA)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - IBIAS, the p reference and the VCN and VCP diodes
+     - 40.0
+     - 40.0
+     - 40.0
+   * - Two sense amplifier tails, 65 uA each with the cascode bias
+     - 132.0
+     - 132.5
+     - 131.9
+   * - Three diamonds, 5 uA in each input device
+     - 30.0
+     - 30.0
+     - 30.0
+   * - Input cell followers and their sensors
+     - 21.2
+     - 40.2
+     - 8.4
+   * - Core copies of the quiescent, k = 1/2
+     - 21.2
+     - 40.2
+     - 8.4
+   * - Buffer output
+     - 22.0
+     - 41.5
+     - 8.9
+   * - Total at the operating point
+     - 267.8
+     - 325.7
+     - 229.2
+
+The class-AB quiescent follows the diamonds' translinear loop, whose n and
+p devices see a different body bias from the followers, so it spreads by
+4.8 between ff_cold and ss_hot. With a 100 uA sine the pair adds its mean
+iA + iB (152.4 uA at ff_cold and 115.8 uA at ss_hot in mode 2, from the
+sizing table) and the core adds k times the signal currents. The mean with
+signal is given with the bench results in Section 4.3.
+
+The noise table integrates every device's contribution in ngspice's noise2
+plot from 1 kHz to 1 MHz at +50 uA DC and refers it to the input by the
+transresistance at that point (python3 benches/study/otra_noise.py CORNER
+MODE on the schematic netlist). The MODE inverter (devices C of the mode
+switch arrays) is excluded by name, and no signal-path device gave a
+negative or nan line. VA and VB are held by noiseless sources here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Block (nA rms)
+     - ss_hot, mode 1
+     - ss_hot, mode 2
+     - ff_cold, mode 1
+     - ff_cold, mode 2
+   * - Sense pairs
+     - 9.24
+     - 9.09
+     - 6.45
+     - 6.42
+   * - Amplifier loads
+     - 7.69
+     - 7.56
+     - 6.00
+     - 5.99
+   * - Core, n mirrors
+     - 9.88
+     - 8.11
+     - 9.33
+     - 6.19
+   * - Core, p mirrors
+     - 7.54
+     - 6.74
+     - 7.67
+     - 6.11
+   * - MA and MB
+     - 5.78
+     - 5.93
+     - 6.02
+     - 6.44
+   * - Bias
+     - 4.30
+     - 2.35
+     - 2.58
+     - 1.25
+   * - Diamonds, followers and sense cascodes
+     - 1.62
+     - 1.62
+     - 1.06
+     - 1.54
+   * - Total (inoise_total)
+     - 18.81
+     - 17.16
+     - 16.36
+     - 14.09
+
+The table closes under the 20 nA row by 1.2 nA at ss_hot in mode 1, which
+is little. The core lines are the channel noise of the sensors, which
+carry the whole signal current and are referred to the input through
+1 + 1/k, and the load lines are half flicker. The MA/MB line agrees with
+the sizing table's channel share (5.6 nA budget, 5.8 to 6.4 nA here,
+flicker included). The 1 GOhm bench shunt adds 4 pA. The noise bench of
+the specification (the full band in both modes, with the VA and VB source
+lines of finding 25) is not written yet.
+
+The offset table takes the input cell's lines from a mismatch run of the
+sense pair and the load alone (python3 benches/study/otra_offset.py pairs
+CORNER 100: 100 samples, each device as its cell's units, diode-connected
+at 30 uA) and the total from 40 mismatch samples of the whole schematic at
+IIN = 0 (otra_offset.py circuit CORNER 40, seeds 1 to 40, one ngspice start
+a sample, VA and VB fixed from the sizing table). The load's gate-source
+sigma is referred to the input by gm of the load over gm of the sense
+device (0.18 at both corners, from the operating point), and the cell's
+sigma reaches VO through the pair's offset gain sqrt((gA/G)^2 + (gB/G)^2).
+The core line is what the total leaves after the cell lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 16
+
+   * - Line (mV)
+     - ss_hot
+     - ff_cold
+   * - Sense pair sigma, one cell
+     - 0.662
+     - 0.746
+   * - Load sigma, referred to the input
+     - 0.18
+     - 0.18
+   * - Cell sigma
+     - 0.686
+     - 0.767
+   * - Offset gain
+     - 1.365
+     - 1.562
+   * - Both cells at VO, sigma
+     - 0.94
+     - 1.20
+   * - Core and the rest, sigma (residual)
+     - 1.24
+     - 0.34
+   * - Whole schematic, sigma (40 samples)
+     - 1.552
+     - 1.246
+   * - Systematic part (mean of 40 samples)
+     - 0.199
+     - 0.025
+   * - Mean plus three sigma, against 5 mV
+     - 4.86
+     - 3.76
+
+The sense pair sigma agrees with the kit's 12 mV um over the square root of
+the gate area (0.67 mV for 640 um2). The offset holds the 5 mV row at
+ss_hot by 0.14 mV over 40 samples, whose sigma scatters by about 11 %, so
+it is not closed with margin. The largest line is the core's offset
+current times R: the sensors run near weak inversion at the class-AB
+quiescent and their copies carry k times it, so their mismatch reaches Z
+as a current. The levers are a lower quiescent at ss_hot (Section 4.2,
+finding 34) and longer core devices, and the offset bench of the
+specification is not written yet.
+
+4.2  Findings of the schematic work
+-----------------------------------
+
+The schematic work found the cases below. Each was run on the kit's
+combined models with signoff's ngspice settings (ngbehavior=hsa).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 29
+     - pfet_g5v0d10v5 at L = 2 um gives a substrate current of 15 to 20 %
+       of the drain current at 4 V and ss 125 C (W = 5: 1.88 uA of
+       12.4 uA) and none at ff -40 C, while L = 1 and L = 4 give under
+       0.1 %. Under signoff's ngbehavior=hsa a 2.5 um finger at L = 2
+       (nf = 2, W = 5) gives 1.26 uA at 1 uA. An IP-path copy at L = 2
+       moved VO by 1.7 mV at ss_hot in a first draft, and pmirror_abba
+       (2 x 2.5/2) gives 20 uA for 10 uA in at OUT = 2.5 V.
+     - Major
+     - No pfet of the OTRA has L = 2. The core's p units are 10/1, the
+       diamonds' 1.8/4 and the bias diodes 3/4 and 5/4. pmirror_abba is
+       not used in otra_rect. It stays in the library as signed off, and
+       its ratio under signoff's settings is not repaired.
+     - Operating points of single devices at the three corners, kept
+       outside the project. The benches of Section 4.3 on the schematic.
+   * - 30
+     - nfet_g5v0d10v5 gives 1 to 3 % substrate current at 4 V. The IP
+       path's n copy feeds the inverting p diode near VDD, so it sat at
+       3.5 V and added its substrate current to Z.
+     - Minor
+     - A second cascode (device M of otra_core_n and otra_core_p, gate on
+       the other side's cascode bias) halves the drain voltage of that
+       copy on both sides.
+     - tran100k asymmetry and the zero-input offset of the whole
+       schematic (Section 4.1).
+   * - 31
+     - A sense pair at L = 1 with an uncascoded load sees the drain
+       voltages of the load's diode side and of G, which differ by more
+       than 1 V, and gave -4.3 mV of systematic input offset at tt in a
+       first draft, against 0.2 mV for the whole rectifier.
+     - Major
+     - The load is a cascoded mirror and the sense drains are cascoded by
+       pfets whose gate bias hangs from the tail (otra_vcs), so the sense
+       devices see equal drain voltages.
+     - Mean of the 40-sample offset runs: 0.20 mV at ss_hot. Operating
+       points at the three corners give 0.12 to 0.21 mV.
+   * - 32
+     - With the plan's k = 0.3 (drawn as 1/3) and 20 uA a sense device the
+       schematic gave 24.0 nA of input noise at ss_hot in mode 1. The core
+       sensors carry the whole signal current, so their channel noise is
+       referred to the input through 1 + 1/k.
+     - Major
+     - k is 1/2, the sense devices run at 30 uA and the load units are
+       10/8 um (same W/L, a quarter of the flicker). This changes the
+       plan's Section 1.3 and the supply budget of Section 1.5. The
+       noise is 18.8 nA, and the supply rises (Section 4.3).
+     - The noise table of Section 4.1. The noise bench is not written
+       yet.
+   * - 33
+     - With 30 uA a sense device and one mos_cap (0.47 pF) on G, the
+       input cells' local loops oscillated in mode 2 (IP and IN swung by
+       80 mV at tt and VO read -128 mV for 100 uA).
+     - Major
+     - Two mos_cap cells on each G, and nine on Z for k = 1/2.
+     - tran100k and tran1m in both modes at the three corners
+       (Section 4.3). The step bench is not written yet.
+   * - 34
+     - The class-AB quiescent of the followers spreads by 4.8 over the
+       corners (4.2 uA at ff_cold, 20.1 uA at ss_hot a cell), because the
+       diamond inputs and the followers sit at different body bias. It
+       sets the ss_hot supply and the core's offset current.
+     - Minor
+     - Not fixed. The diamonds were weakened once (0.7/2 and 1.4/4 to
+       0.9/2 and 1.8/4), which halved the ss_hot quiescent. Followers and
+       diamond inputs in wells of their own would make the loop exact.
+     - The supply table of Section 4.1 and supply_current in tran100k.
+   * - 35
+     - The wide-swing cascodes must hold the sensors from near zero to
+       the 250 uA peak of iA + iB. With the p sensors at W/L = 40 the
+       mode 2 asymmetry at DC was 1.2 % at tt and 1.8 % at ff_cold,
+       because the sensors left saturation at the peak.
+     - Major
+     - The p sensors are W/L = 80 (8 units of 10/1), and the n sensors
+       W/L = 20 at L = 4.
+     - tran100k asymmetry_m2_pct at the three corners (Section 4.3).
+
+The plan's Section 1.3 named k = 0.3 and left the core's mirrors to the
+design. k is 1/2 (finding 32), and the Z capacitor is 4.2 pF.
+
+4.3  Transient results on the schematic
+---------------------------------------
+
+The rectifier benches tran100k, tran10u and tran1m run otra_rect with the
+bench circuit of benches/include/rectifier_bench.spice: an ideal sine
+current with 1 GOhm to VREF and clamps 0.5 V beyond each rail, 2 pF in
+parallel with 100 kOhm to VREF, VB from four diode-connected 3.75/1 um
+units at 49.2 uA, and VA from a limited servo that holds a replica of MA
+and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV. The figures below
+come from signoff run signoff/taftile.toml --only spec on the schematic
+(spec/values.csv of that run). Largest values are
+given where a row prints several.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 10
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - asymmetry_m1_pct
+     - 0.086
+     - 0.077
+     - 0.133
+     - 2
+   * - asymmetry_m2_pct
+     - 0.158
+     - 0.036
+     - 0.279
+     - 2
+   * - supply_ua, mode 1 and mode 2
+     - 372.9, 411.5
+     - 394.1, 412.7
+     - 371.0, 433.0
+     - 500
+   * - tran10u peak_error_pct, largest
+     - 1.41
+     - 2.09
+     - 1.36
+     - 10
+   * - tran1m peak_change_pct, largest
+     - 4.21
+     - 3.75
+     - 4.37
+     - 10
+   * - va_applied (V), sizing table's VA
+     - 4.0805, 4.0804
+     - 4.4485, 4.4486
+     - 3.8885, 3.8884
+     -
+
+The servo's VA agrees with the sizing table within 0.003 % at all three
+corners. The clamps carry 6 pA and the shunt at most 1.9 nA. The 100 uA
+peaks lie 1 to 6 % above 100 mV because the pair's resistance at 100 mV
+exceeds its value at 10 mV, where the servo sets it (finding 18), so the
+stretch row temperature_drift (1 MHz peak against 100 mV) misses with
+2.54 % at tt and 25 C. Each kind of figure was computed a second time from
+the samples of one tt run written with wrdata, in Python: the asymmetry,
+the supply mean and the peak errors agreed to five digits and the peak
+changes to 0.0004 %, the rounding of the stored reference peaks.
+
+4.4  Crossings
+--------------
+
+tran100k was run once on the schematic at the two crossings with signoff
+sim signoff/taftile.toml tran100k --schematic, at ss_hot with temp = -40
+and at ff_cold with temp = 125 and vdd = 4.5. tran10u was run at ss_hot with
+vdd = 4.5, the headroom corner of finding 23. All held, as listed below.
+The passive corners do not act on the schematic, whose only capacitors
+are MOS devices, so that crossing waits for the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Crossing
+     - Asymmetry m1, m2 (%)
+     - supply_ua m1, m2
+     - VA applied (V)
+   * - ss, -40 C, 5.0 V
+     - 0.119, 0.354
+     - 368.8, 427.6
+     - 3.9844
+   * - ff, 125 C, 4.5 V
+     - 0.023, 0.047
+     - 394.4, 414.2
+     - 4.0560
+   * - ss, 125 C, 4.5 V (tran10u)
+     - peak error 3.68 % largest
+     -
+     - 4.1985
+
+4.5  Coverage of earlier findings
+---------------------------------
+
+The runs and tests that now cover the findings named for the schematic
+work are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62
+
+   * - No.
+     - Run or test
+   * - 1
+     - tran100k on the schematic at the three corners and both crossings:
+       the half-wave peaks differ by at most 0.35 % (Sections 4.3 and 4.4).
+       dcsweep is not written yet.
+   * - 2
+     - tran100k supply_ua in both modes: 433.0 uA at ff_cold in mode 2 and
+       at most 433.0 uA at the CI corners (Section 4.3), and the supply
+       table of Section 4.1.
+   * - 4
+     - tran10u in both modes at the three corners, largest error 2.09 %
+       (ss_hot), with the shunt current printed (shunt_na). The zero bench
+       is not written yet, and the systematic offset comes from the
+       40-sample runs of Section 4.1 (0.20 mV at ss_hot).
+   * - 13
+     - The limited servo and va_applied in every bench. VA agrees with the
+       sizing table at the CI corners and both crossings.
+   * - 14
+     - The supply and noise tables of Section 4.1 and supply_ua in mode 2
+       at ff_cold.
+   * - 19
+     - The noise table of Section 4.1, from .noise of the schematic at
+       ss_hot and ff_cold in both modes. The noise bench is not written
+       yet.
+   * - 21
+     - The same table. The sense pairs give 9.2 nA at ss_hot with 640/1 um
+       devices at 30 uA (finding 32 for the current).
+   * - 24
+     - The offset table of Section 4.1: 0.66 to 0.75 mV of sense pair
+       sigma from 100 samples, and 4.86 mV for the whole schematic at
+       ss_hot over 40 samples. The offset bench is not written yet.
+
+Findings 5 and 20 wait for the layout and its extraction. Findings 3, 10,
+11 and 25 wait for the offset and noise benches.

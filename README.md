@@ -17,14 +17,14 @@ The main job and the tests each have one command.
 
 | Command     | What it does                                                                   |
 |-------------|--------------------------------------------------------------------------------|
-| `make`      | builds the compiler, writes every cell to `build/cells/NAME.{spice,gds,lef}` and the latch-up cases to `build/cases`, and reruns the sizing into `build/sizing` |
-| `make test` | runs the compiler's tests (`cargo test`) and the tests of the layout check     |
+| `make`      | builds the compiler, writes every cell to `build/cells/NAME.{spice,gds,lef}` and the latch-up cases to `build/cases`, reruns the sizing into `build/sizing` and netlists the schematics into `build/xschem` |
+| `make test` | runs the compiler's tests (`cargo test`), the symbol check and the tests of the layout check and of the bench measurements |
 
 `.ci/run` installs what it needs, runs both and `make check-layout`, then signs the cells off and prints `signoff/pending`. It prints the wall time of each phase and of each signoff check.
 
 ## 2. Tools
 
-The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views and simulates the capacitor bench on the extracted cell at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
+The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout, xschem and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views, simulates the capacitor bench on the extracted cell and the rectifier benches on the schematic at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
 
 ## 3. Cell descriptions
 
@@ -82,6 +82,20 @@ The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of 
 | `mos_cap`         | gain node capacitor, 8 units of 5/4, gate on TOP                    | rows AAAA, AAAA           | substrate |     463.11 |
 | `ring_substrate`  | standalone ring on VSS around a 20 x 10 opening                     |                           | substrate |     240.69 |
 | `ring_nwell`      | standalone ring on VDD around a 20 x 10 opening                     |                           | n-well    |     264.00 |
+| `otra_sense_pair` | input cell sense pair, 16 + 16 units of 8 x 5/1 (640/1 each)         | common_centroid, 2 rows   | n-well    |    3653.10 |
+| `otra_sense_cascode` | cascodes of the sense drains, 4 + 4 units of 2 x 5/1             | abba, 2 rows              | n-well    |     384.03 |
+| `otra_amp_load`   | cascoded n load, 2 + 2 mirror and 4 + 4 cascode units of 10/8        | common_centroid, 2 rows   | substrate |    2106.80 |
+| `otra_vcs`        | gate bias diodes of the sense cascodes, 2 + 2 units of 5/4           | abba                      | n-well    |     323.18 |
+| `otra_nbias`      | n bias mirror from IBIAS, 22 units of 5/4                            | common_centroid, 2 rows   | substrate |    1391.90 |
+| `otra_pbias`      | p bias mirror, tails and diamond sources, 58 units of 5/4            | common_centroid, 2 rows   | n-well    |    3611.70 |
+| `otra_pdiodes`    | VCP diode, one unit of 3/4                                            | rows A                    | n-well    |     111.86 |
+| `otra_ndiode`     | VCN diode, 2 units of 1/4                                             | rows AA                   | substrate |      95.10 |
+| `otra_diamond_n`  | n inputs of the three diamonds, 2 + 2 + 2 units of 0.9/2             | common_centroid, 2 rows   | substrate |     185.01 |
+| `otra_diamond_p`  | p inputs of the three diamonds, 2 + 2 + 2 units of 1.8/4             | common_centroid, 2 rows   | n-well    |     359.81 |
+| `otra_follow_n`   | n followers of IP, IN and VO, 2 + 2 + 4 units of 5/1                 | common_centroid, 2 rows   | substrate |     273.01 |
+| `otra_follow_p`   | p followers of IP, IN and VO, 4 + 4 + 8 units of 5/1                 | common_centroid, 2 rows   | n-well    |     445.85 |
+| `otra_core_n`     | n side of the core, 13 devices of 4 x 5/4 units, k = 1/2             | common_centroid, 2 rows   | substrate |    9422.90 |
+| `otra_core_p`     | p side of the core, 13 devices of 2 x 5/1 units, k = 1/2             | common_centroid, 2 rows   | n-well    |    3244.60 |
 
 Four large arrays from `tests/cases/descriptions/lu_*.toml` are built into `build/cases` and signed off with the cells, to hold the tap strips to the kit's DRC and LVS. They are listed below.
 
@@ -141,3 +155,21 @@ The rectifier's pair is 15/1 (4 units of 3.75/1 um) with VB from a replica of MB
 `taftile size --out DIR --setting OHMS` sizes another setting, in whole Ohm, by the same rule and writes `DIR/cells/mos_resistor_OHMS.toml` and `DIR/sizing/mos_resistor_OHMS.toml`, or exits non-zero naming the nearest candidate and how far it falls short. The sizing fails, and writes nothing, when ngspice, the kit, the study or a result cannot be read.
 
 The design review of the plan is kept in `doc/design_review.rst`.
+
+## 7. Rectifier schematic
+
+The OTRA is drawn in `xschem/otra.sch` from the `otra_*` cells, `mos_cap` and its own symbol `xschem/otra.sym`, and the rectifier in `xschem/otra_rect.sch` adds `mos_resistor`, `diode_quad` and the two mode switch arrays. Its pins are VDD, VSS, IIN, VO, VREF, VA, VB, MODE and IBIAS in that order, as in the taftile architecture, Section 1.2. The symbols of the cells in `xschem/symbols` are generated from `cells/*.toml` by `xschem/make_symbols.py` (`make symbols`, checked by `make check-symbols`). `make` netlists each schematic named in `TOPS` into `build/xschem/NAME.spice`, which signoff reads as the schematic of `otra_rect`. Cell ports that the OTRA leaves open are marked with noconn, because xschem reports an open net otherwise. The design, its budgets and its findings are set out in `doc/design_review.rst`, Section 4.
+
+## 8. Rectifier benches
+
+Three transient benches share `benches/include/rectifier_bench.spice`. It feeds `otra_rect` from its own supply `vdd_dut` with VREF at vdd/2, draws IBIAS as 10 uA from `vdd_dut` and drives IIN with an ideal sine current from VREF, shunted by 1 GOhm and clamped 0.5 V beyond each rail, into 2 pF and 100 kOhm to VREF. VB comes from four diode-connected 3.75/1 um units at 49.2 uA with source and body on VREF. VA comes from a servo that holds a replica of MA and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV, limited to 0 V to VDD - 0.25 V and centred on the sizing table's VA. Every run prints `va_applied`, `vb_applied`, `servo_ua`, `replica_ua`, `clamp_ua` and `shunt_na` beside its figures. The benches are listed below.
+
+| Bench      | Input                                        | Figures                                              |
+|------------|----------------------------------------------|------------------------------------------------------|
+| `tran100k` | 100 uA at 100 kHz, both modes                | `asymmetry_m1_pct`, `asymmetry_m2_pct`, `supply_ua`  |
+| `tran10u`  | 10 uA at 100 kHz, both modes                 | `peak_error_pct` against 10 mV                       |
+| `tran1m`   | 100 uA at 100 kHz, then 1 MHz, both modes    | `peak_change_pct`, `peak_error_pct` against 100 mV   |
+
+MODE starts at VDD and is set to 0 V by `alter` for the second run of one session. Two input periods are simulated and the second is measured by the scripts in `benches/measure`, which are kept apart from the stimulus. A bench sets `sourcepath` to that folder and, after each `tran`, sets `vout`, `isupply` and the `measure_*` variables before it sources a script. A measurement that cannot be made prints `measure error:`, prints no figure and ends ngspice with exit code 1. `make test` runs `benches/tests/test_measure.py` on synthetic raw files.
+
+The budget studies behind `doc/design_review.rst`, Section 4.1, run outside CI: `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples.
