@@ -15,7 +15,7 @@ CASES   := $(wildcard tests/cases/descriptions/lu_*.toml)
 TOPS    := otra_rect
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
-.PHONY: all cells cases sizing sizing-check symbols check-symbols netlists check-layout test signoff clean
+.PHONY: all cells cases sizing sizing-check symbols check-symbols netlists check-layout mc test signoff clean
 
 all: cells cases sizing-check netlists
 
@@ -104,6 +104,31 @@ check-layout:
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# Offset over mismatch
+# ----------------------------------------------------------------------------
+
+SAMPLES    ?= 300
+MC_JOBS    ?= 4
+MC_CORNERS ?= tt ss_hot ff_cold
+MC         := build/mc
+
+# Each corner runs SAMPLES mismatch samples and one run without mismatch into
+# folders of its own, which signoff empties first. A failing signoff call does
+# not stop the other corners, and the table script then fails on the runs it
+# lacks, so make mc passes only with every run read and every row met.
+mc: cells netlists
+	@rm -f $(MC)/offset.md; status=0; \
+	for corner in $(MC_CORNERS); do \
+	  signoff sim signoff/taftile.toml zero --schematic --samples $(SAMPLES) --corner $$corner \
+	    -j $(MC_JOBS) --out $(MC)/$$corner/samples || status=1; \
+	  signoff sim signoff/taftile.toml zero --schematic --samples 0 --corner $$corner \
+	    -j 1 --out $(MC)/$$corner/nominal || status=1; \
+	done; \
+	$(PYTHON) benches/mc/offset_table.py $(MC) --samples $(SAMPLES) --corners $(MC_CORNERS) \
+	  --out $(MC)/offset.md || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Tests and signoff
 # ----------------------------------------------------------------------------
 
@@ -113,6 +138,7 @@ test: cells cases
 	$(PYTHON) xschem/make_symbols.py --check
 	$(PYTHON) checks/tests/test_layout_check.py
 	python3 benches/tests/test_measure.py
+	$(PYTHON) benches/tests/test_offset_table.py
 
 signoff: cells
 	signoff run signoff/taftile.toml
