@@ -43,6 +43,17 @@ if $measure_found = 0
   quit 1
 end
 
+* A reference half-wave that half_waves.ctl took as 0 V leaves nothing to
+* compare with, so the run is refused. The reference is copied before the
+* test, because an if takes a vector named with braces as false.
+foreach measure_half 1 2
+  let measure_kept = measure_reference{$measure_half}
+  if measure_kept le 0
+    echo "measure error: the reference run of mode $measure_mode has no half-wave $measure_half of its sign"
+    quit 1
+  end
+end
+
 foreach measure_half 1 2
   let measure_change = 100*abs(measure_peak{$measure_half} - measure_reference{$measure_half})/measure_reference{$measure_half}
   echo "peak_change_pct = $&measure_change"

@@ -12,6 +12,9 @@
 *
 *   reference1_mN_mv    peak of the first half-wave, mV
 *   reference2_mN_mv    peak of the second half-wave, mV
+*
+* A half-wave that half_waves.ctl takes as 0 V is kept as 0, which
+* peak_change.ctl refuses.
 
 .control
 source half_waves.ctl

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPTS = ROOT / "benches" / "measure"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ERROR = re.compile(r"^measure error: (.*)$")
+WARNING = re.compile(r"^measure warning: (.*)$")
 
 SLOW = 100e3
 FAST = 1e6
@@ -44,6 +45,29 @@ def rectified(peaks, sign=1, frequency=SLOW, points=POINTS, offset=0.0):
         times.append(index / (frequency * points))
         values.append(sign * peaks[cycle][half] * abs(math.sin(2 * math.pi * index / points)) + offset)
     return times, values
+
+
+def halves(first, second, frequency=SLOW, periods=3, points=POINTS):
+    """vout with each half-wave drawn by a function of its phase, 0 to 1, in V."""
+    times, values = [], []
+    for index in range(periods * points + 1):
+        position = (index % points) / (points / 2)
+        shape = first if position < 1 else second
+        times.append(index / (frequency * points))
+        values.append(shape(position % 1))
+    return times, values
+
+
+def lobes(positive, negative):
+    """A half-wave that swings to +positive, then to -negative, in V."""
+    return lambda phase: (positive if phase < 0.5 else negative) * math.sin(2 * math.pi * phase)
+
+
+def one_sided(missing, sign=1, peak=0.1, frequency=SLOW):
+    """Rectified sine whose half-wave `missing` (1 or 2) is 0 V throughout, crossings included."""
+    lobe = lambda phase: sign * peak * math.sin(math.pi * phase)
+    nothing = lambda phase: 0.0
+    return halves(nothing, lobe, frequency) if missing == 1 else halves(lobe, nothing, frequency)
 
 
 def supply(times, mean, swing=100e-6, frequency=SLOW):
@@ -76,6 +100,7 @@ class Run:
         self.output = output
         self.figures = [(match[1], float(match[2])) for match in map(FIGURE.match, output.splitlines()) if match]
         self.errors = [match[1] for match in map(ERROR.match, output.splitlines()) if match]
+        self.warnings = [match[1] for match in map(WARNING.match, output.splitlines()) if match]
 
     def values(self, name):
         return [value for figure, value in self.figures if figure == name]
@@ -122,6 +147,7 @@ class MeasureCase(unittest.TestCase):
     def assertClean(self, run):
         self.assertEqual(run.code, 0, run.output)
         self.assertEqual(run.errors, [], run.output)
+        self.assertNotIn("is not available", run.output)
 
     def assertFails(self, run, script, cause):
         self.assertNotEqual(run.code, 0, run.output)
@@ -278,6 +304,96 @@ class PeakChange(MeasureCase):
 
 
 # ----------------------------------------------------------------------------
+# One half-wave missing or of the wrong sign
+# ----------------------------------------------------------------------------
+
+class OneSided(MeasureCase):
+    def assertTakenAsZero(self, run, halves_named):
+        self.assertClean(run)
+        named = [int(re.match(r"half-wave (\d) is not of the sign", warning)[1]) for warning in run.warnings]
+        self.assertEqual(named, halves_named, run.output)
+
+    def test_missing_half_wave(self):
+        for mode, sign in ((1, 1), (2, -1)):
+            for missing in (1, 2):
+                times, vout = one_sided(missing, sign)
+                with self.subTest(mode=mode, missing=missing, script="asymmetry.ctl"):
+                    run = self.measure("asymmetry.ctl", times, vout, mode=mode)
+                    self.assertTakenAsZero(run, [missing])
+                    self.assertEqual(run.values(f"peak{missing}_m{mode}_mv"), [0.0])
+                    self.assertAlmostEqual(run.values(f"asymmetry_m{mode}_pct")[0], 200, places=6)
+                with self.subTest(mode=mode, missing=missing, script="peak_error.ctl"):
+                    run = self.measure("peak_error.ctl", times, vout, mode=mode, ideal=0.1)
+                    self.assertTakenAsZero(run, [missing])
+                    figures = run.values("peak_error_pct")
+                    self.assertAlmostEqual(figures[missing - 1], 100, places=6)
+                    self.assertAlmostEqual(figures[2 - missing], 0, places=6)
+
+    def test_half_wave_of_the_wrong_sign(self):
+        # also lifted by a 2 mV offset, which leaves it a peak of 2 mV of the mode's sign
+        for mode, sign in ((1, 1), (2, -1)):
+            for peaks, wrong in (((-0.1, 0.1), 1), ((0.1, -0.1), 2)):
+                for offset in (0.0, 0.002):
+                    with self.subTest(mode=mode, wrong=wrong, offset=offset):
+                        times, vout = rectified([peaks] * 3, sign)
+                        vout = [value + sign * offset for value in vout]
+                        run = self.measure("asymmetry.ctl", times, vout, mode=mode)
+                        self.assertTakenAsZero(run, [wrong])
+                        self.assertEqual(run.values(f"peak{wrong}_m{mode}_mv"), [0.0])
+                        self.assertAlmostEqual(run.values(f"asymmetry_m{mode}_pct")[0], 200, places=6)
+
+    def test_either_side_of_the_sign_limit(self):
+        # first half-wave swings to +1.01 mV and -1.00 mV, then the other way round
+        for mode, sign in ((1, 1), (2, -1)):
+            for positive, negative, kept in ((0.00101, 0.00100, True), (0.00100, 0.00101, False)):
+                with self.subTest(mode=mode, kept=kept):
+                    first = lobes(sign * positive, sign * negative)
+                    times, vout = halves(first, lambda phase: sign * 0.1 * math.sin(math.pi * phase))
+                    run = self.measure("asymmetry.ctl", times, vout, mode=mode)
+                    self.assertTakenAsZero(run, [] if kept else [1])
+                    self.assertAlmostEqual(run.values(f"peak1_m{mode}_mv")[0], 1000 * positive if kept else 0, places=3)
+
+    def test_flattened_half_wave(self):
+        # the first half-wave holds only a 1 mV tail of the previous one, which
+        # decays within 0.2 us of the crossing, so its peak is that tail
+        tail = lambda phase: 0.001 * math.exp(-phase / 0.04)
+        for mode, sign in ((1, 1), (2, -1)):
+            with self.subTest(mode=mode):
+                times, vout = halves(lambda phase: sign * tail(phase), lambda phase: sign * 0.1 * math.sin(math.pi * phase))
+                run = self.measure("asymmetry.ctl", times, vout, mode=mode)
+                self.assertTakenAsZero(run, [])
+                self.assertAlmostEqual(run.values(f"peak1_m{mode}_mv")[0], 1, places=3)
+                self.assertAlmostEqual(run.values(f"asymmetry_m{mode}_pct")[0], 100 * 0.099 / 0.0505, places=3)
+
+    def change(self, mode, reference, fast):
+        """peak_change.ctl after reference.ctl in one mode, each run given as (times, vout)."""
+        lines = self.step(self.wave(*reference), "reference.ctl", settings(mode))
+        lines += self.step(self.wave(*fast), "peak_change.ctl", settings(mode, FAST))
+        return self.run_deck(lines)
+
+    def test_missing_half_wave_at_1_mhz(self):
+        for mode, sign in ((1, 1), (2, -1)):
+            for missing, changes in ((1, (100, 0)), (2, (0, 100))):
+                with self.subTest(mode=mode, missing=missing):
+                    reference = rectified([(0.1, 0.1)] * 3, sign)
+                    run = self.change(mode, reference, one_sided(missing, sign, frequency=FAST))
+                    self.assertTakenAsZero(run, [missing])
+                    figures = run.values("peak_change_pct")
+                    self.assertEqual(len(figures), 2)
+                    for figure, change in zip(figures, changes):
+                        self.assertAlmostEqual(figure, change, places=6)
+
+    def test_missing_half_wave_in_the_reference(self):
+        for mode, sign in ((1, 1), (2, -1)):
+            for missing in (1, 2):
+                with self.subTest(mode=mode, missing=missing):
+                    fast = rectified([(0.1, 0.1)] * 3, sign, frequency=FAST)
+                    run = self.change(mode, one_sided(missing, sign), fast)
+                    self.assertEqual(run.values(f"reference{missing}_m{mode}_mv"), [0.0])
+                    self.assertFails(run, "peak_change.ctl", f"the reference run of mode {mode} has no half-wave {missing}")
+
+
+# ----------------------------------------------------------------------------
 # Supply current
 # ----------------------------------------------------------------------------
 
@@ -402,6 +518,15 @@ class Faults(MeasureCase):
         for script in PEAK_SCRIPTS:
             with self.subTest(script=script):
                 self.assertFails(self.fault(script, self.wave(times, vout)), script, "fewer than 100")
+
+    def test_both_half_waves_missing_or_of_the_wrong_sign(self):
+        for mode, sign in ((1, 1), (2, -1)):
+            for peaks in ((0.0, 0.0), (0.0, -0.1), (-0.1, 0.0)):
+                times, vout = rectified([peaks] * 3, sign)
+                for script in PEAK_SCRIPTS:
+                    with self.subTest(mode=mode, peaks=peaks, script=script):
+                        run = self.fault(script, self.wave(times, vout), mode=mode)
+                        self.assertFails(run, script, f"half-waves 1 and 2 are not of the sign of mode {mode}")
 
     def test_swapped_mode(self):
         # the negative case also with a 2 mV offset that lifts it above zero
