@@ -9,6 +9,8 @@ Rectifier asymmetry and supply current at 100 kHz
 .include include/sizing.spice
 .include include/rectifier_bench.spice
 
+iin   vref     iin      sin(0 {input_peak} {input_frequency} 0 0 0)
+
 xdut  vdd_dut  0  iin  vo  vref  va  vb  mode  ibias  otra_rect
 
 .control

@@ -1,7 +1,8 @@
 * ============================================================================
 * rectifier_bench.spice : supplies, input, load and tuning of otra_rect
 * ============================================================================
-* Included after sizing.spice. The deck sets input_peak and input_frequency.
+* Included after sizing.spice. The deck gives the input source iin, from
+* vref into node iin.
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -17,7 +18,6 @@ ibias      vdd_dut   ibias     10u
 * Input and load
 * ----------------------------------------------------------------------------
 
-iin        vref      iin       sin(0 {input_peak} {input_frequency} 0 0 0)
 rshunt     iin       vref      1g
 
 * Clamps at 0.5 V beyond each rail. eg and xti are zero because with n = 0.1
