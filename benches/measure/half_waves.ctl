@@ -20,24 +20,7 @@
 
 .control
 
-* mode
-if $?measure_mode = 0
-  echo "measure error: measure_mode is not set"
-  quit 1
-end
-unlet measure_sign
-if $measure_mode = 1
-  let measure_sign = 1
-end
-if $measure_mode = 2
-  let measure_sign = -1
-end
-set measure_found = "$?&measure_sign"
-if $measure_found = 0
-  echo "measure error: measure_mode is $measure_mode, not 1 or 2"
-  quit 1
-end
-
+source mode.ctl
 source window.ctl
 
 * output
