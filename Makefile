@@ -139,6 +139,7 @@ test: cells cases
 	$(PYTHON) checks/tests/test_layout_check.py
 	python3 benches/tests/test_measure.py
 	$(PYTHON) benches/tests/test_offset_table.py
+	python3 benches/tests/test_step.py
 
 signoff: cells
 	signoff run signoff/taftile.toml

@@ -4,10 +4,11 @@ Rectifier offset at zero input current
 * ============================================================================
 
 .param vdd=5.0
-.param input_peak=0 input_frequency=100k
 
 .include include/sizing.spice
 .include include/rectifier_bench.spice
+
+iin   vref     iin      dc 0
 
 xdut  vdd_dut  0  iin  vo  vref  va  vb  mode  ibias  otra_rect
 
