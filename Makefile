@@ -113,6 +113,7 @@ test: cells cases
 	$(PYTHON) xschem/make_symbols.py --check
 	$(PYTHON) checks/tests/test_layout_check.py
 	python3 benches/tests/test_measure.py
+	python3 benches/tests/test_noise.py
 
 signoff: cells
 	signoff run signoff/taftile.toml

@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+# ============================================================================
+# noise_lines.py : input-referred noise of otra_rect from device lines
+# ============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BAND = (1e3, 1e6)
+SOURCE_NOISE = 10e-6
+MODES = (1, 2)
+
+# Blocks by instance path
+BLOCKS = [
+    ("sense pairs",            r"xdut\.xotra\.xsense[pn]\."),
+    ("sense cascodes",         r"xdut\.xotra\.xcasc[pn]\."),
+    ("amplifier loads",        r"xdut\.xotra\.xload[pn]\."),
+    ("diamonds and followers", r"xdut\.xotra\.x(diam|follow)[np]\."),
+    ("core, n mirrors",        r"xdut\.xotra\.xcoren\."),
+    ("core, p mirrors",        r"xdut\.xotra\.xcorep\."),
+    ("bias",                   r"xdut\.xotra\.x(nbias|pbias|vcs|pdiodes|ndiode)\."),
+    ("capacitors",             r"xdut\.xotra\.xc(c[pn]2?|z\d+)\."),
+    ("MA and MB",              r"xdut\.xpair\."),
+    ("diodes M1 to M4",        r"xdut\.xquad\."),
+    ("mode switch",            r"xdut\.xsw[np]\."),
+    ("other, in the DUT",      r"xdut\."),
+    ("servo, disconnected",    r"(xservo_|rservo)"),
+    ("VB replica, disconnected", r"xreplica"),
+    ("input shunt and clamps", r"(rshunt|dclamp_)"),
+    ("output load",            r"rload"),
+    ("other, in the bench",    r""),
+]
+
+# The MODE inverter only drives the gates of the transmission gates, so its
+# lines are left out of the figure. Its pull-down reads nan with MODE high.
+EXCLUDED = re.compile(r"xdut\.xsw[np]\.xc\d+(\.|$)")
+
+# Transmission gates are fully on in their mode, where the kit's model gives
+# the nfet a negative channel noise.
+SWITCHES = re.compile(r"xdut\.xsw[np]\.x[ab]\d+(\.|$)")
+
+GENERATORS = {"rd", "rs", "rg", "id", "1overf", "igs", "igd", "igb", "corl",
+              "rbps", "rbpd", "rbpb", "rbsb", "rbdb", "thermal"}
+
+# Kit subcircuits that carry noise lines, and primitives that do
+NOISY_SUBCIRCUIT = re.compile(r"fet")
+NOISY_PRIMITIVES = "rdmq"
+
+
+class Failure(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Log and raw files
+# ----------------------------------------------------------------------------
+
+def read_log(path):
+    if not path.is_file():
+        raise Failure(f"no log {path}")
+    tables, transfers, outputs = {}, {}, {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = re.match(r"noise (table|transfers) written: mode (\d), (\S+)$", line.strip())
+        if found:
+            kind, mode, name = found.group(1), int(found.group(2)), found.group(3)
+            chosen = tables if kind == "table" else transfers
+            if mode in chosen:
+                raise Failure(f"the log names the noise {kind} of mode {mode} twice")
+            chosen[mode] = name
+            continue
+        found = re.match(r"output_m(\d)_mv = (\S+)$", line.strip())
+        if found:
+            try:
+                outputs[int(found.group(1))] = float(found.group(2))
+            except ValueError:
+                raise Failure(f"unreadable line in the log: {line.strip()}")
+    for mode in MODES:
+        for kind, chosen in (("table", tables), ("transfers", transfers)):
+            if mode not in chosen:
+                raise Failure(f"the log names no noise {kind} for mode {mode}")
+        if mode not in outputs or not math.isfinite(outputs[mode]):
+            raise Failure(f"the log gives no output_m{mode}_mv")
+    return tables, transfers, outputs
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file, by name without v() or i()."""
+    if not path.is_file():
+        raise Failure(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        complex_values = any(line.strip() == "Flags: complex" for line in lines)
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise Failure(f"{path.name} is not an ASCII raw file")
+    names = []
+    for line in lines[start:values_at]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise Failure(f"{path.name}: unreadable variable line '{line}'")
+        names.append(re.sub(r"^[vi]\((.*)\)$", r"\1", fields[1]))
+    if len(names) != count:
+        raise Failure(f"{path.name} declares {count} variables and lists {len(names)}")
+    numbers = []
+    for line in lines[values_at + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if complex_values:
+                real, imaginary = fields[-1].split(",")
+                numbers.append(complex(float(real), float(imaginary)))
+            else:
+                numbers.append(float(fields[-1]))
+        except ValueError:
+            raise Failure(f"{path.name}: unreadable value '{line.strip()}'")
+    if len(numbers) != count * points:
+        raise Failure(f"{path.name} holds {len(numbers)} values, not {count} x {points}")
+    return {name: numbers[index::count] for index, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Expected devices from the netlist of the run
+# ----------------------------------------------------------------------------
+
+def netlist_lines(path):
+    joined, in_control = [], False
+    for raw in path.read_text(errors="replace").splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            in_control = True
+        if in_control:
+            if lowered.startswith(".endc"):
+                in_control = False
+            continue
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.lower() for line in joined]
+
+
+def expected_devices(folder):
+    """Instance paths of every noisy device, from the netlists in the run folder."""
+    subcircuits, top, current = {}, [], None
+    files = sorted(list(folder.glob("*.sp")) + list(folder.glob("*.spice")))
+    if not files:
+        raise Failure(f"no netlist in {folder}")
+    for path in files:
+        for line in netlist_lines(path):
+            fields = line.split()
+            if fields[0] == ".subckt":
+                current = subcircuits.setdefault(fields[1], [])
+            elif fields[0] == ".ends":
+                current = None
+            elif not fields[0].startswith("."):
+                (top if current is None else current).append(fields)
+    devices = set()
+
+    def expand(elements, prefix, depth):
+        if depth > 20:
+            raise Failure("the netlist nests deeper than 20 levels")
+        for fields in elements:
+            name = fields[0]
+            path = prefix + name
+            if name[0] == "x":
+                nodes = [field for field in fields[1:] if "=" not in field]
+                model = nodes[-1] if nodes else ""
+                if model in subcircuits:
+                    expand(subcircuits[model], path + ".", depth + 1)
+                elif NOISY_SUBCIRCUIT.search(model):
+                    devices.add(path)
+            elif name[0] in NOISY_PRIMITIVES:
+                devices.add(path)
+
+    expand(top, "", 0)
+    if not devices:
+        raise Failure(f"no noisy device in the netlists of {folder}")
+    return devices
+
+
+# ----------------------------------------------------------------------------
+# Device lines
+# ----------------------------------------------------------------------------
+
+def device_path(name):
+    """Instance path of a device vector, onoise_total.m.PATH or onoise_total_PATH."""
+    if name.startswith("onoise_total."):
+        return name[len("onoise_total."):].partition(".")[2]
+    return name[len("onoise_total_"):]
+
+
+def group_lines(table):
+    """Device vector name -> (total, {generator: value})."""
+    names = {name for name in table if name.startswith("onoise_total") and name != "onoise_total"}
+    devices = {}
+    for name in names:
+        found = re.match(r"(.*)[._]([^._]+)$", name)
+        if found and found.group(2) in GENERATORS and found.group(1) in names:
+            devices.setdefault(found.group(1), [None, {}])[1][found.group(2)] = table[name][0]
+        else:
+            devices.setdefault(name, [None, {}])[0] = table[name][0]
+    for name, (total, lines) in devices.items():
+        if total is None:
+            raise Failure(f"noise lines without a device total: {name}")
+        if not lines:
+            raise Failure(f"device total without its noise lines: {name}")
+    return devices
+
+
+def block_of(path):
+    return next(label for label, pattern in BLOCKS if re.match(pattern, path))
+
+
+def judge(table, expected, mode):
+    """Counted output noise by block (V2), and the notes printed with it."""
+    if "onoise_total" not in table:
+        raise Failure(f"mode {mode}: the noise table has no onoise_total")
+    grand = table["onoise_total"][0]
+    devices = group_lines(table)
+    paths = {}
+    for name in devices:
+        path = device_path(name)
+        owner = next((device for device in expected if path == device or path.startswith(device + ".")), None)
+        if owner is None:
+            raise Failure(f"mode {mode}: {name} is no device of the netlist")
+        paths[name] = owner
+    missing = sorted(expected - set(paths.values()))
+    if missing:
+        raise Failure(f"mode {mode}: no noise lines for {', '.join(missing)}")
+
+    # A NaN anywhere would make onoise_total NaN, so with a finite total
+    # every nan line is the square root of a negative integral.
+    signable = math.isfinite(grand)
+    blocks, excluded, negative, voided = {}, [], [], []
+    for name in sorted(devices):
+        total, lines = devices[name]
+        path = paths[name]
+        if EXCLUDED.match(path):
+            excluded.append((path, total))
+            continue
+        bad = sorted(generator for generator, value in lines.items() if not (math.isfinite(value) and value >= 0))
+        counted = sum(value ** 2 for value in lines.values() if math.isfinite(value) and value >= 0)
+        if bad:
+            finite_negative = all(math.isfinite(lines[generator]) for generator in bad)
+            if SWITCHES.match(path) and (signable or finite_negative):
+                size = total ** 2 - counted if math.isfinite(total) else None
+                negative.append((path, bad, size))
+            else:
+                voided.append((path, bad))
+                continue
+        label = block_of(path)
+        blocks[label] = blocks.get(label, 0.0) + counted
+
+    # Device totals against onoise_total
+    if signable:
+        finite = sum(total ** 2 for total, _ in devices.values() if math.isfinite(total))
+        residual = grand ** 2 - finite
+        unsigned = any(not math.isfinite(total) for total, _ in devices.values())
+        if residual > 1e-9 * grand ** 2 or (not unsigned and residual < -1e-9 * grand ** 2):
+            raise Failure(f"mode {mode}: device totals give {math.sqrt(finite):.6g} V against onoise_total {grand:.6g} V")
+        if not unsigned:
+            residual = 0.0
+    else:
+        residual = math.nan
+    return blocks, excluded, negative, voided, residual
+
+
+# ----------------------------------------------------------------------------
+# Transfers
+# ----------------------------------------------------------------------------
+
+def integrate(frequencies, values):
+    return sum((frequencies[k + 1] - frequencies[k]) * (values[k] + values[k + 1]) / 2 for k in range(len(frequencies) - 1))
+
+
+def transfers(vectors, mode):
+    for name in ("frequency", "transfer_iin", "transfer_va", "transfer_vb"):
+        if name not in vectors:
+            raise Failure(f"mode {mode}: the transfers have no {name}")
+    frequencies = [value.real for value in vectors["frequency"]]
+    if len(frequencies) < 2 or abs(frequencies[0] / BAND[0] - 1) > 1e-6 or abs(frequencies[-1] / BAND[1] - 1) > 1e-6:
+        raise Failure(f"mode {mode}: the transfers do not span {BAND[0]:g} to {BAND[1]:g} Hz")
+    gain = [abs(value) for value in vectors["transfer_iin"]]
+    if not all(math.isfinite(value) and value > 0 for value in gain):
+        raise Failure(f"mode {mode}: the transresistance is not finite and positive")
+    width = BAND[1] - BAND[0]
+
+    # The lines are integrals of output noise, so they are referred to the
+    # input by the transresistance that white noise sees over the band. It
+    # falls by up to 2.5 % towards 1 MHz, and ngspice's own inoise_total,
+    # where finite, agrees with this referral within 0.3 %.
+    effective = math.sqrt(width / integrate(frequencies, [1 / value ** 2 for value in gain]))
+    density = SOURCE_NOISE ** 2 / width
+    sources = {}
+    for source in ("va", "vb"):
+        ratio = [(abs(vector) / value) ** 2 for vector, value in zip(vectors["transfer_" + source], gain)]
+        if not all(math.isfinite(value) for value in ratio):
+            raise Failure(f"mode {mode}: the transfer from {source.upper()} is not finite")
+        sources[source] = math.sqrt(density * integrate(frequencies, ratio))
+    return gain[0], effective, sources
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def measure(folder):
+    tables, transfer_files, outputs = read_log(folder / "run.log")
+    expected = expected_devices(folder)
+    results, failures = {}, []
+    for mode in MODES:
+        sign = 1 if mode == 1 else -1
+        if sign * outputs[mode] <= 0:
+            raise Failure(f"mode {mode}: VO - VREF is {outputs[mode]} mV at +50 uA, on the wrong side")
+        table = read_raw(folder / tables[mode])
+        low, effective, sources = transfers(read_raw(folder / transfer_files[mode]), mode)
+        blocks, excluded, negative, voided, residual = judge(table, expected, mode)
+
+        print(f"noise of mode {mode}, VO - VREF {outputs[mode]:.2f} mV, transresistance {low:.1f} Ohm at 1 kHz and {effective:.1f} Ohm over the band")
+        for label, _ in BLOCKS:
+            if label in blocks:
+                print(f"  {label:<26} {math.sqrt(blocks[label]) / effective * 1e9:8.3f} nA")
+        total = math.sqrt(sum(blocks.values())) / effective
+        print(f"  {'sum of counted lines':<26} {total * 1e9:8.3f} nA")
+        if "inoise_total" in table:
+            print(f"  {'inoise_total of ngspice':<26} {table['inoise_total'][0] * 1e9:8.3f} nA")
+        for path, value in excluded:
+            print(f"  excluded, outside the signal path: {path} ({value:.4g} V)")
+        for path, lines, size in negative:
+            shown = "" if size is None else f", {size:.4g} V2"
+            print(f"  negative, counted as zero: {path} {'/'.join(lines)}{shown}")
+        if math.isfinite(residual) and residual < 0:
+            print(f"  devices whose total reads nan hold {residual:.4g} V2 together")
+        for path, lines in voided:
+            print(f"  nan or negative line in the signal path: {path} {'/'.join(lines)}")
+        if voided:
+            failures.append(f"mode {mode}: figure void, {len(voided)} signal-path devices read nan or negative")
+            continue
+        results[mode] = (total, sources)
+    return results, failures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        print("noise_lines: SIGNOFF_DIR is not set to a run folder", file=sys.stderr)
+        return 1
+    try:
+        results, failures = measure(folder)
+    except Failure as failure:
+        print(f"noise_lines: {failure}", file=sys.stderr)
+        return 1
+    for mode, (total, sources) in sorted(results.items()):
+        print(f"inoise_na = {total * 1e9:.4f}")
+        print(f"inoise_m{mode}_na = {total * 1e9:.4f}")
+        print(f"va_noise_na = {sources['va'] * 1e9:.4f}")
+        print(f"vb_noise_na = {sources['vb'] * 1e9:.4f}")
+    for failure in failures:
+        print(f"noise_lines: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
