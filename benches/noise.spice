@@ -22,6 +22,7 @@ xdut    vdd_dut  0  iin  vo  vref  va_dut  vb_dut  mode  ibias  otra_rect
 vva_dut va_dut   0  {va_1k_tt}
 vvb_dut vb_dut   0  {vb_tt}
 
+* The bench's sine source idles at zero, and this one sets the point.
 idc     vref     iin  {input_dc}
 
 .control
