@@ -35,7 +35,8 @@ BLOCKS = [
 ]
 
 # The MODE inverter only drives the gates of the transmission gates, so its
-# lines are left out of the figure. Its pull-down reads nan with MODE high.
+# lines are left out of the figure. Its pull-down, fully on with MODE high,
+# reads nan there.
 EXCLUDED = re.compile(r"xdut\.xsw[np]\.xc\d+(\.|$)")
 
 # Transmission gates are fully on in their mode, where the kit's model gives
@@ -238,8 +239,9 @@ def judge(table, expected, mode):
     if missing:
         raise Failure(f"mode {mode}: no noise lines for {', '.join(missing)}")
 
-    # A NaN anywhere would make onoise_total NaN, so with a finite total
-    # every nan line is the square root of a negative integral.
+    # ngspice prints the square root of each integral, so a negative one
+    # reads nan. A NaN anywhere would make onoise_total NaN, so with a finite
+    # total every nan line is such a negative integral.
     signable = math.isfinite(grand)
     blocks, excluded, negative, voided = {}, [], [], []
     for name in sorted(devices):
