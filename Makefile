@@ -140,6 +140,7 @@ test: cells cases
 	python3 benches/tests/test_measure.py
 	$(PYTHON) benches/tests/test_offset_table.py
 	python3 benches/tests/test_step.py
+	python3 benches/tests/test_noise.py
 
 signoff: cells
 	signoff run signoff/taftile.toml
