@@ -24,9 +24,10 @@ The table below lists every finding with its severity, the fix now in the
 plan and the test or run that must show it. The array compiler, its
 primitive cells (the mirrors, the MA/MB array, the input pairs, the diode
 quad, the mode switch, the gain node capacitor and the standalone rings),
-the layout check with its two planted faults and the sizing code exist so
-far. No OTRA, rectifier or rectifier bench exists yet, so many tests in the
-table are not written yet, and each row says so. The
+the layout check with its two planted faults and the sizing code existed
+when the table was written, and no OTRA, rectifier or rectifier bench did.
+The test column was brought up to date as the benches were written, and
+Sections 4.5 and 5.5 list the runs that now cover each finding. The
 figures in the failing cases come from the readings' own hand calculations
 and ngspice runs, whose decks are not kept in the project. Each is to be
 reproduced by the test named in its row.
@@ -55,7 +56,8 @@ reproduced by the test named in its row.
        at every corner. The sizing run (Section 2.5) gives a margin of
        48 mV (ff_cold) to 146 mV (ss_hot) at +100 mV for the chosen 15/1
        pair at 1 kOhm, and finding 26 moves the bound to the 100 uA peak.
-       The benches are not written yet.
+       tran100k runs on the schematic (Section 4.3), and dcsweep is not
+       written yet.
    * - 2
      - MA and MB both conduct from VO into the virtual grounds, so the
        buffer (in mode 2 the input cells' p devices) supplies iA + iB
@@ -72,7 +74,8 @@ reproduced by the test named in its row.
        a linear pair whose sum is NF times the mean input. The sizing run
        gives 152.3 uA mean and 251.3 uA peak in mode 2 at ff_cold for the
        15/1 pair at 1 kOhm, and a supply of 417 uA with the other lines of
-       the budget (Section 2.5). tran100k supply_ua is not written yet.
+       the budget (Section 2.5). tran100k supply_ua on the schematic is
+       given in Section 4.3.
    * - 3
      - At ff -40 C an 80/1 pair needs only 61 mV of VA - VB. gA/G rises
        to 2.68, the input-node noise alone reaches 19 nA and the total
@@ -82,7 +85,7 @@ reproduced by the test named in its row.
        stretch row whose unreachable corners are reported, and it is no
        reason to widen the pair.
      - The noise and zero benches at ff_cold on the schematic with the
-       chosen W/L. Not written yet. The sizing run gives gA/G = 1.485 and
+       chosen W/L (Section 5.5). The sizing run gives gA/G = 1.485 and
        an output offset gain of 1.56 at ff_cold for the 15/1 pair, and
        7.8 nA of input node noise through its 1.56 mS (Section 2.5).
    * - 4
@@ -96,8 +99,8 @@ reproduced by the test named in its row.
        averaged. The bench shunt is 1 GOhm to VREF, with rail clamps that
        never conduct in normal operation.
      - tran10u in both modes at tt and ff_cold, printing the shunt current
-       at each peak beside the nominal offset from the zero bench. Not
-       written yet.
+       at each peak beside the nominal offset from the zero bench
+       (Sections 4.3 and 5.1).
    * - 5
      - Resistance between an input amplifier's regulated node and the star
        where the diodes and MA or MB meet carries diode current on one
@@ -149,8 +152,7 @@ reproduced by the test named in its row.
        passing, so the extracted netlist carries the fault into the row.
      - The extracted device list of each patched copy compared with the
        clean one, then the two fault entries of the signoff configuration.
-       Not written yet. No fault patch exists. The diode quad and the
-       resistor array are generated and signed off.
+       Both faults are caught (Section 5.4).
    * - 9
      - The plan's 20-minute estimate on 8 cores is about 160 core-minutes,
        or 80 minutes on the 2-core CI machine before build and tests.
@@ -181,8 +183,8 @@ reproduced by the test named in its row.
        the kit devices at their chosen size and corner, and the flicker
        noise of MA and MB is in the budget.
      - .noise of one input cell alone at ss_hot and ff_cold, integrated
-       from 1 kHz to 1 MHz, then the full noise bench at ss_hot. Not
-       written yet.
+       from 1 kHz to 1 MHz, then the full noise bench at ss_hot
+       (Section 5.2).
    * - 11
      - The kit's nfet_g5v0d10v5 noise turns nan once VGS - VT exceeds about
        2 V. With MODE high the pull-down of the MODE inverter sits at
@@ -197,7 +199,8 @@ reproduced by the test named in its row.
        voids the figure.
      - The mode 1 noise bench at tt must print a finite figure and name
        the excluded pull-down, and its MA/MB channel term must match a
-       hand calculation of 4kT(gA + gB). Not written yet.
+       hand calculation of 4kT(gA + gB). Both hold (Section 5.2). The nan
+       is a negative integral printed as its square root.
 
 
 2  Second review and the MOS resistor change
@@ -282,8 +285,8 @@ and the sizing code is their first test.
      - The sizing code's NF and iA + iB table, the supply bench in mode 2
        at ff_cold and the noise bench at both extreme corners. The sizing
        run chose 15/1 and gives NF 1.970 and a mean iA + iB of 152.3 uA in
-       mode 2 at ff_cold (Section 2.5).
-       The benches are not written yet.
+       mode 2 at ff_cold (Section 2.5). tran100k supply_ua and the noise
+       bench run on the schematic (Sections 4.3 and 5.2).
    * - 15
      - The kit's KLayout deck states hvdifftap.20 (0.43 um from
        high-voltage n-well to p+ tap) and hvdifftap.22 (0.18 um of HVI
@@ -720,8 +723,8 @@ findings 23 and 26.
        mirror noise taken from .noise of the chosen cells at ss_hot and
        ff_cold before the core is drawn.
      - Fixed by 640/1 um sense devices at 30 uA (findings 24 and 32).
-       The noise table of Section 4.1 gives 9.2 nA from the sense pairs
-       and 18.8 nA in all at ss_hot. The noise bench is not written yet.
+       The noise bench gives 9.2 nA from the sense pairs and 18.8 nA in
+       all at ss_hot (Section 5.2).
    * - 22
      - A four-row common_centroid nfet array (3 fingers of 7/2 a unit,
        4 + 4 + 12 units, substrate ring 0.29 um) built and passed the
@@ -768,10 +771,11 @@ findings 23 and 26.
      - The sense devices are sized from mismatch and noise together, and
        the offset budget gets lines for the load, Ios R and the systematic
        part.
-     - Open. The sense devices are 640 um2 (0.75 mV of pair sigma at
-       ff_cold), and the offset table of Section 4.1 holds the 5 mV row at
-       ss_hot by only 0.14 mV over 40 samples, because the core's offset
-       current dominates there. The offset bench is not written yet.
+     - Met on the schematic. The sense devices are 640 um2 (0.75 mV of
+       pair sigma at ff_cold). The zero bench gives 3.79 mV at mean plus
+       three sigma over the 40 samples of the row at ss_hot and 4.44 mV
+       over 300 samples, and the core's p mirrors are the largest line
+       there (Section 5.1).
    * - 25
      - At +50 uA the pair turns gate noise into input current through
        about 115 uS from VA and 116 uS from VB at ff -40 C. A plain
@@ -782,7 +786,7 @@ findings 23 and 26.
      - VA and VB are inputs whose noise belongs to their source. The
        noise bench holds them at their settled values with noiseless
        sources and prints what a stated source noise adds.
-     - Open. The noise bench is not written yet.
+     - Met. The noise bench prints the VA and VB lines (Section 5.2).
    * - 26
      - At ff -40 C MB had 0.150 V of overdrive and vds/vdsat = 0.757 at
        VREF + 100 mV, but the 100 uA peak sits at VREF + 104.9 mV, which
@@ -1071,8 +1075,8 @@ carry the whole signal current and are referred to the input through
 1 + 1/k, and the load lines are half flicker. The MA/MB line agrees with
 the sizing table's channel share (5.6 nA budget, 5.8 to 6.4 nA here,
 flicker included). The 1 GOhm bench shunt adds 4 pA. The noise bench of
-the specification (the full band in both modes, with the VA and VB source
-lines of finding 25) is not written yet.
+the specification, with the VA and VB source lines of finding 25, gives
+the same figures within 0.03 nA (Section 5.2).
 
 The offset table takes the input cell's lines from a mismatch run of the
 sense pair and the load alone (python3 benches/study/otra_offset.py pairs
@@ -1127,8 +1131,8 @@ it is not closed with margin. The largest line is the core's offset
 current times R: the sensors run near weak inversion at the class-AB
 quiescent and their copies carry k times it, so their mismatch reaches Z
 as a current. The levers are a lower quiescent at ss_hot (Section 4.2,
-finding 34) and longer core devices, and the offset bench of the
-specification is not written yet.
+finding 34) and longer core devices. The zero bench of the specification
+and 300 mismatch samples replace this estimate in Section 5.1.
 
 4.2  Findings of the schematic work
 -----------------------------------
@@ -1200,7 +1204,8 @@ combined models with signoff's ngspice settings (ngbehavior=hsa).
      - Major
      - Two mos_cap cells on each G, and nine on Z for k = 1/2.
      - tran100k and tran1m in both modes at the three corners
-       (Section 4.3). The step bench is not written yet.
+       (Section 4.3), and the step bench at the three corners and both
+       crossings (Section 5.3).
    * - 34
      - The class-AB quiescent of the followers spreads by 4.8 over the
        corners (4.2 uA at ff_cold, 20.1 uA at ss_hot a cell), because the
@@ -1341,8 +1346,7 @@ work are listed below.
    * - 4
      - tran10u in both modes at the three corners, largest error 2.09 %
        (ss_hot), with the shunt current printed (shunt_na). The zero bench
-       is not written yet, and the systematic offset comes from the
-       40-sample runs of Section 4.1 (0.20 mV at ss_hot).
+       gives the systematic offset (Section 5.1).
    * - 13
      - The limited servo and va_applied in every bench. VA agrees with the
        sizing table at the CI corners and both crossings.
@@ -1351,15 +1355,555 @@ work are listed below.
        at ff_cold.
    * - 19
      - The noise table of Section 4.1, from .noise of the schematic at
-       ss_hot and ff_cold in both modes. The noise bench is not written
-       yet.
+       ss_hot and ff_cold in both modes, and the noise bench
+       (Section 5.2).
    * - 21
      - The same table. The sense pairs give 9.2 nA at ss_hot with 640/1 um
        devices at 30 uA (finding 32 for the current).
    * - 24
      - The offset table of Section 4.1: 0.66 to 0.75 mV of sense pair
        sigma from 100 samples, and 4.86 mV for the whole schematic at
-       ss_hot over 40 samples. The offset bench is not written yet.
+       ss_hot over 40 samples, and the zero bench of Section 5.1.
 
 Findings 5 and 20 wait for the layout and its extraction. Findings 3, 10,
-11 and 25 wait for the offset and noise benches.
+11 and 25 are covered by the benches of Section 5.
+
+
+5  Offset, noise and step on the schematic
+==========================================
+
+The zero, noise and step benches complete the binding rows of the
+specification on the schematic, and the two circuit faults of the taftile
+architecture, Section 5.3, are planted against them. Every figure below
+comes from signoff's models (the kit's combined library with ngbehavior=hsa)
+and names its run.
+
+5.1  Offset
+-----------
+
+benches/zero.spice takes one operating point of otra_rect at IIN = 0 with
+the servo and the VB replica of the transient benches, in mode 1 and then,
+after an alter of MODE, in mode 2. At zero input no current flows through
+the mode switch, so both modes give the same VO within 1e-5 mV. The rows
+offset_mode1 and offset_mode2 run 40 mismatch samples at each CI corner
+with signoff's fixed seeds (sample k uses seed k at every corner, so the
+corners see the same draw). ``make mc SAMPLES=300`` runs the same bench
+through signoff sim and writes build/mc/offset.md with
+benches/mc/offset_table.py.
+
+The table below gives the 40 samples that CI judges (signoff sim
+signoff/taftile.toml zero --schematic at each corner) beside 300 samples.
+Those ran as the signoff sim commands of ``make mc SAMPLES=300``, started
+by hand with -j 2 and 3 next to other work, and benches/mc/offset_table.py
+made the table from their folders. The run without mismatch (signoff sim
+--samples 0) is the systematic part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (mV)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Without mismatch (systematic part)
+     - 0.142
+     - 0.209
+     - 0.118
+   * - Mean of 40 samples
+     - 0.166
+     - 0.221
+     - 0.154
+   * - Sigma of 40 samples
+     - 1.118
+     - 1.191
+     - 1.102
+   * - Mean plus three sigma, 40 samples (the row)
+     - 3.52
+     - 3.79
+     - 3.46
+   * - Mean of 300 samples
+     - 0.101
+     - 0.180
+     - 0.062
+   * - Sigma of 300 samples
+     - 1.286
+     - 1.421
+     - 1.181
+   * - Mean plus three sigma, 300 samples
+     - 3.96
+     - 4.44
+     - 3.60
+   * - Worst of 300 samples
+     - 3.79 (sample 12)
+     - -4.15 (sample 188)
+     - 3.87 (sample 12)
+
+Both rows hold at every corner. The 40 samples of the CI rows read
+low: at ss_hot their sigma is 16 % under that of 300 samples, more than the
+11 % that a 40-sample sigma scatters by, so the margin to state is the
+300-sample one, 0.56 mV at ss_hot.
+
+The spread was compared once with a budget built device by device
+(python3 benches/study/offset_lines.py CORNER 100). Each device of
+otra_rect gets a current source from drain to source in a copy of the
+netlists. A step of that source in the nominal operating point gives the
+sensitivity of VO to the device's current, and 100 mismatch copies of one
+unit at the device's own terminal voltages (the kit's _mm corners) give the
+unit's current sigma. A device's line is the product of the two and its
+current over the square root of its units. The lines, summed by block in
+quadrature, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 16
+
+   * - Block (mV at VO, sigma)
+     - ss_hot
+     - ff_cold
+   * - Sense pairs
+     - 0.923
+     - 1.091
+   * - Amplifier loads
+     - 0.241
+     - 0.273
+   * - Sense cascodes
+     - 0.082
+     - 0.107
+   * - Core, n mirrors
+     - 0.277
+     - 0.136
+   * - Core, p mirrors
+     - 1.076
+     - 0.405
+   * - Bias, diamonds and followers
+     - 0.008
+     - 0.008
+   * - Sum of lines
+     - 1.467
+     - 1.208
+   * - Sigma of 300 samples
+     - 1.421
+     - 1.181
+
+The sum of the lines lies 3.2 % (ss_hot) and 2.3 % (ff_cold) above the
+300-sample sigma. The sensitivities were checked by hand on the core: a current
+error in one of the p copies that feed Z moves VO by 1980 V/A, and R/k with
+R = 1 kOhm and k = 1/2 gives 2000 Ohm. The sense devices on IN reach VO
+through 2650 V/A at ss_hot and those on IP through 650 V/A, which is the
+pair's offset gain split between gA and gB. The load units are 10/8 um
+and give 0.3 % of current sigma a unit, so the load line is small.
+
+The core's p mirrors carry the whole class-AB quiescent in 10/1 um units
+(5 % current sigma a unit at 10 uA, ss_hot) and are the largest line at
+ss_hot, as Section 4.1 inferred from the residual. The lever is longer p
+core units at the same W/L: 40/4 um units would quarter their sigma but
+add sixteen times the gate capacitance to the core's nodes, whose poles
+already set the loop's crossover (Section 5.3). The rows hold with 0.56 mV
+to spare at ss_hot, so the core is left as drawn.
+
+The systematic part, 0.21 mV at ss_hot, is 0.01 mV over the 0.2 mV line of
+the low-level budget (taftile architecture, Section 1.5). The low_level_error
+row that the line protects reads 2.09 % there (Section 4.3). At the
+crossings the zero bench (signoff sim ... --samples 0) gives 0.138 mV at
+ss -40 C and 0.368 mV at ff 125 C on 4.5 V, where tran10u reads 3.77 %
+largest against 10 %.
+
+5.2  Noise
+----------
+
+benches/noise.spice runs an operating point at +50 uA DC with the servo
+and the VB replica of the transient benches, copies their settled VA and
+VB onto two noiseless sources that drive the DUT alone, and runs .noise of
+VO - VREF from 1 kHz to 1 MHz in both modes. The servo and the replica stay
+in the deck on their own nodes, and their settled values are printed
+(va_applied, vb_applied). benches/measure/noise_lines.py, run by signoff
+after each run, reads the noise2 table, integrates every device's line,
+and refers the sum to the input by the transresistance that white noise
+sees over the band (0.4 to 2.5 % below its 1 kHz value, from an AC run).
+The MODE inverter (xdut.xsw[np].xc*) is excluded by name and printed, a
+negative line of a signal-path switch counts as zero and is printed, and a
+nan or negative line of any other device voids the mode's figure. The
+script also fails when a device of the run's netlist has no line or when
+the lines do not add up to ngspice's onoise_total.
+
+The kit's nan for nfet_g5v0d10v5 is a negative integral printed as its
+square root. In every run of mode 1 the inverter's pull-down (xswn.xc1)
+reads nan, while onoise_total stays finite. The switches of the signal
+path read exactly zero, because they lie in series with the ideal input
+source. No signal-path device read nan or a negative line at any corner or
+crossing.
+
+The figures of signoff sim signoff/taftile.toml noise --schematic are
+listed below, with the input-referred noise that 10 uV rms of source noise
+on VA or on VB, spread evenly over the band, would add. The datasheet will
+state that limit for the VA and VB sources (finding 25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - inoise_na m1, m2
+     - VA line m1, m2 (nA)
+     - VB line m1, m2 (nA)
+     - VA, VB applied (V)
+   * - tt
+     - 17.08, 14.71
+     - 0.86, 0.85
+     - 0.93, 0.96
+     - 4.0804, 3.5313
+   * - ss_hot
+     - 18.82, 17.16
+     - 0.48, 0.47
+     - 0.57, 0.58
+     - 4.4485, 3.5076
+   * - ff_cold
+     - 16.37, 14.12
+     - 1.36, 1.35
+     - 1.41, 1.45
+     - 3.8885, 3.5357
+   * - ss, -40 C
+     - 16.47, 14.01
+     - 1.28, 1.27
+     - 1.34, 1.39
+     - 3.9844, 3.6116
+   * - ff, 125 C, 4.5 V
+     - 18.91, 17.29
+     - 0.52, 0.51
+     - 0.61, 0.62
+     - 4.0560, 3.1773
+
+The lines of the bench at ss_hot and ff_cold are set beside the plan's
+budget below (taftile architecture, Section 1.5, written for ff -40 C at
+k = 0.3 with the 16/1 pair). The input node line holds the sense pairs,
+their loads and cascodes, and the budget's line for the input pairs and
+core mirrors is set against the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Line (nA rms)
+     - Budget
+     - ss_hot, m1
+     - ss_hot, m2
+     - ff_cold, m1
+     - ff_cold, m2
+   * - MA and MB, channel and flicker
+     - 6.1
+     - 5.80
+     - 5.94
+     - 6.03
+     - 6.47
+   * - Sense pairs
+     -
+     - 9.25
+     - 9.09
+     - 6.45
+     - 6.44
+   * - Amplifier loads
+     -
+     - 7.69
+     - 7.56
+     - 6.01
+     - 6.01
+   * - Sense cascodes
+     -
+     - 0.42
+     - 0.42
+     - 0.39
+     - 0.39
+   * - Input node, the three lines above
+     - 9.4
+     - 12.04
+     - 11.83
+     - 8.82
+     - 8.81
+   * - Core, n mirrors
+     -
+     - 9.89
+     - 8.11
+     - 9.34
+     - 6.21
+   * - Core, p mirrors
+     -
+     - 7.55
+     - 6.74
+     - 7.68
+     - 6.12
+   * - Core, both
+     - 12.0
+     - 12.44
+     - 10.55
+     - 12.09
+     - 8.72
+   * - Bias
+     -
+     - 4.30
+     - 2.35
+     - 2.58
+     - 1.26
+   * - Diamonds and followers
+     -
+     - 1.56
+     - 1.56
+     - 0.99
+     - 1.49
+   * - Load, capacitors, diodes, shunt, clamps, switch
+     -
+     - 0.03
+     - 0.03
+     - 0.02
+     - 0.02
+   * - Total (inoise_na)
+     - 16.5
+     - 18.82
+     - 17.16
+     - 16.37
+     - 14.12
+
+The bench gives the figures of the study in Section 4.1 within 0.03 nA.
+The row holds by 1.18 nA at ss_hot in mode 1. The input node line lies
+over the plan's at ss_hot (12.0 against 9.4 nA) and under it at ff_cold
+(8.8 nA), and the core stays near its 12.0 nA line at k = 1/2 where the
+plan had k = 0.3 (finding 32).
+
+The bench was compared twice (python3 benches/study/noise_checks.py). The
+channel lines of MA and MB in mode 1 are 0.88 (tt) and 0.89 (ss_hot) of
+4kT(gA + gB) from the sizing table referred to the input, and 0.94 and
+0.93 of the same with gA and gB at the bench's operating point. A
+transient run with a white trnoise current at IIN of the mode 1 figure's
+density gave a VO rms over the band of 0.983 (tt) and 1.030 and 0.992
+(ss_hot, two runs) of the counted lines. trnoise does not repeat under a
+fixed seed in this ngspice, so that study is not a CI check.
+
+5.3  Step
+---------
+
+benches/step.spice holds IIN at 10 uA and steps it to 60 uA with a 2 ns
+edge at 200 ns, in both modes, into the 2 pF and 100 kOhm load.
+benches/measure/overshoot.ctl takes the level before the step over 0 to
+200 ns and the level after it over 1.0 to 1.2 us after the edge, refuses a
+window that spans more than 0.5 % of the change, and prints the largest
+excursion beyond the level after, in the mode's direction, in percent of
+the change. The figures below come from signoff sim signoff/taftile.toml
+step --schematic at each corner and at the two crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Point
+     - overshoot m1, m2 (%)
+     - Levels m1 (mV)
+     - Levels m2 (mV)
+   * - tt
+     - 0.017, 0.000
+     - 10.14 to 60.88
+     - -9.87 to -61.41
+   * - ss_hot
+     - 4.48, 0.000
+     - 10.20 to 60.55
+     - -9.79 to -60.88
+   * - ff_cold
+     - 0.012, 0.011
+     - 10.14 to 61.57
+     - -9.92 to -62.08
+   * - ss, -40 C
+     - 0.011, 0.007
+     -
+     -
+   * - ff, 125 C, 4.5 V
+     - 10.28, 0.000
+     -
+     -
+
+The overshoot was compared with the loop's phase margin
+(python3 benches/study/step_loop.py CORNER). The study breaks the loop at
+the OTRA's output, finds the loop gain by Middlebrook's double injection
+(checked first on a toy loop of known gain) and turns the phase margin
+into the overshoot of a second-order loop. In mode 1 at 60 uA the loop
+crosses over at 4.10 MHz with 57.9 degrees at ff 125 C on 4.5 V (10.6 %
+estimated, 10.28 % measured) and at 4.18 MHz with 63.6 degrees at ss_hot
+(5.8 % estimated, 4.48 % measured). Mode 2 has 70 to 84 degrees and
+overshoots by less than 0.02 %. The overshoot of the schematic was computed
+a second time in Python from the ss_hot waveform (4.478 %).
+
+The loop crosses over at 2.2 to 4.8 MHz, not at the plan's k/(2 pi R Cz)
+of about 19 MHz, because the core's mirrors add poles near 10 MHz. In
+mode 2 the step first moves VO 58 to 85 % of the change against its
+direction (up to 43 mV at ff_cold), because the edge reaches the 2 pF load
+through MA before the input cell takes the current (finding 36). Mode 1
+settles with a tail of about 1.7 us at tt that leaves 0.2 % of the change,
+so the level after the step reads that much short and the overshoot reads
+high by as much. With fewer mos_cap cells on Z (a study change only) the
+second-order estimate falls short of the bench, at 4 to 5 cells by a factor
+of 1.3 to 4.3, so the estimate is no bound below about 50 degrees.
+
+The finding of the step work is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 36
+     - In mode 2 a 10 to 60 uA step with a 2 ns edge first moves VO 58 to
+       85 % of the change against its direction (43 mV at ff_cold) before
+       it settles, because the edge reaches the 2 pF load through MA
+       before the input cell takes the current. A 20 ns edge halves it.
+     - Minor
+     - None. No row judges the kick, and the comparator that follows
+       compares IIN with VREF, not VO (finding 12). The datasheet will
+       state it.
+     - undershoot_m2_pct of the step bench: 63.1, 60.3 and 75.1 % at tt,
+       ss_hot and ff_cold, 84.5 and 57.6 % at the crossings.
+
+5.4  Planted faults
+-------------------
+
+ma_width_half patches the tiler so that cells named mos_resistor* draw
+and netlist device A at half the unit width (1.875/1 um in mos_resistor).
+m3_open gives M3's source a new port M3S of diode_quad, left open in
+otra_rect.sch, because the tiler takes every net as a port. Each patch
+changes the layout and the netlist together: signoff drc and lvs pass on
+every cell of both patched copies, the extracted mos_resistor holds its
+four A units at w = 1.875, and the extracted diode_quad has M3's two units
+alone on the private net. The layout check passes on the patched resistor
+cells (A's centroid lies 2.5 nm low against 5 nm).
+
+Both are [[fault]] entries with fails = "spec:ROW", and signoff runs them
+on the schematic item of the row. The figures of the fault runs are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Fault, figure (%)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - m3_open, asymmetry_m1_pct
+     - 197.0
+     - 200
+     - 193.4
+   * - ma_width_half, peak_error_pct mode 1
+     - 234.6
+     - 200.7
+     - 271.6
+   * - ma_width_half, peak_error_pct mode 2
+     - 301.5
+     - 222.7
+     - 494.2
+
+VA in the ma_width_half runs equals that of the clean runs (4.0805, 4.4485
+and 3.8885 V), because the servo's replica lies outside otra_rect. With M3
+open, node B has no path to IP in mode 1, so IIN drives it to the upper
+clamp and the first half-wave is flat. benches/measure/half_waves.ctl
+stopped with a measure error on such a half-wave before this work, which is
+a crash and no catch. It now takes a half-wave that does not exceed its
+excursion of the other sign as 0 V and prints a warning, so the asymmetry
+reads 200 %. A run whose two half-waves are both of the other sign is
+still refused.
+
+5.5  Coverage of earlier findings
+---------------------------------
+
+The runs of this section that cover earlier findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62
+
+   * - No.
+     - Run or test
+   * - 3
+     - The zero and noise benches at ff_cold on the schematic with the
+       15/1 pair: 3.46 mV at mean plus three sigma over 40 samples and
+       16.37 nA in mode 1 (Sections 5.1 and 5.2).
+   * - 4
+     - The zero bench without mismatch gives 0.142, 0.209 and 0.118 mV of
+       systematic offset at tt, ss_hot and ff_cold, and 0.368 mV at ff
+       125 C on 4.5 V, beside tran10u with its shunt current (Section 5.1).
+       ss_hot and the crossing exceed the 0.2 mV line, while the
+       low-level row holds at 2.09 % and 3.77 %.
+   * - 8
+     - ma_width_half and m3_open, each caught by its spec row at all three
+       corners, with drc and lvs passing and the extracted devices of the
+       patched cells compared with the clean ones (Section 5.4).
+   * - 9
+     - The CI time of Section 5.6.
+   * - 10
+     - The noise bench at ss_hot and ff_cold, every line from .noise of
+       the kit devices, with the flicker lines of MA and MB inside the
+       MA/MB line (Section 5.2).
+   * - 11
+     - The noise bench in mode 1 at tt gives 17.08 nA and names the
+       excluded pull-down xswn.xc1, and the MA/MB channel lines are 0.88
+       to 0.94 of 4kT(gA + gB) by hand (Section 5.2).
+   * - 19
+     - The noise bench at ss_hot: 18.82 nA in mode 1 (Section 5.2).
+   * - 24
+     - The offset rows and make mc: 4.44 mV at mean plus three sigma over
+       300 samples at ss_hot, and the device-by-device budget 3.2 %
+       above the sigma (Section 5.1).
+   * - 25
+     - The noise bench holds VA and VB with noiseless sources at the
+       servo's and the replica's settled values and prints the VA and VB
+       lines for 10 uV rms of source noise, 0.47 to 1.45 nA (Section 5.2).
+   * - 33
+     - The step bench at the three corners and both crossings: at most
+       10.28 % overshoot, at ff 125 C on 4.5 V in mode 1 (Section 5.3).
+
+Findings 5 and 20 still wait for the layout and its extraction, and the
+offset, noise and step rows for the extracted netlist.
+
+5.6  CI time
+------------
+
+The benches of this section add to the spec check of every CI run, and the
+faults check runs the two new faults. Their costs, in CPU seconds of one
+run from the signoff sim runs of this section (tran100k and tran10u from
+the CI run of the schematic work), are listed below. Each CI
+corner runs each bench once, and the zero bench once a sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench or fault
+     - CPU s a run
+     - Runs in CI
+     - CPU min in all
+   * - zero (two operating points)
+     - 14
+     - 120
+     - 28
+   * - noise (both modes)
+     - 69
+     - 3
+     - 3.5
+   * - step (both modes)
+     - 53
+     - 3
+     - 2.7
+   * - m3_open (tran100k, its build under 2 s)
+     - 47
+     - 3
+     - 2.4
+   * - ma_width_half (tran10u and a cargo rebuild of 25 s)
+     - 23
+     - 3
+     - 1.6
+
+A zero deck cut to one operating point took 12.4 s against about 14 s for
+two, so most of a run is the loading of the kit's library, and the 40
+samples of the offset rows are the largest share. The two layout
+faults now rebuild only the cells and cases (make cells cases) instead of
+running make, which reran the sizing for about 190 s each.

@@ -20,14 +20,12 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
-import tempfile
 from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from otra_noise import BLOCKS  # noqa: E402
+from otra_noise import BLOCKS, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {"tt": ("tt", 27), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40)}
@@ -199,11 +197,11 @@ def main():
         device["cell"] = cell_of(subcircuits, device["path"])
     groups = groups_of(devices)
 
-    nominal = values_of(run_deck(nominal_deck(corner, patched_netlists(paths, groups), groups)))
+    nominal = values_of(run(nominal_deck(corner, patched_netlists(paths, groups), groups), "sensitivity done"))
     bias = []
     for index in range(len(groups)):
         bias.append({key: nominal[f"group{index}_{key}"] for key in ("vd", "vg", "vs", "vb", "id", "vo")})
-    spread = values_of(run_deck(mismatch_deck(corner, groups, bias, samples)))
+    spread = values_of(run(mismatch_deck(corner, groups, bias, samples), "sensitivity done"))
 
     lines = defaultdict(float)
     table = []
@@ -240,18 +238,6 @@ def cell_of(subcircuits, path):
         else:
             sys.exit(f"no instance {instance} in {name}")
     return name
-
-
-def run_deck(text):
-    with tempfile.TemporaryDirectory(prefix="offset_lines_") as folder:
-        place = Path(folder)
-        (place / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
-        (place / "deck.spice").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or "sensitivity done" not in log:
-        sys.exit(f"ngspice failed:\n{log[-3000:]}")
-    return log
 
 
 if __name__ == "__main__":

@@ -58,14 +58,14 @@ def deck(corner, mode, netlists):
     return "\n".join(lines) + "\n"
 
 
-def run(text):
+def run(text, marker="noise done"):
     with tempfile.TemporaryDirectory(prefix="otra_noise_") as folder:
         place = Path(folder)
         (place / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
         (place / "deck.spice").write_text(text)
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    if result.returncode != 0 or "noise done" not in log:
+    if result.returncode != 0 or marker not in log:
         sys.exit(f"ngspice failed:\n{log[-2000:]}")
     return log
 

@@ -158,18 +158,29 @@ The design review of the plan is kept in `doc/design_review.rst`.
 
 ## 7. Rectifier schematic
 
-The OTRA is drawn in `xschem/otra.sch` from the `otra_*` cells, `mos_cap` and its own symbol `xschem/otra.sym`, and the rectifier in `xschem/otra_rect.sch` adds `mos_resistor`, `diode_quad` and the two mode switch arrays. Its pins are VDD, VSS, IIN, VO, VREF, VA, VB, MODE and IBIAS in that order, as in the taftile architecture, Section 1.2. The symbols of the cells in `xschem/symbols` are generated from `cells/*.toml` by `xschem/make_symbols.py` (`make symbols`, checked by `make check-symbols`). `make` netlists each schematic named in `TOPS` into `build/xschem/NAME.spice`, which signoff reads as the schematic of `otra_rect`. Cell ports that the OTRA leaves open are marked with noconn, because xschem reports an open net otherwise. The design, its budgets and its findings are set out in `doc/design_review.rst`, Section 4.
+The OTRA is drawn in `xschem/otra.sch` from the `otra_*` cells, `mos_cap` and its own symbol `xschem/otra.sym`, and the rectifier in `xschem/otra_rect.sch` adds `mos_resistor`, `diode_quad` and the two mode switch arrays. Its pins are VDD, VSS, IIN, VO, VREF, VA, VB, MODE and IBIAS in that order, as in the taftile architecture, Section 1.2. The symbols of the cells in `xschem/symbols` are generated from `cells/*.toml` by `xschem/make_symbols.py` (`make symbols`, checked by `make check-symbols`). `make` netlists each schematic named in `TOPS` into `build/xschem/NAME.spice`, which signoff reads as the schematic of `otra_rect`. Cell ports that the OTRA leaves open are marked with noconn, because xschem reports an open net otherwise. The design, its budgets and its findings are set out in `doc/design_review.rst`, Sections 4 and 5.
 
 ## 8. Rectifier benches
 
-Three transient benches share `benches/include/rectifier_bench.spice`. It feeds `otra_rect` from its own supply `vdd_dut` with VREF at vdd/2, draws IBIAS as 10 uA from `vdd_dut` and drives IIN with an ideal sine current from VREF, shunted by 1 GOhm and clamped 0.5 V beyond each rail, into 2 pF and 100 kOhm to VREF. VB comes from four diode-connected 3.75/1 um units at 49.2 uA with source and body on VREF. VA comes from a servo that holds a replica of MA and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV, limited to 0 V to VDD - 0.25 V and centred on the sizing table's VA. Every run prints `va_applied`, `vb_applied`, `servo_ua`, `replica_ua`, `clamp_ua` and `shunt_na` beside its figures. The benches are listed below.
+The rectifier benches share `benches/include/rectifier_bench.spice`. It feeds `otra_rect` from its own supply `vdd_dut` with VREF at vdd/2, draws IBIAS as 10 uA from `vdd_dut`, shunts IIN by 1 GOhm to VREF and clamps it 0.5 V beyond each rail, and loads VO with 2 pF and 100 kOhm to VREF. Each deck gives its own input source `iin` from VREF into IIN. VB comes from four diode-connected 3.75/1 um units at 49.2 uA with source and body on VREF. VA comes from a servo that holds a replica of MA and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV, limited to 0 V to VDD - 0.25 V and centred on the sizing table's VA. Every transient run prints `va_applied`, `vb_applied`, `servo_ua`, `replica_ua`, `clamp_ua` and `shunt_na` beside its figures. The benches are listed below.
 
 | Bench      | Input                                        | Figures                                              |
 |------------|----------------------------------------------|------------------------------------------------------|
 | `tran100k` | 100 uA at 100 kHz, both modes                | `asymmetry_m1_pct`, `asymmetry_m2_pct`, `supply_ua`  |
 | `tran10u`  | 10 uA at 100 kHz, both modes                 | `peak_error_pct` against 10 mV                       |
 | `tran1m`   | 100 uA at 100 kHz, then 1 MHz, both modes    | `peak_change_pct`, `peak_error_pct` against 100 mV   |
+| `zero`     | operating point at IIN = 0, both modes       | `offset_m1_mv`, `offset_m2_mv`                       |
+| `noise`    | .noise at +50 uA DC, 1 kHz to 1 MHz, both modes | `inoise_na`, with `va_noise_na` and `vb_noise_na`  |
+| `step`     | 10 uA to 60 uA with a 2 ns edge, both modes  | `overshoot_pct`, `overshoot_m1_pct`, `overshoot_m2_pct` |
 
-MODE starts at VDD and is set to 0 V by `alter` for the second run of one session. Two input periods are simulated and the second is measured by the scripts in `benches/measure`, which are kept apart from the stimulus. A bench sets `sourcepath` to that folder and, after each `tran`, sets `vout`, `isupply` and the `measure_*` variables before it sources a script. A measurement that cannot be made prints `measure error:`, prints no figure and ends ngspice with exit code 1. `make test` runs `benches/tests/test_measure.py` on synthetic raw files.
+MODE starts at VDD and is set to 0 V by `alter` for the second run of one session. The transient benches simulate two input periods and measure the second with the scripts in `benches/measure`, which are kept apart from the stimulus. A bench sets `sourcepath` to that folder and, after each `tran`, sets `vout`, `isupply` and the `measure_*` variables before it sources a script. A measurement that cannot be made prints `measure error:`, prints no figure and ends ngspice with exit code 1. A half-wave that is missing or of the wrong sign is read as 0 V with a `measure warning:` line, so that its figure fails the row, and a run with both half-waves of the wrong sign is refused.
 
-The budget studies behind `doc/design_review.rst`, Section 4.1, run outside CI: `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples.
+The offset rows run `zero` over 40 mismatch samples with signoff's fixed seeds at each corner. `make mc SAMPLES=300` (with `MC_JOBS=4` and `MC_CORNERS` to set) runs more samples and one run without mismatch through `signoff sim` into `build/mc` and writes the table `build/mc/offset.md` with `benches/mc/offset_table.py`, about 15 CPU-seconds a sample.
+
+The noise bench copies the settled VA and VB of the servo and the replica onto noiseless sources that drive the DUT alone, so that the figure holds the rectifier's own noise. `benches/measure/noise_lines.py`, run by signoff after each run, integrates every device's line of the noise2 table, refers it to the input by the transresistance over the band and prints `inoise_na` for each mode. It excludes the MODE inverter by name, counts a negative line of a signal-path switch as zero, prints both, and gives no figure when any other device reads nan or negative. `va_noise_na` and `vb_noise_na` are what 10 uV rms of source noise on VA or VB, spread over the band, would add at the input.
+
+`make test` runs the tests of the measurement scripts on synthetic inputs: `benches/tests/test_measure.py`, `test_step.py`, `test_noise.py` and `test_offset_table.py`.
+
+The planted faults `ma_width_half` (the tiler draws and netlists device A of the MOS resistor arrays at half width) and `m3_open` (M3's source on a private net of the diode quad) must fail `spec:low_level_error` and `spec:asymmetry_mode1`.
+
+The studies behind `doc/design_review.rst`, Sections 4 and 5, run outside CI. `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples. `python3 benches/study/offset_lines.py CORNER [SAMPLES]` builds the offset budget device by device, `python3 benches/study/noise_checks.py [CORNER]` compares the noise bench with 4kT(gA + gB) and a trnoise transient, and `python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]` compares the step overshoot with the loop's phase margin.
