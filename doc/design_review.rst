@@ -1082,8 +1082,10 @@ The offset table takes the input cell's lines from a mismatch run of the
 sense pair and the load alone (python3 benches/study/otra_offset.py pairs
 CORNER 100: 100 samples, each device as its cell's units, diode-connected
 at 30 uA) and the total from 40 mismatch samples of the whole schematic at
-IIN = 0 (otra_offset.py circuit CORNER 40, seeds 1 to 40, one ngspice start
-a sample, VA and VB fixed from the sizing table). The load's gate-source
+IIN = 0 (otra_offset.py circuit CORNER 40, one ngspice start a sample, VA
+and VB fixed from the sizing table). The script then set ngspice's rndseed
+to 1 to 40, which leaves the kit's mismatch draws unseeded (Section 5.1),
+so these samples cannot be drawn again. The load's gate-source
 sigma is referred to the input by gm of the load over gm of the sense
 device (0.18 at both corners, from the operating point), and the cell's
 sigma reaches VO through the pair's offset gain sqrt((gA/G)^2 + (gB/G)^2).
@@ -1462,31 +1464,31 @@ quadrature, are listed below.
      - ss_hot
      - ff_cold
    * - Sense pairs
-     - 0.923
-     - 1.091
+     - 0.874
+     - 1.001
    * - Amplifier loads
-     - 0.241
-     - 0.273
+     - 0.239
+     - 0.281
    * - Sense cascodes
-     - 0.082
-     - 0.107
+     - 0.075
+     - 0.096
    * - Core, n mirrors
-     - 0.277
-     - 0.136
+     - 0.291
+     - 0.141
    * - Core, p mirrors
-     - 1.076
-     - 0.405
+     - 1.008
+     - 0.404
    * - Bias, diamonds and followers
      - 0.008
      - 0.008
    * - Sum of lines
-     - 1.467
-     - 1.208
+     - 1.388
+     - 1.129
    * - Sigma of 300 samples
      - 1.421
      - 1.181
 
-The sum of the lines lies 3.2 % (ss_hot) and 2.3 % (ff_cold) above the
+The sum of the lines lies 2.3 % (ss_hot) and 4.4 % (ff_cold) below the
 300-sample sigma. The sensitivities were checked by hand on the core: a current
 error in one of the p copies that feed Z moves VO by 1980 V/A, and R/k with
 R = 1 kOhm and k = 1/2 gives 2000 Ohm. The sense devices on IN reach VO
@@ -1494,8 +1496,18 @@ through 2650 V/A at ss_hot and those on IP through 650 V/A, which is the
 pair's offset gain split between gA and gB. The load units are 10/8 um
 and give 0.3 % of current sigma a unit, so the load line is small.
 
+The first runs of this study drew different samples on every start. Set
+through .spiceinit, ngspice's rndseed does not reach the kit's agauss
+mismatch draws, and only .option seed in the deck fixes them, as signoff's
+runs do. Two runs of three units with rndseed 1 gave 9.390 and 9.469 uA for
+the same unit, and two with .option seed=1 gave 9.655 uA both times. The
+study scripts offset_lines.py and otra_offset.py now write .option seed,
+and the figures above come from seeded runs. sizing/replica_mismatch.py,
+whose 400 samples doc/sizing.rst quotes, still sets only rndseed, so its
+figures cannot be drawn again either.
+
 The core's p mirrors carry the whole class-AB quiescent in 10/1 um units
-(5 % current sigma a unit at 10 uA, ss_hot) and are the largest line at
+(4 to 5 % current sigma a unit at 10 uA, ss_hot) and are the largest line at
 ss_hot, as Section 4.1 inferred from the residual. The lever is longer p
 core units at the same W/L: 40/4 um units would quarter their sigma but
 add sixteen times the gate capacitance to the core's nodes, whose poles
@@ -1850,9 +1862,9 @@ The runs of this section that cover earlier findings are listed below.
    * - 19
      - The noise bench at ss_hot: 18.82 nA in mode 1 (Section 5.2).
    * - 24
-     - The offset rows and make mc: 4.44 mV at mean plus three sigma over
-       300 samples at ss_hot, and the device-by-device budget 3.2 %
-       above the sigma (Section 5.1).
+     - The offset rows and 300 samples of the zero bench: 4.44 mV at mean
+       plus three sigma at ss_hot, and the device-by-device budget 2.3 %
+       below the sigma (Section 5.1).
    * - 25
      - The noise bench holds VA and VB with noiseless sources at the
        servo's and the replica's settled values and prints the VA and VB

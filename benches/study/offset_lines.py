@@ -156,7 +156,9 @@ def nominal_deck(corner, netlist, groups):
 
 def mismatch_deck(corner, groups, bias, samples):
     process, temperature = CORNERS[corner]
-    lines = [f"unit mismatch at the otra_rect bias, {corner}", f'.lib "{library()}" {process}_mm', f".temp {temperature}"]
+    # rndseed leaves the kit's agauss draws unseeded; .option seed fixes them
+    lines = [f"unit mismatch at the otra_rect bias, {corner}", f'.lib "{library()}" {process}_mm', f".temp {temperature}",
+             ".option seed=1"]
     for index, units in enumerate(groups.values()):
         unit = units[0]
         for terminal in "dgsb":

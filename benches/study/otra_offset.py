@@ -37,8 +37,9 @@ def library():
 def run(text, seed):
     with tempfile.TemporaryDirectory(prefix="otra_offset_") as folder:
         place = Path(folder)
-        (place / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={seed}\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
-        (place / "deck.spice").write_text(text)
+        (place / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+        # rndseed leaves the kit's agauss draws unseeded; .option seed fixes them
+        (place / "deck.spice").write_text(text.replace("\n", f"\n.option seed={seed}\n", 1))
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True)
     log = result.stdout + result.stderr
     if result.returncode != 0 or "offset done" not in log:
