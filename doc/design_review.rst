@@ -1396,8 +1396,8 @@ benches/mc/offset_table.py.
 The table below gives the 40 samples that CI judges (signoff sim
 signoff/taftile.toml zero --schematic at each corner) beside 300 samples.
 Those ran as the signoff sim commands of ``make mc SAMPLES=300``, started
-by hand with -j 2 and 3 next to other work, and benches/mc/offset_table.py
-made the table from their folders. The run without mismatch (signoff sim
+outside make with -j 2 and 3 next to other work, and
+benches/mc/offset_table.py made the table from their folders. The run without mismatch (signoff sim
 --samples 0) is the systematic part.
 
 .. list-table::
@@ -1489,9 +1489,9 @@ quadrature, are listed below.
      - 1.181
 
 The sum of the lines lies 2.3 % (ss_hot) and 4.4 % (ff_cold) below the
-300-sample sigma. The sensitivities were checked by hand on the core: a current
-error in one of the p copies that feed Z moves VO by 1980 V/A, and R/k with
-R = 1 kOhm and k = 1/2 gives 2000 Ohm. The sense devices on IN reach VO
+300-sample sigma. The core's sensitivities agree with R/k: a current error
+in one of the p copies that feed Z moves VO by 1980 V/A, against 2000 Ohm
+for R = 1 kOhm and k = 1/2. The sense devices on IN reach VO
 through 2650 V/A at ss_hot and those on IP through 650 V/A, which is the
 pair's offset gain split between gA and gB. The load units are 10/8 um
 and give 0.3 % of current sigma a unit, so the load line is small.
@@ -1858,7 +1858,8 @@ The runs of this section that cover earlier findings are listed below.
    * - 11
      - The noise bench in mode 1 at tt gives 17.08 nA and names the
        excluded pull-down xswn.xc1, and the MA/MB channel lines are 0.88
-       to 0.94 of 4kT(gA + gB) by hand (Section 5.2).
+       to 0.94 of 4kT(gA + gB) from the sizing table and the operating
+       point (Section 5.2).
    * - 19
      - The noise bench at ss_hot: 18.82 nA in mode 1 (Section 5.2).
    * - 24
