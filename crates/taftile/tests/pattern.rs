@@ -213,7 +213,7 @@ fn dummy_ends_and_rows() {
 /// Gate centres of every device must meet within 5 nm in every row of the cell.
 fn drawn_centroids_meet(file: &str) {
     let description = description::load(Path::new(file)).unwrap_or_else(|error| panic!("{error}"));
-    let cell = taftile::tiler::layout::draw(&description).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message));
+    let cell = taftile::tiler::strips::draw(&description).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message));
 
     let mut rows: BTreeMap<i64, BTreeMap<char, Vec<i64>>> = BTreeMap::new();
     for (slot, rect) in &cell.gates {
@@ -271,7 +271,7 @@ fn drawn_centroids_mos_resistor() {
 /// whole cell.
 fn drawn_array_centroids_meet(file: &str) {
     let description = description::load(Path::new(file)).unwrap_or_else(|error| panic!("{error}"));
-    let cell = taftile::tiler::layout::draw(&description).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message));
+    let cell = taftile::tiler::strips::draw(&description).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message));
 
     let mut sums: BTreeMap<char, (i64, i64, i64)> = BTreeMap::new();
     for (slot, rect) in &cell.gates {

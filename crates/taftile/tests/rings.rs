@@ -9,6 +9,7 @@ use taftile::tiler::description;
 use taftile::tiler::geometry::{Drawing, Rect};
 use taftile::tiler::layout::{self, Cell};
 use taftile::tiler::measure::{self, WellFigures};
+use taftile::tiler::strips;
 use taftile::tiler::rules::{self, Layer};
 
 fn load(name: &str) -> CellDescription {
@@ -18,7 +19,7 @@ fn load(name: &str) -> CellDescription {
 
 fn draw(description: &CellDescription) -> Cell {
     match description {
-        CellDescription::Array(array) => layout::draw(array).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message)),
+        CellDescription::Array(array) => strips::draw(array).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message)),
         CellDescription::Ring(ring) => layout::draw_ring_cell(ring),
     }
 }

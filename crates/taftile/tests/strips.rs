@@ -10,11 +10,11 @@ use taftile::tiler::geometry::Rect;
 use taftile::tiler::layout::{self, Cell, Strips};
 use taftile::tiler::measure::{self, LatchUpFigures};
 use taftile::tiler::rules::{self, Layer};
-use taftile::tiler::strips::{centroid_spread, plan, symmetric};
+use taftile::tiler::strips::{centroid_spread, draw, plan, symmetric};
 
 /// The cell with its planned strips; a refused description fails the test.
 fn drawn(description: &Description) -> Cell {
-    layout::draw(description).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message))
+    draw(description).unwrap_or_else(|error| panic!("{}: {}", error.key, error.message))
 }
 
 const REACH: i64 = rules::LATCHUP_REACH;

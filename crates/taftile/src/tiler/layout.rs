@@ -207,13 +207,6 @@ pub fn column_strip_space(kind: DeviceKind, width: i64) -> i64 {
     }
 }
 
-/// The array with the tap strips that the latch-up rules need, or the
-/// reason why no set of strips can hold it.
-pub fn draw(description: &Description) -> Result<Cell, crate::tiler::strips::StripError> {
-    let strips = crate::tiler::strips::plan(description)?;
-    Ok(draw_with(description, &strips))
-}
-
 /// The array with the given tap strips. Strips need a guard ring and are
 /// left out without one.
 pub fn draw_with(description: &Description, strips: &Strips) -> Cell {

@@ -28,6 +28,13 @@ fn refuse(key: &str, message: String) -> StripError {
 // Plan
 // ----------------------------------------------------------------------------
 
+/// The array with the tap strips that the latch-up rules need, or the
+/// reason why no set of strips can hold it.
+pub fn draw(description: &Description) -> Result<Cell, StripError> {
+    let strips = plan(description)?;
+    Ok(draw_with(description, &strips))
+}
+
 /// The fewest tap strips that bring every diffusion of the array within the
 /// reach of a tap contact. Strips lie symmetrically about the centre of the
 /// array, in y between rows and in x between columns. Where the gate
