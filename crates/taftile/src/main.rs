@@ -73,10 +73,10 @@ fn size(mut arguments: impl Iterator<Item = String>) -> Result<(), String> {
     let out = out.ok_or_else(|| USAGE.to_string())?;
 
     let sizing = taftile::sizing::run(&runs, jobs, request)?;
-    for line in taftile::sizing::output::pair_lines(&sizing) {
+    for line in taftile::sizing::files::pair_lines(&sizing) {
         println!("{line}");
     }
-    for path in taftile::sizing::output::write_all(&sizing, &out)? {
+    for path in taftile::sizing::files::write_all(&sizing, &out)? {
         println!("wrote {}", path.display());
     }
     Ok(())
