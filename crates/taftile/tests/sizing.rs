@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use taftile::sizing::{self, Candidate, Considered, Evaluation, Peak, SettingFigures, Way, CORNERS};
+use taftile::sizing::{self, Candidate, Considered, Evaluation, Failure, FailureKind, Peak, SettingFigures, Way, CORNERS};
 use taftile::sizing::spice;
 
 fn case(name: &str) -> PathBuf {
@@ -178,17 +178,22 @@ fn index_of(name: &str) -> usize {
     CORNERS.iter().position(|corner| corner.name == name).expect("corner is listed")
 }
 
+/// Failures at the first setting as the report writes them.
+fn failure_texts(evaluations: &[Evaluation]) -> Vec<String> {
+    sizing::failures(evaluations, 0).iter().map(ToString::to_string).collect()
+}
+
 /// Failures with one figure set at `high` and a smaller one at `low`.
 fn failures_with(high: &str, low: &str, set: impl Fn(&mut Evaluation, bool)) -> Vec<String> {
     let mut evaluations = vec![passing(); CORNERS.len()];
     set(&mut evaluations[index_of(high)], true);
     set(&mut evaluations[index_of(low)], false);
-    sizing::failures(&evaluations, 0)
+    failure_texts(&evaluations)
 }
 
 #[test]
 fn passing_figures_give_no_failure() {
-    assert_eq!(sizing::failures(&vec![passing(); CORNERS.len()], 0), Vec::<String>::new());
+    assert_eq!(failure_texts(&vec![passing(); CORNERS.len()]), Vec::<String>::new());
 }
 
 #[test]
@@ -207,17 +212,17 @@ fn triode_failure_names_the_worst_corner_in_either_order() {
 fn triode_just_past_the_limit_at_the_peak_fails() {
     let mut evaluations = vec![passing(); CORNERS.len()];
     evaluations[index_of("ff_cold")].settings[0].peak = Some(Peak { drain: 0.1282, vdsat: 0.16 });
-    let found = sizing::failures(&evaluations, 0);
+    let found = failure_texts(&evaluations);
     assert_eq!(found, ["MB vds/vdsat 0.801 at the 100 uA peak at ff_cold"]);
     evaluations[index_of("ff_cold")].settings[0].peak = Some(Peak { drain: 0.1278, vdsat: 0.16 });
-    assert_eq!(sizing::failures(&evaluations, 0), Vec::<String>::new());
+    assert_eq!(failure_texts(&evaluations), Vec::<String>::new());
 }
 
 #[test]
 fn a_peak_beyond_the_sweep_fails_the_triode_test() {
     let mut evaluations = vec![passing(); CORNERS.len()];
     evaluations[index_of("ss_cold")].settings[0].peak = None;
-    let found = sizing::failures(&evaluations, 0);
+    let found = failure_texts(&evaluations);
     assert_eq!(found.len(), 1, "{found:?}");
     assert!(found[0].starts_with("MB not tested") && found[0].ends_with("at ss_cold"), "{}", found[0]);
 }
@@ -268,7 +273,7 @@ fn supply_and_noise_bind_only_at_1_kohm() {
     let mut evaluation = passing_at(500.0);
     evaluation.settings[0].sine[1] = Some((250.0e-6, 400.0e-6));
     evaluation.settings[0].node_noise = 14.0e-9;
-    assert_eq!(sizing::failures(&vec![evaluation.clone(); CORNERS.len()], 0), Vec::<String>::new());
+    assert_eq!(failure_texts(&vec![evaluation.clone(); CORNERS.len()]), Vec::<String>::new());
     evaluation.settings[0].ohms = 1000.0;
     assert_eq!(sizing::failures(&vec![evaluation; CORNERS.len()], 0).len(), 2);
 }
@@ -334,6 +339,118 @@ fn refusal_prefers_a_triode_shortfall_to_a_headroom_one() {
     for list in [vec![short.clone(), saturated.clone()], vec![saturated, short]] {
         let refusal = sizing::choose(&list, 0).expect_err("no candidate reaches the setting");
         assert!(refusal.contains("12/1 (4 x 3.00) tracking at 0.175 V, reaches it but leaves MB at vds/vdsat 1.000"), "{refusal}");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Kinds of failure
+// ----------------------------------------------------------------------------
+
+fn over_supply(evaluation: &mut Evaluation) {
+    evaluation.settings[0].sine[1] = Some((180.0e-6, 290.0e-6));
+}
+
+fn sine_off_the_sweep(evaluation: &mut Evaluation) {
+    evaluation.settings[0].sine[1] = None;
+}
+
+fn over_noise(evaluation: &mut Evaluation) {
+    evaluation.settings[0].node_noise = 10.0e-9;
+}
+
+fn out_of_triode(evaluation: &mut Evaluation) {
+    evaluation.settings[0].peak = Some(Peak { drain: 0.136, vdsat: 0.16 });
+}
+
+fn peak_off_the_sweep(evaluation: &mut Evaluation) {
+    evaluation.settings[0].peak = None;
+}
+
+#[test]
+fn each_failure_has_its_kind() {
+    let cases: [(&str, fn(&mut Evaluation), FailureKind, bool); 6] = [
+        ("headroom", |evaluation| short_of_headroom(1050.0)(evaluation), FailureKind::Headroom, true),
+        ("triode", out_of_triode, FailureKind::Triode, true),
+        ("peak off the sweep", peak_off_the_sweep, FailureKind::Triode, true),
+        ("supply", over_supply, FailureKind::Supply, false),
+        ("sine off the sweep", sine_off_the_sweep, FailureKind::Supply, false),
+        ("noise", over_noise, FailureKind::Noise, false),
+    ];
+    for (name, set, kind, headroom_or_triode) in cases {
+        let mut evaluations = vec![passing(); CORNERS.len()];
+        set(&mut evaluations[index_of("ff_cold")]);
+        let found = sizing::failures(&evaluations, 0);
+        assert_eq!(found.len(), 1, "{name}: {found:?}");
+        assert_eq!(found[0].kind(), kind, "{name}");
+        assert_eq!(found[0].is_headroom_or_triode(), headroom_or_triode, "{name}");
+    }
+    let unevaluated = sizing::failures(&[], 0);
+    assert_eq!(unevaluated, [Failure::NotEvaluated]);
+    assert!(unevaluated[0].is_headroom_or_triode());
+}
+
+#[test]
+fn choice_takes_a_budget_failure_as_headroom_and_triode_clean_in_either_order() {
+    for set in [over_supply, sine_off_the_sweep, over_noise] {
+        let budget = entry(3.75, 1.97, set);
+        let triode = entry(3.5, 1.90, out_of_triode);
+        for (list, winner) in [(vec![budget.clone(), triode.clone()], 0), (vec![triode, budget.clone()], 1)] {
+            let choice = sizing::choose(&list, 0).expect("the budget failure leaves headroom and triode met");
+            assert_eq!(choice.chosen, winner);
+            assert!(!choice.every_binding);
+        }
+        let alone = sizing::choose(&[budget], 0).expect("the budget failure leaves headroom and triode met");
+        assert!(!alone.every_binding);
+    }
+}
+
+#[test]
+fn choice_never_takes_a_headroom_or_triode_failure_in_either_order() {
+    for set in [out_of_triode, peak_off_the_sweep, |evaluation: &mut Evaluation| short_of_headroom(1050.0)(evaluation)] {
+        let failing = entry(3.5, 1.90, set);
+        let budget = entry(3.75, 1.97, over_supply);
+        for (list, winner) in [(vec![failing.clone(), budget.clone()], 1), (vec![budget, failing.clone()], 0)] {
+            let choice = sizing::choose(&list, 0).expect("the budget failure leaves headroom and triode met");
+            assert_eq!(choice.chosen, winner);
+        }
+        assert!(sizing::choose(&[failing], 0).is_err());
+    }
+}
+
+#[test]
+fn choice_never_takes_an_unevaluated_candidate() {
+    let budget = entry(3.75, 1.97, over_noise);
+    let mut unevaluated = entry(3.5, 1.90, |_| {});
+    unevaluated.evaluations.clear();
+    let choice = sizing::choose(&[budget.clone(), unevaluated.clone()], 0).expect("the first candidate meets headroom and triode");
+    assert_eq!(choice.chosen, 0);
+    let error = sizing::choose(&[unevaluated, budget], 0).expect_err("the setting is read from the first candidate");
+    assert!(error.contains("no candidate was evaluated"), "{error}");
+}
+
+#[test]
+fn failure_texts_are_those_of_the_report() {
+    let cases = [
+        (
+            Failure::Headroom { ohms: 1000.0, count: 1, ohms_at_limit: 1007.4, corner: *corner("ss_hot_4v5") },
+            "VA for 1 kOhm above the limit at 1 corner, R = 1007 Ohm at 4.25 V at ss_hot_4v5",
+        ),
+        (
+            Failure::Headroom { ohms: 500.0, count: 3, ohms_at_limit: 784.7, corner: *corner("ss_hot") },
+            "VA for 0.5 kOhm above the limit at 3 corners, R = 785 Ohm at 4.75 V at ss_hot",
+        ),
+        (Failure::Triode { ratio: 0.9536, corner: *corner("ff_cold") }, "MB vds/vdsat 0.954 at the 100 uA peak at ff_cold"),
+        (
+            Failure::PeakBeyondSweep { corner: *corner("ss_cold") },
+            "MB not tested, the 100 uA peak lies beyond +300 mV at ss_cold",
+        ),
+        (Failure::SineLeavesSweep { mode: 2, corner: *corner("ss_hot") }, "VO leaves +-0.3 V over the sine in mode 2 at ss_hot"),
+        (Failure::Supply { mean: 177.46e-6, mode: 2, corner: *corner("ff_cold") }, "mean iA + iB 177.5 uA in mode 2 at ff_cold"),
+        (Failure::Noise { share: 11.34e-9, corner: *corner("ff_cold") }, "pair noise 11.3 nA at ff_cold, above 10.9 nA"),
+        (Failure::NotEvaluated, "no corner was evaluated"),
+    ];
+    for (failure, text) in cases {
+        assert_eq!(failure.to_string(), text);
     }
 }
 

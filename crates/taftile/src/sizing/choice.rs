@@ -2,6 +2,8 @@
 // choice.rs : failures of each candidate and the choice
 // ============================================================================
 
+use std::fmt;
+
 use crate::sizing::*;
 
 // ----------------------------------------------------------------------------
@@ -33,14 +35,97 @@ pub(crate) fn corner_index(name: &str) -> usize {
     CORNERS.iter().position(|corner| corner.name == name).expect("corner is listed")
 }
 
+/// What a failure counts against in the choice.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum FailureKind {
+    Unevaluated,
+    Headroom,
+    Triode,
+    Supply,
+    Noise,
+}
+
+/// One constraint that a candidate misses at one setting, with its figures
+/// and its worst corner. Currents and noise are held in A, as evaluated.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Failure {
+    NotEvaluated,
+    /// VA above its limit at `count` corners for the setting `ohms`, and R
+    /// with VA at the limit at the worst of them.
+    Headroom { ohms: f64, count: usize, ohms_at_limit: f64, corner: Corner },
+    /// The 100 uA peak lies beyond the drain sweep, so MB was not tested.
+    PeakBeyondSweep { corner: Corner },
+    /// MB's vds/vdsat at the 100 uA peak above the triode limit.
+    Triode { ratio: f64, corner: Corner },
+    /// VO leaves the drain sweep over the sine in mode 1 or 2.
+    SineLeavesSweep { mode: usize, corner: Corner },
+    /// Mean iA + iB above the supply share.
+    Supply { mean: f64, mode: usize, corner: Corner },
+    /// Channel and input node noise of the pair above its share.
+    Noise { share: f64, corner: Corner },
+}
+
+impl Failure {
+    pub fn kind(&self) -> FailureKind {
+        match self {
+            Failure::NotEvaluated => FailureKind::Unevaluated,
+            Failure::Headroom { .. } => FailureKind::Headroom,
+            Failure::PeakBeyondSweep { .. } | Failure::Triode { .. } => FailureKind::Triode,
+            Failure::SineLeavesSweep { .. } | Failure::Supply { .. } => FailureKind::Supply,
+            Failure::Noise { .. } => FailureKind::Noise,
+        }
+    }
+
+    /// Headroom and triode bind at every setting. A candidate with no
+    /// evaluated corner counts here as well, so that no choice takes it.
+    pub fn is_headroom_or_triode(&self) -> bool {
+        match self.kind() {
+            FailureKind::Unevaluated | FailureKind::Headroom | FailureKind::Triode => true,
+            FailureKind::Supply | FailureKind::Noise => false,
+        }
+    }
+}
+
+impl fmt::Display for Failure {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Failure::NotEvaluated => write!(formatter, "no corner was evaluated"),
+            Failure::Headroom { ohms, count, ohms_at_limit, corner } => write!(
+                formatter,
+                "VA for {} above the limit at {count} {}, R = {ohms_at_limit:.0} Ohm at {:.2} V at {}",
+                setting_text(*ohms),
+                if *count == 1 { "corner" } else { "corners" },
+                corner.va_limit(),
+                corner.name
+            ),
+            Failure::PeakBeyondSweep { corner } => {
+                write!(formatter, "MB not tested, the 100 uA peak lies beyond +{DRAIN_END_MV:.0} mV at {}", corner.name)
+            }
+            Failure::Triode { ratio, corner } => write!(formatter, "MB vds/vdsat {ratio:.3} at the 100 uA peak at {}", corner.name),
+            Failure::SineLeavesSweep { mode, corner } => {
+                write!(formatter, "VO leaves +-0.3 V over the sine in mode {mode} at {}", corner.name)
+            }
+            Failure::Supply { mean, mode, corner } => {
+                write!(formatter, "mean iA + iB {:.1} uA in mode {mode} at {}", mean * 1e6, corner.name)
+            }
+            Failure::Noise { share, corner } => write!(
+                formatter,
+                "pair noise {:.1} nA at {}, above {:.1} nA",
+                share * 1e9,
+                corner.name,
+                CHANNEL_NOISE_NA.hypot(NODE_NOISE_NA)
+            ),
+        }
+    }
+}
+
 /// Failures of one candidate at one setting: VA within the limit and MB in
 /// triode at the 100 uA peak at every corner, and at the binding setting the
-/// supply and noise shares too. Each names its worst corner. Headroom and
-/// triode failures start with "VA" and "MB".
-pub fn failures(evaluations: &[Evaluation], setting: usize) -> Vec<String> {
+/// supply and noise shares too. Each names its worst corner.
+pub fn failures(evaluations: &[Evaluation], setting: usize) -> Vec<Failure> {
     let mut found = Vec::new();
     let Some(ohms) = evaluations.first().map(|evaluation| evaluation.settings[setting].ohms) else {
-        return vec!["no corner was evaluated".to_string()];
+        return vec![Failure::NotEvaluated];
     };
 
     // Headroom
@@ -50,13 +135,7 @@ pub fn failures(evaluations: &[Evaluation], setting: usize) -> Vec<String> {
         .collect();
     let count = above.iter().filter(|value| **value > f64::MIN).count();
     if let Some((index, ohms_at_limit)) = worst(&above).filter(|(_, value)| *value > f64::MIN) {
-        found.push(format!(
-            "VA for {} above the limit at {count} {}, R = {ohms_at_limit:.0} Ohm at {:.2} V at {}",
-            setting_text(ohms),
-            if count == 1 { "corner" } else { "corners" },
-            CORNERS[index].va_limit(),
-            CORNERS[index].name
-        ));
+        found.push(Failure::Headroom { ohms, count, ohms_at_limit, corner: CORNERS[index] });
     }
 
     // Triode at the peak
@@ -65,14 +144,14 @@ pub fn failures(evaluations: &[Evaluation], setting: usize) -> Vec<String> {
         match evaluation.settings[setting].peak {
             Some(peak) => ratios.push(peak.ratio()),
             None => {
-                found.push(format!("MB not tested, the 100 uA peak lies beyond +{DRAIN_END_MV:.0} mV at {}", corner.name));
+                found.push(Failure::PeakBeyondSweep { corner: *corner });
                 ratios.push(f64::MIN);
             }
         }
     }
     if let Some((index, ratio)) = worst(&ratios) {
         if ratio > f64::MIN && !in_triode(ratio) {
-            found.push(format!("MB vds/vdsat {ratio:.3} at the 100 uA peak at {}", CORNERS[index].name));
+            found.push(Failure::Triode { ratio, corner: CORNERS[index] });
         }
     }
 
@@ -81,24 +160,27 @@ pub fn failures(evaluations: &[Evaluation], setting: usize) -> Vec<String> {
         let mut sums = Vec::new();
         let mut places = Vec::new();
         for name in BUDGET_CORNERS {
-            for (mode, sine) in evaluations[corner_index(name)].settings[setting].sine.iter().enumerate() {
+            let number = corner_index(name);
+            let corner = CORNERS[number];
+            for (mode, sine) in evaluations[number].settings[setting].sine.iter().enumerate() {
                 match sine {
                     Some((mean, _)) => {
                         sums.push(*mean);
-                        places.push(format!("mode {} at {name}", mode + 1));
+                        places.push((mode + 1, corner));
                     }
-                    None => found.push(format!("VO leaves +-0.3 V over the sine in mode {} at {name}", mode + 1)),
+                    None => found.push(Failure::SineLeavesSweep { mode: mode + 1, corner }),
                 }
             }
         }
         if let Some((index, mean)) = worst(&sums).filter(|(_, mean)| mean * 1e6 > SUPPLY_SHARE_UA) {
-            found.push(format!("mean iA + iB {:.1} uA in {}", mean * 1e6, places[index]));
+            let (mode, corner) = places[index];
+            found.push(Failure::Supply { mean, mode, corner });
         }
         let shares: Vec<f64> =
             BUDGET_CORNERS.iter().map(|name| evaluations[corner_index(name)].settings[setting].noise_share()).collect();
         let limit = CHANNEL_NOISE_NA.hypot(NODE_NOISE_NA);
         if let Some((index, share)) = worst(&shares).filter(|(_, share)| share * 1e9 > limit) {
-            found.push(format!("pair noise {:.1} nA at {}, above {limit:.1} nA", share * 1e9, BUDGET_CORNERS[index]));
+            found.push(Failure::Noise { share, corner: CORNERS[corner_index(BUDGET_CORNERS[index])] });
         }
     }
     found
@@ -157,15 +239,15 @@ pub struct Choice {
     /// Index of the setting in the evaluations.
     pub setting: usize,
     /// Failures of every considered candidate.
-    pub failures: Vec<Vec<String>>,
+    pub failures: Vec<Vec<Failure>>,
     pub chosen: usize,
     /// False when no candidate meets every binding constraint and the
     /// chosen one meets only the headroom and triode constraints.
     pub every_binding: bool,
 }
 
-fn headroom_and_triode(failures: &[String]) -> bool {
-    !failures.iter().any(|failure| failure.starts_with("VA") || failure.starts_with("MB"))
+fn headroom_and_triode(failures: &[Failure]) -> bool {
+    !failures.iter().any(Failure::is_headroom_or_triode)
 }
 
 /// The candidate with the smallest NF that meets every binding constraint,
@@ -173,7 +255,7 @@ fn headroom_and_triode(failures: &[String]) -> bool {
 /// constraints. Ties go to the smaller pair, then the smaller overdrive.
 /// The refusal names the nearest candidate and how far it falls short.
 pub fn choose(considered: &[Considered], setting: usize) -> Result<Choice, String> {
-    let failures: Vec<Vec<String>> = considered.iter().map(|entry| self::failures(&entry.evaluations, setting)).collect();
+    let failures: Vec<Vec<Failure>> = considered.iter().map(|entry| self::failures(&entry.evaluations, setting)).collect();
     let pick = |accept: &dyn Fn(usize) -> bool| {
         (0..considered.len()).filter(|index| accept(*index)).min_by(|a, b| {
             let (a, b) = (&considered[*a], &considered[*b]);

@@ -300,7 +300,7 @@ pub fn report(sizing: &Sizing) -> String {
             }
             let triode = failures(&first.considered(sizing).evaluations, *setting)
                 .iter()
-                .any(|failure| failure.starts_with("MB"));
+                .any(|failure| failure.kind() == FailureKind::Triode);
             if !triode {
                 continue;
             }
@@ -495,7 +495,7 @@ fn candidate_table(text: &mut String, sizing: &Sizing, pair: &Pair) {
         } else if failures.is_empty() {
             format!("meets every binding constraint, NF {:.3} above {winner_nf:.3}", entry.nf(setting))
         } else {
-            failures.join("; ")
+            failures.iter().map(ToString::to_string).collect::<Vec<_>>().join("; ")
         };
         rows.push(vec![
             format!("{}/1", entry.candidate.w_over_l()),
