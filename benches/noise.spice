@@ -19,7 +19,7 @@ Rectifier input-referred noise at +50 uA
 * tuning without the noise of either loop.
 xdut    vdd_dut  0  iin  vo  vref  va_dut  vb_dut  mode  ibias  otra_rect
 vva_dut va_dut   0  {va_1k_tt}
-vvb_dut vb_dut   0  {vb_tt}
+vvb_dut vb_dut   0  {vb_1k_tt}
 
 * input at the noise point
 idc     vref     iin  {input_dc}

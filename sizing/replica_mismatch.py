@@ -6,7 +6,8 @@
 
     python3 sizing/replica_mismatch.py
 
-It reads the chosen pairs from sizing/mos_resistor.toml and writes
+It reads the chosen pairs and the replica current of each of their
+settings from sizing/mos_resistor.toml and writes
 sizing/replica_mismatch.toml, which `taftile size` quotes in the report.
 """
 
@@ -44,13 +45,25 @@ def diode(deck, name, node, width, m=1):
     deck.append(f"x{name} {node} {node} ref ref {MODEL} w={width} l={LENGTH} m={m}")
 
 
+def replicas(table):
+    """One entry for each replica current of each pair, with the pair's
+    units and width. Settings that share a current share the entry."""
+    found = []
+    for pair in table["pair"]:
+        for bias in pair.get("bias", []):
+            entry = {"cell": pair["cell"], "units": pair["units"], "unit_w": pair["unit_w"]}
+            if "replica_ua" in bias and {**entry, "replica_ua": bias["replica_ua"]} not in found:
+                found.append({**entry, "replica_ua": bias["replica_ua"]})
+    return found
+
+
 def deck_text(library, pairs):
     """One diode-connected group a node, every group of every sample on its
     own current source, so one operating point gives every sample."""
     deck = [f"VB replica against MB, {SAMPLES} mismatch samples",
             f'.lib "{library}" {MODELS}',
             f".temp {TEMPERATURE}",
-            ".option gmin=1e-15",
+            f".option gmin=1e-15 seed={SEED}",
             f"vref ref 0 {VREF}"]
     for number, pair in enumerate(pairs):
         units, width, current = pair["units"], pair["unit_w"], pair["replica_ua"] * 1e-6
@@ -89,6 +102,8 @@ def run(deck):
         # them the expansion of kit instances grows faster than their count
         # (42 s for 1400, against 5 s). With the tt models the node voltages
         # agree within 1 uV with and without them.
+        # The kit's agauss draws follow only the deck's .option seed, not
+        # rndseed.
         (place / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={SEED}\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         (place / "deck.spice").write_text(deck)
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True,
@@ -126,9 +141,9 @@ def main():
     library = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
     if not library.is_file():
         sys.exit(f"{library}: no such model library (set PDK_ROOT)")
-    pairs = [pair for pair in tomllib.loads(TABLE.read_text())["pair"] if "replica_ua" in pair]
+    pairs = replicas(tomllib.loads(TABLE.read_text()))
     if not pairs:
-        sys.exit(f"{TABLE}: no pair takes VB from a replica")
+        sys.exit(f"{TABLE}: no setting takes VB from a replica")
 
     voltages = run(deck_text(library, pairs))
 

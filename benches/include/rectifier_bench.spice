@@ -36,7 +36,7 @@ rload      vo        vref      100k
 * ----------------------------------------------------------------------------
 
 vreplica   bench     replica   0
-ireplica   replica   vb        {vb_replica_current}
+ireplica   replica   vb        {vb_replica_current_1k}
 xreplica1  vb  vb  vref  vref  sky130_fd_pr__nfet_g5v0d10v5  W={mr_unit_w}  L={mr_l}  nf=1
 xreplica2  vb  vb  vref  vref  sky130_fd_pr__nfet_g5v0d10v5  W={mr_unit_w}  L={mr_l}  nf=1
 xreplica3  vb  vb  vref  vref  sky130_fd_pr__nfet_g5v0d10v5  W={mr_unit_w}  L={mr_l}  nf=1

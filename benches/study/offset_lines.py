@@ -136,7 +136,7 @@ def nominal_deck(corner, netlist, groups):
              ".option reltol=1e-7 vntol=1e-10 abstol=1e-15",
              f'.include "{ROOT}/benches/include/sizing.spice"', netlist,
              "vdd vdd 0 5", "vref vref 0 2.5", "ib vdd ibias 10u",
-             f"vva va 0 {{va_1k_{corner}}}", f"vvb vb 0 {{vb_{corner}}}", "vmode mode 0 5",
+             f"vva va 0 {{va_1k_{corner}}}", f"vvb vb 0 {{vb_1k_{corner}}}", "vmode mode 0 5",
              TOP, "rshunt iin vref 1g", "rl vo vref 100k", ".control", "op",
              "let base = v(vo) - v(vref)", "echo offset_base = $&base"]
     for index, (group, units) in enumerate(groups.items()):

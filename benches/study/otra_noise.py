@@ -48,7 +48,7 @@ def deck(corner, mode, netlists):
              f'.include "{ROOT}/benches/include/sizing.spice"']
     lines += [f'.include "{path}"' for path in netlists]
     lines += ["vdd vdd 0 5", "vref vref 0 2.5", "ib vdd ibias 10u",
-              f"vva va 0 {{va_1k_{corner}}}", f"vvb vb 0 {{vb_{corner}}}",
+              f"vva va 0 {{va_1k_{corner}}}", f"vvb vb 0 {{vb_1k_{corner}}}",
               f"vmode mode 0 {5 if mode == 1 else 0}",
               "xdut vdd 0 iin vo vref va vb mode ibias otra_rect",
               "iin vref iin dc 50u ac 1", "rshunt iin vref 1g",

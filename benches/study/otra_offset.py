@@ -96,7 +96,7 @@ def circuit_deck(corner, netlists):
              f'.include "{ROOT}/benches/include/sizing.spice"']
     lines += [f'.include "{path}"' for path in netlists]
     lines += ["vdd vdd 0 5", "vref vref 0 2.5", "ib vdd ibias 10u",
-              f"vva va 0 {{va_1k_{corner}}}", f"vvb vb 0 {{vb_{corner}}}", "vmode mode 0 5",
+              f"vva va 0 {{va_1k_{corner}}}", f"vvb vb 0 {{vb_1k_{corner}}}", "vmode mode 0 5",
               "xdut vdd 0 iin vo vref va vb mode ibias otra_rect",
               "rshunt iin vref 1g", "rl vo vref 100k",
               ".control", "op", "let mode1 = v(vo) - v(vref)", "print mode1", "alter vmode dc = 0", "op",

@@ -343,6 +343,190 @@ fn refusal_prefers_a_triode_shortfall_to_a_headroom_one() {
 }
 
 // ----------------------------------------------------------------------------
+// Margin under the VA limit
+// ----------------------------------------------------------------------------
+
+/// VA at one corner set `room` below its limit.
+fn va_with_room(evaluation: &mut Evaluation, corner: &str, room: f64) {
+    let at = sizing::CORNERS[index_of(corner)];
+    evaluation.settings[0].va = Some(at.va_limit() - room - at.vref());
+}
+
+#[test]
+fn margin_just_inside_and_just_past() {
+    let five = corner("tt");
+    let low = corner("ss_hot_4v5");
+    assert!(sizing::keeps_margin(4.7249, five));
+    assert!(!sizing::keeps_margin(4.7251, five));
+    assert!(sizing::keeps_margin(4.2249, low));
+    assert!(!sizing::keeps_margin(4.2251, low));
+}
+
+#[test]
+fn margin_of_a_garbled_va_fails() {
+    assert!(!sizing::keeps_margin(f64::NAN, corner("tt")));
+    assert!(!sizing::keeps_margin(f64::INFINITY, corner("tt")));
+}
+
+#[test]
+fn candidate_just_inside_the_margin_passes_and_just_past_fails() {
+    let mut evaluations = vec![passing(); CORNERS.len()];
+    va_with_room(&mut evaluations[index_of("ss_hot_4v5")], "ss_hot_4v5", 0.0251);
+    assert_eq!(failure_texts(&evaluations), Vec::<String>::new());
+    va_with_room(&mut evaluations[index_of("ss_hot_4v5")], "ss_hot_4v5", 0.0249);
+    assert_eq!(
+        failure_texts(&evaluations),
+        ["VA for 1 kOhm within 25 mV of the limit at 1 corner, 24.9 mV below 4.25 V at ss_hot_4v5"]
+    );
+}
+
+#[test]
+fn margin_failure_names_the_least_room_in_either_order() {
+    let texts = failures_with("ff_hot_4v5", "ss_cold", |evaluation, high| {
+        let (name, room) = if high { ("ff_hot_4v5", 0.004) } else { ("ss_cold", 0.012) };
+        va_with_room(evaluation, name, room);
+    });
+    assert_eq!(texts, ["VA for 1 kOhm within 25 mV of the limit at 2 corners, 4.0 mV below 4.25 V at ff_hot_4v5"]);
+    let texts = failures_with("ss_cold", "ff_hot_4v5", |evaluation, high| {
+        let (name, room) = if high { ("ss_cold", 0.004) } else { ("ff_hot_4v5", 0.012) };
+        va_with_room(evaluation, name, room);
+    });
+    assert_eq!(texts, ["VA for 1 kOhm within 25 mV of the limit at 2 corners, 4.0 mV below 4.75 V at ss_cold"]);
+}
+
+#[test]
+fn missing_va_fails_headroom_and_garbled_va_fails_the_margin() {
+    let mut evaluations = vec![passing(); CORNERS.len()];
+    evaluations[index_of("tt")].settings[0].va = None;
+    let failures = sizing::failures(&evaluations, 0);
+    assert!(matches!(failures.as_slice(), [Failure::Headroom { .. }]), "{failures:?}");
+
+    let mut evaluations = vec![passing(); CORNERS.len()];
+    evaluations[index_of("ss_cold")].settings[0].va = Some(f64::NAN);
+    let failures = sizing::failures(&evaluations, 0);
+    assert!(matches!(failures.as_slice(), [Failure::Margin { count: 1, .. }]), "{failures:?}");
+    assert!(failures[0].is_headroom_or_triode());
+}
+
+/// A candidate whose VA at one corner lies `room` below its limit.
+fn with_room(unit_width: f64, nf: f64, corner: &str, room: f64) -> Considered {
+    let mut candidate = entry(unit_width, nf, |_| {});
+    va_with_room(&mut candidate.evaluations[index_of(corner)], corner, room);
+    candidate
+}
+
+#[test]
+fn choice_never_takes_a_candidate_short_of_the_margin_in_either_order() {
+    let short = with_room(3.5, 1.80, "tt", 0.020);
+    let roomy = with_room(3.75, 1.97, "tt", 0.030);
+    for (list, winner) in [(vec![short.clone(), roomy.clone()], 1), (vec![roomy, short.clone()], 0)] {
+        let choice = sizing::choose(&list, 0).expect("one candidate keeps the margin");
+        assert_eq!(choice.chosen, winner);
+    }
+    let refusal = sizing::choose(&[short], 0).expect_err("no candidate keeps the margin");
+    assert!(refusal.contains("keeps VA only 20.0 mV below its 4.75 V limit at tt, against 25 mV"), "{refusal}");
+}
+
+#[test]
+fn refusal_ranks_a_margin_shortfall_between_triode_and_headroom() {
+    let short = entry(5.0, 1.9, short_of_headroom(1001.0));
+    let tight = with_room(4.0, 1.9, "tt", 0.010);
+    let saturated = entry(3.0, 1.9, |evaluation| evaluation.settings[0].peak = Some(Peak { drain: 0.1, vdsat: 0.1 }));
+    for list in [vec![short.clone(), tight.clone()], vec![tight.clone(), short.clone()]] {
+        let refusal = sizing::choose(&list, 0).expect_err("no candidate reaches the setting");
+        assert!(refusal.contains("The nearest, 16/1 (4 x 4.00)"), "{refusal}");
+    }
+    for list in [vec![tight.clone(), saturated.clone()], vec![saturated, tight]] {
+        let refusal = sizing::choose(&list, 0).expect_err("no candidate reaches the setting");
+        assert!(refusal.contains("The nearest, 12/1 (4 x 3.00)"), "{refusal}");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// VB of each setting
+// ----------------------------------------------------------------------------
+
+/// The 15/1 pair at one overdrive, evaluated at the listed settings, with
+/// MB's vds/vdsat at the peak at ff_cold given for each and 0.5 elsewhere.
+fn at_overdrive(overdrive: f64, settings: &[(f64, f64)]) -> Considered {
+    let mut evaluation = passing();
+    evaluation.overdrive = overdrive;
+    evaluation.settings = settings
+        .iter()
+        .map(|(ohms, _)| SettingFigures { ohms: *ohms, peak: Some(Peak { drain: 0.05, vdsat: 0.1 }), ..passing().settings[0].clone() })
+        .collect();
+    let mut evaluations = vec![evaluation; CORNERS.len()];
+    for (index, (_, ratio)) in settings.iter().enumerate() {
+        evaluations[index_of("ff_cold")].settings[index].peak = Some(Peak { drain: ratio * 0.1, vdsat: 0.1 });
+    }
+    Considered {
+        candidate: Candidate { units: 4, unit_width: 3.75, overdrive, way: Way::Tracking },
+        replica_current: Some(49.2e-6 * (overdrive / 0.175).powi(2)),
+        evaluations,
+    }
+}
+
+fn picked(scan: &[Considered], setting: usize) -> f64 {
+    sizing::pick_bias(scan, setting).expect("an overdrive keeps the margin").overdrive()
+}
+
+#[test]
+fn setting_just_inside_the_triode_limit_at_its_own_peak_is_taken() {
+    let scan = [at_overdrive(0.15, &[(2000.0, 0.8001)]), at_overdrive(0.175, &[(2000.0, 0.7999)])];
+    let bias = sizing::pick_bias(&scan, 0).expect("an overdrive keeps the margin");
+    assert_eq!(bias.overdrive(), 0.175);
+    assert!(bias.holds());
+    assert_eq!(bias.worst_ratio().map(|(corner, _)| CORNERS[corner].name), Some("ff_cold"));
+}
+
+#[test]
+fn setting_just_past_the_triode_limit_takes_the_lowest_ratio_and_says_so() {
+    let scan = [at_overdrive(0.15, &[(2000.0, 0.9)]), at_overdrive(0.175, &[(2000.0, 0.8001)]), at_overdrive(0.2, &[(2000.0, 0.85)])];
+    let bias = sizing::pick_bias(&scan, 0).expect("an overdrive keeps the margin");
+    assert_eq!(bias.overdrive(), 0.175);
+    assert!(!bias.holds() && bias.keeps_margin());
+    let texts: Vec<String> = bias.failures.iter().map(ToString::to_string).collect();
+    assert_eq!(texts, ["MB vds/vdsat 0.800 at the 100 uA peak at ff_cold"]);
+}
+
+#[test]
+fn two_settings_of_one_pair_take_their_own_overdrives_in_either_order() {
+    // 1 kOhm holds from 0.175 V, 2 kOhm only from 0.375 V
+    let ratios = [(0.15, 0.81, 1.6), (0.175, 0.72, 1.2), (0.35, 0.45, 0.82), (0.375, 0.42, 0.77), (0.4, 0.40, 0.72)];
+    let forward: Vec<Considered> = ratios.iter().map(|(overdrive, one, two)| at_overdrive(*overdrive, &[(1000.0, *one), (2000.0, *two)])).collect();
+    assert_eq!((picked(&forward, 0), picked(&forward, 1)), (0.175, 0.375));
+
+    let backward: Vec<Considered> =
+        ratios.iter().rev().map(|(overdrive, one, two)| at_overdrive(*overdrive, &[(2000.0, *two), (1000.0, *one)])).collect();
+    assert_eq!((picked(&backward, 1), picked(&backward, 0)), (0.175, 0.375));
+    let bias = sizing::pick_bias(&backward, 0).expect("an overdrive keeps the margin");
+    assert_eq!(bias.ohms, 2000.0);
+    assert!((bias.replica_current().expect("tracking") / 49.2e-6 - (0.375f64 / 0.175).powi(2)).abs() < 1e-9);
+}
+
+#[test]
+fn setting_that_keeps_no_margin_at_any_overdrive_gets_no_bias() {
+    let mut tight = at_overdrive(0.175, &[(500.0, 0.3)]);
+    va_with_room(&mut tight.evaluations[index_of("tt")], "tt", 0.010);
+    let mut above = at_overdrive(0.2, &[(500.0, 0.3)]);
+    above.evaluations[index_of("ss_hot")].settings[0].va = None;
+    assert!(sizing::pick_bias(&[tight.clone(), above.clone()], 0).is_none());
+
+    // A margin failure outranks a better triode figure
+    let roomy = at_overdrive(0.25, &[(500.0, 0.9)]);
+    let bias = sizing::pick_bias(&[tight, roomy, above], 0).expect("one overdrive keeps the margin");
+    assert_eq!(bias.overdrive(), 0.25);
+}
+
+#[test]
+fn own_setting_keeps_the_chosen_overdrive() {
+    let chosen = at_overdrive(0.175, &[(1000.0, 0.72)]);
+    let bias = sizing::own_bias(&chosen, 0);
+    assert_eq!((bias.ohms, bias.overdrive()), (1000.0, 0.175));
+    assert!(bias.holds());
+}
+
+// ----------------------------------------------------------------------------
 // Kinds of failure
 // ----------------------------------------------------------------------------
 
@@ -546,9 +730,9 @@ fn committed_point(cell: &str, corner: &str, ohms: f64) -> (toml::Table, toml::T
 }
 
 /// R of equation (4) from the operating-point kn' of both devices.
-fn equation_4(pair: &toml::Table, at: &toml::Table, setting: &toml::Table) -> f64 {
+fn equation_4(pair: &toml::Table, setting: &toml::Table) -> f64 {
     let kn = 0.5 * (number(setting, "kn_ma") + number(setting, "kn_mb")) * 1e-6;
-    1.0 / (kn * number(pair, "w_over_l") * (number(setting, "va") - number(at, "vb")))
+    1.0 / (kn * number(pair, "w_over_l") * (number(setting, "va") - number(setting, "vb")))
 }
 
 #[test]
@@ -556,8 +740,8 @@ fn tt_1k_resistance_by_equation_4() {
     // kn' = (122.36 + 123.81)/2 = 123.09 uA/V2, W/L = 15 and
     // VA - VB = 4.0804 - 3.5313 = 0.5491 V give 1.0138 mS, or 986.4 Ohm,
     // against 1000.0 Ohm from the servo
-    let (pair, at, setting) = committed_point("mos_resistor", "tt", 1000.0);
-    let hand = equation_4(&pair, &at, &setting);
+    let (pair, _, setting) = committed_point("mos_resistor", "tt", 1000.0);
+    let hand = equation_4(&pair, &setting);
     let simulated = number(&setting, "r_servo");
     assert!((hand / simulated - 1.0).abs() < 0.10, "hand calculation {hand:.1} Ohm, simulated {simulated:.1} Ohm");
 }
@@ -568,7 +752,7 @@ fn tt_1k_vdsat_of_mb_near_its_overdrive() {
     // 0.2181 V. The table gives 0.1879 V, below the square-law figure, so
     // allow 20 %.
     let (_, at, setting) = committed_point("mos_resistor", "tt", 1000.0);
-    let overdrive = number(&at, "vb") - number(&at, "vref") - number(&at, "vth_mb");
+    let overdrive = number(&setting, "vb") - number(&at, "vref") - number(&at, "vth_mb");
     let vdsat = number(&setting, "vdsat_mb_100");
     assert!((vdsat / overdrive - 1.0).abs() < 0.20, "vdsat {vdsat:.4} V, overdrive {overdrive:.4} V");
 }
@@ -584,7 +768,7 @@ fn ff_cold_1k_triode_point_by_hand() {
     // 101.7 mV in the table, and vdsat 0.1481 x (1 - 0.0571) = 0.1396 V
     // against 0.1419 V.
     let (_, at, setting) = committed_point("mos_resistor", "ff_cold", 1000.0);
-    let overdrive = number(&at, "vb") - number(&at, "vref") - number(&at, "vth_mb");
+    let overdrive = number(&setting, "vb") - number(&at, "vref") - number(&at, "vth_mb");
     let fraction = sizing::VB_ERROR / overdrive;
     let ratio_100 = setting["r_ratio"].as_array().expect("r_ratio")[0].as_float().expect("a number");
     let peak = number(&setting, "r_servo") * ratio_100 / (1.0 + number(&setting, "gb_over_g") * fraction) * sizing::SINE_PEAK;
@@ -599,16 +783,68 @@ fn ff_cold_1k_triode_point_by_hand() {
 #[test]
 fn tt_500_pair_by_equation_4() {
     // MB has only 50 mV of overdrive, where gB over the overdrive
-    // overstates its kn' (142.58 uA/V2), so MA's kn' is taken for both.
-    // 122.23 uA/V2, W/L = 24 and VA - VB = 4.0746 - 3.3806 = 0.6940 V give
-    // 2.0359 mS, or 491.2 Ohm, against 500.0 Ohm from the servo. Its
+    // overstates its kn' (144.98 uA/V2), so MA's kn' is taken for both.
+    // 123.16 uA/V2, W/L = 25.5 and VA - VB = 4.0211 - 3.3717 = 0.6494 V give
+    // 2.0395 mS, or 490.3 Ohm, against 500.0 Ohm from the servo. Its
     // 100 uA peak then lies near 50 mV.
-    let (pair, at, setting) = committed_point("mos_resistor_500", "tt", 500.0);
-    let hand = 1.0 / (number(&setting, "kn_ma") * 1e-6 * number(&pair, "w_over_l") * (number(&setting, "va") - number(&at, "vb")));
+    let (pair, _, setting) = committed_point("mos_resistor_500", "tt", 500.0);
+    let hand = 1.0 / (number(&setting, "kn_ma") * 1e-6 * number(&pair, "w_over_l") * (number(&setting, "va") - number(&setting, "vb")));
     let simulated = number(&setting, "r_servo");
     assert!((hand / simulated - 1.0).abs() < 0.05, "hand calculation {hand:.1} Ohm, simulated {simulated:.1} Ohm");
     let peak = number(&setting, "peak_vo");
     assert!((peak / (simulated * sizing::SINE_PEAK) - 1.0).abs() < 0.05, "peak {:.1} mV", peak * 1e3);
+}
+
+#[test]
+fn committed_settings_keep_the_va_margin() {
+    let table = committed("sizing/mos_resistor.toml");
+    for pair in tables(&table, "pair") {
+        let cell = pair["cell"].as_str().expect("a cell");
+        let kept: Vec<f64> = tables(pair, "bias")
+            .into_iter()
+            .filter(|bias| bias["misses"].as_array().is_some_and(Vec::is_empty))
+            .map(|bias| number(bias, "ohms"))
+            .collect();
+        assert!(!kept.is_empty(), "{cell} keeps no setting");
+        for at in tables(pair, "corner") {
+            for setting in tables(at, "setting").into_iter().filter(|setting| kept.contains(&number(setting, "ohms"))) {
+                let room = number(setting, "va_margin");
+                assert!((room - (number(at, "va_limit") - number(setting, "va"))).abs() < 2e-4, "{cell}: {setting:?}");
+                assert!(room >= sizing::VA_MARGIN - 1e-4, "{cell} at {}: {room} V", at["name"]);
+            }
+        }
+    }
+}
+
+#[test]
+fn ff_cold_2k_overdrive_by_hand() {
+    // Velocity saturation gives vdsat = Vov EL/(Vov + EL). At ff_cold the
+    // 1 kOhm point (vdsat 0.1419 V at 0.1651 V of overdrive with VB 10 mV
+    // low) gives EL = 1.01 V, and the 2 kOhm VB (0.3649 V) then gives
+    // vdsat 0.268 V against 0.260 V in the table. The 2 kOhm peak lies
+    // near 2 kOhm x 100 uA = 200 mV, so vds/vdsat is about 0.75. The
+    // replica current scales as Vov^2/(1 + Vov/EL) from the 1 kOhm replica:
+    // 49.2 uA x 3.93 = 193 uA against 185.1 uA.
+    let (pair, at, one) = committed_point("mos_resistor", "ff_cold", 1000.0);
+    let (_, _, two) = committed_point("mos_resistor", "ff_cold", 2000.0);
+    let overdrive = |setting: &toml::Table| number(setting, "vb") - number(&at, "vref") - number(&at, "vth_mb") - sizing::VB_ERROR;
+    let share = number(&one, "vdsat_mb_peak") / overdrive(&one);
+    let field = share * overdrive(&one) / (1.0 - share);
+    let vdsat = overdrive(&two) * field / (overdrive(&two) + field);
+    assert!((vdsat / number(&two, "vdsat_mb_peak") - 1.0).abs() < 0.05, "vdsat {vdsat:.4} V by hand");
+    let peak = number(&two, "peak_vo");
+    assert!((peak / (2000.0 * sizing::SINE_PEAK) - 1.0).abs() < 0.05, "peak {:.1} mV", peak * 1e3);
+    assert!(peak / vdsat <= 0.8, "ratio {:.3} by hand", peak / vdsat);
+
+    let biases = tables(&pair, "bias");
+    let bias = |ohms: f64| *biases.iter().find(|bias| number(bias, "ohms") == ohms).expect("a bias");
+    let law = |ohms: f64| {
+        let overdrive = number(bias(ohms), "vb_overdrive");
+        overdrive * overdrive / (1.0 + overdrive / field)
+    };
+    let hand = number(bias(1000.0), "replica_ua") * law(2000.0) / law(1000.0);
+    let table = number(bias(2000.0), "replica_ua");
+    assert!((table / hand - 1.0).abs() < 0.10, "replica {table:.1} uA against {hand:.1} uA by hand");
 }
 
 #[test]
@@ -752,8 +988,14 @@ fn committed_study_ran_the_committed_pairs() {
     let study = sizing::study::read(Path::new(path)).unwrap_or_else(|error| panic!("{error}"));
     for pair in tables(&table, "pair") {
         let cell = pair["cell"].as_str().expect("a cell");
-        let ran = study.pair.iter().find(|ran| ran.cell == cell).unwrap_or_else(|| panic!("the study did not run {cell}"));
-        assert!(ran.matches(number(pair, "units") as usize, number(pair, "unit_w"), number(pair, "replica_ua")), "{cell}");
+        for bias in tables(pair, "bias") {
+            let current = number(bias, "replica_ua");
+            let ran = study
+                .pair
+                .iter()
+                .any(|ran| ran.cell == cell && ran.matches(number(pair, "units") as usize, number(pair, "unit_w"), current));
+            assert!(ran, "the study did not run {cell} at {current} uA");
+        }
     }
 }
 

@@ -53,6 +53,10 @@ pub enum Failure {
     /// VA above its limit at `count` corners for the setting `ohms`, and R
     /// with VA at the limit at the worst of them.
     Headroom { ohms: f64, count: usize, ohms_at_limit: f64, corner: Corner },
+    /// VA within its limit but closer to it than `VA_MARGIN` at `count`
+    /// corners, with the room left at the worst of them (not a number where
+    /// VA was not a number).
+    Margin { ohms: f64, count: usize, room: f64, corner: Corner },
     /// The 100 uA peak lies beyond the drain sweep, so MB was not tested.
     PeakBeyondSweep { corner: Corner },
     /// MB's vds/vdsat at the 100 uA peak above the triode limit.
@@ -69,7 +73,7 @@ impl Failure {
     pub fn kind(&self) -> FailureKind {
         match self {
             Failure::NotEvaluated => FailureKind::Unevaluated,
-            Failure::Headroom { .. } => FailureKind::Headroom,
+            Failure::Headroom { .. } | Failure::Margin { .. } => FailureKind::Headroom,
             Failure::PeakBeyondSweep { .. } | Failure::Triode { .. } => FailureKind::Triode,
             Failure::SineLeavesSweep { .. } | Failure::Supply { .. } => FailureKind::Supply,
             Failure::Noise { .. } => FailureKind::Noise,
@@ -95,6 +99,16 @@ impl fmt::Display for Failure {
                 "VA for {} above the limit at {count} {}, R = {ohms_at_limit:.0} Ohm at {:.2} V at {}",
                 setting_text(*ohms),
                 if *count == 1 { "corner" } else { "corners" },
+                corner.va_limit(),
+                corner.name
+            ),
+            Failure::Margin { ohms, count, room, corner } => write!(
+                formatter,
+                "VA for {} within {:.0} mV of the limit at {count} {}, {:.1} mV below {:.2} V at {}",
+                setting_text(*ohms),
+                VA_MARGIN * 1e3,
+                if *count == 1 { "corner" } else { "corners" },
+                room * 1e3,
                 corner.va_limit(),
                 corner.name
             ),
@@ -136,6 +150,22 @@ pub fn failures(evaluations: &[Evaluation], setting: usize) -> Vec<Failure> {
     let count = above.iter().filter(|value| **value > f64::MIN).count();
     if let Some((index, ohms_at_limit)) = worst(&above).filter(|(_, value)| *value > f64::MIN) {
         found.push(Failure::Headroom { ohms, count, ohms_at_limit, corner: CORNERS[index] });
+    }
+
+    // Margin under the limit, where VA is reached
+    let short: Vec<(usize, f64)> = CORNERS
+        .iter()
+        .zip(evaluations)
+        .enumerate()
+        .filter_map(|(index, (corner, evaluation))| {
+            let va = evaluation.settings[setting].va? + corner.vref();
+            (!keeps_margin(va, corner)).then_some((index, corner.va_limit() - va))
+        })
+        .collect();
+    let deficits: Vec<f64> = short.iter().map(|(_, room)| if room.is_nan() { f64::MAX } else { -room }).collect();
+    if let Some((position, _)) = worst(&deficits) {
+        let (index, room) = short[position];
+        found.push(Failure::Margin { ohms, count: short.len(), room, corner: CORNERS[index] });
     }
 
     // Triode at the peak
@@ -220,16 +250,22 @@ pub fn consider(grids: &[Vec<DeviceGrid>], settings: &[f64]) -> Result<Vec<Consi
             let count = UNIT_COUNTS.iter().position(|units| *units == candidate.units).expect("unit count is listed");
             let width = UNIT_WIDTHS.iter().position(|w| *w == candidate.unit_width).expect("width is listed");
             let corner_grids: Vec<&DeviceGrid> = scaled[count].iter().map(|per_corner| &per_corner[width]).collect();
-            let (gates, replica_current) = gate_b(&corner_grids, candidate.overdrive, candidate.way)?;
-            let evaluations = CORNERS
-                .iter()
-                .zip(&corner_grids)
-                .zip(&gates)
-                .map(|((corner, grid), vb)| evaluate(grid, corner, *vb, settings))
-                .collect::<Result<Vec<_>, String>>()?;
-            Ok(Considered { candidate, replica_current, evaluations })
+            considered_with(&corner_grids, candidate, settings)
         })
         .collect()
+}
+
+/// One candidate at every corner and setting, from its own grids, one a
+/// corner, already scaled to its units.
+pub fn considered_with(corner_grids: &[&DeviceGrid], candidate: Candidate, settings: &[f64]) -> Result<Considered, String> {
+    let (gates, replica_current) = gate_b(corner_grids, candidate.overdrive, candidate.way)?;
+    let evaluations = CORNERS
+        .iter()
+        .zip(corner_grids)
+        .zip(&gates)
+        .map(|((corner, grid), vb)| evaluate(grid, corner, *vb, settings))
+        .collect::<Result<Vec<_>, String>>()?;
+    Ok(Considered { candidate, replica_current, evaluations })
 }
 
 /// The choice at one setting.
@@ -279,11 +315,20 @@ pub fn choose(considered: &[Considered], setting: usize) -> Result<Choice, Strin
     Err(refusal(considered, setting, ohms))
 }
 
+/// How a candidate falls short of a setting, in the order that the refusal
+/// ranks them: a triode shortfall before a margin one before a headroom one.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Shortfall {
+    Triode,
+    Margin,
+    Headroom,
+}
+
 /// How far a candidate falls short of a setting: R at the VA limit over the
-/// setting at its worst corner, or where VA is reached everywhere, the worst
-/// vds/vdsat of MB over 0.8. The flag is set for a headroom shortfall, which
-/// ranks after every triode one.
-pub fn shortfall(entry: &Considered, setting: usize) -> (bool, f64, String) {
+/// setting at its worst corner, or where VA is reached everywhere, the
+/// margin that VA lacks, or where the margin holds, the worst vds/vdsat of
+/// MB over 0.8.
+pub fn shortfall(entry: &Considered, setting: usize) -> (Shortfall, f64, String) {
     let ohms = entry.evaluations[0].settings[setting].ohms;
     let excess: Vec<f64> = entry
         .evaluations
@@ -299,7 +344,20 @@ pub fn shortfall(entry: &Considered, setting: usize) -> (bool, f64, String) {
             corner.va_limit(),
             value * 100.0
         );
-        return (true, value, text);
+        return (Shortfall::Headroom, value, text);
+    }
+    if let Some(Failure::Margin { room, corner, .. }) =
+        failures(&entry.evaluations, setting).into_iter().find(|failure| matches!(failure, Failure::Margin { .. }))
+    {
+        let text = format!(
+            "keeps VA only {:.1} mV below its {:.2} V limit at {}, against {:.0} mV",
+            room * 1e3,
+            corner.va_limit(),
+            corner.name,
+            VA_MARGIN * 1e3
+        );
+        let lack = if room.is_nan() { f64::MAX } else { VA_MARGIN - room };
+        return (Shortfall::Margin, lack, text);
     }
     let ratios: Vec<f64> = entry
         .evaluations
@@ -312,7 +370,7 @@ pub fn shortfall(entry: &Considered, setting: usize) -> (bool, f64, String) {
     } else {
         format!("reaches it but leaves MB at vds/vdsat {ratio:.3} at {}, above {TRIODE_LIMIT}", CORNERS[index].name)
     };
-    (false, ratio - TRIODE_LIMIT, text)
+    (Shortfall::Triode, ratio - TRIODE_LIMIT, text)
 }
 
 /// The refusal of a setting that no candidate reaches, naming the nearest.
@@ -323,8 +381,9 @@ pub fn refusal(considered: &[Considered], setting: usize, ohms: f64) -> String {
         .min_by(|(_, a), (_, b)| a.0.cmp(&b.0).then(a.1.total_cmp(&b.1)));
     match nearest {
         Some((entry, (_, _, text))) => format!(
-            "no candidate reaches {} with VA within its limit and MB in triode at every corner. The nearest, {}, {text}.",
+            "no candidate reaches {} with VA {:.0} mV under its limit and MB in triode at every corner. The nearest, {}, {text}.",
             setting_text(ohms),
+            VA_MARGIN * 1e3,
             entry.candidate.label()
         ),
         None => "no candidate was evaluated".to_string(),

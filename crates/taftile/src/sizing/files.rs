@@ -66,15 +66,22 @@ fn pair_table(text: &mut String, sizing: &Sizing, pair: &Pair) {
     let _ = writeln!(text, "w_over_l     = {:.2}", candidate.w_over_l());
     let _ = writeln!(text, "rows         = {}", candidate.rows());
     let _ = writeln!(text, "vb_way       = \"{}\"", candidate.way.name());
-    let _ = writeln!(text, "vb_overdrive = {:.3}", candidate.overdrive);
-    if let Some(current) = entry.replica_current {
-        let _ = writeln!(text, "replica_ua   = {:.3}", current * 1e6);
-        let _ = writeln!(text, "unit_ua      = {:.3}  # one-unit replica", current * 1e6 / candidate.units as f64);
-    }
     if pair.settings.len() > 1 {
         for ((ohms, _), size) in pair.settings.iter().zip(retiled_w_over_l(sizing, pair)) {
             let _ = writeln!(text, "{:<20} = {size:.1}", format!("retiled_w_over_l_{}", setting_name(*ohms)));
         }
+    }
+
+    for bias in &pair.biases {
+        let misses: Vec<String> = bias.failures.iter().map(|failure| format!("\"{failure}\"")).collect();
+        let _ = writeln!(text, "\n[[pair.bias]]");
+        let _ = writeln!(text, "ohms         = {:.0}", bias.ohms);
+        let _ = writeln!(text, "vb_overdrive = {:.3}", bias.overdrive());
+        if let Some(current) = bias.replica_current() {
+            let _ = writeln!(text, "replica_ua   = {:.3}", current * 1e6);
+            let _ = writeln!(text, "unit_ua      = {:.3}  # one-unit replica", current * 1e6 / candidate.units as f64);
+        }
+        let _ = writeln!(text, "misses       = [{}]", misses.join(", "));
     }
 
     for (((corner, proofs), vth), replicas) in CORNERS.iter().zip(&pair.proofs).zip(&pair.thresholds).zip(&pair.replicas) {
@@ -86,16 +93,17 @@ fn pair_table(text: &mut String, sizing: &Sizing, pair: &Pair) {
         let _ = writeln!(text, "vref     = {:.3}", corner.vref());
         let _ = writeln!(text, "va_limit = {:.3}", corner.va_limit());
         let _ = writeln!(text, "vth_mb   = {vth:.4}");
-        let _ = writeln!(text, "vb       = {:.4}", proofs[0].vb);
-        if let Some(replicas) = replicas {
-            let _ = writeln!(text, "vb_one_unit_mv = {:.3}  # one-unit replica less VB", (replicas.one_unit - replicas.whole) * 1e3);
-            let _ = writeln!(text, "vb_separate_mv = {:.3}  # separate units less VB", (replicas.separate - replicas.whole) * 1e3);
-        }
-        for proof in proofs {
+        for (proof, replicas) in proofs.iter().zip(replicas) {
             let _ = writeln!(text, "\n[[pair.corner.setting]]");
             let _ = writeln!(text, "ohms          = {:.0}", proof.ohms);
             let _ = writeln!(text, "reachable     = {}", proof.reachable);
+            let _ = writeln!(text, "vb            = {:.4}", proof.vb);
+            if let Some(replicas) = replicas {
+                let _ = writeln!(text, "vb_one_unit   = {:.3}  # mV, one-unit replica less VB", (replicas.one_unit - replicas.whole) * 1e3);
+                let _ = writeln!(text, "vb_separate   = {:.3}  # mV, separate units less VB", (replicas.separate - replicas.whole) * 1e3);
+            }
             let _ = writeln!(text, "va            = {:.4}", proof.va);
+            let _ = writeln!(text, "va_margin     = {:.4}  # below the VA limit", corner.va_limit() - proof.va);
             let _ = writeln!(text, "va_minus_vb   = {:.4}", proof.va - proof.vb);
             let _ = writeln!(text, "r_servo       = {:.1}", proof.ohms_servo);
             let _ = writeln!(text, "r_equation_4  = {:.1}", proof.ohms_equation);
@@ -147,31 +155,63 @@ fn pair_table(text: &mut String, sizing: &Sizing, pair: &Pair) {
 pub fn bench_parameters(sizing: &Sizing) -> String {
     let mut text = banner("*", "sizing.spice", "MA/MB sizes, VB rules and start values of VA");
     for (number, pair) in sizing.pairs.iter().enumerate() {
-        let entry = pair.considered(sizing);
-        let candidate = &entry.candidate;
+        let candidate = pair.candidate(sizing);
         let prefix = if number == 0 { String::new() } else { setting_name(pair.choice.ohms) };
-        let _ = writeln!(text, "\n* {} ({})", pair.cell(sizing.request), candidate.label());
+
+        // The rectifier's pair names every figure by its setting, a pair of
+        // one setting by its cell
+        let name = |figure: &str, ohms: f64| {
+            if number == 0 {
+                format!("{figure}_{}", setting_name(ohms))
+            } else {
+                match figure.split_once('_') {
+                    Some((head, tail)) => format!("{head}{prefix}_{tail}"),
+                    None => format!("{figure}{prefix}"),
+                }
+            }
+        };
+        let _ = writeln!(
+            text,
+            "\n* {} ({}/1, {} x {:.2}, {} VB)",
+            pair.cell(sizing.request),
+            candidate.w_over_l(),
+            candidate.units,
+            candidate.unit_width,
+            candidate.way.name()
+        );
         let _ = writeln!(
             text,
             ".param mr{prefix}_units={} mr{prefix}_unit_w={:.2} mr{prefix}_l={LENGTH:.2}",
             candidate.units, candidate.unit_width
         );
-        match entry.replica_current {
-            Some(current) => {
-                let _ = writeln!(text, ".param vb{prefix}_tracking=1 vb{prefix}_replica_current={current:.4e}");
-            }
-            None => {
-                let vb = pair.proofs[0][0].vb - CORNERS[0].vref();
-                let _ = writeln!(text, ".param vb{prefix}_tracking=0 vb{prefix}_offset={vb:.4}");
+        let mut rule = format!(".param vb{prefix}_tracking={}", u8::from(candidate.way == Way::Tracking));
+        for (index, bias) in pair.biases.iter().enumerate() {
+            match bias.replica_current() {
+                Some(current) => {
+                    let _ = write!(rule, " {}={current:.4e}", name("vb_replica_current", bias.ohms));
+                }
+                None => {
+                    let vb = pair.proofs[0][index].vb - CORNERS[0].vref();
+                    let _ = write!(rule, " {}={vb:.4}", name("vb_offset", bias.ohms));
+                }
             }
         }
+        let _ = writeln!(text, "{rule}");
         for (corner, proofs) in CORNERS.iter().zip(&pair.proofs) {
-            let mut line = format!(".param vb{prefix}_{}={:.4}", corner.name, proofs[0].vb);
-            for proof in proofs {
-                let name = if number == 0 { format!("va_{}", setting_name(proof.ohms)) } else { format!("va{prefix}") };
-                let _ = write!(line, " {name}_{}={:.4}", corner.name, proof.va);
-            }
-            let _ = writeln!(text, "{line}");
+            let values: Vec<String> = proofs
+                .iter()
+                .map(|proof| {
+                    format!(
+                        "{}_{corner}={:.4} {}_{corner}={:.4}",
+                        name("vb", proof.ohms),
+                        proof.vb,
+                        name("va", proof.ohms),
+                        proof.va,
+                        corner = corner.name
+                    )
+                })
+                .collect();
+            let _ = writeln!(text, ".param {}", values.join(" "));
         }
     }
     text

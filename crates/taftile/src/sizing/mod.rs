@@ -2,6 +2,7 @@
 // mod.rs : MA/MB pair sizing from the kit's operating points
 // ============================================================================
 
+pub mod bias;
 pub mod choice;
 pub mod evaluation;
 pub mod figures;
@@ -15,6 +16,7 @@ pub mod run;
 pub mod spice;
 pub mod study;
 
+pub use bias::*;
 pub use choice::*;
 pub use evaluation::*;
 pub use grid::*;
@@ -61,6 +63,9 @@ pub const CORNERS: [Corner; 6] = [
 pub const BUDGET_CORNERS: [&str; 2] = ["ff_cold", "ss_hot"];
 
 pub const VA_HEADROOM: f64 = 0.25;
+/// Room that every chosen setting keeps between VA and its limit, for the
+/// offset of the limited servo and of the VB source.
+pub const VA_MARGIN: f64 = 0.025;
 /// MB's vds over its vdsat at the 100 uA peak.
 pub const TRIODE_LIMIT: f64 = 0.8;
 /// MB's gate below the table VB in the triode test, 3 sigma of the replica
@@ -78,6 +83,13 @@ pub const LENGTH: f64 = 1.0;
 pub const UNIT_COUNTS: [usize; 3] = [4, 6, 8];
 pub const UNIT_WIDTHS: [f64; 9] = [3.0, 3.25, 3.5, 3.75, 4.0, 4.25, 4.5, 4.75, 5.0];
 pub const OVERDRIVES: [f64; 12] = [0.025, 0.05, 0.075, 0.10, 0.125, 0.15, 0.175, 0.20, 0.225, 0.25, 0.275, 0.30];
+/// Overdrives of MB tried for each further setting of a chosen pair, whose
+/// own W/L and VB rule stay. The 2 kOhm peak needs more than the candidates
+/// go up to.
+pub const SETTING_OVERDRIVES: [f64; 24] = [
+    0.025, 0.05, 0.075, 0.10, 0.125, 0.15, 0.175, 0.20, 0.225, 0.25, 0.275, 0.30,
+    0.325, 0.35, 0.375, 0.40, 0.425, 0.45, 0.475, 0.50, 0.525, 0.55, 0.575, 0.60,
+];
 
 // Pair's share of the budgets of the architecture, Section 1.5
 pub const SUPPLY_SHARE_UA: f64 = 177.0;
@@ -156,6 +168,12 @@ pub fn setting_text(ohms: f64) -> String {
 /// VA within what the chip can supply at this corner.
 pub fn reachable(va: f64, corner: &Corner) -> bool {
     va <= corner.va_limit() + 1e-12
+}
+
+/// VA at least `VA_MARGIN` below its limit. A VA that is not a number
+/// fails.
+pub fn keeps_margin(va: f64, corner: &Corner) -> bool {
+    va.is_finite() && va <= corner.va_limit() - VA_MARGIN + 1e-12
 }
 
 /// MB in triode at the 100 uA peak.

@@ -96,15 +96,17 @@ fn vb_rule(sizing: &Sizing, pair: &Pair) -> String {
     match entry.replica_current {
         Some(current) => format!(
             "VREF plus the gate-source voltage of a diode-connected replica of MB ({} units of {:.2}/{LENGTH:.0}) at \
-             {:.2} uA, which gives MB at least {:.3} V of overdrive at every corner",
+             {:.2} uA, which gives MB at least {:.3} V of overdrive at every corner at {}",
             candidate.units,
             candidate.unit_width,
             current * 1e6,
-            candidate.overdrive
+            candidate.overdrive,
+            setting_text(pair.choice.ohms)
         ),
         None => format!(
-            "VREF + {:.4} V, {:.3} V above the highest threshold of MB over the corners",
-            pair.proofs[0][0].vb - CORNERS[0].vref(),
+            "VREF + {:.4} V at {}, {:.3} V above the highest threshold of MB over the corners",
+            pair.proofs[0][pair.choice_index()].vb - CORNERS[0].vref(),
+            setting_text(pair.choice.ohms),
             candidate.overdrive
         ),
     }
@@ -121,9 +123,9 @@ pub fn report(sizing: &Sizing) -> String {
     let _ = writeln!(
         text,
         "MA and MB of the rectifier are each {} units of {:.2}/{LENGTH:.0} um, W/L = {}/1, in the ABBA array of \
-         cells/mos_resistor.toml. VB is {}. Every setting at which this pair would need VA above its limit at some \
-         corner has a pair of its own, chosen by the same rule and proved by the same runs, for a user who \
-         re-tiles the resistor. \
+         cells/mos_resistor.toml. VB is {}. Every further setting has a VB of its own (Section 6). A setting at which \
+         this pair cannot keep VA its margin under the limit at every corner with any overdrive has a pair of its \
+         own, chosen by the same rule and proved by the same runs, for a user who re-tiles the resistor. \
          The figures come from ``make sizing``, which runs ``taftile size`` on ngspice with the kit's models, and \
          equation (4) is that of \"Full-Phase Operation Transresistance-Mode Precision Full-Wave Rectifier Designs \
          Using Single Operational Transresistance Amplifier\", Section 2, R = 1/(kn' (W/L) (VA - VB)). The pairs \
@@ -155,14 +157,17 @@ pub fn report(sizing: &Sizing) -> String {
     );
     let _ = writeln!(
         text,
-        "The constraints are VA at or below VDD - {VA_HEADROOM} V at every corner (headroom), and vds/vdsat of MB at \
-         most {TRIODE_LIMIT} at the mode 1 peak of a 100 uA input with MB's gate {:.0} mV below VB, the three sigma \
-         of the replica against MB (triode). At 1 kOhm the pair's mean iA + iB of at most {SUPPLY_SHARE_UA:.0} uA in \
+        "The constraints are VA at least {:.0} mV below VDD - {VA_HEADROOM} V at every corner (headroom), and \
+         vds/vdsat of MB at most {TRIODE_LIMIT} at the mode 1 peak of a 100 uA input with MB's gate {:.0} mV below VB, \
+         the three sigma of the replica against MB (triode). The margin under the VA limit is kept because the \
+         servo's output is limited there, so any offset of the servo or of the VB source that asks for more VA \
+         would move R instead of VA. At 1 kOhm the pair's mean iA + iB of at most {SUPPLY_SHARE_UA:.0} uA in \
          either mode and its noise share of at most {:.1} nA, both at ff_cold and ss_hot, bind as well, because the \
          specification's supply and noise rows are written at 1 kOhm. At every other setting only headroom and \
          triode bind, and the supply and noise figures are printed beside them. The rule takes the smallest NF \
          (largest over the corners) among the candidates that meet every binding constraint, or failing that \
          among those that meet headroom and triode.\n",
+        VA_MARGIN * 1e3,
         VB_ERROR * 1e3,
         CHANNEL_NOISE_NA.hypot(NODE_NOISE_NA)
     );
@@ -291,20 +296,14 @@ pub fn report(sizing: &Sizing) -> String {
         }
         let _ = writeln!(
             text,
-            "At the other settings MB's worst vds/vdsat at the 100 uA peak is {}.\n",
+            "At the other settings, each with its own VB (Section 6), MB's worst vds/vdsat at the 100 uA peak is {}.\n",
             others.join(" and ")
         );
-        for (index, (ohms, setting)) in first.settings.iter().enumerate() {
-            if index == binding || !first.proofs.iter().all(|proofs| proofs[index].reachable) {
+        for (index, bias) in first.biases.iter().enumerate() {
+            if index == binding || !bias.keeps_margin() || bias.holds() {
                 continue;
             }
-            let triode = failures(&first.considered(sizing).evaluations, *setting)
-                .iter()
-                .any(|failure| failure.kind() == FailureKind::Triode);
-            if !triode {
-                continue;
-            }
-            let outcome = match choose(&sizing.considered, *setting) {
+            let outcome = match choose(&sizing.considered, bias.setting) {
                 Ok(choice) => format!(
                     "The rule would choose {} for it, which is not drawn.",
                     sizing.considered[choice.chosen].candidate.label()
@@ -313,9 +312,13 @@ pub fn report(sizing: &Sizing) -> String {
             };
             let _ = writeln!(
                 text,
-                "The pair keeps VA within the limit at {} at every corner, so no pair of its own is chosen, but MB \
-                 leaves triode at its 100 uA peak. {outcome}\n",
-                setting_text(*ohms)
+                "The pair keeps VA its margin under the limit at {} at every corner, so no pair of its own is chosen, \
+                 but no overdrive up to {:.3} V holds MB in triode at its 100 uA peak, and the {:.3} V taken leaves \
+                 {}. {outcome}\n",
+                setting_text(bias.ohms),
+                SETTING_OVERDRIVES[SETTING_OVERDRIVES.len() - 1],
+                bias.overdrive(),
+                bias.failures.iter().map(ToString::to_string).collect::<Vec<_>>().join(" and ")
             );
         }
     }
@@ -397,10 +400,12 @@ fn setting_pair(text: &mut String, sizing: &Sizing, pair: &Pair) {
     title(text, &format!("{cell}, {ohms}"), '~');
     let _ = writeln!(
         text,
-        "The pair of Section 1 would need VA above its limit for {ohms} at some corner. {cell} holds {} units of {:.2}/{LENGTH:.0} um \
+        "The pair of Section 1 cannot keep VA {:.0} mV under its limit for {ohms} at every corner with any \
+         overdrive. {cell} holds {} units of {:.2}/{LENGTH:.0} um \
          for each device, W/L = {}/1, in {} ABBA rows, and VB is {}. Only headroom and triode bind at this \
          setting. Its proof at every corner is listed below, with the supply and noise figures that would bind at \
          1 kOhm.\n",
+        VA_MARGIN * 1e3,
         candidate.units,
         candidate.unit_width,
         candidate.w_over_l(),

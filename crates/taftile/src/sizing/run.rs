@@ -26,10 +26,12 @@ pub struct Pair {
     pub choice: Choice,
     /// Settings proved, with their index in the evaluations.
     pub settings: Vec<(f64, usize)>,
+    /// VB of each proved setting.
+    pub biases: Vec<Bias>,
     /// Proof of each corner, one entry a proved setting.
     pub proofs: Vec<Vec<Proof>>,
-    /// Replica voltages at each corner, for a tracking VB.
-    pub replicas: Vec<Option<Replicas>>,
+    /// Replica voltages at each corner and proved setting, for a tracking VB.
+    pub replicas: Vec<Vec<Option<Replicas>>>,
     /// Threshold of MB at vds = 0 at each corner.
     pub thresholds: Vec<f64>,
 }
@@ -41,6 +43,12 @@ impl Pair {
 
     pub fn considered<'a>(&self, sizing: &'a Sizing) -> &'a Considered {
         &sizing.considered[self.choice.chosen]
+    }
+
+    /// Index among the proved settings of the setting that the pair was
+    /// chosen for.
+    pub fn choice_index(&self) -> usize {
+        self.settings.iter().position(|(_, setting)| *setting == self.choice.setting).expect("the chosen setting is proved")
     }
 
     /// Name of its cell: mos_resistor for the binding setting's pair of a
@@ -93,22 +101,48 @@ fn plan(request: Request) -> Result<Vec<f64>, String> {
     }
 }
 
-/// Choices of a request, each with the settings that its proof runs: the
-/// binding setting first and then every setting whose VA its pair cannot
-/// keep within the limit, or the one setting asked for.
-pub fn choices(considered: &[Considered], settings: &[f64], request: Request) -> Result<Vec<(Choice, Vec<usize>)>, String> {
+/// Choices of a request, each with the VB of every setting that its proof
+/// runs: the binding setting's pair at every setting, and a pair of its own
+/// for each setting at which no overdrive keeps VA its margin under the
+/// limit, or the one setting asked for. `grids` are the one-unit grids
+/// (corner major), from which a further setting's overdrives are evaluated.
+pub fn choices(
+    considered: &[Considered],
+    grids: &[Vec<DeviceGrid>],
+    settings: &[f64],
+    request: Request,
+) -> Result<Vec<(Choice, Vec<Bias>)>, String> {
     match request {
-        Request::Setting(_) => Ok(vec![(choose(considered, 0)?, vec![0])]),
+        Request::Setting(_) => {
+            let choice = choose(considered, 0)?;
+            let bias = own_bias(&considered[choice.chosen], 0);
+            Ok(vec![(choice, vec![bias])])
+        }
         Request::Standard => {
             let binding = settings.iter().position(|ohms| *ohms == BINDING_SETTING).ok_or("the binding setting is not evaluated")?;
             let first = choose(considered, binding)?;
             let winner = &considered[first.chosen];
-            let mut list = vec![(first.clone(), (0..settings.len()).collect())];
-            for index in (0..settings.len()).filter(|index| *index != binding) {
-                if !winner.reaches(index) {
-                    list.push((choose(considered, index)?, vec![index]));
+            let overdrives = scan(grids, &winner.candidate, settings)?;
+            let mut biases = Vec::new();
+            let mut others = Vec::new();
+            for index in 0..settings.len() {
+                if index == binding {
+                    biases.push(own_bias(winner, index));
+                    continue;
+                }
+                match pick_bias(&overdrives, index) {
+                    Some(bias) => biases.push(bias),
+                    None => {
+                        // Proved here with the pair's own VB and given a pair of its own
+                        biases.push(own_bias(winner, index));
+                        let choice = choose(considered, index)?;
+                        let own = own_bias(&considered[choice.chosen], index);
+                        others.push((choice, vec![own]));
+                    }
                 }
             }
+            let mut list = vec![(first, biases)];
+            list.extend(others);
             Ok(list)
         }
     }
@@ -132,26 +166,27 @@ pub fn run(runs: &Path, jobs: usize, request: Request) -> Result<Sizing, String>
     })?;
 
     let considered = consider(&grids, &settings)?;
-    let chosen = choices(&considered, &settings, request)?;
+    let chosen = choices(&considered, &grids, &settings, request)?;
+    let biases: Vec<&Bias> = chosen.iter().flat_map(|(_, biases)| biases).collect();
 
-    // Proof of every chosen pair at its settings, one deck a corner
+    // Proof of every setting of every chosen pair with its own VB, one deck a
+    // corner
     let proof_pairs = |number: usize| -> Vec<(ProofPair, Vec<bool>)> {
         let corner = &CORNERS[number];
         let ceiling = corner.va_limit() - corner.vref();
-        chosen
+        biases
             .iter()
-            .map(|(choice, indices)| {
-                let entry = &considered[choice.chosen];
-                let evaluation = &entry.evaluations[number];
-                let va: Vec<Option<f64>> = indices.iter().map(|index| evaluation.settings[*index].va).collect();
+            .map(|bias| {
+                let evaluation = &bias.entry.evaluations[number];
+                let va = evaluation.settings[bias.setting].va;
                 let pair = ProofPair {
-                    candidate: entry.candidate,
+                    candidate: bias.entry.candidate,
                     vb: evaluation.vb,
-                    replica: entry.replica_current,
-                    settings: indices.iter().map(|index| settings[*index]).collect(),
-                    va: va.iter().map(|gate| gate.unwrap_or(ceiling)).collect(),
+                    replica: bias.entry.replica_current,
+                    settings: vec![bias.ohms],
+                    va: vec![va.unwrap_or(ceiling)],
                 };
-                (pair, va.iter().map(Option::is_some).collect())
+                (pair, vec![va.is_some()])
             })
             .collect()
     };
@@ -165,29 +200,30 @@ pub fn run(runs: &Path, jobs: usize, request: Request) -> Result<Sizing, String>
         let table = spice::read_table(&place, &log, saved.len(), PROOF_POINTS)?;
         let mut results = Vec::new();
         for (index, (pair, reachable)) in pairs.iter().enumerate() {
-            let (figures, replicas) =
+            let (mut figures, replicas) =
                 proofs(&table, &saved, corner, index, pair, reachable).map_err(|error| format!("{}: {error}", place.display()))?;
-            agree(&figures, &considered[chosen[index].0.chosen].evaluations[number], &chosen[index].1)
+            agree(&figures, &biases[index].entry.evaluations[number], &[biases[index].setting])
                 .map_err(|error| format!("{}: {error}", place.display()))?;
-            results.push((figures, replicas));
+            results.push((figures.remove(0), replicas));
         }
         Ok(results)
     })?;
 
-    let pairs = chosen
-        .into_iter()
-        .enumerate()
-        .map(|(index, (choice, indices))| {
-            let candidate = considered[choice.chosen].candidate;
-            let width = UNIT_WIDTHS.iter().position(|w| *w == candidate.unit_width).expect("width is listed");
-            Pair {
-                settings: indices.iter().map(|setting| (settings[*setting], *setting)).collect(),
-                proofs: proved.iter().map(|per_corner| per_corner[index].0.clone()).collect(),
-                replicas: proved.iter().map(|per_corner| per_corner[index].1).collect(),
-                thresholds: grids.iter().map(|per_corner| per_corner[width].vth).collect(),
-                choice,
-            }
-        })
-        .collect();
+    let mut first = 0;
+    let mut pairs = Vec::new();
+    for (choice, biases) in chosen {
+        let candidate = considered[choice.chosen].candidate;
+        let width = UNIT_WIDTHS.iter().position(|w| *w == candidate.unit_width).expect("width is listed");
+        let span = first..first + biases.len();
+        first = span.end;
+        pairs.push(Pair {
+            settings: biases.iter().map(|bias| (bias.ohms, bias.setting)).collect(),
+            proofs: proved.iter().map(|per_corner| per_corner[span.clone()].iter().map(|(proof, _)| proof.clone()).collect()).collect(),
+            replicas: proved.iter().map(|per_corner| per_corner[span.clone()].iter().map(|(_, replicas)| *replicas).collect()).collect(),
+            thresholds: grids.iter().map(|per_corner| per_corner[width].vth).collect(),
+            biases,
+            choice,
+        });
+    }
     Ok(Sizing { request, settings, considered, pairs, study })
 }
