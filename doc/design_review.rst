@@ -675,7 +675,8 @@ chose a pair of its own for that setting (finding 27): 24/1, eight units of
 corners, with VA at most 4.2494 V against 4.25 V at ss 125 C and 4.5 V and
 vds/vdsat at most 0.754 (ff -40 C). The 2 kOhm setting is reached with VA
 within its limit at every corner, but MB leaves triode at the 100 uA peak
-there (finding 28). R from equation (4) with the operating-point kn' of the
+there (finding 28). Section 6 later gave 2 kOhm a VB of its own and moved
+the 0.5 kOhm pair to 25.5/1. R from equation (4) with the operating-point kn' of the
 two devices lies 5.7 % below (ss 125 C) to 1.1 % above (ff -40 C) the
 simulated R at 1 kOhm. At +250 mV MB leaves triode at every corner, and R at
 +250 mV is up to 23 % above R at +10 mV (ff -40 C), which bears on the
@@ -821,20 +822,21 @@ findings 23 and 26.
        layout check and the rebuilt check in CI. Cargo tests check it by
        hand at tt (491.2 Ohm from MA's kn'), accept 750 Ohm (18/1), refuse
        100 Ohm naming 40/1 at 285.7 Ohm, and refuse garbled settings. The
-       rule picks the smallest NF, which leaves VA 0.6 mV below its limit
-       at ss 125 C and 4.5 V, so the pair has no headroom for a servo
-       offset there. The tune bench of tuning_500_ohm is not written yet.
+       rule picked the smallest NF, which left VA 0.6 mV below its limit
+       at ss 125 C and 4.5 V. Every chosen setting now keeps 25 mV, and
+       mos_resistor_500 became 25.5/1 with 101.1 mV (Section 6.2). The
+       tune bench of tuning_500_ohm is not written yet.
    * - 28
      - At 2 kOhm the 100 uA peak sits up to VREF + 289 mV, and MB leaves
        the 0.8 bound there at every corner (vds/vdsat 0.863 at ss 125 C to
        2.040 at ff -40 C for the 15/1 pair). No candidate up to 40/1 at 0.30 V of
        overdrive stays below 0.8 (0.884 at best).
      - Minor
-     - None in the pair. The 2 kOhm setting is a stretch row, and VA
-       reaches it at every corner. The figure is printed in the sizing
-       table and in the pending reason of tuning_2k_ohm.
-     - The sizing table (doc/sizing.rst, Section 3). The tune bench is
-       not written yet.
+     - MB's overdrive is chosen for each setting. The 2 kOhm setting of
+       the 15/1 pair takes 0.375 V from a replica at 185.06 uA and holds
+       vds/vdsat at or under 0.768 at every corner (Section 6.1).
+     - doc/sizing.rst, Section 6, and the cargo tests of Section 6.4. The
+       tune bench is not written yet.
 
 
 3.1  Latch-up runs
@@ -1920,3 +1922,130 @@ two, so most of a run is the loading of the kit's library, and the 40
 samples of the offset rows are the largest share. The two layout
 faults now rebuild only the cells and cases (make cells cases) instead of
 running make, which reran the sizing for about 190 s each.
+
+
+6  Sizing repairs
+=================
+
+Findings 27 and 28 and two rooms of the crate that had grown too large were
+repaired in the sizing. The figures of this section come from ``make
+sizing`` of this change (taftile size on the kit's combined models at the
+six sizing corners) and from sizing/replica_mismatch.py, run once outside
+CI. The 1 kOhm pair of the rectifier, its VB and its VA are unchanged, so
+no figure of Sections 4 and 5 moves.
+
+6.1  VB of each setting
+-----------------------
+
+The sizing kept one VB for every setting of a pair. At 2 kOhm the 100 uA
+peak lies about 200 mV above VREF, more than the 0.175 V of overdrive that
+the 49.2 uA replica gives MB, so MB saturated there at every corner
+(vds/vdsat 2.040 at ff_cold by the sizing's own measure), and a wider pair
+only lowered VA - VB further. The overdrive of MB is now a choice for each
+setting. The setting that a pair was chosen for keeps the chosen overdrive.
+Every further setting keeps the pair's units and VB rule and takes the
+smallest overdrive from 25 mV to 0.60 V, in 25 mV steps, that keeps VA
+25 mV under its limit (Section 6.2) and MB's vds/vdsat at or under 0.8 at
+that setting's own 100 uA peak with VB 10 mV low at every corner. The
+result for the rectifier's 15/1 pair is listed below, with R from the
+proof run over the six corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 22 22 16
+
+   * - Setting
+     - Overdrive (V)
+     - Replica current (uA)
+     - Worst vds/vdsat at the peak
+     - Least room under the VA limit (mV)
+     - R (Ohm)
+   * - 1 kOhm
+     - 0.175
+     - 49.20
+     - 0.717 (ff_cold)
+     - 51.4 (ss_hot_4v5)
+     - 999.9 to 1000.2
+   * - 2 kOhm
+     - 0.375
+     - 185.06
+     - 0.768 (ff_cold)
+     - 194.7 (ss_hot_4v5)
+     - 1999.2 to 1999.7
+
+One step less, 0.350 V, leaves 0.820 at ff_cold on the grid. The 2 kOhm
+setting therefore meets triode at all six corners, and the tuning_2k_ohm
+row waits only for a bench that tunes the rectifier to 2 kOhm. The taftile
+architecture, Section 1.4, estimated VB about 0.20 V higher with VA at
+most 4.174 V. The tracking replica raises VB by 0.200 V at ff_cold but by
+0.317 V at ss_hot, because its current is set at the corner that needs
+the most, and VA reaches 4.305 V at ss_hot (4.055 V at ss_hot_4v5), still
+inside its limit. The price is paid at 2 kOhm only: NF rises to 5.25 at
+ff_cold against 1.97 at 1 kOhm, the mean iA + iB in mode 2 at ff_cold
+reaches 445 uA against 152 uA, and the replica's 185 uA return into VREF.
+Neither binds, because the supply row is written at 1 kOhm, and
+doc/sizing.rst, Section 6.2, states the current that the VB source must
+give at each setting. The check ff_cold_2k_overdrive_by_hand compares the
+2 kOhm vdsat and replica current with a velocity-saturation estimate
+fitted at the 1 kOhm point (0.268 V against 0.260 V, 193 uA against
+185.1 uA).
+
+6.2  Margin under the VA limit
+------------------------------
+
+The choice that takes the smallest NF had put mos_resistor_500 0.6 mV
+under its VA limit at ss_hot_4v5 (finding 27). The servo's output is
+limited at VDD - 0.25 V, so any offset of the servo or of the VB source
+that asks for more VA there would move R instead. Every chosen setting
+now keeps VA at least 25 mV under its limit at every corner. The margin is
+a headroom failure of the choice, so a candidate short of it is never
+taken, and a setting at which no overdrive of the pair keeps it gets a pair
+of its own. The 0.5 kOhm pair moved from 24/1 (8 units of 3.00/1 um) to
+25.5/1 (6 units of 4.25/1 um), with the same 50 mV of overdrive from a
+replica at 14.79 uA. It gives 500.0 Ohm at all six corners with at least
+101.1 mV under the limit (ss_hot_4v5) and vds/vdsat at most 0.750
+(ff_cold). NF rises from 1.249 to 1.266, and the cell shrinks from
+586.36 to 536.13 um2 in three ABBA rows. The new cell passes signoff's drc,
+lvs, pex and lef and make check-layout in the run of this change. The
+15/1 pair keeps 51.4 mV at 1 kOhm and is not moved.
+
+6.3  Replica mismatch study
+---------------------------
+
+sizing/replica_mismatch.py set only ngspice's rndseed, which does not
+reach the kit's agauss draws, so its samples could not be drawn again. It
+now also sets ``.option seed`` in the deck and runs each distinct replica
+current once (400 samples each, tt_mm, 27 C, 8.5 minutes on one thread).
+The separate-unit replica of the 15/1 pair lies 9.6 mV from MB at mean
+plus three sigma at 49.2 uA (9.2 mV in the unseeded run before) and 9.3 mV
+at 185.1 uA. The six-unit replica of mos_resistor_500 gives 6.8 mV. All
+three lie inside the 10 mV that the triode test allows, with less room at
+1 kOhm than the earlier run showed.
+
+6.4  Crate
+----------
+
+tiler/layout.rs and tiler/strips.rs called each other. The function that
+plans the strips and draws the array now lies in strips.rs, which uses
+layout.rs, and layout.rs uses nothing of strips.rs. All 81 files of
+build/cells and the cases were byte for byte the same after that change,
+and the hunk lines of the ma_width_half fault were regenerated for the
+moved code. The sizing's mod.rs (1,228 lines) and output.rs (1,116 lines)
+were split, in a commit that moves code only, into files by what they do:
+the grid, the evaluation, the choice, the proof, the flow, the generated
+files, and the report in three parts. Every generated file came out byte
+for byte the same after the move, by diff of two sizing runs and by
+signoff's rebuilt check. The choice's failures have a type, and the choice
+asks a failure's kind instead of the first word of its text. The largest
+file of crates/taftile/src is now tiler/layout.rs at 636 lines.
+
+The tests of tests/sizing.rs rose from 62 to 81. The new ones cover the
+kind of each typed failure and its place in the choice, the margin just
+inside and just past at 5 V and 4.5 V, a VA that is missing or
+not a number, the corner with the least room in either order, a candidate
+short of the margin in either order, the refusal's ranking of a margin
+shortfall between triode and headroom, a setting just inside and just past
+0.8 at its own peak, two settings of one pair whose overdrives differ in
+either order of settings and of the scan, a setting that keeps no margin
+at any overdrive, the committed table's margins, and the hand check of
+Section 6.1.

@@ -8,8 +8,8 @@ The crate holds one program in each folder of `crates/taftile/src`, listed below
 
 | Folder   | Command        | Contents                                                                                   |
 |----------|----------------|--------------------------------------------------------------------------------------------|
-| `tiler`  | `taftile build` | description reader (`description.rs`) and the checked description (`cell.rs`), pattern expansion, unit devices and rings (`layout.rs`), netlister, GDS and LEF writers, rule values and the drawn-rule measurements |
-| `sizing` | `taftile size`  | the MA/MB sizing (`mod.rs`), its generated files (`output.rs`) and the ngspice runner (`spice.rs`) |
+| `tiler`  | `taftile build` | description reader (`description.rs`) and the checked description (`cell.rs`), pattern expansion, unit devices and rings (`layout.rs`), the tap strips that plan and draw an array (`strips.rs`, which uses `layout.rs` and not the other way round), netlister, GDS and LEF writers, rule values and the drawn-rule measurements |
+| `sizing` | `taftile size`  | the corners, limits and candidates (`mod.rs`), the operating-point grid (`grid.rs`), the evaluation of a candidate (`evaluation.rs`), the choice and its typed failures (`choice.rs`), the VB of each setting (`bias.rs`), the proof run (`proof.rs`), the whole flow (`run.rs`), the generated files (`files.rs`, `figures.rs`), the report (`report.rs`, `report_vb.rs`, `report_budgets.rs`), the ngspice runner (`spice.rs`) and the reader of the replica study (`study.rs`) |
 
 ## 1. Set-up
 
@@ -73,7 +73,7 @@ The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of 
 | `pmirror_abba`    | p mirror 1:1, 2 + 2 units of 2 x 2.5/2                              | abba                      | n-well    |     219.77 |
 | `nmirror_1to2`    | n mirror 1:2, 2 + 4 units of 5/2                                    | interdigitated            | substrate |     218.46 |
 | `mos_resistor`    | MA and MB, 4 + 4 units of 3.75/1 (15/1 each), body VREF             | abba, 2 rows              | isolated  |     378.09 |
-| `mos_resistor_500`| MA and MB for 0.5 kOhm, 8 + 8 units of 3.00/1 (24/1 each), body VREF | abba, 4 rows             | isolated  |     586.36 |
+| `mos_resistor_500`| MA and MB for 0.5 kOhm, 6 + 6 units of 4.25/1 (25.5/1 each), body VREF | abba, 3 rows          | isolated  |     536.13 |
 | `amp_input_pair`  | input amplifier p pair, 4 + 4 units of 4 x 5/4 (320 um2 of gate each) | common_centroid, 2 rows | n-well    |    2006.30 |
 | `comp_input_pair` | comparator p pair, 2 + 2 units of 2 x 5/1                           | abba                      | n-well    |     207.32 |
 | `diode_quad`      | M1 to M4, 2 units of 5/1 each                                        | common_centroid, 2 rows   | substrate |     262.84 |
@@ -138,19 +138,19 @@ Each report goes to `build/layout_check/CELL.txt`, and the target prints only th
 
 `make sizing` runs `taftile size`, which sizes the MA/MB pair from ngspice runs of the kit's nfet_g5v0d10v5 at six corners: tt at 27 C, ss at 125 C, ff at -40 C, and the crossings ss at -40 C, and ff and ss at 125 C with VDD at 4.5 V. It sweeps the gate and drain of one unit of each candidate width with source and body at VREF. From that grid it finds, for every candidate and for 0.5, 1 and 2 kOhm, the VA that gives the setting by the servo's definition (drains at VREF +-10 mV), the NF, the mean and peak of iA + iB over a 100 uA sine in both modes, the pair's noise, and vds/vdsat of MB at the mode 1 peak of a 100 uA input with MB's gate 10 mV below VB. The candidates are 4, 6 or 8 units of 3.0 to 5.0 um at L = 1 um (12/1 to 40/1), an overdrive of MB from 25 mV to 0.30 V in 25 mV steps, and VB either fixed above the highest threshold or following a diode-connected replica of MB at a fixed current.
 
-At 1 kOhm the candidate with the smallest NF is chosen among those that keep VA at or below VDD - 0.25 V and vds/vdsat at or below 0.8 at every corner, and meet the pair's supply and noise shares at ff_cold and ss_hot. Every setting at which that pair would need VA above its limit gets a pair of its own, chosen by the same rule with only headroom and triode binding, because the specification's supply and noise rows are written at 1 kOhm. A second run simulates every chosen pair alone at every corner. Each ngspice run has its own folder under `build/sizing/runs` and one thread.
+At 1 kOhm the candidate with the smallest NF is chosen among those that keep VA at least 25 mV below VDD - 0.25 V and vds/vdsat at or below 0.8 at every corner, and meet the pair's supply and noise shares at ff_cold and ss_hot. The 25 mV leave room for the offset of the limited servo and of the VB source. Each further setting keeps the pair's units and VB rule and takes its own VB: the smallest overdrive from 25 mV to 0.60 V, in 25 mV steps, that keeps the margin and holds MB at or below 0.8 at that setting's own 100 uA peak at every corner. A setting at which no overdrive keeps the margin gets a pair of its own, chosen by the same rule with only headroom and triode binding, because the specification's supply and noise rows are written at 1 kOhm. A second run simulates every chosen pair alone at every corner. Each ngspice run has its own folder under `build/sizing/runs` and one thread.
 
 The generated files are listed below. Each says that it is generated, and `make` writes the same files under `build/sizing`, where signoff's rebuilt check compares them with the committed ones.
 
 | File                           | Contents                                                           |
 |--------------------------------|--------------------------------------------------------------------|
 | `sizing/mos_resistor.toml`     | W/L, the VB rule, and VB, VA and the figures of each chosen pair at every corner and setting |
-| `benches/include/sizing.spice` | the same as `.param` lines, `mr_` and `vb_` for the 1 kOhm pair and `mr500_`, `vb500_` and `va500_` for the 0.5 kOhm pair |
+| `benches/include/sizing.spice` | the same as `.param` lines: `mr_`, `vb_replica_current_S`, `vb_S_CORNER` and `va_S_CORNER` for the rectifier's pair at each setting S (500, 1k, 2k), and `mr500_`, `vb500_` and `va500_` for the 0.5 kOhm pair |
 | `cells/mos_resistor.toml`      | the MA/MB array of the rectifier                                   |
 | `cells/mos_resistor_500.toml`  | the MA/MB array for 0.5 kOhm                                       |
 | `doc/sizing.rst`               | the report, with every candidate, the VB source and the budget lines that depend on the pair |
 
-The rectifier's pair is 15/1 (4 units of 3.75/1 um) with VB from a replica of MB at 49.2 uA. The 0.5 kOhm pair is 24/1 (8 units of 3.00/1 um) with VB from a replica at 14.7 uA. Whatever drives VB must be a replica of MB's units drawn as separate devices in an isolated p-well, with body and source on VREF and its current returning into VREF. A one-unit replica at a quarter of the current gives the same nominal VB, but its mismatch breaks the 10 mV that the sizing allows. That mismatch study (`python3 sizing/replica_mismatch.py`, run outside CI) writes `sizing/replica_mismatch.toml`, which the report quotes, and the sizing fails without it.
+The rectifier's pair is 15/1 (4 units of 3.75/1 um) with VB from a replica of MB at 49.2 uA for 1 kOhm and at 185.1 uA for 2 kOhm. The 0.5 kOhm pair is 25.5/1 (6 units of 4.25/1 um) with VB from a replica at 14.8 uA. Whatever drives VB must be a replica of MB's units drawn as separate devices in an isolated p-well, with body and source on VREF and its current returning into VREF. A one-unit replica at a quarter of the current gives the same nominal VB, but its mismatch breaks the 10 mV that the sizing allows. That mismatch study (`python3 sizing/replica_mismatch.py`, run outside CI) writes `sizing/replica_mismatch.toml`, which the report quotes, and the sizing fails without it.
 
 `taftile size --out DIR --setting OHMS` sizes another setting, in whole Ohm, by the same rule and writes `DIR/cells/mos_resistor_OHMS.toml` and `DIR/sizing/mos_resistor_OHMS.toml`, or exits non-zero naming the nearest candidate and how far it falls short. The sizing fails, and writes nothing, when ngspice, the kit, the study or a result cannot be read.
 
@@ -162,7 +162,7 @@ The OTRA is drawn in `xschem/otra.sch` from the `otra_*` cells, `mos_cap` and it
 
 ## 8. Rectifier benches
 
-The rectifier benches share `benches/include/rectifier_bench.spice`. It feeds `otra_rect` from its own supply `vdd_dut` with VREF at vdd/2, draws IBIAS as 10 uA from `vdd_dut`, shunts IIN by 1 GOhm to VREF and clamps it 0.5 V beyond each rail, and loads VO with 2 pF and 100 kOhm to VREF. Each deck gives its own input source `iin` from VREF into IIN. VB comes from four diode-connected 3.75/1 um units at 49.2 uA with source and body on VREF. VA comes from a servo that holds a replica of MA and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV, limited to 0 V to VDD - 0.25 V and centred on the sizing table's VA. Every transient run prints `va_applied`, `vb_applied`, `servo_ua`, `replica_ua`, `clamp_ua` and `shunt_na` beside its figures. The benches are listed below.
+The rectifier benches share `benches/include/rectifier_bench.spice`. It feeds `otra_rect` from its own supply `vdd_dut` with VREF at vdd/2, draws IBIAS as 10 uA from `vdd_dut`, shunts IIN by 1 GOhm to VREF and clamps it 0.5 V beyond each rail, and loads VO with 2 pF and 100 kOhm to VREF. Each deck gives its own input source `iin` from VREF into IIN. VB comes from four diode-connected 3.75/1 um units at 49.2 uA (`vb_replica_current_1k`) with source and body on VREF. VA comes from a servo that holds a replica of MA and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV, limited to 0 V to VDD - 0.25 V and centred on the sizing table's VA. Every transient run prints `va_applied`, `vb_applied`, `servo_ua`, `replica_ua`, `clamp_ua` and `shunt_na` beside its figures. The benches are listed below.
 
 | Bench      | Input                                        | Figures                                              |
 |------------|----------------------------------------------|------------------------------------------------------|
