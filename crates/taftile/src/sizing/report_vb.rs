@@ -162,34 +162,37 @@ pub(crate) fn vb_source(text: &mut String, sizing: &Sizing) {
         study::STUDY_FILE,
         VB_ERROR * 1e3,
     );
+    let sources: Vec<(String, String, f64, Candidate)> = tracking
+        .iter()
+        .flat_map(|pair| {
+            let cell = pair.cell(sizing.request);
+            let candidate = *pair.candidate(sizing);
+            replicas_of(pair)
+                .into_iter()
+                .map(move |(current, settings, _)| (cell.clone(), format!("{cell} at {}", settings_text(&settings)), current * 1e6, candidate))
+        })
+        .collect();
     let mut rows = Vec::new();
     let mut verdicts = Vec::new();
-    for pair in &tracking {
-        let candidate = pair.candidate(sizing);
-        for (current, settings, _) in replicas_of(pair) {
-            let cell = format!("{} at {}", pair.cell(sizing.request), settings_text(&settings));
-            let current = current * 1e6;
-            let found = study
-                .pair
-                .iter()
-                .find(|ran| ran.cell == pair.cell(sizing.request) && ran.matches(candidate.units, candidate.unit_width, current));
-            let Some(ran) = found else {
-                verdicts.push((cell, None));
-                continue;
-            };
-            let spread = |figures: [f64; 2]| format!("{:+.2} / {:.2}", figures[0], figures[1]);
-            let three = |figures: [f64; 2]| figures[0].abs() + 3.0 * figures[1];
-            rows.push(vec![
-                cell.clone(),
-                format!("{} x {:.2}/{LENGTH:.0} at {current:.2} uA", ran.units, ran.unit_w),
-                format!("{:.2}", ran.unit_sigma_mv),
-                spread(ran.one_unit_mv),
-                spread(ran.separate_mv),
-                spread(ran.whole_mv),
-                format!("{:.1} / {:.1}", three(ran.one_unit_mv), three(ran.separate_mv)),
-            ]);
-            verdicts.push((cell, Some((three(ran.one_unit_mv), three(ran.separate_mv), ran.whole_mv[1], ran.one_unit_mv[1]))));
-        }
+    for (name, cell, current, candidate) in &sources {
+        let (cell, current) = (cell.clone(), *current);
+        let found = study.pair.iter().find(|ran| ran.cell == *name && ran.matches(candidate.units, candidate.unit_width, current));
+        let Some(ran) = found else {
+            verdicts.push((cell, None));
+            continue;
+        };
+        let spread = |figures: [f64; 2]| format!("{:+.2} / {:.2}", figures[0], figures[1]);
+        let three = |figures: [f64; 2]| figures[0].abs() + 3.0 * figures[1];
+        rows.push(vec![
+            cell.clone(),
+            format!("{} x {:.2}/{LENGTH:.0} at {current:.2} uA", ran.units, ran.unit_w),
+            format!("{:.2}", ran.unit_sigma_mv),
+            spread(ran.one_unit_mv),
+            spread(ran.separate_mv),
+            spread(ran.whole_mv),
+            format!("{:.1} / {:.1}", three(ran.one_unit_mv), three(ran.separate_mv)),
+        ]);
+        verdicts.push((cell, Some((three(ran.one_unit_mv), three(ran.separate_mv), ran.whole_mv[1], ran.one_unit_mv[1]))));
     }
     if !rows.is_empty() {
         rst_table(
@@ -242,32 +245,28 @@ pub(crate) fn vb_source(text: &mut String, sizing: &Sizing) {
          must print it beside the supply figure.\n"
     );
     let mut rows = Vec::new();
-    for pair in &tracking {
-        let candidate = pair.candidate(sizing);
-        for (current, settings, _) in replicas_of(pair) {
-            let cell = format!("{} at {}", pair.cell(sizing.request), settings_text(&settings));
-            let current = current * 1e6;
-            let one_unit_fits =
-                verdicts.iter().any(|(name, verdict)| *name == cell && matches!(verdict, Some((one, _, _, _)) if *one <= limit));
-            let replica = if one_unit_fits {
-                format!("nfet_g5v0d10v5, one unit of {:.2}/{LENGTH:.0} um, or {} such units", candidate.unit_width, candidate.units)
-            } else {
-                format!("nfet_g5v0d10v5, {} separate units of {:.2}/{LENGTH:.0} um, matched to MB", candidate.units, candidate.unit_width)
-            };
-            let supplied = if one_unit_fits {
-                format!("{:.2} (one unit) or {current:.2}", current / candidate.units as f64)
-            } else {
-                format!("{current:.2}")
-            };
-            rows.push(vec![
-                cell,
-                replica,
-                supplied,
-                "isolated p-well, body and source on VREF".to_string(),
-                "VREF".to_string(),
-                format!("{limit:.0} mV from MB's own gate-source voltage at three sigma"),
-            ]);
-        }
+    for (_, cell, current, candidate) in &sources {
+        let (cell, current) = (cell.clone(), *current);
+        let one_unit_fits =
+            verdicts.iter().any(|(name, verdict)| *name == cell && matches!(verdict, Some((one, _, _, _)) if *one <= limit));
+        let replica = if one_unit_fits {
+            format!("nfet_g5v0d10v5, one unit of {:.2}/{LENGTH:.0} um, or {} such units", candidate.unit_width, candidate.units)
+        } else {
+            format!("nfet_g5v0d10v5, {} separate units of {:.2}/{LENGTH:.0} um, matched to MB", candidate.units, candidate.unit_width)
+        };
+        let supplied = if one_unit_fits {
+            format!("{:.2} (one unit) or {current:.2}", current / candidate.units as f64)
+        } else {
+            format!("{current:.2}")
+        };
+        rows.push(vec![
+            cell,
+            replica,
+            supplied,
+            "isolated p-well, body and source on VREF".to_string(),
+            "VREF".to_string(),
+            format!("{limit:.0} mV from MB's own gate-source voltage at three sigma"),
+        ]);
     }
     rst_table(text, &["Cell and settings", "Replica", "Current (uA)", "Well", "Current returns into", "Accuracy"], &rows);
 }
