@@ -7,6 +7,7 @@ pub mod choice;
 pub mod evaluation;
 pub mod figures;
 pub mod files;
+pub mod format;
 pub mod grid;
 pub mod proof;
 pub mod report;

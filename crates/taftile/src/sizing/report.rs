@@ -6,16 +6,13 @@ use std::fmt::Write as _;
 
 use crate::sizing::*;
 use crate::sizing::figures::{noise_total, retiled_w_over_l};
-use crate::sizing::files::{constraints_met, GENERATED};
+use crate::sizing::files::constraints_met;
+use crate::sizing::format::{corner_index, rst_table, title, GENERATED};
 use crate::sizing::report_budgets::budgets;
 use crate::sizing::report_vb::vb_source;
 
 fn binding_index(pair: &Pair) -> Option<usize> {
     pair.settings.iter().position(|(ohms, _)| *ohms == BINDING_SETTING)
-}
-
-pub(crate) fn corner_index(name: &str) -> usize {
-    CORNERS.iter().position(|corner| corner.name == name).expect("corner is listed")
 }
 
 fn sine_text(sine: Option<(f64, f64)>) -> (String, String) {
@@ -35,17 +32,6 @@ fn peak_text(peak: Option<Peak>) -> (String, String) {
 // ----------------------------------------------------------------------------
 // Report
 // ----------------------------------------------------------------------------
-
-pub(crate) fn rst_table(text: &mut String, header: &[&str], rows: &[Vec<String>]) {
-    let _ = writeln!(text, ".. list-table::\n   :header-rows: 1\n");
-    for row in std::iter::once(header.iter().map(|cell| cell.to_string()).collect::<Vec<_>>()).chain(rows.iter().cloned()) {
-        for (index, cell) in row.iter().enumerate() {
-            let mark = if index == 0 { "   * -" } else { "     -" };
-            let _ = writeln!(text, "{mark} {cell}");
-        }
-    }
-    text.push('\n');
-}
 
 /// A simple table of one line a row. The last column is as wide as its
 /// heading and its text runs on past the border, which reStructuredText
@@ -84,10 +70,6 @@ fn spoken_list(items: &[String]) -> String {
         [one] => one.clone(),
         [rest @ .., last] => format!("{} or {last}", rest.join(", ")),
     }
-}
-
-pub(crate) fn title(text: &mut String, line: &str, underline: char) {
-    let _ = writeln!(text, "{line}\n{}\n", underline.to_string().repeat(line.chars().count()));
 }
 
 fn vb_rule(sizing: &Sizing, pair: &Pair) -> String {

@@ -6,7 +6,7 @@ use std::fmt::Write as _;
 
 use crate::sizing::*;
 use crate::sizing::figures::*;
-use crate::sizing::report::{corner_index, rst_table};
+use crate::sizing::format::{corner_index, rst_table};
 
 pub(crate) fn budgets(text: &mut String, pair: &Pair, binding: usize) {
     let _ = writeln!(

@@ -5,7 +5,7 @@
 use std::fmt::Write as _;
 
 use crate::sizing::*;
-use crate::sizing::report::{rst_table, title};
+use crate::sizing::format::{rst_table, title};
 
 /// Largest difference between the replicas' VB that counts as the same.
 pub const REPLICA_AGREEMENT: f64 = 0.002;
