@@ -315,6 +315,15 @@ pub fn choose(considered: &[Considered], setting: usize) -> Result<Choice, Strin
     Err(refusal(considered, setting, ohms))
 }
 
+/// The constraints that a pair's choice applied and met.
+pub(crate) fn constraints_met(choice: &Choice) -> &'static str {
+    match (choice.ohms == BINDING_SETTING, choice.every_binding) {
+        (true, true) => "headroom, triode, supply and noise",
+        (true, false) => "headroom and triode only",
+        (false, _) => "headroom and triode",
+    }
+}
+
 /// How a candidate falls short of a setting, in the order that the refusal
 /// ranks them: a triode shortfall before a margin one before a headroom one.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]

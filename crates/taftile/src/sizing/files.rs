@@ -20,15 +20,6 @@ fn setting_name(ohms: f64) -> String {
     }
 }
 
-/// The constraints that a pair's choice applied and met.
-pub(crate) fn constraints_met(choice: &Choice) -> &'static str {
-    match (choice.ohms == BINDING_SETTING, choice.every_binding) {
-        (true, true) => "headroom, triode, supply and noise",
-        (true, false) => "headroom and triode only",
-        (false, _) => "headroom and triode",
-    }
-}
-
 /// The project's ruled banner and the generated-file notice, in the comment
 /// syntax of the file.
 fn banner(comment: &str, file: &str, description: &str) -> String {

@@ -6,7 +6,6 @@ use std::fmt::Write as _;
 
 use crate::sizing::*;
 use crate::sizing::figures::{noise_total, retiled_w_over_l};
-use crate::sizing::files::constraints_met;
 use crate::sizing::format::{corner_index, rst_table, title, GENERATED};
 use crate::sizing::report_budgets::budgets;
 use crate::sizing::report_vb::vb_source;
