@@ -5,6 +5,7 @@
 use std::fmt;
 
 use crate::sizing::*;
+use crate::sizing::format::corner_index;
 
 // ----------------------------------------------------------------------------
 // Choice
@@ -29,10 +30,6 @@ impl Considered {
     pub fn reaches(&self, setting: usize) -> bool {
         self.evaluations.iter().all(|evaluation| evaluation.settings[setting].va.is_some())
     }
-}
-
-pub(crate) fn corner_index(name: &str) -> usize {
-    CORNERS.iter().position(|corner| corner.name == name).expect("corner is listed")
 }
 
 /// What a failure counts against in the choice.

@@ -5,6 +5,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::sizing::*;
+use crate::sizing::format::corner_index;
 
 // ----------------------------------------------------------------------------
 // Whole flow
