@@ -9,7 +9,7 @@ The crate holds one program in each folder of `crates/taftile/src`, listed below
 | Folder   | Command        | Contents                                                                                   |
 |----------|----------------|--------------------------------------------------------------------------------------------|
 | `tiler`  | `taftile build` | description reader (`description.rs`) and the checked description (`cell.rs`), pattern expansion, unit devices and rings (`layout.rs`), the tap strips that plan and draw an array (`strips.rs`, which uses `layout.rs` and not the other way round), netlister, GDS and LEF writers, rule values and the drawn-rule measurements |
-| `sizing` | `taftile size`  | the corners, limits and candidates (`mod.rs`), the operating-point grid (`grid.rs`), the evaluation of a candidate (`evaluation.rs`), the choice and its typed failures (`choice.rs`), the VB of each setting (`bias.rs`), the proof run (`proof.rs`), the whole flow (`run.rs`), the generated files (`files.rs`, `figures.rs`), the report (`report.rs`, `report_vb.rs`, `report_budgets.rs`), the ngspice runner (`spice.rs`) and the reader of the replica study (`study.rs`) |
+| `sizing` | `taftile size`  | the corners, limits and candidates (`mod.rs`), the operating-point grid (`grid.rs`), the evaluation of a candidate (`evaluation.rs`), the choice and its typed failures (`choice.rs`), the VB of each setting (`bias.rs`), the proof run (`proof.rs`), the whole flow (`run.rs`), the generated files (`files.rs`, `figures.rs`), the report (`report.rs`, `report_vb.rs`, `report_budgets.rs`), the formatting that the files and the report share (`format.rs`), the ngspice runner (`spice.rs`) and the reader of the replica study (`study.rs`) |
 
 ## 1. Set-up
 
