@@ -5,32 +5,18 @@ taftile design review
 taftile is a transresistance-mode precision full-wave rectifier on SKY130,
 built around a single OTRA, four MOS diodes and the MOS resistor pair MA/MB
 from nfet_g5v0d10v5 and pfet_g5v0d10v5 on a 5 V supply with VREF at 2.5 V.
-Before any design work its plan (the taftile architecture) was read against
-the requirements. Three separate readings each hunted one kind of failure:
-ordinary operation, limits and mode changes, and the budgets. Their numbers
-came from hand calculation and from short ngspice runs of the kit's devices
-with ideal virtual grounds. No OTRA cell existed, so nothing was simulated
-through a real core or an extracted layout. The diode table of the taftile
-architecture, Section 1.1, was worked through against equations (2) and (3)
-of Full-Phase Operation Transresistance-Mode Precision Full-Wave Rectifier
-Designs Using Single Operational Transresistance Amplifier (Section 2) and
-found correct in signs, conducting diodes and MODE polarity.
-
-
-1  Findings of the plan review
-==============================
-
-The table below lists every finding with its severity, the fix now in the
-plan and the test or run that must show it. The array compiler, its
-primitive cells (the mirrors, the MA/MB array, the input pairs, the diode
-quad, the mode switch, the gain node capacitor and the standalone rings),
-the layout check with its two planted faults and the sizing code existed
-when the table was written, and no OTRA, rectifier or rectifier bench did.
-The test column was brought up to date as the benches were written, and
-Sections 4.5 and 5.5 list the runs that now cover each finding. The
-figures in the failing cases come from the readings' own hand calculations
-and ngspice runs, whose decks are not kept in the project. Each is to be
-reproduced by the test named in its row.
+Its plan (the taftile architecture) was read against the requirements before
+the design work and again at each later stage, up to the plan for assembling
+otra_rect. The figures of a failing case come from hand calculation or from
+short ngspice probes of the kit's devices and cells, whose decks are not
+kept in the project, unless the taftile characterisation gives the run that
+made them. The diode table of the taftile architecture, Section 1.1, was
+worked through against equations (2) and (3) of Full-Phase Operation
+Transresistance-Mode Precision Full-Wave Rectifier Designs Using Single
+Operational Transresistance Amplifier, Section 2, and found correct in
+signs, conducting diodes and MODE polarity. No run has been made on an
+extracted layout of otra_rect yet. The findings are listed below with the
+test or run that must show each fix.
 
 .. list-table::
    :header-rows: 1
@@ -39,2013 +25,429 @@ reproduced by the test named in its row.
    * - No.
      - Failing case
      - Severity
-     - Fix, or reason for none
+     - Fix or reason for none
      - Test or run
    * - 1
-     - A 40/1 pair leaves MB about 60 mV of overdrive at tt, so MB
-       saturates when VO reaches VREF + 100 mV in mode 1. With 100 uA the
-       two half-wave peaks were 107.7 mV and 96.0 mV at tt against 100 mV.
+     - A 40/1 pair leaves MB about 60 mV of overdrive at tt, so MB saturates
+       at VREF + 100 mV in mode 1 and the 100 uA half-wave peaks read 107.7
+       and 96.0 mV.
      - Blocker
-     - MB keeps at least 0.15 V of overdrive at the corner with the
-       highest threshold, and the sizing table fixes VB there. The pair is
-       sized near 20/1. Section 2.1 below finds that corner at the ss
-       -40 C crossing.
-     - The sizing code reports vdsat - vds of MB at +100 mV at every
-       corner (finding 16 replaces the 2 % bound between R at +/-100 mV
-       and R at +/-10 mV), and tran100k and dcsweep run on the schematic
-       at every corner. The sizing run (Section 2.5) gives a margin of
-       48 mV (ff_cold) to 146 mV (ss_hot) at +100 mV for the chosen 15/1
-       pair at 1 kOhm, and finding 26 moves the bound to the 100 uA peak.
-       tran100k runs on the schematic (Section 4.3), and dcsweep is not
-       written yet.
+     - MB keeps at least 0.15 V of overdrive at the corner with the highest
+       threshold, with VB from the sizing table, and the pair is sized near
+       20/1.
+     - MB's triode margin in the sizing table (findings 16 and 26) and
+       tran100k on the schematic at every corner. dcsweep is not written
+       yet. taftile characterisation, Sections 1.5 and 3.5.
    * - 2
      - MA and MB both conduct from VO into the virtual grounds, so the
-       buffer (in mode 2 the input cells' p devices) supplies iA + iB
-       rather than abs(IIN). A 40/1 pair drew a mean of 223 uA and a peak
-       of 379 uA in mode 2 at ff -40 C, which put the supply near 537 uA
-       and the peak above the buffer's rating.
+       buffer supplies iA + iB and not abs(IIN). A 40/1 pair drew 223 uA
+       mean and 379 uA peak in mode 2 at ff -40 C, a supply near 537 uA and
+       a peak above the buffer's rating.
      - Blocker
-     - The pair is sized near 20/1 (mean 145 uA, peak 243 uA at ff
-       -40 C). The supply budget is written for ff -40 C in mode 2 from the
-       simulated sum, with 200 uA quiescent and k = 0.4. The buffer and the
-       p devices are rated for the simulated peak.
-     - The sizing code prints the mean and peak of iA + iB for every
-       corner and mode, and its cargo test checks the measurement against
-       a linear pair whose sum is NF times the mean input. The sizing run
-       gives 152.3 uA mean and 251.3 uA peak in mode 2 at ff_cold for the
-       15/1 pair at 1 kOhm, and a supply of 417 uA with the other lines of
-       the budget (Section 2.5). tran100k supply_ua on the schematic is
-       given in Section 4.3.
+     - The pair is sized near 20/1 (145 uA mean, 243 uA peak at ff -40 C).
+       The supply budget is written for ff -40 C in mode 2 from the
+       simulated sum with 200 uA quiescent and k = 0.4, and the buffer and
+       the input cells' p devices are rated for the simulated peak.
+     - The mean and peak of iA + iB in the sizing table and tran100k
+       supply_ua on the schematic. taftile characterisation, Sections 1.5
+       and 3.3.
    * - 3
-     - At ff -40 C an 80/1 pair needs only 61 mV of VA - VB. gA/G rises
-       to 2.68, the input-node noise alone reaches 19 nA and the total
-       about 22 nA against 20 nA, and the offset sigma grows to 1.27 mV.
+     - At ff -40 C an 80/1 pair needs only 61 mV of VA - VB, so gA/G is
+       2.68. The input node noise reaches 19 nA, the total about 22 nA
+       against 20 nA, and the offset sigma 1.27 mV.
      - Major
      - The pair is sized near 20/1 for 1 kOhm. The 0.5 kOhm setting is a
-       stretch row whose unreachable corners are reported, and it is no
-       reason to widen the pair.
-     - The noise and zero benches at ff_cold on the schematic with the
-       chosen W/L (Section 5.5). The sizing run gives gA/G = 1.485 and
-       an output offset gain of 1.56 at ff_cold for the 15/1 pair, and
-       7.8 nA of input node noise through its 1.56 mS (Section 2.5).
+       stretch row whose unreachable corners are reported.
+     - The zero and noise benches at ff_cold on the schematic with the
+       chosen pair. taftile characterisation, Sections 1.5 and 4.5.
    * - 4
-     - At 10 uA the ideal peak is 10 mV, so a 1 mV systematic offset is
-       already 10 %. A servo set at +50 mV left the pair at 948 Ohm at
-       -10 mV, and a 10 MOhm bench shunt to VSS lost 0.41 uA with node B at
-       4.1 V. Mode 2 at ff -40 C would read about -18 %.
+     - At 10 uA a 1 mV systematic offset is already 10 % of the peak. A
+       servo set at +50 mV left 948 Ohm at -10 mV, and a 10 MOhm shunt to
+       VSS lost 0.41 uA with node B at 4.1 V, so mode 2 at ff -40 C would
+       read about -18 %.
      - Major
-     - Systematic offset stays under 0.2 mV at every corner, inside a
-       written low-level budget of 7.2 %. The servo is set at +/-10 mV and
-       averaged. The bench shunt is 1 GOhm to VREF, with rail clamps that
-       never conduct in normal operation.
-     - tran10u in both modes at tt and ff_cold, printing the shunt current
-       at each peak beside the nominal offset from the zero bench
-       (Sections 4.3 and 5.1).
+     - Systematic offset under 0.2 mV at every corner inside a low-level
+       budget of 7.2 %, the servo set at +/-10 mV and averaged, and a 1 GOhm
+       bench shunt to VREF with rail clamps that never conduct.
+     - tran10u in both modes with the shunt current, and the zero bench. The
+       0.2 mV line is exceeded at ss_hot and at ff 125 C on 4.5 V, while the
+       low-level row holds. taftile characterisation, Sections 3.5 and 4.5.
    * - 5
      - Resistance between an input amplifier's regulated node and the star
-       where the diodes and MA or MB meet carries diode current on one
-       half-wave only. 10 Ohm in each route (about one single-cut via2 and
-       50 um of met3) gave 0.98 % asymmetry with an ideal core.
+       of the diodes and MA or MB carries diode current on one half-wave
+       only. 10 Ohm in each route (about a single-cut via2 and 50 um of
+       met3) gave 0.98 % asymmetry with an ideal core.
      - Major
-     - Each input amplifier senses its node at the star point on a wire
-       of its own, and the star is joined with via arrays. The asymmetry
-       budget keeps 0.2 % for the remaining wiring.
-     - tran100k asymmetry on the schematic and on the extracted netlist at
-       every corner, and a probe with 10 Ohm inserted in the IP route
-       compared with r/R. Not written yet, because the rectifier and its
-       layout do not exist.
+     - Each input amplifier senses its node at the star on a wire of its
+       own, the star is joined with via arrays, and the budget keeps 0.2 %
+       for the remaining wiring.
+     - tran100k asymmetry on the schematic, taftile characterisation,
+       Section 3.3. The extracted run and the 10 Ohm probe are not built
+       yet, because the rectifier layout is not assembled.
    * - 6
      - Patching ABBA over BAAB to AABB over BBAA puts both centroids at
-       (1.5, 0.5), so a check over the whole array passes. Cells written
-       as explicit rows are not touched by the patch at all.
+       (1.5, 0.5), so a check over the whole array passes. Cells written as
+       explicit rows are not touched by the patch.
      - Major
      - abba and interdigitated arrays are proved row by row and
        common_centroid arrays over the whole array. The matched arrays of
-       otra_rect use the keyword patterns. The tiler's abba keyword writes
-       every row as A B B A, and never ABBA over BAAB, so each row must
-       hold its own centroid.
-     - A two-row AABB/BBAA case in tests/cases that must fail saying
-       centroid, and the abba_to_aabb fault on the MA/MB pair. Both hold
-       (Section 2.4): the case fails row 1 and row 2 at 3740 nm, the same
-       layout read as common_centroid passes, and the fault fails every
-       abba cell. The cargo tests hold the tiler's rows to A B B A.
+       otra_rect use the keyword patterns.
+     - A two-row AABB/BBAA case that must fail saying centroid, and the
+       abba_to_aabb fault. Both hold. taftile characterisation, Section 1.4.
    * - 7
-     - MA and MB share their drain VO. A check that names devices by the
-       drain net merges the two, so an AABB MA/MB array passes.
+     - MA and MB share their drain VO, so a check that names devices by the
+       drain net merges them and an AABB MA/MB array passes.
      - Major
-     - Devices are identified by the gate net and both diffusion nets,
-       reached through the layout's own connectivity to the labelled ports.
-       Two devices of one matched group that resolve to the same identity
-       fail the check.
-     - An MA/MB case tiled AABB that must fail saying centroid, and its
-       ABBA twin that must pass. Both hold (Section 2.4). A description
-       that wires B like A fails saying identity.
+     - Devices are named by the gate net and both diffusion nets, and two
+       devices of one matched group with one identity fail the check.
+     - An AABB MA/MB case, its ABBA twin and a description that wires B like
+       A. All hold. taftile characterisation, Section 1.4.
    * - 8
-     - One unit device serves the whole MA/MB array, so halving the unit
-       width halves MB as well and R merely doubles. Halving the units of
-       A breaks the pattern and stops the build, which is a crash and not a
-       catch. Removing the floorplan strap to IP opens M2 and M3 together.
+     - One unit device serves the whole MA/MB array, so halving its width
+       halves MB too, and halving A's units stops the build. Removing the
+       floorplan strap to IP opens M2 and M3 together.
      - Minor
-     - ma_width_half patches the tiler to draw and netlist only device A
-       of the resistor array at half width. m3_open gives the source of M3
-       a private net in the description of the diode quad. Both keep LVS
-       passing, so the extracted netlist carries the fault into the row.
-     - The extracted device list of each patched copy compared with the
-       clean one, then the two fault entries of the signoff configuration.
-       Both faults are caught (Section 5.4).
+     - ma_width_half draws and netlists only device A at half width, and
+       m3_open gives M3's source a private net. Both keep LVS passing.
+     - The extracted devices of the patched cells against the clean ones,
+       then the two fault entries. Both faults are caught. taftile
+       characterisation, Section 4.4.
    * - 9
      - The plan's 20-minute estimate on 8 cores is about 160 core-minutes,
-       or 80 minutes on the 2-core CI machine before build and tests.
-       Loading the kit's library takes about 6 s a start, so 120 offset
-       samples cost 12 core-minutes in loading alone.
+       80 minutes on the 2-core CI machine. Loading the kit's library takes
+       about 6 s a start, 12 core-minutes for 120 offset samples.
      - Blocker
-     - The signoff run is budgeted at 80 core-minutes with a measured
-       share for each bench. Transients start the servo from the sizing
-       table's VA and measure one settled period. The offset bench is one
-       operating point a sample, with MODE changed by alter inside the run.
-     - Partly met. .ci/run prints the wall time of each phase (install,
-       build, tests and each signoff check) in the CI log. With the twelve
-       cells and the capacitor bench, two runs of .ci/run on clean clones
-       with an empty HOME took 80 s and 86 s under taskset on two CPUs
-       (build 44 s, tests 31 s and signoff 12 s in the second) and one took
-       32 s on eight cores. The budget of the
-       rectifier benches is not checked yet, because none exists.
+     - The signoff run is budgeted at 80 core-minutes with a measured share
+       for each bench. Transients start the servo from the sizing table's VA
+       and measure one settled period, and the offset bench is one operating
+       point a sample.
+     - Partly met. The wall time of each phase is in the CI log and each new
+       bench's cost is measured, but the two-CPU runs on record predate the
+       rectifier benches. taftile characterisation, Section 4.6.
    * - 10
-     - At the 28 uA per input device of the first budget, a 40/2
-       nfet_g5v0d10v5 gives 15 uV rms from 1 kHz to 1 MHz and a pfet
-       8.4 uV (tt) to 10.2 uV (ss 125 C), with flicker corners near 1 MHz.
-       Through sqrt(gA^2 + gB^2) the input-node line alone is 19.6 nA at
-       ss 125 C and the total about 22 nA. The flicker noise of MA (2.1 to
-       2.4 nA) was missing.
+     - At the first budget's 28 uA a 40/2 nfet input device gives 15 uV rms
+       over the band and a pfet 8.4 (tt) to 10.2 uV (ss 125 C), with flicker
+       corners near 1 MHz. The input node line is then 19.6 nA at ss 125 C,
+       the total about 22 nA, and MA's flicker noise (2.1 to 2.4 nA) was
+       missing.
      - Major
-     - The input amplifiers use pfet pairs of several hundred square
-       microns each. Every line of the noise budget is taken from .noise of
-       the kit devices at their chosen size and corner, and the flicker
-       noise of MA and MB is in the budget.
-     - .noise of one input cell alone at ss_hot and ff_cold, integrated
-       from 1 kHz to 1 MHz, then the full noise bench at ss_hot
-       (Section 5.2).
+     - pfet input pairs of several hundred square microns, every noise line
+       from .noise of the kit devices at their size and corner, and the
+       flicker noise of MA and MB in the budget.
+     - .noise of the schematic at ss_hot and ff_cold, then the noise bench.
+       taftile characterisation, Sections 3.1 and 4.2.
    * - 11
      - The kit's nfet_g5v0d10v5 noise turns nan once VGS - VT exceeds about
-       2 V. With MODE high the pull-down of the MODE inverter sits at
-       VGS = 5 V and VDS = 0, and an inverter alone gave onoise_total =
-       -nan. Clamping negative switch contributions neither catches a nan
-       nor looks at the inverter.
+       2 V, as in the pull-down of the MODE inverter with MODE high (an
+       inverter alone gave onoise_total = -nan). Clamping negative switch
+       lines neither catches a nan nor looks at the inverter.
      - Major
-     - The figure is built from each device's integrated contribution in
-       the noise2 plot. Devices outside the signal path are excluded by
-       name and printed. A negative contribution of a signal-path switch
-       counts as zero and is printed, and a nan in any signal-path device
-       voids the figure.
-     - The mode 1 noise bench at tt must print a finite figure and name
-       the excluded pull-down, and its MA/MB channel term must match a
-       hand calculation of 4kT(gA + gB). Both hold (Section 5.2). The nan
-       is a negative integral printed as its square root.
-
-
-2  Second review and the MOS resistor change
-============================================
-
-A second reading of the plan, by reading only, followed the comparator's
-input and the range of the tuning servo (findings 12 and 13, first raised as
-cases 1 and 2 of that reading). Finding 13 was then run on the kit's devices
-(Section 2.1), and finding 12 could only be reasoned through (Section 2.2).
-The run moved MA and MB into an isolated p-well with the body on VREF, and
-findings 14 to 16 follow from that change. The figures of findings 14 to 16
-come from probes whose decks are not kept in the project. Findings 17 to 20
-come from a reading of the MOS resistor change with two single-device runs,
-and the sizing code is their first test.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 30 26
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
+     - The figure is built from each device's line in the noise2 plot.
+       Devices outside the signal path are excluded by name and printed, and
+       a nan in the signal path voids the figure.
+     - The mode 1 noise bench at tt gives a finite figure, names the
+       excluded pull-down and matches 4kT(gA + gB). taftile
+       characterisation, Section 4.2.
    * - 12
-     - hyst_comp placed on VO, as the first plan of the comparator
-       proposed, sticks after its first edge. Its trip points lie at VREF
-       +/-2.5 to 7.5 mV for 5 to 15 mV of hysteresis. In mode 1 VO rises to
-       VREF + 100 mV and the output goes high, but at each zero crossing VO
-       only returns to VREF and never reaches the lower trip point, so the
-       output stays high (low in mode 2). The other input named, the diode
-       node, has no pin and is B in mode 1 and C in mode 2.
+     - hyst_comp on VO, as first planned, sticks after its first edge,
+       because VO only returns to VREF at each zero crossing. The diode
+       node, the other input named, has no pin and is B in mode 1 and C in
+       mode 2.
      - Major
      - hyst_comp compares IIN with VREF and has a pin table (taftile
-       architecture, Section 4). IIN is above VREF for positive input and
-       below it for negative input in both modes (Section 2.2 below), so one
-       connection serves both. The comparator's input capacitance is counted
-       with node B, because it lengthens the dead-zone crossing.
-     - A bench with otra_rect driving hyst_comp in both modes, requiring
-       exactly one correct edge per input zero crossing. Not built yet.
-       Neither cell exists, so the case was reasoned through and not
-       simulated. The comparator's input pair (comp_input_pair) is
-       generated and signed off.
+       architecture, Section 4). Its input capacitance is counted with node
+       B.
+     - A bench of otra_rect driving hyst_comp in both modes with one correct
+       edge per zero crossing. Not built yet, because hyst_comp is not
+       built. taftile characterisation, Section 1.2.
    * - 13
-     - The ideal tuning servo has no output limit, so it can drive VA above
-       VDD and report an unreachable setting as met (taftile architecture,
-       Sections 1.4 and 5.1). With the body on VSS and VB fixed from the
-       highest CI-corner threshold, the 20/1 pair at ss 125 C needs VA =
-       4.830 V for 1 kOhm and 5.676 V for 0.5 kOhm, both above VDD - 0.25 V
-       = 4.75 V. With VA held at 4.75 V the pair gives 1119 Ohm, 11.9 %
-       high. The binding rows at ss_hot share the hole with
-       tuning_500_ohm.
+     - The ideal tuning servo of the taftile architecture, Sections 1.4
+       and 5.1, has no output limit, so an unreachable setting reads as met.
+       With the body on VSS a 20/1 pair cannot reach 1 kOhm at ss 125 C with
+       VA under VDD - 0.25 V.
      - Blocker
-     - The servo output is limited to VSS to VDD - 0.25 V in every bench,
-       VA is printed beside each figure, and the gain error that remains
-       reaches the row. MA and MB move into an isolated p-well with the body
-       on VREF, which lowers the threshold enough for a 13/1 to 20/1 pair to
-       reach 1 kOhm below the limit at every corner. The isolated array has
-       an outer substrate ring, because without it LVS cannot tell the
-       isolated well from the substrate.
-     - benches/review/va_headroom.sh gives the figures of Section 2.1.
-       mos_resistor (isolated ring, body VREF) passes drc, lvs, pex and lef
-       in CI, and the layout check proves its three rings closed. In
-       Section 2.3 the LVS of its 16/1 drawing failed once the deep n-well
-       was removed, a run not repeated at 13/1 or 15/1. The
-       sizing run (Section 2.5) puts VA for 1 kOhm at or below 4.449 V at
-       every 5 V corner and at or below 4.199 V at the two 4.5 V
-       crossings, for the 15/1 pair with a tracking VB. The limited servo and the VA printout wait
-       for the rectifier benches.
+     - The servo is limited to VSS to VDD - 0.25 V and VA is printed in
+       every bench. MA and MB sit in an isolated p-well with the body on
+       VREF, inside an outer substrate ring.
+     - va_headroom.sh, the isolated array signed off in CI, the sizing runs
+       and va_applied of every bench. taftile characterisation,
+       Sections 1.1, 1.3, 1.5 and 3.5.
    * - 14
      - The supply and noise budgets were written for a 20/1 pair with the
-       body on VSS. With the body on VREF a 20/1 pair draws a mean iA + iB
-       of 207 uA in mode 2 at ff -40 C, which puts the supply at 495 uA
-       with k = 0.4, and its NF of 2.83 raises the input node noise line
-       to about 15 nA.
+       body on VSS. With the body on VREF that pair draws 207 uA in mode 2
+       at ff -40 C (495 uA of supply at k = 0.4), and its NF of 2.83 puts
+       the input node line near 15 nA.
      - Major
-     - The pair is 13/1 to 16/1, chosen by the sizing code, with k = 0.3,
-       a supply budget of 449 uA and an input node noise target of 5 uV rms.
-       The noise budget is written at ff -40 C and at ss 125 C. The sizing
-       code chose 13/1, and 15/1 once its headroom corner was added
-       (finding 23), and regenerated the resistor array each time.
-     - The sizing code's NF and iA + iB table, the supply bench in mode 2
-       at ff_cold and the noise bench at both extreme corners. The sizing
-       run chose 15/1 and gives NF 1.970 and a mean iA + iB of 152.3 uA in
-       mode 2 at ff_cold (Section 2.5). tran100k supply_ua and the noise
-       bench run on the schematic (Sections 4.3 and 5.2).
+     - The pair is 13/1 to 16/1, chosen by the sizing code, with k = 0.3, a
+       supply budget of 449 uA and an input node target of 5 uV rms, and the
+       noise budget is written at ff -40 C and ss 125 C.
+     - The NF and iA + iB of the sizing table, supply_ua at ff_cold and the
+       noise bench at both extreme corners. taftile characterisation,
+       Sections 1.5, 3.1 and 4.2.
    * - 15
-     - The kit's KLayout deck states hvdifftap.20 (0.43 um from
-       high-voltage n-well to p+ tap) and hvdifftap.22 (0.18 um of HVI
-       around diffusion or tap), but neither Magic's deck nor the deck that
-       sign-off runs checks them. A trial isolated array with 0.13 um
-       passed.
+     - The kit's KLayout deck states hvdifftap.20 (0.43 um from high-voltage
+       n-well to p+ tap) and hvdifftap.22 (0.18 um of HVI around diffusion
+       or tap), but neither Magic's deck nor signoff's checks them. A trial
+       isolated array with 0.13 um passed.
      - Minor
      - The tiler keeps both by construction from named rule values, and
-       taftile build measures them with nwell.5, nwell.6 and the 0.76 um n+
-       to p+ tap spacing on every drawn cell, refusing a cell that breaks
-       one.
-     - The cargo tests in rings.rs measure the five distances on the
-       generated mos_resistor (each exactly at its rule value, HVI at
-       0.185 um) and move each by one 5 nm step under its value, which must
-       fail. They also measure the HVI enclosure of every n-well and
-       substrate array. Section 2.3 gives a run of the kit's decks with
-       their front-end rules on.
+       taftile build measures them with nwell.5, nwell.6 and the n+ to p+
+       tap spacing on every cell and refuses a cell that breaks one.
+     - Cargo tests at and one step under each rule, and the kit's decks with
+       their front-end rules on. taftile characterisation, Section 1.3.
    * - 16
-     - A probe of the pair found R at +100 mV 1.6 to 5.7 % above R at
-       +/-10 mV with MB well inside triode, and R at -100 mV 3 to 7 % above
-       it with both devices deep in triode. The 2 % bound that finding 1
-       planned between the two therefore fails a sound pair and says
-       nothing about saturation.
+     - R at +100 mV lies 1.6 to 5.7 % above R at +/-10 mV with MB well in
+       triode, and R at -100 mV 3 to 7 % above it. The 2 % bound of
+       finding 1 fails a sound pair and says nothing about saturation.
      - Minor
      - The sizing code reports vdsat - vds of MB at +100 mV and +250 mV,
-       which must be positive at +100 mV at every corner, and prints R at
-       +/-100 and +/-250 mV against R at +/-10 mV as the nonlinearity of
-       each mode.
-     - The sizing table at the six corners, with one point checked
-       against the device's operating-point vdsat in a cargo test. For
-       the 15/1 pair the margin at +100 mV is positive at every corner and
-       negative at +250 mV at every corner (Section 2.5).
+       positive at +100 mV at every corner, and prints R at +/-100 and
+       +/-250 mV against R at +/-10 mV.
+     - The sizing table at the six corners, with one point checked against
+       the operating-point vdsat. taftile characterisation, Section 1.5.
    * - 17
-     - An absolute VB fails the fast, hot, low-supply crossing. At ff
-       125 C and 4.5 V VREF is 2.25 V while VB stays at 3.59 V, so MB has
-       0.68 V of overdrive and NF is 2.91. A 16/1 pair then needs VA =
-       4.41 V for 1 kOhm and a 13/1 pair 4.62 V, against a limit of
-       4.25 V.
+     - At ff 125 C and 4.5 V VREF is 2.25 V while an absolute VB stays at
+       3.59 V, so MB has 0.68 V of overdrive (NF 2.91). A 16/1 pair then
+       needs VA = 4.41 V and a 13/1 pair 4.62 V against 4.25 V.
      - Major
-     - VB is set above VREF, never as an absolute voltage, and the VA
-       limit is applied at the 4.5 V crossing too. A VB that tracks the
-       threshold is evaluated beside the fixed offset.
-     - Fixed. The sizing code runs ff and ss 125 C at 4.5 V with VREF at
-       2.25 V and sets VB as an offset or from a replica. With both 4.5 V
-       corners a fixed offset of 0.15 V leaves 13/1, 14/1 and 15/1 above
-       the limit at ss_hot_4v5 (R = 1206, 1115 and 1038 Ohm there). The
-       chosen 15/1 pair with a tracking VB needs 4.056 V at ff_hot_4v5
-       (Section 2.5). tran10u at that crossing waits for the rectifier.
+     - VB is set above VREF, the VA limit applies at the 4.5 V crossings
+       too, and a VB that tracks the threshold is evaluated beside a fixed
+       offset.
+     - Fixed. The sizing at both 125 C corners on 4.5 V, and tran100k and
+       tran10u at ff 125 C on 4.5 V. taftile characterisation, Sections 1.5,
+       3.4 and 4.1.
    * - 18
      - R rises 4.5 to 5.6 % from 10 mV to 100 mV at ss -40 C with MB at
-       0.157 V of overdrive (vdsat 149 mV). Raising the overdrive to
-       0.36 V leaves 2.2 % and 5.5 %, while NF rises by about 1.3 and the
-       supply to about 560 uA.
+       0.157 V of overdrive (vdsat 149 mV). 0.36 V still leaves 2.2
+       and 5.5 %, at about 1.3 more NF and 560 uA of supply.
      - Major
-     - MB's vds at +100 mV is at most 0.8 of its vdsat at every corner,
-       and R(+/-100 mV)/R(+/-10 mV) is reported on each side as a figure
-       for the Verilog-A model and the low-level budget.
-     - Fixed. The sizing code applies the 0.8 bound to every candidate
-       at every corner, with a cargo test just past it (0.801 refused,
-       0.799 accepted), at the point that finding 26 sets. For the 15/1
-       pair vds/vdsat there is 0.698 at ss_cold and 0.717 at ff_cold, and
-       R rises 4.1 % (+100 mV) and 5.6 % (-100 mV) at ss_cold
-       (Section 2.5), as the case found.
+     - MB's vds at the peak is at most 0.8 of its vdsat at every corner, and
+       R(+/-100 mV)/R(+/-10 mV) is reported on each side.
+     - Fixed. The bound at every corner, with cargo tests just inside and
+       just past it. taftile characterisation, Section 1.5.
    * - 19
-     - At the 20 uA a device that the supply budget allows, the white
-       noise of a pfet sense device is about 3.3 uV over the band, 4.6 to
-       5.0 uV for a pair at tt and about 6 uV at ss 125 C, so the 5 uV
-       input node target sits at that floor before flicker and load noise.
+     - At 20 uA a device a pfet sense device has about 3.3 uV of white noise
+       over the band, a pair 4.6 to 5.0 uV at tt and about 6 uV at ss 125 C,
+       so the 5 uV target sits at that floor before flicker.
      - Major
-     - Noise and supply are solved together from .noise of one input cell
-       at its budgeted current at ss_hot and ff_cold, before the core is
-       drawn.
-     - Open. The input cell is not drawn yet. The sizing run gives the
-       pair's side: sqrt(gA^2 + gB^2) is 1.56 mS at ff_cold and 1.37 mS at
-       ss_hot for the 15/1 pair, so 5 uV gives 7.8 and 6.8 nA and 8 uV
-       would give 12.5 and 10.9 nA (Section 2.5).
+     - Noise and supply are solved together from .noise of one input cell at
+       its budgeted current at ss_hot and ff_cold.
+     - Met on the schematic. The noise table and the noise bench at ss_hot
+       and ff_cold. taftile characterisation, Sections 1.5, 3.1 and 4.2.
    * - 20
-     - Rx gives gA Rx and gB Rx of gain error on the two half-waves. A
-       route between the measured VO and the pair's common drain adds
-       NF r/R, and MA's own route (gA/G)^2 r/R. A 50 um met3 track with a
-       via2 cut at each end is 21.6 Ohm at the high-resistance corner and
-       adds 4.0 %, which takes the low-level budget to 11.1 %.
+     - The pair multiplies series resistance (gA Rx and gB Rx, NF r/R on the
+       VO route, (gA/G)^2 r/R on MA's own). A 50 um met3 track with a via2
+       cut at each end is 21.6 Ohm at the high-resistance corner, adds 4.0 %
+       and takes the low-level budget to 11.1 %.
      - Major
-     - The VO pin is taken at the pair's common drain on a wire of its
-       own, and the budget carries gA Rx and the routes with their
-       multipliers.
-     - Open. The floorplan of otra_rect is not drawn yet. The sizing run
-       gives the multipliers of the 15/1 pair: gA Rx is 0.80 to 0.89 % at
-       6 Ohm and NF at 1 kOhm is 1.651 to 1.970 (Section 2.5).
-
-
-2.1  Tuning headroom run
-------------------------
-
-Finding 13 was run on one nfet_g5v0d10v5 pair (W/L = 20/1 as a single device,
-body on VSS) with its sources held at VREF = 2.5 V by ideal sources and its
-drains at VREF + 10 mV and VREF - 10 mV. R is 20 mV over the change in
-iA - iB between the two drain points, as the servo of the taftile
-architecture, Section 1.4, defines it, and VA is swept in 1 mV steps above
-VB. VB leaves MB 0.15 V of overdrive above the model's threshold at the
-bias of MB. The run is ``sh benches/review/va_headroom.sh`` from the top of
-the repository with PDK_ROOT set, on ngspice 45 in batch mode with one
-thread. It takes about 40 s.
-
-The threshold of MB at each corner is given below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20
-
-   * - Corner
-     - Temperature (C)
-     - Threshold (V)
-   * - tt
-     - 27
-     - 1.4505
-   * - ss
-     - 125
-     - 1.3826
-   * - ff
-     - -40
-     - 1.4863
-   * - ss (crossing)
-     - -40
-     - 1.5538
-
-The gate voltages for 1 kOhm and 0.5 kOhm follow for three choices of VB.
-The VB source "own" takes the corner's own threshold, "CI" the highest of
-the three CI corners (ff -40 C), and "crossing" the highest including ss
--40 C. The last column is R with VA at the 4.75 V limit.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 10 12 10 12 12 12 12
-
-   * - Corner
-     - VB from
-     - VB (V)
-     - VA 1 kOhm (V)
-     - VA - VB (V)
-     - VA 0.5 kOhm (V)
-     - R at 4.75 V (Ohm)
-     - Exceeds 4.75 V
-   * - tt 27 C
-     - own
-     - 4.1005
-     - 4.4924
-     - 0.3920
-     - 4.9384
-     - 626.6
-     - 0.5 kOhm
-   * - ss 125 C
-     - own
-     - 4.0326
-     - 4.7127
-     - 0.6801
-     - 5.5304
-     - 952.0
-     - 0.5 kOhm
-   * - tt 27 C
-     - CI
-     - 4.1363
-     - 4.5312
-     - 0.3950
-     - 4.9836
-     - 665.4
-     - 0.5 kOhm
-   * - ss 125 C
-     - CI
-     - 4.1363
-     - 4.8298
-     - 0.6935
-     - 5.6757
-     - 1118.9
-     - 1 kOhm and 0.5 kOhm
-   * - tt 27 C
-     - crossing
-     - 4.2038
-     - 4.6066
-     - 0.4028
-     - 5.0719
-     - 754.5
-     - 0.5 kOhm
-   * - ss 125 C
-     - crossing
-     - 4.2038
-     - 4.9096
-     - 0.7058
-     - 5.7754
-     - 1266.4
-     - 1 kOhm and 0.5 kOhm
-
-The 1 kOhm gate voltages were cross-checked by a second method in the same
-run. With VA at each 1 kOhm value and VO at VREF, the inverse of the
-difference of the two devices' output conductances gives 981.5 to 987.8 Ohm
-in every row, within 2 % of the large-signal figure.
-
-The run confirms the hole and shows that the case as first raised
-understates it. Its figures at ss 125 C (VA about 4.70 V, VB near 4.12 V, VA - VB about
-0.58 V) are not reproduced. With a fixed VB the pair needs 0.69 to 0.71 V of
-VA - VB, and 0.5 kOhm needs 2.2 times that rather than twice. The plan's
-4.67 to 4.72 V at ss 125 C is reproduced (4.713 V) only when VB follows the
-corner's own threshold, which the fixed VB of Section 1.4 does not allow.
-The 0.5 kOhm setting also runs out of VA at tt, not only at ss 125 C.
-
-The highest threshold lies at the ss -40 C crossing. With VB taken from the
-CI corners, MB there has 82 mV of overdrive, below the 0.15 V that finding 1
-requires. Taking VB from the crossing restores it but raises the 1 kOhm VA
-at ss 125 C to 4.910 V. The new sizing must settle both together.
-
-
-2.2  Comparator input
----------------------
-
-Finding 12 cannot be simulated, because neither hyst_comp nor otra_rect
-exists, and it was reasoned through on the plan. In mode 1 the ideal output
-is VREF + R abs(IIN), which never falls below VREF. A comparator whose trip
-points straddle VREF therefore switches once on the first half-wave and
-never again. The rectifier's own offset (the specification's offset rows
-allow 5 mV) and the disturbance while node B crosses its dead zone can move
-VO by a few millivolts, so at best the output toggles on those and not once
-per zero crossing. VO carries the magnitude of IIN and not its sign.
-
-IIN carries the sign. By the diode table of the taftile architecture,
-Section 1.1, positive input flows through M3 (mode 1) or M1 (mode 2), whose
-anode is the switched node, so IIN sits a diode drop above VREF. Negative
-input flows through M4 or M2, whose cathode is the switched node, so IIN
-sits below VREF. This holds in both modes.
-
-The crossing of VREF on IIN lags the input zero crossing, because the input
-must first charge node B through part of the dead zone. Near the crossing
-the charge grows with the square of time, so the lag is
-sqrt(2 C dV / (2 pi f Ipk)). With the plan's 0.3 pF and 1.7 V to 2.2 V
-from the conducting levels to VREF, a hand calculation gives about 0.4 us
-at 10 uA and 100 kHz and about 40 ns at 100 uA and 1 MHz. The comparator's
-input capacitance adds to C. The bench must therefore accept an edge within
-this lag plus the comparator delay of each zero crossing.
-
-
-2.3  Isolated array runs
-------------------------
-
-Two runs outside CI back findings 13 and 15. Both first used the cells built
-by ``make`` when mos_resistor was drawn at 16/1. After the sizing code
-regenerated it at 13/1, the second run was repeated on the new
-mos_resistor, and the first was not.
-
-The first took a copy of the project, removed the deep n-well (64/18) from
-build/cells/mos_resistor.gds with KLayout's Python module, listed only
-mos_resistor in the copy's configuration and ran ``signoff run
-signoff/taftile.toml --only lvs,drc`` there. DRC passed and LVS failed with
-"the ports VREF and VSS are shorted (that net is the substrate's)", so with
-the outer ring in place LVS holds the isolated well.
-
-The second ran the kit's two KLayout decks on every cell with their
-front-end rules switched on: sky130A_mr.drc with ``-rd feol=true -rd
-beol=true -rd offgrid=true``, and a copy of the older sky130A.lydrc, which
-holds hvdifftap.17 to hvdifftap.25, with FEOL set to true. Both reported no
-item on any of the twelve cells, and none on the 13/1 mos_resistor
-(Section 3.1 gives the rerun on the 15/1 array). An earlier amp_input_pair with 10 um
-fingers showed twelve licon.12 items in the older deck, which codes that
-rule as a width test ("max. sd width without licon : 5.7um") on any
-diffusion under a gate. Its unit was redrawn as four 5 um fingers of the
-same gate area, and both decks pass it.
-
-
-2.4  Layout check runs
-----------------------
-
-checks/layout_check.py extracts the transistors of a cell from its GDS
-with KLayout's Python module and names each one by its gate net and both
-diffusion nets, reached through the cell's own wiring to the met2 labels.
-It then proves the gate centroids of each array (row by row for abba and
-interdigitated, over the whole array otherwise, limit 5 nm), the dummies at
-both ends of every row, and the guard rings. ``make check-layout`` passes
-every cell and test array built from this commit, seventeen in all.
-
-The tests of findings 6 and 7 are cases of tests/cases/layout/cases.toml,
-made from the built cells by checks/tests/make_layout_cases.py and run by
-``make test``. Their results in that run are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Result
-   * - mos_resistor tiled AABB over BBAA, read as abba (finding 6)
-     - fails saying centroid, 3740 nm in each row
-   * - the same layout read as common_centroid
-     - passes, both centroids on the centre of the array
-   * - mos_resistor tiled AABB, AABB (finding 7)
-     - fails saying centroid, A left of B by 3740 nm in each row
-   * - its ABBA twin
-     - passes
-   * - a description whose B has the gate and source of A (finding 7)
-     - fails saying identity, and device A and B are not found
-
-The 3740 nm is two unit pitches, 2 x (1.57 + 0.30) um, as the test of the
-centroid figure computes from the unit's drawn dimensions.
-
-Both planted faults ran under ``signoff run signoff/taftile.toml``, which
-passed its faults check with them. In a copy with the patch applied and
-the cells rebuilt, abba_to_aabb failed comp_input_pair, mos_resistor,
-mos_resistor_500, nmirror_abba, pmirror_abba and the test array lu_columns
-saying centroid (6 of 17). guard_ring_cut failed every cell saying ring,
-because the cut side belongs to the ring generator that all of them share,
-tap strips included.
-
-
-2.5  Sizing runs
-----------------
-
-``make sizing`` runs ``taftile size``, which simulates one nfet_g5v0d10v5 of
-each candidate width at six corners with its source and body at VREF,
-chooses the pair and then simulates each chosen pair alone with ideal
-virtual grounds at every corner and setting. The corners are tt, ss 125 C
-and ff -40 C at 5 V, the ss -40 C crossing, and ff and ss 125 C at 4.5 V
-with VREF at 2.25 V. doc/sizing.rst holds the full tables, and the figures
-below are from the run that wrote the committed files.
-
-The first sizing ran five corners and chose 13/1 (four units of 3.25/1 um)
-with VB from a replica at 33.6 uA. Adding ss 125 C at 4.5 V (finding 23)
-and taking MB's triode test at the 100 uA peak with VB 10 mV low
-(finding 26) moved the choice to 15/1, four units of 3.75/1 um, with VB
-from a diode-connected replica of MB at 49.2 uA, which gives MB at least
-0.175 V of overdrive at every corner. 13/1 gives 1063 Ohm at the limit at
-ss 125 C and 4.5 V, as finding 23 found, and every four-unit tracking
-candidate at 0.15 V of overdrive reads 0.815 to 0.816 at ff -40 C on the
-new triode test. The resistor array was regenerated at 15/1 (378.09 um2)
-and signs off.
-
-VA for 1 kOhm is listed below for the chosen pair, with the triode ratio
-at the 100 uA peak.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VA for 1 kOhm (V)
-     - Limit (V)
-     - VB (V)
-     - NF
-     - vds/vdsat of MB
-   * - tt, 27 C
-     - 4.080
-     - 4.75
-     - 3.531
-     - 1.808
-     - 0.554
-   * - ss, 125 C
-     - 4.449
-     - 4.75
-     - 3.508
-     - 1.651
-     - 0.417
-   * - ff, -40 C
-     - 3.888
-     - 4.75
-     - 3.536
-     - 1.970
-     - 0.717
-   * - ss, -40 C
-     - 3.984
-     - 4.75
-     - 3.612
-     - 1.952
-     - 0.698
-   * - ff, 125 C, 4.5 V
-     - 4.056
-     - 4.25
-     - 3.177
-     - 1.669
-     - 0.430
-   * - ss, 125 C, 4.5 V
-     - 4.199
-     - 4.25
-     - 3.258
-     - 1.651
-     - 0.417
-
-The 15/1 pair cannot reach 0.5 kOhm at ss 125 C and at both 4.5 V corners,
-where VA at the limit gives 784.7, 838.7 and 953.9 Ohm, so the sizing
-chose a pair of its own for that setting (finding 27): 24/1, eight units of
-3.00/1 um in four ABBA rows, with VB from an eight-unit replica at
-14.7 uA (50 mV of overdrive). It gives 500.0 to 500.1 Ohm at all six
-corners, with VA at most 4.2494 V against 4.25 V at ss 125 C and 4.5 V and
-vds/vdsat at most 0.754 (ff -40 C). The 2 kOhm setting is reached with VA
-within its limit at every corner, but MB leaves triode at the 100 uA peak
-there (finding 28). Section 6 later gave 2 kOhm a VB of its own and moved
-the 0.5 kOhm pair to 25.5/1. R from equation (4) with the operating-point kn' of the
-two devices lies 5.7 % below (ss 125 C) to 1.1 % above (ff -40 C) the
-simulated R at 1 kOhm. At +250 mV MB leaves triode at every corner, and R at
-+250 mV is up to 23 % above R at +10 mV (ff -40 C), which bears on the
-250 uA linearity stretch row.
-
-The VB source is set out in doc/sizing.rst, Section 6. In the nominal models
-a one-unit replica at a quarter of the current, four separate units and the
-replica that sets VB give the same VB within 1 uV at every corner, so the
-nominal run cannot tell them apart. The mismatch study
-``python3 sizing/replica_mismatch.py`` (tt_mm models, seed 1, 400 samples a
-pair, run outside CI) gives the replica less MB's own gate-source voltage
-as 3.08 mV sigma for four separate units (9.2 mV at mean plus three sigma)
-and 4.53 mV for one unit (13.7 mV), against the 10 mV that the triode test
-allows. The VB source must therefore be MB's units drawn as separate
-devices in an isolated p-well with body and source on VREF, and its
-49.2 uA returns into VREF. A replica drawn as one instance with m set to
-the units carries the mismatch of one unit in the kit's models.
-
-
-3  Review of the rectifier plan and repairs
-===========================================
-
-The plan's rectifier sections were read again before the schematic work,
-with probes of the sense pair, the latch-up rules and the generated
-resistor cell on the kit's combined models. Findings 21 to 26 came from
-that reading. Findings 27 and 28 came from the sizing runs that repaired
-findings 23 and 26.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 30 26
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
+     - The VO pin is taken at the pair's common drain on a wire of its own,
+       and the budget carries each route with its multiplier.
+     - Not built yet, because the floorplan of otra_rect is not drawn. The
+       multipliers are in the sizing. taftile characterisation, Section 1.5.
    * - 21
-     - The input cell's sense pair drawn like amp_input_pair (16 units of
-       5/4 a device, 320 um2, L = 4) at 20 uA a device gives 14.1 uV rms
-       from 1 kHz to 1 MHz at ss 125 C, more than 90 % of it white.
-       Through the pair's 1.27 mS that is 17.8 nA from one node.
+     - A sense pair drawn like amp_input_pair (16 units of 5/4, 320 um2) at
+       20 uA a device gives 14.1 uV rms at ss 125 C, more than 90 % white,
+       or 17.8 nA from one node through the pair's 1.27 mS.
      - Major
      - Wide, short sense devices near weak inversion, with the load and
-       mirror noise taken from .noise of the chosen cells at ss_hot and
-       ff_cold before the core is drawn.
-     - Fixed by 640/1 um sense devices at 30 uA (findings 24 and 32).
-       The noise bench gives 9.2 nA from the sense pairs and 18.8 nA in
-       all at ss_hot (Section 5.2).
+       mirror noise taken from .noise of the chosen cells.
+     - Fixed by 640/1 um sense devices at 30 uA. The noise table and the
+       noise bench. taftile characterisation, Sections 3.1 and 4.2.
    * - 22
-     - A four-row common_centroid nfet array (3 fingers of 7/2 a unit,
-       4 + 4 + 12 units, substrate ring 0.29 um) built and passed the
-       layout check, but Magic's full deck gave 28 LU.2 items. The p array
-       and the isolated array of the same size gave 28 LU.3 and 28 LU.2.1
-       items. The middle rows lay 19.805 um from the nearest tap contact.
+     - A four-row common_centroid array of 7 um fingers passed the layout
+       check, but Magic's full deck gave 28 LU.2 items, and the p and
+       isolated arrays of the same size 28 LU.3 and 28 LU.2.1.
      - Major
-     - taftile build measures the latch-up figure (the least square grow
-       of the tap contact cuts, kept to the wells as Magic's deck keeps it,
-       that covers every diffusion, limit 14.915 um) and draws the fewest
-       tap strips that hold it, symmetric about the centre of the array.
-       It refuses a cell past the limit, an n array without a ring and a
-       unit that no strip can reach.
-     - Fixed. Limit cases at 14.915 um (pass) and 14.920 um (fail) in x,
-       in y and on the diagonal, run through Magic and through the cargo
-       tests. The three arrays, each with one row strip (9.26 um), and
-       lu_columns with one column strip pass signoff drc, lvs, pex and lef
-       and the layout check in CI. Layout cases cut a strip from its ring
-       in each ring type, and guard_ring_cut still fails every cell
-       (Section 3.1).
+     - taftile build measures the latch-up figure, draws the fewest tap
+       strips that hold it to 14.915 um and refuses a cell past the limit.
+     - Fixed. Limit cases through Magic and the cargo tests, and the test
+       arrays signed off in CI. taftile characterisation, Section 2.1.
    * - 23
-     - At ss 125 C with VDD = 4.5 V and VREF = 2.25 V the 13/1 tracking
-       pair's VB from the four-unit replica at 33.6 uA is 3.223 V. With VA
-       limited to 4.25 V the pair gives 1063 Ohm, 6.3 % of the 10 %
-       low-level row on gain alone, and 1000 Ohm needs VA = 4.324 V. With
-       VB tracking VREF this corner leaves least room for VA, and the
-       sizing did not run it.
+     - At ss 125 C on 4.5 V the 13/1 tracking pair needs VA = 4.324 V for
+       1 kOhm against 4.25 V, 6.3 % of the 10 % low-level row on gain alone.
+       The sizing did not run that corner.
      - Major
-     - The sizing runs ss 125 C at 4.5 V (VA limit 4.25 V) as its sixth
-       corner, in the grid, the constraints and the proof. The choice moved
-       to 15/1 with a 49.2 uA replica.
-     - Fixed. The sizing table reproduces the case (13/1 gives 1063 Ohm
-       at the limit there), and the proof gives 999.9 Ohm for the 15/1
-       pair with VA at 4.1986 V, 51 mV below the limit (Section 2.5).
-       Cargo tests hold the limit at both 4.5 V corners (4.251 V refused,
-       4.249 V accepted) and name the worst headroom corner in either
-       order. tran10u at that corner waits for the rectifier.
+     - The sizing runs ss 125 C at 4.5 V as its sixth corner, which moved
+       the choice to 15/1 with a 49.2 uA replica.
+     - Fixed. The sizing table and proof at that corner, its cargo tests and
+       tran10u there. taftile characterisation, Sections 1.5 and 3.4.
    * - 24
-     - The kit gives pfet_g5v0d10v5 about 5.4 mV of threshold sigma for
-       one 5/1 unit. A 64 x 5/1 sense device (320 um2) then has 0.96 mV of
-       pair sigma, and through the pair's offset gain the sense pairs
-       alone give 4.0 mV at three sigma against the 5 mV row.
+     - With about 5.4 mV of threshold sigma for one 5/1 pfet unit, a 64 x
+       5/1 sense device (320 um2) has 0.96 mV of pair sigma, so the sense
+       pairs alone give 4.0 mV at three sigma against the 5 mV row.
      - Major
-     - The sense devices are sized from mismatch and noise together, and
-       the offset budget gets lines for the load, Ios R and the systematic
-       part.
-     - Met on the schematic. The sense devices are 640 um2 (0.75 mV of
-       pair sigma at ff_cold). The zero bench gives 3.79 mV at mean plus
-       three sigma over the 40 samples of the row at ss_hot and 4.44 mV
-       over 300 samples, and the core's p mirrors are the largest line
-       there (Section 5.1).
+     - The sense devices are sized from mismatch and noise together, and the
+       offset budget has lines for the load, Ios R and the systematic part.
+     - Met on the schematic. The offset table, the zero bench at 40 and 300
+       samples and the budget device by device. taftile characterisation,
+       Sections 3.1 and 4.1.
    * - 25
-     - At +50 uA the pair turns gate noise into input current through
-       about 115 uS from VA and 116 uS from VB at ff -40 C. A plain
-       limited servo passes the noise of its replicas into VA about five
-       times over, which adds 14 to 18 nA, and the VB replica adds 2 to
-       4 nA.
+     - At +50 uA and ff -40 C the pair turns gate noise into input current
+       through about 115 uS from VA and 116 uS from VB. A plain limited
+       servo passes its replicas' noise about five times over into VA (14
+       to 18 nA), and the VB replica adds 2 to 4 nA.
      - Major
-     - VA and VB are inputs whose noise belongs to their source. The
-       noise bench holds them at their settled values with noiseless
-       sources and prints what a stated source noise adds.
-     - Met. The noise bench prints the VA and VB lines (Section 5.2).
+     - VA and VB are inputs whose noise belongs to their source. The noise
+       bench holds them with noiseless sources and prints what a stated
+       source noise adds.
+     - Met. The noise bench prints the VA and VB lines. taftile
+       characterisation, Section 4.2.
    * - 26
-     - At ff -40 C MB had 0.150 V of overdrive and vds/vdsat = 0.757 at
-       VREF + 100 mV, but the 100 uA peak sits at VREF + 104.9 mV, which
-       gives 0.793, and a VB 4 mV low gives 0.809. Replica-to-MB mismatch
-       is about 3.3 mV sigma.
+     - At ff -40 C with 0.150 V of overdrive the 100 uA peak sits at
+       VREF + 104.9 mV, which takes MB's vds/vdsat from 0.757 to 0.793, and
+       a VB 4 mV low gives 0.809. The replica mismatches MB by about 3.3 mV
+       sigma.
      - Minor
-     - The sizing takes MB's vds/vdsat at the mode 1 peak of a 100 uA
-       input with MB's gate 10 mV below VB and MA at its VA, and holds it
-       at or below 0.8 at every corner. That rules out 0.15 V of overdrive
-       (0.815 at ff_cold), and the pair moved to 0.175 V (0.717).
-       doc/sizing.rst, Section 6.2, states what the VB source must provide.
-     - Fixed. Cargo tests cover the new point: 0.799 accepted and 0.801
-       refused on a synthetic pair, a peak beyond the sweep refused, the
-       worst corner named in either order, and a hand check at ff_cold
-       (peak at 101.6 mV against 101.7 mV simulated, vdsat 0.1396 V
-       against 0.1419 V). The mismatch study gives 9.2 mV at mean plus
-       three sigma for a replica of four separate units (Section 2.5).
+     - The sizing holds MB at or below 0.8 at the 100 uA peak with VB 10 mV
+       low, which moved MB to 0.175 V of overdrive. MOS resistor sizing,
+       Section 6.2, states what the VB source must provide.
+     - Fixed. Cargo tests at the new point and the replica mismatch study.
+       taftile characterisation, Sections 1.5 and 5.3.
    * - 27
-     - The sizing set no pair for 0.5 kOhm. The 13/1 pair reached it at
-       two corners only, and the report gave an equation (4) estimate
-       (W/L 24.3) of a kind already wrong for 12/1.
+     - The sizing set no pair for 0.5 kOhm, which the 13/1 pair reached at
+       two corners only, and its equation (4) estimate (W/L 24.3) was of a
+       kind already wrong for 12/1.
      - Major
-     - taftile size chooses, by the same rule and proof, a pair for every
-       setting at which the 1 kOhm pair would need VA above its limit,
-       with headroom and triode binding, because the supply and noise rows
-       of the specification are written at 1 kOhm. The candidates reach
-       40/1. mos_resistor_500 is 24/1 with VB from an eight-unit replica
-       at 14.7 uA, and ``--setting OHMS`` sizes any other setting or
-       refuses it.
-     - Fixed. The proof gives 500.0 to 500.1 Ohm at all six corners
-       (Section 2.5). mos_resistor_500 passes drc, lvs, pex and lef, the
-       layout check and the rebuilt check in CI. Cargo tests check it by
-       hand at tt (491.2 Ohm from MA's kn'), accept 750 Ohm (18/1), refuse
-       100 Ohm naming 40/1 at 285.7 Ohm, and refuse garbled settings. The
-       rule picked the smallest NF, which left VA 0.6 mV below its limit
-       at ss 125 C and 4.5 V. Every chosen setting now keeps 25 mV, and
-       mos_resistor_500 became 25.5/1 with 101.1 mV (Section 6.2). The
-       tune bench of tuning_500_ohm is not written yet.
+     - taftile size chooses a pair of its own for every setting that the
+       1 kOhm pair cannot reach, by the same rule and proof with headroom
+       and triode binding. ``--setting OHMS`` sizes any other setting.
+     - Fixed. The proof at all six corners and mos_resistor_500 signed off
+       in CI. The tune bench of tuning_500_ohm is not written yet. taftile
+       characterisation, Sections 1.5 and 5.2.
    * - 28
-     - At 2 kOhm the 100 uA peak sits up to VREF + 289 mV, and MB leaves
-       the 0.8 bound there at every corner (vds/vdsat 0.863 at ss 125 C to
-       2.040 at ff -40 C for the 15/1 pair). No candidate up to 40/1 at 0.30 V of
-       overdrive stays below 0.8 (0.884 at best).
+     - At 2 kOhm the 100 uA peak sits up to VREF + 289 mV, and MB leaves the
+       0.8 bound at every corner (0.863 at ss 125 C to 2.040 at ff -40 C).
+       No candidate up to 40/1 at 0.30 V of overdrive stays below it (0.884
+       at best).
      - Minor
-     - MB's overdrive is chosen for each setting. The 2 kOhm setting of
-       the 15/1 pair takes 0.375 V from a replica at 185.06 uA and holds
-       vds/vdsat at or under 0.768 at every corner (Section 6.1).
-     - doc/sizing.rst, Section 6, and the cargo tests of Section 6.4. The
-       tune bench is not written yet.
-
-
-3.1  Latch-up runs
-------------------
-
-The latch-up rules LU.2 (n diffusion to p tap), LU.2.1 (n diffusion in deep
-n-well to p tap in it) and LU.3 (p diffusion to n tap) are run only by
-Magic's full deck. It grows the licon cuts on tap in squares by 14.915 um,
-in steps of 0.84 um for p taps and 1.27 um for n taps, and keeps each step
-to the wells. The runs of Magic's full deck on small drawn layouts and on
-the test arrays are listed below beside the figure of ``taftile build``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Drawing
-     - Magic (full)
-     - taftile figure
-   * - diffusion edge 14.915 um right of a cut
-     - clean
-     - 14915 nm, pass
-   * - diffusion edge 14.920 um right of a cut
-     - LU.2
-     - 14920 nm, fail
-   * - corner 14.915 um right of and above a cut
-     - clean
-     - 14915 nm, pass
-   * - the same, 14.920 um above
-     - LU.2
-     - 14920 nm, fail
-   * - diffusion inside a 0.84 um n-well ring
-     - LU.2
-     - not reached, refused
-   * - the same ring 0.835 um wide
-     - clean
-     - reached
-   * - lu_nfet_substrate without strips
-     - 28 LU.2
-     - 19805 nm
-   * - the same with one row strip
-     - clean
-     - 9260 nm
-   * - lu_columns without strips
-     - 16 LU.2
-     - 17503 nm
-   * - the same with one column strip
-     - clean
-     - 14855 nm
-
-The figure counts gate area as diffusion, which Magic leaves out, so it is
-never below Magic's. The layout check proves each ring closed with its
-strips joined to it, but it does not know how many strips a cell needs, so
-a strip that is not drawn at all is caught by ``taftile build`` and
-signoff's DRC, not by the layout check.
-
-The kit's two KLayout decks were rerun, as in Section 2.3, on
-mos_resistor (15/1), mos_resistor_500 and the four test arrays. The present
-deck (sky130A_mr.drc with feol, beol and offgrid on) reports no item on any
-of them. The older sky130A.lydrc with FEOL on reports licon.12 on every
-unit wider than 5.7 um, 28 items on each of the three 7 um arrays and 6 on
-lu_columns (32 um fingers), the width test of Section 2.3. These arrays are
-test cases with the widths of the failing description, and the sign-off
-DRC passes them. No other item was reported.
-
-
-4  Rectifier schematic
-======================
-
-The OTRA of otra_rect is drawn in xschem/otra.sch from fourteen generated
-cells, and otra_rect in xschem/otra_rect.sch adds mos_resistor, diode_quad
-and the two mode switch arrays. Each input cell holds its node at VREF with
-a pfet sense pair of 640/1 um a device at 30 uA a device, near weak
-inversion. Its drains are cascoded by pfets whose gate bias hangs from the
-tail (otra_vcs), and it is loaded by a cascoded n mirror. The amplifier
-output G carries two mos_cap cells and drives a class-AB diamond. The
-diamond's n and p followers meet at the input node, and their drain
-currents are sensed by diode-connected mirrors in the core. The core copies
-the IN cell's follower currents into Z with gain k = 1/2 through
-wide-swing cascoded mirrors, and the IP cell's through a second 1:1 mirror
-that inverts them. Nine mos_cap cells (4.2 pF) load Z, and a second diamond
-buffers Z onto VO. Everything is biased from IBIAS (10 uA) through
-otra_nbias and otra_pbias.
-
-The new cells are listed below. Each passes signoff drc, lvs, pex and lef
-and make check-layout. Areas are the CELL.area_um2 figures of signoff.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 50 12
-
-   * - Cell
-     - Devices
-     - Area (um2)
-   * - otra_sense_pair
-     - pfet, 16 + 16 units of 8 x 5/1, common centroid
-     - 3653.1
-   * - otra_sense_cascode
-     - pfet, 4 + 4 units of 2 x 5/1, abba
-     - 384.0
-   * - otra_amp_load
-     - nfet, 2 + 2 mirror and 4 + 4 cascode units of 10/8
-     - 2106.8
-   * - otra_vcs
-     - pfet, the two sense cascode gate diodes, 5/4
-     - 323.2
-   * - otra_diamond_n, otra_diamond_p
-     - n and p inputs of the three diamonds, 0.9/2 and 1.8/4
-     - 185.0, 359.8
-   * - otra_follow_n, otra_follow_p
-     - followers of both input cells and of the buffer, 5/1
-     - 273.0, 445.9
-   * - otra_core_n
-     - nfet, 4 x 5/4 units, both cells' sensors, copies and cascodes
-     - 9422.9
-   * - otra_core_p
-     - pfet, 2 x 5/1 units, the same for the p side
-     - 3244.6
-   * - otra_nbias, otra_pbias
-     - bias mirrors from IBIAS, 2.5 uA a unit
-     - 1391.9, 3611.7
-   * - otra_ndiode, otra_pdiodes
-     - VCN and VCP diodes of the core cascodes
-     - 95.1, 111.9
-
-4.1  Budgets
-------------
-
-The three tables below were recomputed on this schematic, not on the
-plan's 16/1 pair. The supply table splits the operating point at IIN = 0
-(an op of build/xschem/otra_rect.spice with VA and VB from
-benches/include/sizing.spice) by branch, and adds the mean with signal
-from tran100k in mode 2.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15
-
-   * - Part, quiescent (uA)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - IBIAS, the p reference and the VCN and VCP diodes
-     - 40.0
-     - 40.0
-     - 40.0
-   * - Two sense amplifier tails, 65 uA each with the cascode bias
-     - 132.0
-     - 132.5
-     - 131.9
-   * - Three diamonds, 5 uA in each input device
-     - 30.0
-     - 30.0
-     - 30.0
-   * - Input cell followers and their sensors
-     - 21.2
-     - 40.2
-     - 8.4
-   * - Core copies of the quiescent, k = 1/2
-     - 21.2
-     - 40.2
-     - 8.4
-   * - Buffer output
-     - 22.0
-     - 41.5
-     - 8.9
-   * - Total at the operating point
-     - 267.8
-     - 325.7
-     - 229.2
-
-The class-AB quiescent follows the diamonds' translinear loop, whose n and
-p devices see a different body bias from the followers, so it spreads by
-4.8 between ff_cold and ss_hot. With a 100 uA sine the pair adds its mean
-iA + iB (152.4 uA at ff_cold and 115.8 uA at ss_hot in mode 2, from the
-sizing table) and the core adds k times the signal currents. The mean with
-signal is given with the bench results in Section 4.3.
-
-The noise table integrates every device's contribution in ngspice's noise2
-plot from 1 kHz to 1 MHz at +50 uA DC and refers it to the input by the
-transresistance at that point (python3 benches/study/otra_noise.py CORNER
-MODE on the schematic netlist). The MODE inverter (devices C of the mode
-switch arrays) is excluded by name, and no signal-path device gave a
-negative or nan line. VA and VB are held by noiseless sources here.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 14 14 14
-
-   * - Block (nA rms)
-     - ss_hot, mode 1
-     - ss_hot, mode 2
-     - ff_cold, mode 1
-     - ff_cold, mode 2
-   * - Sense pairs
-     - 9.24
-     - 9.09
-     - 6.45
-     - 6.42
-   * - Amplifier loads
-     - 7.69
-     - 7.56
-     - 6.00
-     - 5.99
-   * - Core, n mirrors
-     - 9.88
-     - 8.11
-     - 9.33
-     - 6.19
-   * - Core, p mirrors
-     - 7.54
-     - 6.74
-     - 7.67
-     - 6.11
-   * - MA and MB
-     - 5.78
-     - 5.93
-     - 6.02
-     - 6.44
-   * - Bias
-     - 4.30
-     - 2.35
-     - 2.58
-     - 1.25
-   * - Diamonds, followers and sense cascodes
-     - 1.62
-     - 1.62
-     - 1.06
-     - 1.54
-   * - Total (inoise_total)
-     - 18.81
-     - 17.16
-     - 16.36
-     - 14.09
-
-The table closes under the 20 nA row by 1.2 nA at ss_hot in mode 1, which
-is little. The core lines are the channel noise of the sensors, which
-carry the whole signal current and are referred to the input through
-1 + 1/k, and the load lines are half flicker. The MA/MB line agrees with
-the sizing table's channel share (5.6 nA budget, 5.8 to 6.4 nA here,
-flicker included). The 1 GOhm bench shunt adds 4 pA. The noise bench of
-the specification, with the VA and VB source lines of finding 25, gives
-the same figures within 0.03 nA (Section 5.2).
-
-The offset table takes the input cell's lines from a mismatch run of the
-sense pair and the load alone (python3 benches/study/otra_offset.py pairs
-CORNER 100: 100 samples, each device as its cell's units, diode-connected
-at 30 uA) and the total from 40 mismatch samples of the whole schematic at
-IIN = 0 (otra_offset.py circuit CORNER 40, one ngspice start a sample, VA
-and VB fixed from the sizing table). The script then set ngspice's rndseed
-to 1 to 40, which leaves the kit's mismatch draws unseeded (Section 5.1),
-so these samples cannot be drawn again. The load's gate-source
-sigma is referred to the input by gm of the load over gm of the sense
-device (0.18 at both corners, from the operating point), and the cell's
-sigma reaches VO through the pair's offset gain sqrt((gA/G)^2 + (gB/G)^2).
-The core line is what the total leaves after the cell lines.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 16 16
-
-   * - Line (mV)
-     - ss_hot
-     - ff_cold
-   * - Sense pair sigma, one cell
-     - 0.662
-     - 0.746
-   * - Load sigma, referred to the input
-     - 0.18
-     - 0.18
-   * - Cell sigma
-     - 0.686
-     - 0.767
-   * - Offset gain
-     - 1.365
-     - 1.562
-   * - Both cells at VO, sigma
-     - 0.94
-     - 1.20
-   * - Core and the rest, sigma (residual)
-     - 1.24
-     - 0.34
-   * - Whole schematic, sigma (40 samples)
-     - 1.552
-     - 1.246
-   * - Systematic part (mean of 40 samples)
-     - 0.199
-     - 0.025
-   * - Mean plus three sigma, against 5 mV
-     - 4.86
-     - 3.76
-
-The sense pair sigma agrees with the kit's 12 mV um over the square root of
-the gate area (0.67 mV for 640 um2). The offset holds the 5 mV row at
-ss_hot by 0.14 mV over 40 samples, whose sigma scatters by about 11 %, so
-it is not closed with margin. The largest line is the core's offset
-current times R: the sensors run near weak inversion at the class-AB
-quiescent and their copies carry k times it, so their mismatch reaches Z
-as a current. The levers are a lower quiescent at ss_hot (Section 4.2,
-finding 34) and longer core devices. The zero bench of the specification
-and 300 mismatch samples replace this estimate in Section 5.1.
-
-4.2  Findings of the schematic work
------------------------------------
-
-The schematic work found the cases below. Each was run on the kit's
-combined models with signoff's ngspice settings (ngbehavior=hsa).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 30 26
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
+     - MB's overdrive is chosen for each setting, and the 15/1 pair takes
+       0.375 V at 2 kOhm.
+     - Fixed in the sizing, MOS resistor sizing, Section 6. The tune bench
+       of tuning_2k_ohm is not written yet. taftile characterisation,
+       Sections 5.1 and 5.4.
    * - 29
-     - pfet_g5v0d10v5 at L = 2 um gives a substrate current of 15 to 20 %
-       of the drain current at 4 V and ss 125 C (W = 5: 1.88 uA of
-       12.4 uA) and none at ff -40 C, while L = 1 and L = 4 give under
-       0.1 %. Under signoff's ngbehavior=hsa a 2.5 um finger at L = 2
-       (nf = 2, W = 5) gives 1.26 uA at 1 uA. An IP-path copy at L = 2
-       moved VO by 1.7 mV at ss_hot in a first draft, and pmirror_abba
-       (2 x 2.5/2) gives 20 uA for 10 uA in at OUT = 2.5 V.
+     - pfet_g5v0d10v5 at L = 2 um draws a large substrate current at 4 V and
+       ss 125 C. It moved VO in a first draft and doubles the output of
+       pmirror_abba under signoff's settings.
      - Major
-     - No pfet of the OTRA has L = 2. The core's p units are 10/1, the
-       diamonds' 1.8/4 and the bias diodes 3/4 and 5/4. pmirror_abba is
-       not used in otra_rect. It stays in the library as signed off, and
-       its ratio under signoff's settings is not repaired.
-     - Operating points of single devices at the three corners, kept
-       outside the project. The benches of Section 4.3 on the schematic.
+     - No pfet of the OTRA has L = 2. pmirror_abba is not used in otra_rect
+       and stays in the library as signed off, with its ratio under
+       signoff's settings not repaired.
+     - Operating points of single devices, and the benches on the schematic.
+       taftile characterisation, Sections 3.2 and 3.3.
    * - 30
-     - nfet_g5v0d10v5 gives 1 to 3 % substrate current at 4 V. The IP
-       path's n copy feeds the inverting p diode near VDD, so it sat at
-       3.5 V and added its substrate current to Z.
+     - nfet_g5v0d10v5 also draws substrate current at 4 V, and the IP path's
+       n copy sat near VDD and added its substrate current to Z.
      - Minor
-     - A second cascode (device M of otra_core_n and otra_core_p, gate on
-       the other side's cascode bias) halves the drain voltage of that
-       copy on both sides.
-     - tran100k asymmetry and the zero-input offset of the whole
-       schematic (Section 4.1).
+     - A second cascode (device M of otra_core_n and otra_core_p) halves the
+       drain voltage of that copy on both sides.
+     - tran100k asymmetry and the zero-input offset of the schematic.
+       taftile characterisation, Sections 3.1, 3.2 and 3.3.
    * - 31
-     - A sense pair at L = 1 with an uncascoded load sees the drain
-       voltages of the load's diode side and of G, which differ by more
-       than 1 V, and gave -4.3 mV of systematic input offset at tt in a
-       first draft, against 0.2 mV for the whole rectifier.
+     - A sense pair at L = 1 with an uncascoded load sees unequal drain
+       voltages, and a first draft gave far more systematic offset than the
+       0.2 mV line.
      - Major
-     - The load is a cascoded mirror and the sense drains are cascoded by
-       pfets whose gate bias hangs from the tail (otra_vcs), so the sense
-       devices see equal drain voltages.
-     - Mean of the 40-sample offset runs: 0.20 mV at ss_hot. Operating
-       points at the three corners give 0.12 to 0.21 mV.
+     - The load is a cascoded mirror and the sense drains are cascoded from
+       the tail (otra_vcs), so the sense devices see equal drain voltages.
+     - The 40-sample offset runs and operating points at the three corners.
+       taftile characterisation, Section 3.2.
    * - 32
-     - With the plan's k = 0.3 (drawn as 1/3) and 20 uA a sense device the
-       schematic gave 24.0 nA of input noise at ss_hot in mode 1. The core
-       sensors carry the whole signal current, so their channel noise is
+     - With the plan's k = 0.3 and 20 uA a sense device the input noise
+       passed the 20 nA row at ss_hot, because the core sensors' noise is
        referred to the input through 1 + 1/k.
      - Major
      - k is 1/2, the sense devices run at 30 uA and the load units are
-       10/8 um (same W/L, a quarter of the flicker). This changes the
-       plan's Section 1.3 and the supply budget of Section 1.5. The
-       noise is 18.8 nA, and the supply rises (Section 4.3).
-     - The noise table of Section 4.1. The noise bench is not written
-       yet.
+       10/8 um (the same W/L, a quarter of the flicker). This changes the
+       taftile architecture, Sections 1.3 and 1.5.
+     - The noise table and the noise bench of the schematic. taftile
+       characterisation, Sections 3.1, 3.2 and 4.2.
    * - 33
-     - With 30 uA a sense device and one mos_cap (0.47 pF) on G, the
-       input cells' local loops oscillated in mode 2 (IP and IN swung by
-       80 mV at tt and VO read -128 mV for 100 uA).
+     - With 30 uA a sense device and one mos_cap on G, the input cells'
+       local loops oscillated in mode 2.
      - Major
      - Two mos_cap cells on each G, and nine on Z for k = 1/2.
-     - tran100k and tran1m in both modes at the three corners
-       (Section 4.3), and the step bench at the three corners and both
-       crossings (Section 5.3).
+     - tran100k and tran1m at the three corners, and the step bench at the
+       three corners and both crossings. taftile characterisation,
+       Sections 3.2, 3.3 and 4.3.
    * - 34
      - The class-AB quiescent of the followers spreads by 4.8 over the
-       corners (4.2 uA at ff_cold, 20.1 uA at ss_hot a cell), because the
-       diamond inputs and the followers sit at different body bias. It
-       sets the ss_hot supply and the core's offset current.
+       corners, because the diamond inputs and the followers sit at
+       different body bias. It sets the ss_hot supply and the core's offset
+       current.
      - Minor
-     - Not fixed. The diamonds were weakened once (0.7/2 and 1.4/4 to
-       0.9/2 and 1.8/4), which halved the ss_hot quiescent. Followers and
-       diamond inputs in wells of their own would make the loop exact.
-     - The supply table of Section 4.1 and supply_current in tran100k.
+     - Not fixed. The diamonds were weakened once. Followers and diamond
+       inputs in wells of their own would make the loop exact.
+     - The supply table and supply_ua of tran100k. taftile characterisation,
+       Sections 3.1 and 3.2.
    * - 35
-     - The wide-swing cascodes must hold the sensors from near zero to
-       the 250 uA peak of iA + iB. With the p sensors at W/L = 40 the
-       mode 2 asymmetry at DC was 1.2 % at tt and 1.8 % at ff_cold,
-       because the sensors left saturation at the peak.
+     - The wide-swing cascodes must hold the sensors from near zero to the
+       250 uA peak of iA + iB, and p sensors at W/L = 40 left saturation
+       there in mode 2.
      - Major
      - The p sensors are W/L = 80 (8 units of 10/1), and the n sensors
        W/L = 20 at L = 4.
-     - tran100k asymmetry_m2_pct at the three corners (Section 4.3).
-
-The plan's Section 1.3 named k = 0.3 and left the core's mirrors to the
-design. k is 1/2 (finding 32), and the Z capacitor is 4.2 pF.
-
-4.3  Transient results on the schematic
----------------------------------------
-
-The rectifier benches tran100k, tran10u and tran1m run otra_rect with the
-bench circuit of benches/include/rectifier_bench.spice: an ideal sine
-current with 1 GOhm to VREF and clamps 0.5 V beyond each rail, 2 pF in
-parallel with 100 kOhm to VREF, VB from four diode-connected 3.75/1 um
-units at 49.2 uA, and VA from a limited servo that holds a replica of MA
-and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV. The figures below
-come from signoff run signoff/taftile.toml --only spec on the schematic
-(spec/values.csv of that run). Largest values are
-given where a row prints several.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 14 14 14 10
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - asymmetry_m1_pct
-     - 0.086
-     - 0.077
-     - 0.133
-     - 2
-   * - asymmetry_m2_pct
-     - 0.158
-     - 0.036
-     - 0.279
-     - 2
-   * - supply_ua, mode 1 and mode 2
-     - 372.9, 411.5
-     - 394.1, 412.7
-     - 371.0, 433.0
-     - 500
-   * - tran10u peak_error_pct, largest
-     - 1.41
-     - 2.09
-     - 1.36
-     - 10
-   * - tran1m peak_change_pct, largest
-     - 4.21
-     - 3.75
-     - 4.37
-     - 10
-   * - va_applied (V), sizing table's VA
-     - 4.0805, 4.0804
-     - 4.4485, 4.4486
-     - 3.8885, 3.8884
-     -
-
-The servo's VA agrees with the sizing table within 0.003 % at all three
-corners. The clamps carry 6 pA and the shunt at most 1.9 nA. The 100 uA
-peaks lie 1 to 6 % above 100 mV because the pair's resistance at 100 mV
-exceeds its value at 10 mV, where the servo sets it (finding 18), so the
-stretch row temperature_drift (1 MHz peak against 100 mV) misses with
-2.54 % at tt and 25 C. Each kind of figure was computed a second time from
-the samples of one tt run written with wrdata, in Python: the asymmetry,
-the supply mean and the peak errors agreed to five digits and the peak
-changes to 0.0004 %, the rounding of the stored reference peaks.
-
-4.4  Crossings
---------------
-
-tran100k was run once on the schematic at the two crossings with signoff
-sim signoff/taftile.toml tran100k --schematic, at ss_hot with temp = -40
-and at ff_cold with temp = 125 and vdd = 4.5. tran10u was run at ss_hot with
-vdd = 4.5, the headroom corner of finding 23. All held, as listed below.
-The passive corners do not act on the schematic, whose only capacitors
-are MOS devices, so that crossing waits for the extracted netlist.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 20
-
-   * - Crossing
-     - Asymmetry m1, m2 (%)
-     - supply_ua m1, m2
-     - VA applied (V)
-   * - ss, -40 C, 5.0 V
-     - 0.119, 0.354
-     - 368.8, 427.6
-     - 3.9844
-   * - ff, 125 C, 4.5 V
-     - 0.023, 0.047
-     - 394.4, 414.2
-     - 4.0560
-   * - ss, 125 C, 4.5 V (tran10u)
-     - peak error 3.68 % largest
-     -
-     - 4.1985
-
-4.5  Coverage of earlier findings
----------------------------------
-
-The runs and tests that now cover the findings named for the schematic
-work are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 62
-
-   * - No.
-     - Run or test
-   * - 1
-     - tran100k on the schematic at the three corners and both crossings:
-       the half-wave peaks differ by at most 0.35 % (Sections 4.3 and 4.4).
-       dcsweep is not written yet.
-   * - 2
-     - tran100k supply_ua in both modes: 433.0 uA at ff_cold in mode 2 and
-       at most 433.0 uA at the CI corners (Section 4.3), and the supply
-       table of Section 4.1.
-   * - 4
-     - tran10u in both modes at the three corners, largest error 2.09 %
-       (ss_hot), with the shunt current printed (shunt_na). The zero bench
-       gives the systematic offset (Section 5.1).
-   * - 13
-     - The limited servo and va_applied in every bench. VA agrees with the
-       sizing table at the CI corners and both crossings.
-   * - 14
-     - The supply and noise tables of Section 4.1 and supply_ua in mode 2
-       at ff_cold.
-   * - 19
-     - The noise table of Section 4.1, from .noise of the schematic at
-       ss_hot and ff_cold in both modes, and the noise bench
-       (Section 5.2).
-   * - 21
-     - The same table. The sense pairs give 9.2 nA at ss_hot with 640/1 um
-       devices at 30 uA (finding 32 for the current).
-   * - 24
-     - The offset table of Section 4.1: 0.66 to 0.75 mV of sense pair
-       sigma from 100 samples, and 4.86 mV for the whole schematic at
-       ss_hot over 40 samples, and the zero bench of Section 5.1.
-
-Findings 5 and 20 wait for the layout and its extraction. Findings 3, 10,
-11 and 25 are covered by the benches of Section 5.
-
-
-5  Offset, noise and step on the schematic
-==========================================
-
-The zero, noise and step benches complete the binding rows of the
-specification on the schematic, and the two circuit faults of the taftile
-architecture, Section 5.3, are planted against them. Every figure below
-comes from signoff's models (the kit's combined library with ngbehavior=hsa)
-and names its run.
-
-5.1  Offset
------------
-
-benches/zero.spice takes one operating point of otra_rect at IIN = 0 with
-the servo and the VB replica of the transient benches, in mode 1 and then,
-after an alter of MODE, in mode 2. At zero input no current flows through
-the mode switch, so both modes give the same VO within 1e-5 mV. The rows
-offset_mode1 and offset_mode2 run 40 mismatch samples at each CI corner
-with signoff's fixed seeds (sample k uses seed k at every corner, so the
-corners see the same draw). ``make mc SAMPLES=300`` runs the same bench
-through signoff sim and writes build/mc/offset.md with
-benches/mc/offset_table.py.
-
-The table below gives the 40 samples that CI judges (signoff sim
-signoff/taftile.toml zero --schematic at each corner) beside 300 samples.
-Those ran as the signoff sim commands of ``make mc SAMPLES=300``, started
-outside make with -j 2 and 3 next to other work, and
-benches/mc/offset_table.py made the table from their folders. The run without mismatch (signoff sim
---samples 0) is the systematic part.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure (mV)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Without mismatch (systematic part)
-     - 0.142
-     - 0.209
-     - 0.118
-   * - Mean of 40 samples
-     - 0.166
-     - 0.221
-     - 0.154
-   * - Sigma of 40 samples
-     - 1.118
-     - 1.191
-     - 1.102
-   * - Mean plus three sigma, 40 samples (the row)
-     - 3.52
-     - 3.79
-     - 3.46
-   * - Mean of 300 samples
-     - 0.101
-     - 0.180
-     - 0.062
-   * - Sigma of 300 samples
-     - 1.286
-     - 1.421
-     - 1.181
-   * - Mean plus three sigma, 300 samples
-     - 3.96
-     - 4.44
-     - 3.60
-   * - Worst of 300 samples
-     - 3.79 (sample 12)
-     - -4.15 (sample 188)
-     - 3.87 (sample 12)
-
-Both rows hold at every corner. The 40 samples of the CI rows read
-low: at ss_hot their sigma is 16 % under that of 300 samples, more than the
-11 % that a 40-sample sigma scatters by, so the margin to state is the
-300-sample one, 0.56 mV at ss_hot.
-
-The spread was compared once with a budget built device by device
-(python3 benches/study/offset_lines.py CORNER 100). Each device of
-otra_rect gets a current source from drain to source in a copy of the
-netlists. A step of that source in the nominal operating point gives the
-sensitivity of VO to the device's current, and 100 mismatch copies of one
-unit at the device's own terminal voltages (the kit's _mm corners) give the
-unit's current sigma. A device's line is the product of the two and its
-current over the square root of its units. The lines, summed by block in
-quadrature, are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 16 16
-
-   * - Block (mV at VO, sigma)
-     - ss_hot
-     - ff_cold
-   * - Sense pairs
-     - 0.874
-     - 1.001
-   * - Amplifier loads
-     - 0.239
-     - 0.281
-   * - Sense cascodes
-     - 0.075
-     - 0.096
-   * - Core, n mirrors
-     - 0.291
-     - 0.141
-   * - Core, p mirrors
-     - 1.008
-     - 0.404
-   * - Bias, diamonds and followers
-     - 0.008
-     - 0.008
-   * - Sum of lines
-     - 1.388
-     - 1.129
-   * - Sigma of 300 samples
-     - 1.421
-     - 1.181
-
-The sum of the lines lies 2.3 % (ss_hot) and 4.4 % (ff_cold) below the
-300-sample sigma. The core's sensitivities agree with R/k: a current error
-in one of the p copies that feed Z moves VO by 1980 V/A, against 2000 Ohm
-for R = 1 kOhm and k = 1/2. The sense devices on IN reach VO
-through 2650 V/A at ss_hot and those on IP through 650 V/A, which is the
-pair's offset gain split between gA and gB. The load units are 10/8 um
-and give 0.3 % of current sigma a unit, so the load line is small.
-
-The first runs of this study drew different samples on every start. Set
-through .spiceinit, ngspice's rndseed does not reach the kit's agauss
-mismatch draws, and only .option seed in the deck fixes them, as signoff's
-runs do. Two runs of three units with rndseed 1 gave 9.390 and 9.469 uA for
-the same unit, and two with .option seed=1 gave 9.655 uA both times. The
-study scripts offset_lines.py and otra_offset.py now write .option seed,
-and the figures above come from seeded runs. sizing/replica_mismatch.py,
-whose 400 samples doc/sizing.rst quotes, still sets only rndseed, so its
-figures cannot be drawn again either.
-
-The core's p mirrors carry the whole class-AB quiescent in 10/1 um units
-(4 to 5 % current sigma a unit at 10 uA, ss_hot) and are the largest line at
-ss_hot, as Section 4.1 inferred from the residual. The lever is longer p
-core units at the same W/L: 40/4 um units would quarter their sigma but
-add sixteen times the gate capacitance to the core's nodes, whose poles
-already set the loop's crossover (Section 5.3). The rows hold with 0.56 mV
-to spare at ss_hot, so the core is left as drawn.
-
-The systematic part, 0.21 mV at ss_hot, is 0.01 mV over the 0.2 mV line of
-the low-level budget (taftile architecture, Section 1.5). The low_level_error
-row that the line protects reads 2.09 % there (Section 4.3). At the
-crossings the zero bench (signoff sim ... --samples 0) gives 0.138 mV at
-ss -40 C and 0.368 mV at ff 125 C on 4.5 V, where tran10u reads 3.77 %
-largest against 10 %.
-
-5.2  Noise
-----------
-
-benches/noise.spice runs an operating point at +50 uA DC with the servo
-and the VB replica of the transient benches, copies their settled VA and
-VB onto two noiseless sources that drive the DUT alone, and runs .noise of
-VO - VREF from 1 kHz to 1 MHz in both modes. The servo and the replica stay
-in the deck on their own nodes, and their settled values are printed
-(va_applied, vb_applied). benches/measure/noise_lines.py, run by signoff
-after each run, reads the noise2 table, integrates every device's line,
-and refers the sum to the input by the transresistance that white noise
-sees over the band (0.4 to 2.5 % below its 1 kHz value, from an AC run).
-The MODE inverter (xdut.xsw[np].xc*) is excluded by name and printed, a
-negative line of a signal-path switch counts as zero and is printed, and a
-nan or negative line of any other device voids the mode's figure. The
-script also fails when a device of the run's netlist has no line or when
-the lines do not add up to ngspice's onoise_total.
-
-The kit's nan for nfet_g5v0d10v5 is a negative integral printed as its
-square root. In every run of mode 1 the inverter's pull-down (xswn.xc1)
-reads nan, while onoise_total stays finite. The switches of the signal
-path read exactly zero, because they lie in series with the ideal input
-source. No signal-path device read nan or a negative line at any corner or
-crossing.
-
-The figures of signoff sim signoff/taftile.toml noise --schematic are
-listed below, with the input-referred noise that 10 uV rms of source noise
-on VA or on VB, spread evenly over the band, would add. The datasheet will
-state that limit for the VA and VB sources (finding 25).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Point
-     - inoise_na m1, m2
-     - VA line m1, m2 (nA)
-     - VB line m1, m2 (nA)
-     - VA, VB applied (V)
-   * - tt
-     - 17.08, 14.71
-     - 0.86, 0.85
-     - 0.93, 0.96
-     - 4.0804, 3.5313
-   * - ss_hot
-     - 18.82, 17.16
-     - 0.48, 0.47
-     - 0.57, 0.58
-     - 4.4485, 3.5076
-   * - ff_cold
-     - 16.37, 14.12
-     - 1.36, 1.35
-     - 1.41, 1.45
-     - 3.8885, 3.5357
-   * - ss, -40 C
-     - 16.47, 14.01
-     - 1.28, 1.27
-     - 1.34, 1.39
-     - 3.9844, 3.6116
-   * - ff, 125 C, 4.5 V
-     - 18.91, 17.29
-     - 0.52, 0.51
-     - 0.61, 0.62
-     - 4.0560, 3.1773
-
-The lines of the bench at ss_hot and ff_cold are set beside the plan's
-budget below (taftile architecture, Section 1.5, written for ff -40 C at
-k = 0.3 with the 16/1 pair). The input node line holds the sense pairs,
-their loads and cascodes, and the budget's line for the input pairs and
-core mirrors is set against the core.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14 14 14
-
-   * - Line (nA rms)
-     - Budget
-     - ss_hot, m1
-     - ss_hot, m2
-     - ff_cold, m1
-     - ff_cold, m2
-   * - MA and MB, channel and flicker
-     - 6.1
-     - 5.80
-     - 5.94
-     - 6.03
-     - 6.47
-   * - Sense pairs
-     -
-     - 9.25
-     - 9.09
-     - 6.45
-     - 6.44
-   * - Amplifier loads
-     -
-     - 7.69
-     - 7.56
-     - 6.01
-     - 6.01
-   * - Sense cascodes
-     -
-     - 0.42
-     - 0.42
-     - 0.39
-     - 0.39
-   * - Input node, the three lines above
-     - 9.4
-     - 12.04
-     - 11.83
-     - 8.82
-     - 8.81
-   * - Core, n mirrors
-     -
-     - 9.89
-     - 8.11
-     - 9.34
-     - 6.21
-   * - Core, p mirrors
-     -
-     - 7.55
-     - 6.74
-     - 7.68
-     - 6.12
-   * - Core, both
-     - 12.0
-     - 12.44
-     - 10.55
-     - 12.09
-     - 8.72
-   * - Bias
-     -
-     - 4.30
-     - 2.35
-     - 2.58
-     - 1.26
-   * - Diamonds and followers
-     -
-     - 1.56
-     - 1.56
-     - 0.99
-     - 1.49
-   * - Load, capacitors, diodes, shunt, clamps, switch
-     -
-     - 0.03
-     - 0.03
-     - 0.02
-     - 0.02
-   * - Total (inoise_na)
-     - 16.5
-     - 18.82
-     - 17.16
-     - 16.37
-     - 14.12
-
-The bench gives the figures of the study in Section 4.1 within 0.03 nA.
-The row holds by 1.18 nA at ss_hot in mode 1. The input node line lies
-over the plan's at ss_hot (12.0 against 9.4 nA) and under it at ff_cold
-(8.8 nA), and the core stays near its 12.0 nA line at k = 1/2 where the
-plan had k = 0.3 (finding 32).
-
-The bench was compared twice (python3 benches/study/noise_checks.py). The
-channel lines of MA and MB in mode 1 are 0.88 (tt) and 0.89 (ss_hot) of
-4kT(gA + gB) from the sizing table referred to the input, and 0.94 and
-0.93 of the same with gA and gB at the bench's operating point. A
-transient run with a white trnoise current at IIN of the mode 1 figure's
-density gave a VO rms over the band of 0.983 (tt) and 1.030 and 0.992
-(ss_hot, two runs) of the counted lines. trnoise does not repeat under a
-fixed seed in this ngspice, so that study is not a CI check.
-
-5.3  Step
----------
-
-benches/step.spice holds IIN at 10 uA and steps it to 60 uA with a 2 ns
-edge at 200 ns, in both modes, into the 2 pF and 100 kOhm load.
-benches/measure/overshoot.ctl takes the level before the step over 0 to
-200 ns and the level after it over 1.0 to 1.2 us after the edge, refuses a
-window that spans more than 0.5 % of the change, and prints the largest
-excursion beyond the level after, in the mode's direction, in percent of
-the change. The figures below come from signoff sim signoff/taftile.toml
-step --schematic at each corner and at the two crossings.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Point
-     - overshoot m1, m2 (%)
-     - Levels m1 (mV)
-     - Levels m2 (mV)
-   * - tt
-     - 0.017, 0.000
-     - 10.14 to 60.88
-     - -9.87 to -61.41
-   * - ss_hot
-     - 4.48, 0.000
-     - 10.20 to 60.55
-     - -9.79 to -60.88
-   * - ff_cold
-     - 0.012, 0.011
-     - 10.14 to 61.57
-     - -9.92 to -62.08
-   * - ss, -40 C
-     - 0.011, 0.007
-     -
-     -
-   * - ff, 125 C, 4.5 V
-     - 10.28, 0.000
-     -
-     -
-
-The overshoot was compared with the loop's phase margin
-(python3 benches/study/step_loop.py CORNER). The study breaks the loop at
-the OTRA's output, finds the loop gain by Middlebrook's double injection
-(checked first on a toy loop of known gain) and turns the phase margin
-into the overshoot of a second-order loop. In mode 1 at 60 uA the loop
-crosses over at 4.10 MHz with 57.9 degrees at ff 125 C on 4.5 V (10.6 %
-estimated, 10.28 % measured) and at 4.18 MHz with 63.6 degrees at ss_hot
-(5.8 % estimated, 4.48 % measured). Mode 2 has 70 to 84 degrees and
-overshoots by less than 0.02 %. The overshoot of the schematic was computed
-a second time in Python from the ss_hot waveform (4.478 %).
-
-The loop crosses over at 2.2 to 4.8 MHz, not at the plan's k/(2 pi R Cz)
-of about 19 MHz, because the core's mirrors add poles near 10 MHz. In
-mode 2 the step first moves VO 58 to 85 % of the change against its
-direction (up to 43 mV at ff_cold), because the edge reaches the 2 pF load
-through MA before the input cell takes the current (finding 36). Mode 1
-settles with a tail of about 1.7 us at tt that leaves 0.2 % of the change,
-so the level after the step reads that much short and the overshoot reads
-high by as much. With fewer mos_cap cells on Z (a study change only) the
-second-order estimate falls short of the bench, at 4 to 5 cells by a factor
-of 1.3 to 4.3, so the estimate is no bound below about 50 degrees.
-
-The finding of the step work is listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 32 8 30 26
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
+     - tran100k asymmetry_m2_pct at the three corners. taftile
+       characterisation, Sections 3.2 and 3.3.
    * - 36
-     - In mode 2 a 10 to 60 uA step with a 2 ns edge first moves VO 58 to
-       85 % of the change against its direction (43 mV at ff_cold) before
-       it settles, because the edge reaches the 2 pF load through MA
-       before the input cell takes the current. A 20 ns edge halves it.
+     - In mode 2 a step with a 2 ns edge first moves VO by more than half
+       the change against its direction, because the edge reaches the 2 pF
+       load through MA before the input cell takes the current.
      - Minor
-     - None. No row judges the kick, and the comparator that follows
-       compares IIN with VREF, not VO (finding 12). The datasheet will
-       state it.
-     - undershoot_m2_pct of the step bench: 63.1, 60.3 and 75.1 % at tt,
-       ss_hot and ff_cold, 84.5 and 57.6 % at the crossings.
-
-5.4  Planted faults
--------------------
-
-ma_width_half patches the tiler so that cells named mos_resistor* draw
-and netlist device A at half the unit width (1.875/1 um in mos_resistor).
-m3_open gives M3's source a new port M3S of diode_quad, left open in
-otra_rect.sch, because the tiler takes every net as a port. Each patch
-changes the layout and the netlist together: signoff drc and lvs pass on
-every cell of both patched copies, the extracted mos_resistor holds its
-four A units at w = 1.875, and the extracted diode_quad has M3's two units
-alone on the private net. The layout check passes on the patched resistor
-cells (A's centroid lies 2.5 nm low against 5 nm).
-
-Both are [[fault]] entries with fails = "spec:ROW", and signoff runs them
-on the schematic item of the row. The figures of the fault runs are listed
-below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Fault, figure (%)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - m3_open, asymmetry_m1_pct
-     - 197.0
-     - 200
-     - 193.4
-   * - ma_width_half, peak_error_pct mode 1
-     - 234.6
-     - 200.7
-     - 271.6
-   * - ma_width_half, peak_error_pct mode 2
-     - 301.5
-     - 222.7
-     - 494.2
-
-VA in the ma_width_half runs equals that of the clean runs (4.0805, 4.4485
-and 3.8885 V), because the servo's replica lies outside otra_rect. With M3
-open, node B has no path to IP in mode 1, so IIN drives it to the upper
-clamp and the first half-wave is flat. benches/measure/half_waves.ctl
-stopped with a measure error on such a half-wave before this work, which is
-a crash and no catch. It now takes a half-wave that does not exceed its
-excursion of the other sign as 0 V and prints a warning, so the asymmetry
-reads 200 %. A run whose two half-waves are both of the other sign is
-still refused.
-
-5.5  Coverage of earlier findings
----------------------------------
-
-The runs of this section that cover earlier findings are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 62
-
-   * - No.
-     - Run or test
-   * - 3
-     - The zero and noise benches at ff_cold on the schematic with the
-       15/1 pair: 3.46 mV at mean plus three sigma over 40 samples and
-       16.37 nA in mode 1 (Sections 5.1 and 5.2).
-   * - 4
-     - The zero bench without mismatch gives 0.142, 0.209 and 0.118 mV of
-       systematic offset at tt, ss_hot and ff_cold, and 0.368 mV at ff
-       125 C on 4.5 V, beside tran10u with its shunt current (Section 5.1).
-       ss_hot and the crossing exceed the 0.2 mV line, while the
-       low-level row holds at 2.09 % and 3.77 %.
-   * - 8
-     - ma_width_half and m3_open, each caught by its spec row at all three
-       corners, with drc and lvs passing and the extracted devices of the
-       patched cells compared with the clean ones (Section 5.4).
-   * - 9
-     - The CI time of Section 5.6.
-   * - 10
-     - The noise bench at ss_hot and ff_cold, every line from .noise of
-       the kit devices, with the flicker lines of MA and MB inside the
-       MA/MB line (Section 5.2).
-   * - 11
-     - The noise bench in mode 1 at tt gives 17.08 nA and names the
-       excluded pull-down xswn.xc1, and the MA/MB channel lines are 0.88
-       to 0.94 of 4kT(gA + gB) from the sizing table and the operating
-       point (Section 5.2).
-   * - 19
-     - The noise bench at ss_hot: 18.82 nA in mode 1 (Section 5.2).
-   * - 24
-     - The offset rows and 300 samples of the zero bench: 4.44 mV at mean
-       plus three sigma at ss_hot, and the device-by-device budget 2.3 %
-       below the sigma (Section 5.1).
-   * - 25
-     - The noise bench holds VA and VB with noiseless sources at the
-       servo's and the replica's settled values and prints the VA and VB
-       lines for 10 uV rms of source noise, 0.47 to 1.45 nA (Section 5.2).
-   * - 33
-     - The step bench at the three corners and both crossings: at most
-       10.28 % overshoot, at ff 125 C on 4.5 V in mode 1 (Section 5.3).
-
-Findings 5 and 20 still wait for the layout and its extraction, and the
-offset, noise and step rows for the extracted netlist.
-
-5.6  CI time
-------------
-
-The benches of this section add to the spec check of every CI run, and the
-faults check runs the two new faults. Their costs, in CPU seconds of one
-run from the signoff sim runs of this section (tran100k and tran10u from
-the CI run of the schematic work), are listed below. Each CI
-corner runs each bench once, and the zero bench once a sample.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Bench or fault
-     - CPU s a run
-     - Runs in CI
-     - CPU min in all
-   * - zero (two operating points)
-     - 14
-     - 120
-     - 28
-   * - noise (both modes)
-     - 69
-     - 3
-     - 3.5
-   * - step (both modes)
-     - 53
-     - 3
-     - 2.7
-   * - m3_open (tran100k, its build under 2 s)
-     - 47
-     - 3
-     - 2.4
-   * - ma_width_half (tran10u and a cargo rebuild of 25 s)
-     - 23
-     - 3
-     - 1.6
-
-A zero deck cut to one operating point took 12.4 s against about 14 s for
-two, so most of a run is the loading of the kit's library, and the 40
-samples of the offset rows are the largest share. The two layout
-faults now rebuild only the cells and cases (make cells cases) instead of
-running make, which reran the sizing for about 190 s each.
-
-
-6  Sizing repairs
-=================
-
-Findings 27 and 28 and two rooms of the crate that had grown too large were
-repaired in the sizing. The figures of this section come from ``make
-sizing`` of this change (taftile size on the kit's combined models at the
-six sizing corners) and from sizing/replica_mismatch.py, run once outside
-CI. The 1 kOhm pair of the rectifier, its VB and its VA are unchanged, so
-no figure of Sections 4 and 5 moves.
-
-6.1  VB of each setting
------------------------
-
-The sizing kept one VB for every setting of a pair. At 2 kOhm the 100 uA
-peak lies about 200 mV above VREF, more than the 0.175 V of overdrive that
-the 49.2 uA replica gives MB, so MB saturated there at every corner
-(vds/vdsat 2.040 at ff_cold by the sizing's own measure), and a wider pair
-only lowered VA - VB further. The overdrive of MB is now a choice for each
-setting. The setting that a pair was chosen for keeps the chosen overdrive.
-Every further setting keeps the pair's units and VB rule and takes the
-smallest overdrive from 25 mV to 0.60 V, in 25 mV steps, that keeps VA
-25 mV under its limit (Section 6.2) and MB's vds/vdsat at or under 0.8 at
-that setting's own 100 uA peak with VB 10 mV low at every corner. The
-result for the rectifier's 15/1 pair is listed below, with R from the
-proof run over the six corners.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 16 22 22 16
-
-   * - Setting
-     - Overdrive (V)
-     - Replica current (uA)
-     - Worst vds/vdsat at the peak
-     - Least room under the VA limit (mV)
-     - R (Ohm)
-   * - 1 kOhm
-     - 0.175
-     - 49.20
-     - 0.717 (ff_cold)
-     - 51.4 (ss_hot_4v5)
-     - 999.9 to 1000.2
-   * - 2 kOhm
-     - 0.375
-     - 185.06
-     - 0.768 (ff_cold)
-     - 194.7 (ss_hot_4v5)
-     - 1999.2 to 1999.7
-
-One step less, 0.350 V, leaves 0.820 at ff_cold on the grid. The 2 kOhm
-setting therefore meets triode at all six corners, and the tuning_2k_ohm
-row waits only for a bench that tunes the rectifier to 2 kOhm. The taftile
-architecture, Section 1.4, estimated VB about 0.20 V higher with VA at
-most 4.174 V. The tracking replica raises VB by 0.200 V at ff_cold but by
-0.317 V at ss_hot, because its current is set at the corner that needs
-the most, and VA reaches 4.305 V at ss_hot (4.055 V at ss_hot_4v5), still
-inside its limit. The price is paid at 2 kOhm only: NF rises to 5.25 at
-ff_cold against 1.97 at 1 kOhm, the mean iA + iB in mode 2 at ff_cold
-reaches 445 uA against 152 uA, and the replica's 185 uA return into VREF.
-Neither binds, because the supply row is written at 1 kOhm, and
-doc/sizing.rst, Section 6.2, states the current that the VB source must
-give at each setting. The check ff_cold_2k_overdrive_by_hand compares the
-2 kOhm vdsat and replica current with a velocity-saturation estimate
-fitted at the 1 kOhm point (0.268 V against 0.260 V, 193 uA against
-185.1 uA).
-
-6.2  Margin under the VA limit
-------------------------------
-
-The choice that takes the smallest NF had put mos_resistor_500 0.6 mV
-under its VA limit at ss_hot_4v5 (finding 27). The servo's output is
-limited at VDD - 0.25 V, so any offset of the servo or of the VB source
-that asks for more VA there would move R instead. Every chosen setting
-now keeps VA at least 25 mV under its limit at every corner. The margin is
-a headroom failure of the choice, so a candidate short of it is never
-taken, and a setting at which no overdrive of the pair keeps it gets a pair
-of its own. The 0.5 kOhm pair moved from 24/1 (8 units of 3.00/1 um) to
-25.5/1 (6 units of 4.25/1 um), with the same 50 mV of overdrive from a
-replica at 14.79 uA. It gives 500.0 Ohm at all six corners with at least
-101.1 mV under the limit (ss_hot_4v5) and vds/vdsat at most 0.750
-(ff_cold). NF rises from 1.249 to 1.266, and the cell shrinks from
-586.36 to 536.13 um2 in three ABBA rows. The new cell passes signoff's drc,
-lvs, pex and lef and make check-layout in the run of this change. The
-15/1 pair keeps 51.4 mV at 1 kOhm and is not moved.
-
-6.3  Replica mismatch study
----------------------------
-
-sizing/replica_mismatch.py set only ngspice's rndseed, which does not
-reach the kit's agauss draws, so its samples could not be drawn again. It
-now also sets ``.option seed`` in the deck and runs each distinct replica
-current once (400 samples each, tt_mm, 27 C, 8.5 minutes on one thread).
-The separate-unit replica of the 15/1 pair lies 9.6 mV from MB at mean
-plus three sigma at 49.2 uA (9.2 mV in the unseeded run before) and 9.3 mV
-at 185.1 uA. The six-unit replica of mos_resistor_500 gives 6.8 mV. All
-three lie inside the 10 mV that the triode test allows, with less room at
-1 kOhm than the earlier run showed.
-
-6.4  Crate
-----------
-
-tiler/layout.rs and tiler/strips.rs called each other. The function that
-plans the strips and draws the array now lies in strips.rs, which uses
-layout.rs, and layout.rs uses nothing of strips.rs. All 81 files of
-build/cells and the cases were byte for byte the same after that change,
-and the hunk lines of the ma_width_half fault were regenerated for the
-moved code. The sizing's mod.rs (1,228 lines) and output.rs (1,116 lines)
-were split, in a commit that moves code only, into files by what they do:
-the grid, the evaluation, the choice, the proof, the flow, the generated
-files, and the report in three parts. Every generated file came out byte
-for byte the same after the move, by diff of two sizing runs and by
-signoff's rebuilt check. The choice's failures have a type, and the choice
-asks a failure's kind instead of the first word of its text. The largest
-file of crates/taftile/src is now tiler/layout.rs at 636 lines.
-
-The tests of tests/sizing.rs rose from 62 to 81. The new ones cover the
-kind of each typed failure and its place in the choice, the margin just
-inside and just past at 5 V and 4.5 V, a VA that is missing or
-not a number, the corner with the least room in either order, a candidate
-short of the margin in either order, the refusal's ranking of a margin
-shortfall between triode and headroom, a setting just inside and just past
-0.8 at its own peak, two settings of one pair whose overdrives differ in
-either order of settings and of the scan, a setting that keeps no margin
-at any overdrive, the committed table's margins, and the hand check of
-Section 6.1.
+     - None. No row judges the kick, and the comparator compares IIN with
+       VREF, not VO (finding 12). The datasheet will state it.
+     - undershoot_m2_pct of the step bench at the three corners and both
+       crossings. taftile characterisation, Section 4.3.
+   * - 37
+     - Each source and drain of the generated mos_resistor is a 0.17 um li
+       strip with one mcon at one end, about 80 Ohm in each device's path.
+       The extracted pair reads 14 to 16 % above its schematic R.
+     - Blocker
+     - The tiler straps every source and drain of every cell on met1 along
+       its whole length with an mcon at each licon position, and widens the
+       met2 straps of current-carrying terminals.
+     - The pair rows pair_resistance_1k and pair_resistance_500 of the
+       signoff configuration (bench benches/cells/mos_resistor.spice) at the
+       three CI corners, taftile characterisation, Section 6.
+   * - 38
+     - A via2 pad and its two met2 spacings need 0.56 um between pins at a
+       0.40 um pitch, where 0.54 um is free, and a 2 x 2 array on
+       diode_quad's IP shorts IP, IN and C.
+     - Blocker
+     - The assembler extends each pin above the cell edge and jogs it on
+       met2 to a pitch of at least 0.82 um before any via, and refuses pads
+       that break the met2 spacing.
+     - The assembler's tests and signoff drc on its test blocks. Not built
+       yet, because the assembler is not written.
+   * - 39
+     - The plan exempted n-wells on one net, but the kit's decks know no
+       nets, so mos_resistor's deep n-well 1.0 um from otra_follow_p's
+       n-well, both on VDD, fails nwell.7 (4.5 um).
+     - Blocker
+     - Gaps come from the layers whatever the net. mos_resistor keeps
+       3.145 um to any n-well cell, and two n-well cells abut or keep
+       2.0 um.
+     - The assembler's tests at each rule and signoff drc on its test
+       blocks. Not built yet, because the assembler is not written.
+   * - 40
+     - The extraction renames nodes (B__label1xt0) and adds wiring resistors
+       (Rw0, Rw1), so the noise figure cannot place the lines of the
+       extracted netlist and input_noise fails on every extracted run.
+     - Major
+     - Each node is mapped to its net by cutting at the double underscore,
+       the MODE inverter and the switches are found by their terminal nets,
+       and Rw lines count as wiring noise of their net.
+     - The measurement's tests on a fixture cut from an extracted netlist,
+       and the noise row on the extracted otra_rect. Not built yet, because
+       the rectifier layout is not assembled.
+   * - 41
+     - A CI ceiling of 2.7 times the schematic's 2147 CPU-seconds is
+       96.6 core-minutes for the spec phase alone, against 80 for the whole
+       signoff run.
+     - Major
+     - The ceiling comes from the 80 core-minutes. The spec phase may cost
+       about 1.8 times its schematic figure, and the block's checks and
+       fault runs fit in the remaining 16 core-minutes.
+     - Each bench's extracted cost against its schematic cost, and the whole
+       CI time under taskset on two CPUs. Not built yet, because the
+       rectifier layout is not assembled.
