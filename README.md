@@ -154,11 +154,11 @@ The rectifier's pair is 15/1 (4 units of 3.75/1 um) with VB from a replica of MB
 
 `taftile size --out DIR --setting OHMS` sizes another setting, in whole Ohm, by the same rule and writes `DIR/cells/mos_resistor_OHMS.toml` and `DIR/sizing/mos_resistor_OHMS.toml`, or exits non-zero naming the nearest candidate and how far it falls short. The sizing fails, and writes nothing, when ngspice, the kit, the study or a result cannot be read.
 
-The design review of the plan is kept in `doc/design_review.rst`.
+The findings of the design review are kept as a table in `doc/design_review.rst` (taftile design review), and the runs, budgets and studies behind them in `doc/characterisation.rst` (taftile characterisation).
 
 ## 7. Rectifier schematic
 
-The OTRA is drawn in `xschem/otra.sch` from the `otra_*` cells, `mos_cap` and its own symbol `xschem/otra.sym`, and the rectifier in `xschem/otra_rect.sch` adds `mos_resistor`, `diode_quad` and the two mode switch arrays. Its pins are VDD, VSS, IIN, VO, VREF, VA, VB, MODE and IBIAS in that order, as in the taftile architecture, Section 1.2. The symbols of the cells in `xschem/symbols` are generated from `cells/*.toml` by `xschem/make_symbols.py` (`make symbols`, checked by `make check-symbols`). `make` netlists each schematic named in `TOPS` into `build/xschem/NAME.spice`, which signoff reads as the schematic of `otra_rect`. Cell ports that the OTRA leaves open are marked with noconn, because xschem reports an open net otherwise. The design, its budgets and its findings are set out in `doc/design_review.rst`, Sections 4 and 5.
+The OTRA is drawn in `xschem/otra.sch` from the `otra_*` cells, `mos_cap` and its own symbol `xschem/otra.sym`, and the rectifier in `xschem/otra_rect.sch` adds `mos_resistor`, `diode_quad` and the two mode switch arrays. Its pins are VDD, VSS, IIN, VO, VREF, VA, VB, MODE and IBIAS in that order, as in the taftile architecture, Section 1.2. The symbols of the cells in `xschem/symbols` are generated from `cells/*.toml` by `xschem/make_symbols.py` (`make symbols`, checked by `make check-symbols`). `make` netlists each schematic named in `TOPS` into `build/xschem/NAME.spice`, which signoff reads as the schematic of `otra_rect`. Cell ports that the OTRA leaves open are marked with noconn, because xschem reports an open net otherwise. The design and its budgets are set out in taftile characterisation, Sections 3 and 4, and its findings in the taftile design review.
 
 ## 8. Rectifier benches
 
@@ -183,4 +183,4 @@ The noise bench copies the settled VA and VB of the servo and the replica onto n
 
 The planted faults `ma_width_half` (the tiler draws and netlists device A of the MOS resistor arrays at half width) and `m3_open` (M3's source on a private net of the diode quad) must fail `spec:low_level_error` and `spec:asymmetry_mode1`.
 
-The studies behind `doc/design_review.rst`, Sections 4 and 5, run outside CI. `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples. `python3 benches/study/offset_lines.py CORNER [SAMPLES]` builds the offset budget device by device, `python3 benches/study/noise_checks.py [CORNER]` compares the noise bench with 4kT(gA + gB) and a trnoise transient, and `python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]` compares the step overshoot with the loop's phase margin.
+The studies behind taftile characterisation, Sections 3 and 4, run outside CI. `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples. `python3 benches/study/offset_lines.py CORNER [SAMPLES]` builds the offset budget device by device, `python3 benches/study/noise_checks.py [CORNER]` compares the noise bench with 4kT(gA + gB) and a trnoise transient, and `python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]` compares the step overshoot with the loop's phase margin.
