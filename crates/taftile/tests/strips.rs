@@ -81,7 +81,7 @@ fn cells_need_no_strip() {
 fn issue_array_takes_one_row_strip() {
     let array = load("lu_nfet_substrate.toml");
     let plain = figures(&layout::draw_with(&array, &Strips::default()));
-    assert_eq!(plain.ndiff_to_ptap, Some(19805));
+    assert_eq!(plain.ndiff_to_ptap, Some(22365));
 
     assert_eq!(plan(&array), Ok(strips(&[2], &[])));
     let cell = drawn(&array);
@@ -109,9 +109,9 @@ fn pfet_and_isolated_arrays_take_one_row_strip() {
 }
 
 #[test]
-fn tall_row_takes_a_column_strip() {
+fn tall_row_takes_column_strips() {
     let array = load("lu_columns.toml");
-    assert_eq!(plan(&array), Ok(strips(&[], &[3])));
+    assert_eq!(plan(&array), Ok(strips(&[], &[2, 4])));
     let cell = drawn(&array);
     assert!(measure::check_latch_up(&figures(&cell)).is_empty());
     assert!(centroid_spread(&array, &cell) < 1e-6);
@@ -144,7 +144,7 @@ fn unmatched_row_still_takes_its_strips() {
     let text = std::fs::read_to_string(&path).expect("lu_columns.toml").replace("pattern = \"abba\"", "pattern = [\"AABB\"]");
     let array = description::parse(&path, &text).unwrap_or_else(|error| panic!("{error}"));
     assert!(centroid_spread(&array, &layout::draw_with(&array, &Strips::default())) > 5.0);
-    assert_eq!(plan(&array), Ok(strips(&[], &[3])));
+    assert_eq!(plan(&array), Ok(strips(&[], &[2, 4])));
 }
 
 // ----------------------------------------------------------------------------
@@ -168,7 +168,7 @@ fn refused(name: &str) -> String {
 fn unit_too_large_is_refused() {
     let message = refused("strips_unit_too_large.toml");
     assert!(message.contains("strips_unit_too_large.toml: key `w`"), "{message}");
-    assert!(message.contains("17.72 um") && message.contains("LU.2 allows at most 14.915 um"), "{message}");
+    assert!(message.contains("19.25 um") && message.contains("LU.2 allows at most 14.915 um"), "{message}");
 }
 
 #[test]
@@ -229,16 +229,16 @@ fn strip_contacts_and_implants_keep_their_spacings() {
         assert!(taftile::tiler::well_rules(&description, &cell).is_ok(), "{name}");
     }
 
-    // A ring of the least width needs the strip moved out to 0.39 um
+    // A ring of the least width needs the strips moved out to 0.39 um
     let array = load("lu_columns.toml");
     assert_eq!(array.guard_ring.as_ref().map(|ring| ring.width), Some(290));
     let cell = drawn(&array);
     let hvntm = on(&cell, rules::HVNTM);
-    assert_eq!(hvntm.len(), 2);
-    assert_eq!(gap(&hvntm[0], &hvntm[1]), rules::HVNTM_SPACE);
+    assert_eq!(hvntm.len(), 3);
+    assert_eq!(least_space(&hvntm), rules::HVNTM_SPACE);
     let nsdm = on(&cell, rules::NSDM);
-    assert_eq!(nsdm.len(), 2);
-    assert!(gap(&nsdm[0], &nsdm[1]) >= rules::IMPLANT_WIDTH);
+    assert_eq!(nsdm.len(), 3);
+    assert!(least_space(&nsdm) >= rules::IMPLANT_WIDTH);
 }
 
 /// A column strip carries no metal 1 and its local interconnect touches no

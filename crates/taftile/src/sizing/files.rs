@@ -221,11 +221,13 @@ pub fn cell_description(sizing: &Sizing, pair: &Pair) -> String {
     };
     let mut text = banner("#", &format!("{cell}.toml"), &description);
     let _ = writeln!(text, "# MA (A) joins VO to IN with its gate on VA, MB (B) joins VO to IP with its");
-    let _ = writeln!(text, "# gate on VB.\n");
+    let _ = writeln!(text, "# gate on VB. The current straps and tracks are wider than the tiler's");
+    let _ = writeln!(text, "# default, because every Ohm in them raises R by NF Ohm.\n");
     let _ = write!(
         text,
-        "kind    = \"nfet_g5v0d10v5\"\nw       = {:.2}\nl       = {LENGTH:.1}\nfingers = 1\nbulk    = \"VREF\"\n\
-         ports   = [\"VO\", \"IN\", \"IP\", \"VA\", \"VB\", \"VREF\", \"VDD\", \"VSS\"]\npattern = \"abba\"\nrows    = {rows}\n\n\
+        "kind       = \"nfet_g5v0d10v5\"\nw          = {:.2}\nl          = {LENGTH:.1}\nfingers    = 1\n\
+         strap_vias = 8\ntrack_vias = 4\nbulk       = \"VREF\"\n\
+         ports      = [\"VO\", \"IN\", \"IP\", \"VA\", \"VB\", \"VREF\", \"VDD\", \"VSS\"]\npattern    = \"abba\"\nrows       = {rows}\n\n\
          [devices.A]\nd     = \"VO\"\ng     = \"VA\"\ns     = \"IN\"\nunits = {units}\n\n\
          [devices.B]\nd     = \"VO\"\ng     = \"VB\"\ns     = \"IP\"\nunits = {units}\n\n\
          [dummies]\nends = 1\n\n\

@@ -88,6 +88,12 @@ pub struct Description {
     /// Gate length, in nm.
     pub l: i64,
     pub fingers: usize,
+    /// Licons side by side in every source or drain column.
+    pub contacts: usize,
+    /// Via 1 columns across the strap, and rows across the source and
+    /// drain track, of a net that carries device current.
+    pub strap_vias: usize,
+    pub track_vias: usize,
     pub bulk: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,

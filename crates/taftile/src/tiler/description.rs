@@ -50,6 +50,12 @@ struct RawDescription {
     l: f64,
     #[serde(default = "one")]
     fingers: i64,
+    #[serde(default = "two")]
+    contacts: i64,
+    #[serde(default = "three")]
+    strap_vias: i64,
+    #[serde(default = "two")]
+    track_vias: i64,
     bulk: String,
     ports: Vec<String>,
     devices: BTreeMap<String, RawDevice>,
@@ -63,6 +69,19 @@ struct RawDescription {
 fn one() -> i64 {
     1
 }
+
+fn two() -> i64 {
+    2
+}
+
+fn three() -> i64 {
+    3
+}
+
+/// Most licons side by side in one source or drain column.
+const MAX_CONTACTS: i64 = 8;
+/// Most vias across a current strap or track.
+const MAX_VIAS: i64 = 12;
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -229,6 +248,9 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
     let name = cell_name(path)?;
 
     let (kind, w, l, fingers) = read_unit(&raw).map_err(|(key, message)| fail(key, message))?;
+    let contacts = read_count(raw.contacts, MAX_CONTACTS, "licons side by side").map_err(|message| fail("contacts", message))?;
+    let strap_vias = read_count(raw.strap_vias, MAX_VIAS, "vias across a strap").map_err(|message| fail("strap_vias", message))?;
+    let track_vias = read_count(raw.track_vias, MAX_VIAS, "vias across a track").map_err(|message| fail("track_vias", message))?;
     let ports = read_ports(&raw).map_err(|(key, message)| fail(key, message))?;
     let devices = read_devices(&raw.devices).map_err(|(key, message)| fail(&key, message))?;
     let guard_ring = read_guard_ring(&raw, kind).map_err(|(key, message)| fail(&key, message))?;
@@ -243,6 +265,9 @@ pub fn parse(path: &Path, text: &str) -> Result<Description, DescriptionError> {
         w,
         l,
         fingers,
+        contacts,
+        strap_vias,
+        track_vias,
         bulk: raw.bulk,
         ports: raw.ports,
         devices,
@@ -291,6 +316,14 @@ fn read_unit(raw: &RawDescription) -> Result<(DeviceKind, i64, i64, usize), KeyE
         return Err(("fingers", format!("{} fingers, at least 1 is needed", raw.fingers)));
     }
     Ok((kind, w, l, raw.fingers as usize))
+}
+
+/// A count of cuts, from 1 to `most`.
+fn read_count(count: i64, most: i64, what: &str) -> Result<usize, String> {
+    if !(1..=most).contains(&count) {
+        return Err(format!("{count} {what}, from 1 to {most} are allowed"));
+    }
+    Ok(count as usize)
 }
 
 /// The bulk net and the ports, each a valid name and no port twice.

@@ -2,7 +2,7 @@
 // geometry.rs : rectangles, labels and the cell drawing
 // ============================================================================
 
-use crate::tiler::rules::Layer;
+use crate::tiler::rules::{snap_down, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub struct Rect {
@@ -55,6 +55,22 @@ impl Rect {
     pub fn center_x(&self) -> i64 {
         (self.x0 + self.x1) / 2
     }
+
+    pub fn shift(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+}
+
+/// Positions of cuts of `size` at `pitch`, centred in the span [start, end].
+pub fn cuts(start: i64, end: i64, size: i64, pitch: i64) -> Vec<i64> {
+    let span = end - start;
+    if span < size {
+        return Vec::new();
+    }
+    let count = (span - size) / pitch + 1;
+    let used = (count - 1) * pitch + size;
+    let first = snap_down(start + (span - used) / 2);
+    (0..count).map(|index| first + index * pitch).collect()
 }
 
 #[derive(Clone, Debug, PartialEq)]

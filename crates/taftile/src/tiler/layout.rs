@@ -2,50 +2,31 @@
 // layout.rs : unit devices, tiler, tracks, straps and guard rings
 // ============================================================================
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::tiler::cell::{Description, DeviceKind, GuardRing, RingDescription, RingKind, MIN_RING_WIDTH};
-use crate::tiler::geometry::{Drawing, Rect};
+use crate::tiler::geometry::{cuts, Drawing, Rect};
 use crate::tiler::pattern::{expand, Slot};
 use crate::tiler::rules::*;
+use crate::tiler::unit::{draw_unit, track_vias, Track, UnitFrame, LICON_PITCH, MCON_PITCH, TRACK_CLEARANCE, VIA1_PITCH};
 
 // ----------------------------------------------------------------------------
 // Derived dimensions
 // ----------------------------------------------------------------------------
 
-/// Source or drain strip at either end of a unit.
-const OUTER_SD: i64 = LICON_TO_GATE + LICON_SIZE + DIFF_ENCLOSE_LICON_ONE;
-/// Source or drain strip between two fingers.
-const INNER_SD: i64 = 2 * LICON_TO_GATE + LICON_SIZE;
-/// Gap from the diffusion to the poly bar that joins the fingers.
-const BAR_GAP: i64 = POLY_LICON_TO_DIFF - POLY_ENCLOSE_LICON_ONE;
-/// Height of the poly bar.
-const BAR_HEIGHT: i64 = LICON_SIZE + 2 * POLY_ENCLOSE_LICON_ONE;
 /// Metal 1 track width, set by via 1 with its enclosure.
 const TRACK_WIDTH: i64 = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1;
 const TRACK_PITCH: i64 = TRACK_WIDTH + MET1_SPACE;
-/// Clearance from the diffusion or the poly bar to the first track.
-const TRACK_CLEARANCE: i64 = 200;
 /// Metal 2 strap width, set by via 1 with its enclosure.
 const STRAP_WIDTH: i64 = VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1;
-const STRAP_PITCH: i64 = STRAP_WIDTH + MET2_SPACE;
-/// How far tracks run past the outermost diffusion.
+/// How far tracks run past the outermost strap.
 const TRACK_OVERHANG: i64 = 200;
-const LICON_PITCH: i64 = LICON_SIZE + LICON_SPACE;
-const MCON_PITCH: i64 = MCON_SIZE + MCON_SPACE;
 
 // Rules that the fixed dimensions above meet by construction
 const _: () = {
-    assert!(OUTER_SD >= DIFF_PAST_GATE);
-    assert!(DIFF_ENCLOSE_LICON_ONE >= DIFF_ENCLOSE_LICON);
-    assert!(TRACK_OVERHANG + DIFF_ENCLOSE_LICON_ONE >= MET1_ENCLOSE_MCON_ONE);
-    assert!(INNER_SD >= POLY_SPACE);
-    assert!(BAR_GAP >= POLY_TO_DIFF);
-    assert!(BAR_GAP + POLY_ENCLOSE_LICON_ONE - NPC_ENCLOSE_LICON + DIFF_ENCLOSE_LICON_ONE >= DIFF_LICON_TO_NPC);
-    assert!(LICON_SIZE + 2 * NPC_ENCLOSE_LICON >= NPC_WIDTH);
-    assert!(MV_NDIFF_TO_PTAP >= MV_DIFF_TO_TAP);
+    assert!(TRACK_OVERHANG >= MET1_ENCLOSE_VIA1_ONE);
     assert!(TRACK_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON && TRACK_WIDTH >= MET1_WIDTH);
-    assert!(TRACK_PITCH - VIA1_SIZE >= VIA1_SPACE && STRAP_PITCH - VIA1_SIZE >= VIA1_SPACE);
+    assert!(TRACK_PITCH - VIA1_SIZE >= VIA1_SPACE);
     assert!(STRAP_WIDTH >= MET2_WIDTH);
     assert!(G5V0D10V5_MIN_W + 2 * HVNTM_ENCLOSE >= HVNTM_WIDTH);
     assert!(MIN_RING_WIDTH + 2 * IMPLANT_ENCLOSE >= IMPLANT_WIDTH);
@@ -60,62 +41,6 @@ const _: () = {
     assert!(MV_NDIFF_TO_PTAP + HV_NWELL_TO_PTAP >= HV_NDIFF_TO_NWELL);
     assert!(2 * (DNWELL_ENCLOSE_NWELL_HOLE + HV_NWELL_TO_PTAP + MIN_RING_WIDTH) >= DNWELL_WIDTH);
 };
-
-/// Positions of cuts of `size` at `pitch`, centred in the span [start, end].
-fn cuts(start: i64, end: i64, size: i64, pitch: i64) -> Vec<i64> {
-    let span = end - start;
-    if span < size {
-        return Vec::new();
-    }
-    let count = (span - size) / pitch + 1;
-    let used = (count - 1) * pitch + size;
-    let first = snap_down(start + (span - used) / 2);
-    (0..count).map(|index| first + index * pitch).collect()
-}
-
-/// Geometry of one unit device, relative to the lower-left corner of its
-/// diffusion.
-#[derive(Clone, Debug)]
-pub struct UnitFrame {
-    pub diff_width: i64,
-    pub w: i64,
-    pub l: i64,
-    /// Left edge of each gate finger.
-    pub gates: Vec<i64>,
-    /// Left edge of the contacts of each source or drain column.
-    pub columns: Vec<i64>,
-    /// Lower edge of each diffusion contact in a column.
-    pub contact_rows: Vec<i64>,
-    /// Left edge of each poly contact in the bar.
-    pub bar_contacts: Vec<i64>,
-}
-
-impl UnitFrame {
-    pub fn new(w: i64, l: i64, fingers: usize) -> UnitFrame {
-        let fingers = fingers as i64;
-        let diff_width = 2 * OUTER_SD + fingers * l + (fingers - 1) * INNER_SD;
-        let gates = (0..fingers).map(|index| OUTER_SD + index * (l + INNER_SD)).collect::<Vec<_>>();
-        let columns = (0..=fingers)
-            .map(|index| DIFF_ENCLOSE_LICON_ONE + index * (l + INNER_SD))
-            .collect();
-        let contact_rows = cuts(DIFF_ENCLOSE_LICON_ONE, w - DIFF_ENCLOSE_LICON_ONE, LICON_SIZE, LICON_PITCH);
-        let bar_start = gates[0] + POLY_ENCLOSE_LICON;
-        let bar_end = gates[gates.len() - 1] + l - POLY_ENCLOSE_LICON;
-        let bar_contacts = cuts(bar_start, bar_end, LICON_SIZE, LICON_PITCH);
-        UnitFrame { diff_width, w, l, gates, columns, contact_rows, bar_contacts }
-    }
-
-    pub fn bar(&self) -> Rect {
-        let x0 = self.gates[0];
-        let x1 = self.gates[self.gates.len() - 1] + self.l;
-        Rect::new(x0, self.w + BAR_GAP, x1, self.w + BAR_GAP + BAR_HEIGHT)
-    }
-
-    /// Lower edge of the poly contacts in the bar.
-    fn bar_contact_y(&self) -> i64 {
-        self.w + BAR_GAP + POLY_ENCLOSE_LICON_ONE
-    }
-}
 
 // ----------------------------------------------------------------------------
 // Rows and tracks
@@ -158,6 +83,16 @@ fn column_nets(description: &Description, slot: Slot) -> (Vec<String>, String) {
             (nets, device.gate.clone())
         }
     }
+}
+
+/// Width of metal that holds `vias` via 1 cuts side by side.
+fn across(vias: usize, enclosure: i64) -> i64 {
+    vias as i64 * VIA1_PITCH - VIA1_SPACE + 2 * enclosure
+}
+
+/// Nets on a source or drain of a device, which carry its current.
+fn current_nets(description: &Description) -> BTreeSet<String> {
+    description.devices.iter().flat_map(|device| [device.drain.clone(), device.source.clone()]).collect()
 }
 
 // ----------------------------------------------------------------------------
@@ -211,21 +146,29 @@ pub fn column_strip_space(kind: DeviceKind, width: i64) -> i64 {
 /// left out without one.
 pub fn draw_with(description: &Description, strips: &Strips) -> Cell {
     let rows = expand(description).expect("description was checked when it was read");
-    let frame = UnitFrame::new(description.w, description.l, description.fingers);
+    let frame = UnitFrame::new(description.w, description.l, description.fingers, description.contacts);
     let no_strips = Strips::default();
     let strips = if description.guard_ring.is_some() { strips } else { &no_strips };
     let strip_width = description.guard_ring.as_ref().map_or(MIN_RING_WIDTH, |ring| ring.width);
     let has_dummies = rows.iter().flatten().any(|slot| *slot == Slot::Dummy);
     let (sd_nets, gate_nets) = track_nets(description, has_dummies);
+    let current = current_nets(description);
 
     let mut drawing = Drawing::default();
     let mut gates = Vec::new();
 
     // Row frame: source/drain tracks below the diffusion, gate tracks above
-    let sd_track = |index: usize| -> i64 { -TRACK_CLEARANCE - TRACK_WIDTH / 2 - index as i64 * TRACK_PITCH };
+    let mut sd_frame = Vec::new();
+    let mut edge = -TRACK_CLEARANCE;
+    for net in &sd_nets {
+        let height = if current.contains(net) { across(description.track_vias, MET1_ENCLOSE_VIA1) } else { TRACK_WIDTH };
+        sd_frame.push((edge - height / 2, height));
+        edge -= height + MET1_SPACE;
+    }
     let bar = frame.bar();
     let gate_track = |index: usize| -> i64 { bar.y1 + TRACK_CLEARANCE + TRACK_WIDTH / 2 + index as i64 * TRACK_PITCH };
-    let row_bottom = sd_track(sd_nets.len() - 1) - TRACK_WIDTH / 2;
+    let (lowest_centre, lowest_height) = sd_frame[sd_frame.len() - 1];
+    let row_bottom = lowest_centre - lowest_height / 2;
     let row_top = gate_track(gate_nets.len() - 1) + TRACK_WIDTH / 2;
     let row_pitch = row_top - row_bottom + MET1_SPACE;
     let unit_pitch = frame.diff_width + MV_DIFF_SPACE;
@@ -239,11 +182,38 @@ pub fn draw_with(description: &Description, strips: &Strips) -> Cell {
     let column_x = |column: usize| column as i64 * unit_pitch + before(&strips.columns, column) * column_extra;
     let row_y = |row: usize| row as i64 * row_pitch + before(&strips.rows, row) * row_extra;
 
-    let track_x0 = -TRACK_OVERHANG;
-    let track_x1 = column_x(columns - 1) + frame.diff_width + TRACK_OVERHANG;
+    // Strap lanes on both sides of the units, mirrored, with the ports that
+    // carry current nearest the units
+    let mut lane_ports: Vec<&String> = description.ports.iter().filter(|port| sd_nets.contains(port) || gate_nets.contains(port)).collect();
+    lane_ports.sort_by_key(|port| current.contains(*port));
+    let strap_width = |port: &String| if current.contains(port) { across(description.strap_vias, MET2_ENCLOSE_VIA1) } else { STRAP_WIDTH };
+    let lane_width: i64 = lane_ports.iter().map(|port| strap_width(port) + MET2_SPACE).sum();
+    let left_inner = snap_down(frame.drop_span(frame.columns[0]).0 - MET2_SPACE);
+    let right_inner = snap_up(column_x(columns - 1) + frame.drop_span(frame.columns[frame.columns.len() - 1]).1 + MET2_SPACE);
+    let mut lanes: Vec<(&String, i64)> = Vec::new();
+    let mut left = left_inner - lane_width + MET2_SPACE;
+    let mut right = right_inner + lane_width - MET2_SPACE;
+    for port in &lane_ports {
+        lanes.push((port, left));
+        lanes.push((port, right - strap_width(port)));
+        left += strap_width(port) + MET2_SPACE;
+        right -= strap_width(port) + MET2_SPACE;
+    }
+    let track_x0 = left_inner - lane_width + MET2_SPACE - TRACK_OVERHANG;
+    let track_x1 = right_inner + lane_width - MET2_SPACE + TRACK_OVERHANG;
+    let sd_track = |index: usize, oy: i64| -> Track {
+        let (y, height) = sd_frame[index];
+        Track { y: oy + y, height, x0: track_x0, x1: track_x1 }
+    };
 
-    // Track centres of every net, per row
-    let mut net_tracks: BTreeMap<String, Vec<i64>> = BTreeMap::new();
+    // The guard ring is placed around the units and the tracks between
+    // them, and the tracks then cross its sides to the lanes, so that the
+    // lanes do not push the ring away from the diffusion.
+    let core_x0 = -TRACK_OVERHANG;
+    let core_x1 = column_x(columns - 1) + frame.diff_width + TRACK_OVERHANG;
+
+    // Tracks of every net, per row
+    let mut net_tracks: BTreeMap<String, Vec<Track>> = BTreeMap::new();
 
     // Diffusion and poly extents of every unit, for the implants
     let mut unit_boxes: Vec<(usize, usize, Rect, Rect)> = Vec::new();
@@ -253,26 +223,23 @@ pub fn draw_with(description: &Description, strips: &Strips) -> Cell {
 
         // Tracks
         for (index, net) in sd_nets.iter().enumerate() {
-            let y = oy + sd_track(index);
-            drawing.add(MET1, Rect::new(track_x0, y - TRACK_WIDTH / 2, track_x1, y + TRACK_WIDTH / 2));
-            net_tracks.entry(net.clone()).or_default().push(y);
+            net_tracks.entry(net.clone()).or_default().push(sd_track(index, oy));
         }
         for (index, net) in gate_nets.iter().enumerate() {
-            let y = oy + gate_track(index);
-            drawing.add(MET1, Rect::new(track_x0, y - TRACK_WIDTH / 2, track_x1, y + TRACK_WIDTH / 2));
-            net_tracks.entry(net.clone()).or_default().push(y);
+            let track = Track { y: oy + gate_track(index), height: TRACK_WIDTH, x0: track_x0, x1: track_x1 };
+            net_tracks.entry(net.clone()).or_default().push(track);
         }
 
         // Units
         for (column, slot) in row.iter().enumerate() {
             let ox = column_x(column);
             let (nets, gate_net) = column_nets(description, *slot);
-            let sd_y: Vec<i64> = nets
+            let column_tracks: Vec<Track> = nets
                 .iter()
-                .map(|net| oy + sd_track(sd_nets.iter().position(|n| n == net).expect("track per net")))
+                .map(|net| sd_track(sd_nets.iter().position(|n| n == net).expect("track per net"), oy))
                 .collect();
             let gate_y = oy + gate_track(gate_nets.iter().position(|n| *n == gate_net).expect("track per net"));
-            draw_unit(&mut drawing, &frame, ox, oy, &sd_y, gate_y);
+            draw_unit(&mut drawing, &frame, ox, oy, &column_tracks, gate_y);
             for gate_x in &frame.gates {
                 gates.push((*slot, Rect::new(ox + gate_x, oy, ox + gate_x + frame.l, oy + frame.w)));
             }
@@ -307,17 +274,27 @@ pub fn draw_with(description: &Description, strips: &Strips) -> Cell {
         }
     }
 
+    // Row tracks, and the box of their part between the units
+    let row_tracks: Vec<(String, Track)> =
+        net_tracks.iter().flat_map(|(net, tracks)| tracks.iter().map(move |track| (net.clone(), *track))).collect();
+    let lowest = row_tracks.iter().map(|(_, track)| track.y0()).min().expect("at least one track");
+    let highest = row_tracks.iter().map(|(_, track)| track.y1()).max().expect("at least one track");
+    let core_tracks = Rect::new(core_x0, lowest, core_x1, highest);
+    for (_, track) in &row_tracks {
+        drawing.add(MET1, Rect::new(track.x0, track.y0(), track.x1, track.y1()));
+    }
+    let lane_box = Rect::new(track_x0, lowest, track_x1, highest);
+
     // Guard ring, clear of the diffusion, poly, tracks and local interconnect
     let content = drawing.bounds().expect("at least one unit");
     let mut outer = content.grow(HVI_ENCLOSE);
     if let Some(ring) = &description.guard_ring {
         let li_box = drawing.bounds_on(LI).expect("at least one unit");
-        let track_box = drawing.bounds_on(MET1).expect("at least one track");
         let inner = diff_box
             .grow(MV_NDIFF_TO_PTAP)
             .union(&poly_box.grow(POLY_TO_TAP))
             .union(&li_box.grow(LI_SPACE))
-            .union(&track_box.grow(MET1_SPACE));
+            .union(&core_tracks.grow(MET1_SPACE));
         let inner = Rect::new(snap_down(inner.x0), snap_down(inner.y0), snap_up(inner.x1), snap_up(inner.y1));
 
         // Strips across the hole, each at its place between two rows or columns
@@ -325,45 +302,45 @@ pub fn draw_with(description: &Description, strips: &Strips) -> Cell {
         let column_strips: Vec<i64> =
             strips.columns.iter().map(|column| column_x(column - 1) + frame.diff_width + column_space).collect();
         let breaks: Vec<(i64, i64)> = row_strips.iter().map(|y| (*y, y + ring.width)).collect();
-        let ring_outer = draw_ring_around(&mut drawing, inner, ring.width, ring_implant, &breaks);
+        let ring_outer = draw_ring_around(&mut drawing, inner, ring.width, ring_implant, &breaks, false);
         draw_strips(&mut drawing, inner, ring.width, ring_implant, &row_strips, &column_strips);
 
-        // Bulk tracks run into the ring
-        if let Some(ys) = net_tracks.get(&description.bulk) {
-            for y in ys {
-                drawing.add(
-                    MET1,
-                    Rect::new(inner.x0 - ring.width / 2, y - TRACK_WIDTH / 2, inner.x1 + ring.width / 2, y + TRACK_WIDTH / 2),
-                );
+        // Bulk tracks tie to the ring's sides where they cross them
+        for (_, track) in row_tracks.iter().filter(|(net, _)| *net == description.bulk) {
+            for x in [snap_down(inner.x0 - ring.width / 2), snap_down(inner.x1 + ring.width / 2)] {
+                drawing.add(MCON, Rect::centred(x, track.y, MCON_SIZE, MCON_SIZE));
             }
         }
         net_tracks.entry(description.bulk.clone()).or_default().push(top_side(inner, ring.width));
 
         outer = match ring.kind {
-            RingKind::Substrate => ring_outer.grow(HVI_ENCLOSE),
+            RingKind::Substrate => ring_outer.grow(HVI_ENCLOSE).union(&lane_box),
             RingKind::Nwell => {
                 let well = ring_outer.grow(NWELL_ENCLOSE_MV_NTAP.max(NWELL_ENCLOSE_MV_PDIFF));
                 drawing.add(NWELL, well);
-                well
+                well.union(&lane_box)
             }
-            RingKind::Isolated => draw_isolation(&mut drawing, ring_outer, ring, &mut net_tracks),
+            RingKind::Isolated => draw_isolation(&mut drawing, ring_outer.union(&lane_box), ring, &mut net_tracks),
         };
     }
     drawing.add(HVI, outer);
     drawing.add(PR_BOUNDARY, outer);
 
-    // Metal 2 straps, one per port, from its lowest track to the top edge
-    let straps = description.ports.len() as i64;
-    let strap_span = straps * STRAP_PITCH - MET2_SPACE;
-    let strap_x0 = snap_down((track_x0 + track_x1 - strap_span) / 2);
-    for (index, port) in description.ports.iter().enumerate() {
-        let x = strap_x0 + index as i64 * STRAP_PITCH;
-        let ys = &net_tracks[port];
-        let lowest = ys.iter().copied().min().expect("every port has a track");
-        let strap = Rect::new(x, lowest - VIA1_SIZE / 2 - MET2_ENCLOSE_VIA1_ONE, x + STRAP_WIDTH, outer.y1);
+    // Metal 2 straps from the lowest track of each port to the top edge, one
+    // in each lane, and over the middle for a port on the outer rings only
+    let ring_ports: Vec<&String> = description.ports.iter().filter(|port| !lane_ports.contains(port)).collect();
+    let middle_span = ring_ports.len() as i64 * (STRAP_WIDTH + MET2_SPACE) - MET2_SPACE;
+    let middle_x0 = snap_down((track_x0 + track_x1 - middle_span) / 2);
+    let middle = ring_ports.iter().enumerate().map(|(index, port)| (*port, middle_x0 + index as i64 * (STRAP_WIDTH + MET2_SPACE)));
+    for (port, x) in lanes.into_iter().chain(middle) {
+        let tracks = &net_tracks[port];
+        let x1 = x + strap_width(port);
+        let vias: Vec<Rect> = tracks.iter().flat_map(|track| track_vias(x, x1, *track)).collect();
+        let lowest = vias.iter().map(|via| via.y0).min().expect("every port has a track");
+        let strap = Rect::new(x, lowest - MET2_ENCLOSE_VIA1_ONE, x1, outer.y1);
         drawing.add(MET2, strap);
-        for y in ys {
-            drawing.add(VIA1, Rect::centred(x + STRAP_WIDTH / 2, *y, VIA1_SIZE, VIA1_SIZE));
+        for via in vias {
+            drawing.add(VIA1, via);
         }
         drawing.pin(port, strap);
     }
@@ -376,20 +353,20 @@ pub fn draw_with(description: &Description, strips: &Strips) -> Cell {
 fn placed(name: &str, mut drawing: Drawing, outer: Rect, mut gates: Vec<(Slot, Rect)>) -> Cell {
     let (dx, dy) = (-outer.x0, -outer.y0);
     for shape in &mut drawing.shapes {
-        shape.rect = shift(shape.rect, dx, dy);
+        shape.rect = shape.rect.shift(dx, dy);
     }
     for pin in &mut drawing.pins {
-        pin.rect = shift(pin.rect, dx, dy);
+        pin.rect = pin.rect.shift(dx, dy);
     }
     for (_, gate) in &mut gates {
-        *gate = shift(*gate, dx, dy);
+        *gate = gate.shift(dx, dy);
     }
-    Cell { name: name.to_string(), drawing, boundary: shift(outer, dx, dy), gates }
+    Cell { name: name.to_string(), drawing, boundary: outer.shift(dx, dy), gates }
 }
 
-/// Centre line of the top side of a ring drawn around `inner`.
-fn top_side(inner: Rect, width: i64) -> i64 {
-    snap_down(inner.y1 + width / 2)
+/// Top side of a ring drawn around `inner`, as a track.
+fn top_side(inner: Rect, width: i64) -> Track {
+    Track { y: snap_down(inner.y1 + width / 2), height: width, x0: inner.x0 - width, x1: inner.x1 + width }
 }
 
 /// Draw the n-well ring over the deep n-well edge and the outer substrate
@@ -399,7 +376,7 @@ fn draw_isolation(
     drawing: &mut Drawing,
     ptap_outer: Rect,
     ring: &GuardRing,
-    net_tracks: &mut BTreeMap<String, Vec<i64>>,
+    net_tracks: &mut BTreeMap<String, Vec<Track>>,
 ) -> Rect {
     let well = ring.well.as_ref().expect("isolated rings name their well net");
     let substrate = ring.substrate.as_ref().expect("isolated rings name their substrate net");
@@ -452,75 +429,13 @@ pub fn draw_ring_cell(ring: &RingDescription) -> Cell {
     drawing.add(PR_BOUNDARY, outer);
 
     // Metal 2 pin from the top side to the cell edge
-    let y = top_side(tap_inner, ring.width);
+    let y = top_side(tap_inner, ring.width).y;
     let x = snap_down((opening.x0 + opening.x1 - STRAP_WIDTH) / 2);
     let strap = Rect::new(x, y - VIA1_SIZE / 2 - MET2_ENCLOSE_VIA1_ONE, x + STRAP_WIDTH, outer.y1);
     drawing.add(MET2, strap);
     drawing.add(VIA1, Rect::centred(x + STRAP_WIDTH / 2, y, VIA1_SIZE, VIA1_SIZE));
     drawing.pin(&ring.net, strap);
     placed(&ring.name, drawing, outer, Vec::new())
-}
-
-fn shift(rect: Rect, dx: i64, dy: i64) -> Rect {
-    Rect::new(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
-}
-
-// ----------------------------------------------------------------------------
-// Unit device
-// ----------------------------------------------------------------------------
-
-/// Draw one unit with its diffusion's lower-left corner at (ox, oy). Each
-/// source or drain column drops on local interconnect to its track at
-/// `sd_tracks`, and the gate rises to `gate_track`.
-fn draw_unit(drawing: &mut Drawing, frame: &UnitFrame, ox: i64, oy: i64, sd_tracks: &[i64], gate_track: i64) {
-    let at = |rect: Rect| shift(rect, ox, oy);
-
-    // Diffusion and gates
-    drawing.add(DIFF, at(Rect::new(0, 0, frame.diff_width, frame.w)));
-    let bar = frame.bar();
-    for gate_x in &frame.gates {
-        drawing.add(POLY, at(Rect::new(*gate_x, -POLY_ENDCAP, gate_x + frame.l, bar.y1)));
-    }
-    drawing.add(POLY, at(bar));
-
-    // Source and drain columns
-    let top_contact = frame.contact_rows[frame.contact_rows.len() - 1] + LICON_SIZE;
-    for (column, column_x) in frame.columns.iter().enumerate() {
-        for row_y in &frame.contact_rows {
-            drawing.add(LICON, at(Rect::new(*column_x, *row_y, column_x + LICON_SIZE, row_y + LICON_SIZE)));
-        }
-        let track = sd_tracks[column] - oy;
-        drawing.add(
-            LI,
-            at(Rect::new(*column_x, track - MCON_SIZE / 2, column_x + LICON_SIZE, top_contact + LI_ENCLOSE_LICON_ONE)),
-        );
-        drawing.add(MCON, at(Rect::centred(column_x + LICON_SIZE / 2, track, MCON_SIZE, MCON_SIZE)));
-    }
-
-    // Gate contacts and the rise to the gate track
-    let contact_y = frame.bar_contact_y();
-    for contact_x in &frame.bar_contacts {
-        drawing.add(LICON, at(Rect::new(*contact_x, contact_y, contact_x + LICON_SIZE, contact_y + LICON_SIZE)));
-    }
-    let first = frame.bar_contacts[0];
-    let last = frame.bar_contacts[frame.bar_contacts.len() - 1] + LICON_SIZE;
-    let npc = Rect::new(first, contact_y, last, contact_y + LICON_SIZE).grow(NPC_ENCLOSE_LICON);
-    drawing.add(NPC, at(widen(npc, NPC_WIDTH)));
-    drawing.add(
-        LI,
-        at(Rect::new(first - LI_ENCLOSE_LICON_ONE, contact_y, last + LI_ENCLOSE_LICON_ONE, contact_y + LICON_SIZE)),
-    );
-    let centre = snap_down(frame.diff_width / 2 - LI_WIDTH / 2);
-    let track = gate_track - oy;
-    drawing.add(LI, at(Rect::new(centre, contact_y, centre + LI_WIDTH, track + MCON_SIZE / 2)));
-    drawing.add(MCON, at(Rect::new(centre, track - MCON_SIZE / 2, centre + MCON_SIZE, track + MCON_SIZE / 2)));
-}
-
-/// Grow a rectangle about its centre until it is at least `minimum` wide and high.
-fn widen(rect: Rect, minimum: i64) -> Rect {
-    let dx = snap_up((minimum - rect.width()).max(0) / 2);
-    let dy = snap_up((minimum - rect.height()).max(0) / 2);
-    rect.grow_xy(dx, dy)
 }
 
 // ----------------------------------------------------------------------------
@@ -530,12 +445,21 @@ fn widen(rect: Rect, minimum: i64) -> Rect {
 /// Draw a closed tap ring of `width` around `inner`, contacted up to metal 1,
 /// and return its outer edge.
 pub fn draw_ring(drawing: &mut Drawing, inner: Rect, width: i64, implant: Layer) -> Rect {
-    draw_ring_around(drawing, inner, width, implant, &[])
+    draw_ring_around(drawing, inner, width, implant, &[], true)
 }
 
 /// Draw a closed tap ring whose left and right sides are met by strips in
 /// the y-bands `breaks`, which the contacts of those sides keep clear of.
-fn draw_ring_around(drawing: &mut Drawing, inner: Rect, width: i64, implant: Layer, breaks: &[(i64, i64)]) -> Rect {
+/// Without `side_metal` the left and right sides carry no metal 1, so that
+/// tracks can cross them.
+fn draw_ring_around(
+    drawing: &mut Drawing,
+    inner: Rect,
+    width: i64,
+    implant: Layer,
+    breaks: &[(i64, i64)],
+    side_metal: bool,
+) -> Rect {
     let outer = inner.grow(width);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
@@ -543,10 +467,12 @@ fn draw_ring_around(drawing: &mut Drawing, inner: Rect, width: i64, implant: Lay
         Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
         Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
     ];
-    for side in sides {
+    for (index, side) in sides.into_iter().enumerate() {
         drawing.add(TAP, side);
         drawing.add(LI, side);
-        drawing.add(MET1, side);
+        if index < 2 || side_metal {
+            drawing.add(MET1, side);
+        }
         drawing.add(implant, side.grow(IMPLANT_ENCLOSE));
     }
 
@@ -567,6 +493,9 @@ fn draw_ring_around(drawing: &mut Drawing, inner: Rect, width: i64, implant: Lay
         for (start, end) in &segments {
             for y in cuts(start + clear, end - clear, LICON_SIZE, LICON_PITCH) {
                 drawing.add(LICON, Rect::new(x - LICON_SIZE / 2, y, x - LICON_SIZE / 2 + LICON_SIZE, y + LICON_SIZE));
+            }
+            if !side_metal {
+                continue;
             }
             for y in cuts(start + clear, end - clear, MCON_SIZE, MCON_PITCH) {
                 drawing.add(MCON, Rect::new(x - MCON_SIZE / 2, y, x - MCON_SIZE / 2 + MCON_SIZE, y + MCON_SIZE));

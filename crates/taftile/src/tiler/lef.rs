@@ -88,10 +88,18 @@ pub fn library(cell: &Cell, description: &CellDescription) -> LefLibrary {
         });
     }
 
-    // Local interconnect and metal 1 are covered whole; metal 2 carries only pins
+    // Local interconnect and metal 1 are covered whole, metal 2 over the
+    // drops of the units, which lie between the pins
     let li = cell.drawing.bounds_on(crate::tiler::rules::LI);
     let met1 = cell.drawing.bounds_on(crate::tiler::rules::MET1);
-    for (name, bounds) in [("li1", li), ("met1", met1)] {
+    let pins: Vec<Rect> = cell.drawing.pins.iter().map(|pin| pin.rect).collect();
+    let drops = cell
+        .drawing
+        .on(crate::tiler::rules::MET2)
+        .filter(|rect| !pins.contains(rect))
+        .copied()
+        .reduce(|a, b| a.union(&b));
+    for (name, bounds) in [("li1", li), ("met1", met1), ("met2", drops)] {
         if let Some(bounds) = bounds {
             block.obs.push(layer(name, &[bounds]));
         }

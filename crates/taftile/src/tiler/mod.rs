@@ -13,6 +13,7 @@ pub mod netlist;
 pub mod pattern;
 pub mod rules;
 pub mod strips;
+pub mod unit;
 
 use std::path::{Path, PathBuf};
 

@@ -213,6 +213,8 @@ pub const VIA1_SIZE: i64 = 150;
 pub const VIA1_SPACE: i64 = 170;
 /// Metal 1 overlap of via (via.4a).
 pub const MET1_ENCLOSE_VIA1: i64 = 55;
+/// Metal 1 overlap of via on two adjacent edges (via.5a).
+pub const MET1_ENCLOSE_VIA1_ONE: i64 = 85;
 /// Metal 2 overlap of via (met2.4).
 pub const MET2_ENCLOSE_VIA1: i64 = 55;
 /// Metal 2 overlap of via on two adjacent edges (met2.5).
