@@ -141,6 +141,7 @@ test: cells cases
 	$(PYTHON) benches/tests/test_offset_table.py
 	python3 benches/tests/test_step.py
 	python3 benches/tests/test_noise.py
+	python3 benches/tests/test_pair.py
 
 signoff: cells
 	signoff run signoff/taftile.toml
