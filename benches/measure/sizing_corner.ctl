@@ -96,6 +96,13 @@ if $?measure_vb_tolerance
   let measure_tolerance = $measure_vb_tolerance
 end
 
+* a nan fails both comparisons
+if (measure_vb > -100) & (measure_vb < 100)
+else
+  echo "measure error: the replica gives VB = $&measure_vb V, not a number"
+  quit 1
+end
+
 * nearest VB among the corners at this temperature and supply
 let measure_best = -1
 let measure_best_error = 1e30

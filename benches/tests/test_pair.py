@@ -315,8 +315,6 @@ class SizingCorner(ScriptCase):
                 run = self.corner(TEMPERATURE[index], SUPPLY[index], math.nan)
                 self.assertFails(run, "")
 
-    # fault: a nan replica VB is reported as a table with no corner at that temperature and supply
-    @unittest.expectedFailure
     def test_replica_vb_not_a_number_is_named(self):
         self.assertFails(self.corner(-40.0, 5.0, math.nan), "replica|VB")
 

@@ -13,6 +13,7 @@ pub mod netlist;
 pub mod pattern;
 pub mod rules;
 pub mod strips;
+pub mod terminals;
 pub mod unit;
 
 use std::path::{Path, PathBuf};
@@ -26,8 +27,10 @@ pub fn well_rules(description: &CellDescription, cell: &layout::Cell) -> Result<
     let fail = |message: String| format!("{}: cell {}: {message}", description.file().display(), description.name());
     let figures = measure::measure(&cell.drawing).map_err(fail)?;
     let latch_up = measure::latch_up(&cell.drawing).map_err(fail)?;
+    let terminal_figures = terminals::measure(&cell.drawing);
     let mut violations = measure::check(&figures);
     violations.extend(measure::check_latch_up(&latch_up));
+    violations.extend(terminals::check(&terminal_figures));
     if !violations.is_empty() {
         let list: Vec<String> = violations.iter().map(ToString::to_string).collect();
         return Err(fail(format!("drawn geometry breaks {}", list.join(", "))));
@@ -46,6 +49,9 @@ pub fn well_rules(description: &CellDescription, cell: &layout::Cell) -> Result<
     ];
     if isolated && all.iter().any(Option::is_none) {
         return Err(fail(format!("an isolated array must show every well figure, found {figures:?}")));
+    }
+    if matches!(description, CellDescription::Array(_)) && terminal_figures.licon_to_mcon.is_none() {
+        return Err(fail("an array must show its source and drain columns, found none".to_string()));
     }
     Ok(())
 }

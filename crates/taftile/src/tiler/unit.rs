@@ -103,13 +103,14 @@ impl UnitFrame {
         ys.iter().flat_map(|y| xs.iter().map(move |x| Rect::new(*x, *y, x + MCON_SIZE, y + MCON_SIZE))).collect()
     }
 
-    /// Metal 1 strap of a column, over its mcons and down to
+    /// Metal 1 strap of a column, over its mcons and licons and down to
     /// COLUMN_STRAP_BOTTOM, at least wide enough for one via.
     pub fn column_strap(&self, column_x: i64) -> Rect {
         let mcons = self.mcons(column_x);
         let x0 = mcons.iter().map(|cut| cut.x0).min().expect("a column holds an mcon") - MET1_ENCLOSE_MCON;
         let x1 = mcons.iter().map(|cut| cut.x1).max().expect("a column holds an mcon") + MET1_ENCLOSE_MCON;
-        let top = mcons.iter().map(|cut| cut.y1).max().expect("a column holds an mcon") + MET1_ENCLOSE_MCON_ONE;
+        let top = (mcons.iter().map(|cut| cut.y1).max().expect("a column holds an mcon") + MET1_ENCLOSE_MCON_ONE)
+            .max(self.contact_array(column_x).y1);
         let least = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1;
         let grow = snap_up((least - (x1 - x0)).max(0) / 2);
         Rect::new(x0 - grow, COLUMN_STRAP_BOTTOM, x1 + grow, top)
