@@ -1572,3 +1572,239 @@ and headroom, a setting just inside and just past 0.8 at its own peak, two
 settings of one pair whose overdrives differ in either order of settings and
 of the scan, a setting that keeps no margin at any overdrive, the committed
 table's margins, and the hand check of Section 5.1.
+
+
+6  MOS resistor pair after extraction
+=====================================
+
+The pair is the only cell whose wiring enters a gain, because a series
+resistance r in both devices raises R by about NF r/R, with NF from 1.2 to
+2.0 in the sizing table. Before the terminal straps the bench of Section 6.2
+gave 1142.6 Ohm at tt, 1128.6 Ohm at ss_hot and 1157.6 Ohm at ff_cold for
+the extracted mos_resistor, and 628.6, 622.8 and 634.8 Ohm for
+mos_resistor_500 (signoff sim pairbench and pair500bench on the cells of the
+commit before this work). The tiler now straps every source and drain column
+on local interconnect and metal 1 over its whole length, drops it on metal 2
+to its track, and straps each port in lanes on both sides of the units.
+Each figure below comes from signoff's extraction of the cells named.
+
+6.1  Extraction of one column
+-----------------------------
+
+The study benches/study/column_extraction.py builds one nfet_g5v0d10v5
+unit of w/1 um in a substrate ring, extracts it with signoff extract and
+gives the resistance from the drain port to the device's drain terminal by
+nodal analysis of the wiring resistors. The results are listed below for
+one, two and three licons across the column, with the committed straps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - w (um)
+     - One licon (Ohm)
+     - Two licons (Ohm)
+     - Three licons (Ohm)
+   * - 3.75
+     - 28.1
+     - 22.4
+     - 24.7
+   * - 4.00
+     - 27.8
+     - 21.9
+     - 23.8
+   * - 4.25
+     - 94.9
+     - 20.7
+     - 22.6
+   * - 5.00
+     - 95.0
+     - 18.4
+     - 20.0
+   * - 7.50
+     - 94.6
+     - 14.1
+     - 15.1
+   * - 15.0
+     - 97.5
+     - 11.3
+     - 11.4
+
+A column of single licons is read as separate cuts, because the kit's
+Magic input rules merge licons 0.17 um apart into one region and then drop
+any region only 0.17 um wide. From 4.25 um up the extraction ties the device
+terminal to the middle cuts only, and the other cuts are reached along the
+diffusion at 114 Ohm per square (finding 43). Two licons across are merged
+into one contact region, and the figure falls steadily with width. A fit of
+a + K/w to the two-licon results at 3.75 and 7.5 um gives K of about 61 Ohm um
+and a of about 6 Ohm for this one-unit cell, whose wiring to the port carries
+the whole current. K is the contact region's resistance and the diffusion
+between the gate edge and the region's centre, where the extraction places
+its contact. A third licon across moves that centre away from the gate and
+raises the figure, so two is the default. Licons moved to the mcon pitch
+(0.36 um), so that an mcon could sit on each, are read as separate cuts too,
+and a 3.75 um unit then gave 98 Ohm in a first layout of the straps that
+was not kept (finding 44).
+
+6.2  Pair rows
+--------------
+
+The benches benches/cells/mos_resistor.spice and mos_resistor_500.spice
+hold IP and IN at VREF, drive VO to VREF - 10 mV and VREF + 10 mV with VA
+and VB of the sizing table, and give R from the rise of iA - iB. They were
+run with
+signoff sim signoff/taftile.toml pairbench and pair500bench on the
+committed cells, with --schematic for the schematic cells and with --at
+temp and vdd for the three transistor crossings. The results are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1k schematic (Ohm)
+     - 1k extracted (Ohm)
+     - 500 schematic (Ohm)
+     - 500 extracted (Ohm)
+   * - tt
+     - 1000.14
+     - 1022.44
+     - 500.00
+     - 510.20
+   * - ss_hot
+     - 998.55
+     - 1018.91
+     - 498.85
+     - 508.70
+   * - ff_cold
+     - 1002.14
+     - 1026.47
+     - 501.50
+     - 512.04
+   * - ss, -40 C
+     - 998.73
+     - 1022.8
+     - 498.79
+     - 509.30
+   * - ff, 125 C, 4.5 V
+     - 1001.7
+     - 1022.3
+     - 501.37
+     - 511.26
+   * - ss, 125 C, 4.5 V
+     - 998.55
+     - 1018.9
+     - 498.85
+     - 508.70
+
+Both rows miss at every corner, by 1.9 to 2.4 % on the 1k pair and 1.9 to
+2.1 % on the 0.5 kOhm pair, against 14.2 to 15.5 % before the straps. Three
+attempts are recorded in MA/MB pair after extraction, first, second and
+third attempt (one licon across, two licons across, and wider current
+straps and tracks with the lanes outside the guard ring). The rows are
+stretch rows with those records (finding 42). The passive crossings, wiring
+extracted at the high resistance corner against the ff transistors and the
+reverse, were not run, because signoff sim sets no resistance corner.
+
+The schematic cells also stray from the sizing table. At the table's VA
+and VB the bench gives 998.5 Ohm at ss_hot and 1002.1 Ohm at ff_cold, where
+the sizing's own proof run gives 1000.0 to 1000.2 Ohm. The sizing loads the
+kit's sky130.lib.spice sections, whose transistor files are the same
+continuous files that signoff includes, so the cause is not the model set.
+It was not looked into further, and it uses 0.2 % of the window at ff_cold.
+
+6.3  Second simulation and hand calculation
+--------------------------------------------
+
+The study benches/study/pair_side_by_side.py simulates the schematic and
+the extracted cell side by side in its own deck, with the model files of
+signoff's run.sp, and computes two hand figures from the wiring resistors
+of the extracted netlist. For each device it takes the resistance from its
+source port and from VO to that device's terminals tied together, and
+gives R (1 + NF (r_source + r_drain)/R) with the table's NF, and the exact
+form 1/(gA/(1 + gA rA) - gB/(1 + gB rB)) with gA and gB from the table. It was
+run as python3 benches/study/pair_side_by_side.py CELL CORNER after make
+cells and signoff extract. The wiring per device is listed below, and it is
+the same at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Source (Ohm)
+     - Drain (Ohm)
+     - Total (Ohm)
+   * - mos_resistor
+     - MA
+     - 6.102
+     - 6.182
+     - 12.283
+   * - mos_resistor
+     - MB
+     - 6.171
+     - 6.249
+     - 12.420
+   * - mos_resistor_500
+     - MA
+     - 4.127
+     - 4.162
+     - 8.289
+   * - mos_resistor_500
+     - MB
+     - 4.191
+     - 4.207
+     - 8.398
+
+The figures of R are listed below. The last two columns give each hand
+figure and, in brackets, its rise above the schematic R divided by the rise
+that the extracted cell shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, corner
+     - NF
+     - Bench, schematic
+     - Bench, extracted
+     - Deck, schematic
+     - Deck, extracted
+     - NF r/R form
+     - Exact form
+   * - mos_resistor, tt
+     - 1.8075
+     - 1000.14
+     - 1022.44
+     - 1000.14
+     - 1022.44
+     - 1022.47 (1.001)
+     - 1022.41 (0.998)
+   * - mos_resistor, ff_cold
+     - 1.9698
+     - 1002.14
+     - 1026.47
+     - 1002.14
+     - 1026.47
+     - 1026.47 (1.000)
+     - 1026.41 (0.998)
+   * - mos_resistor_500, tt
+     - 1.2249
+     - 500.00
+     - 510.20
+     - 500.00
+     - 510.20
+     - 510.22 (1.002)
+     - 510.17 (0.997)
+   * - mos_resistor_500, ff_cold
+     - 1.2635
+     - 501.50
+     - 512.04
+     - 501.50
+     - 512.04
+     - 512.04 (1.000)
+     - 511.99 (0.996)
+
+The deck and the bench agree within 0.01 Ohm, and both hand figures give
+the rise within 0.4 %, so the whole excess is the wiring of the
+extracted netlist. Of the 12.3 Ohm of a mos_resistor device, about 8 Ohm is
+the K/w part of Section 6.1 for four units in parallel on each side, and the
+rest is the drops, tracks and lane straps.

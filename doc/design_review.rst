@@ -404,11 +404,15 @@ test or run that must show each fix.
        The extracted pair reads 14 to 16 % above its schematic R.
      - Blocker
      - The tiler straps every source and drain of every cell on met1 along
-       its whole length with an mcon at each licon position, and widens the
-       met2 straps of current-carrying terminals.
-     - The pair rows pair_resistance_1k and pair_resistance_500 of the
-       signoff configuration (bench benches/cells/mos_resistor.spice) at the
-       three CI corners, taftile characterisation, Section 6.
+       its whole length, with mcons over the whole licon array (finding
+       44), drops each column on met2 to its track and widens the straps
+       and tracks of current-carrying nets. The pair falls from +14.2 % to
+       +2.2 % at tt, short of the 1 % window (finding 42).
+     - The pair rows pair_resistance_1k and pair_resistance_500 (benches
+       benches/cells/mos_resistor.spice and mos_resistor_500.spice) at the
+       three CI corners, the tiler's terminal measurement and its tests
+       (crates/taftile/tests/terminals.rs), taftile characterisation,
+       Section 6.
    * - 38
      - A via2 pad and its two met2 spacings need 0.56 um between pins at a
        0.40 um pitch, where 0.54 um is free, and a 2 x 2 array on
@@ -451,3 +455,46 @@ test or run that must show each fix.
      - Each bench's extracted cost against its schematic cost, and the whole
        CI time under taskset on two CPUs. Not built yet, because the
        rectifier layout is not assembled.
+   * - 42
+     - With every column strapped, the extracted pairs still read 1022.4 and
+       510.2 Ohm at tt (1026.5 and 512.0 Ohm at ff_cold) against 990 to 1010
+       and 495 to 505 Ohm. The extraction gives each source or drain column
+       about 60 Ohm um of licon contact and diffusion, 4 Ohm a terminal of a
+       15 um device, which NF = 1.8 turns into about 1.5 % before any metal.
+     - Major
+     - Not fixed here. Metal cannot lower that part, and only more gate
+       width at the same W/L (a longer L) or a tuning replica drawn with the
+       same columns can. Both re-size or re-tune the pair and move every
+       rectifier row, so they belong to the rectifier layout work. The two
+       rows stand as out of reach with three recorded attempts, and the
+       low-level error row keeps its 10 % limit with the pair about 2.2 to
+       2.4 % high.
+     - pair_resistance_1k and pair_resistance_500 with their attempt
+       records, taftile characterisation, Sections 6.2 to 6.4.
+   * - 43
+     - The extraction reads a column of single licons as separate cuts and,
+       at many unit widths (4.25 to 15 um among those run), ties the device
+       terminal to its middle cuts only and reaches the others along the
+       diffusion: 95 Ohm from a unit terminal to its port against 28 Ohm at
+       3.75 um. Every mirror of the block would carry such terminals.
+     - Major
+     - Every column holds two licons across by default (key contacts),
+       which the extraction merges into one contact region: 11 to 22 Ohm
+       over the same widths, falling with width.
+     - benches/study/column_extraction.py, taftile characterisation,
+       Section 6.1, and the tiler test a_column_holds_two_licons_across.
+   * - 44
+     - An mcon at each licon position cannot be drawn. Mcon spacing (ct.2,
+       0.19 um) exceeds licon spacing (licon.2, 0.17 um), and licons moved
+       to the mcon pitch are no longer merged into one contact region, which
+       brings back finding 43.
+     - Minor
+     - Licons keep their pitch and mcons take theirs over the same span, so
+       every licon lies within 0.18 um of an mcon. taftile build measures
+       that and the metal 1 cover of every column and refuses a cell that
+       breaks either, as it did for strap ends short of the licon array in
+       eight cells and for a strap narrower than a three-licon array.
+     - crates/taftile/tests/terminals.rs (cut strap, missing mcon, each
+       limit just inside and just past, the worse of two columns in both
+       orders, an array without columns), taftile characterisation,
+       Section 6.1.

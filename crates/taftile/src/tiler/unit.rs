@@ -107,10 +107,11 @@ impl UnitFrame {
     /// COLUMN_STRAP_BOTTOM, at least wide enough for one via.
     pub fn column_strap(&self, column_x: i64) -> Rect {
         let mcons = self.mcons(column_x);
-        let x0 = mcons.iter().map(|cut| cut.x0).min().expect("a column holds an mcon") - MET1_ENCLOSE_MCON;
-        let x1 = mcons.iter().map(|cut| cut.x1).max().expect("a column holds an mcon") + MET1_ENCLOSE_MCON;
+        let array = self.contact_array(column_x);
+        let x0 = (mcons.iter().map(|cut| cut.x0).min().expect("a column holds an mcon") - MET1_ENCLOSE_MCON).min(array.x0);
+        let x1 = (mcons.iter().map(|cut| cut.x1).max().expect("a column holds an mcon") + MET1_ENCLOSE_MCON).max(array.x1);
         let top = (mcons.iter().map(|cut| cut.y1).max().expect("a column holds an mcon") + MET1_ENCLOSE_MCON_ONE)
-            .max(self.contact_array(column_x).y1);
+            .max(array.y1);
         let least = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1;
         let grow = snap_up((least - (x1 - x0)).max(0) / 2);
         Rect::new(x0 - grow, COLUMN_STRAP_BOTTOM, x1 + grow, top)

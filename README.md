@@ -8,7 +8,7 @@ The crate holds one program in each folder of `crates/taftile/src`, listed below
 
 | Folder   | Command        | Contents                                                                                   |
 |----------|----------------|--------------------------------------------------------------------------------------------|
-| `tiler`  | `taftile build` | description reader (`description.rs`) and the checked description (`cell.rs`), pattern expansion, unit devices and rings (`layout.rs`), the tap strips that plan and draw an array (`strips.rs`, which uses `layout.rs` and not the other way round), netlister, GDS and LEF writers, rule values and the drawn-rule measurements |
+| `tiler`  | `taftile build` | description reader (`description.rs`) and the checked description (`cell.rs`), pattern expansion, the unit device with its strapped columns (`unit.rs`), the array, its tracks, lanes and rings (`layout.rs`, which uses `unit.rs`), the tap strips that plan and draw an array (`strips.rs`, which uses `layout.rs` and not the other way round), netlister, GDS and LEF writers, rule values, and the drawn-rule measurements of the wells and taps (`measure.rs`) and of the terminal straps (`terminals.rs`) |
 | `sizing` | `taftile size`  | the corners, limits and candidates (`mod.rs`), the operating-point grid (`grid.rs`), the evaluation of a candidate (`evaluation.rs`), the choice and its typed failures (`choice.rs`), the VB of each setting (`bias.rs`), the proof run (`proof.rs`), the whole flow (`run.rs`), the generated files (`files.rs`, `figures.rs`), the report (`report.rs`, `report_vb.rs`, `report_budgets.rs`), the formatting that the files and the report share (`format.rs`), the ngspice runner (`spice.rs`) and the reader of the replica study (`study.rs`) |
 
 ## 1. Set-up
@@ -24,7 +24,7 @@ The main job and the tests each have one command.
 
 ## 2. Tools
 
-The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout, xschem and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views, simulates the capacitor bench on the extracted cell and the rectifier benches on the schematic at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
+The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout, xschem and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views, simulates the capacitor and pair benches on the extracted cells and the rectifier benches on the schematic at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
 
 ## 3. Cell descriptions
 
@@ -34,6 +34,9 @@ Each file in `cells/` describes one array or one standalone ring. The keys of an
 |------------------------|----------------------------------------------------------------------------|
 | `kind`                 | `nfet_g5v0d10v5` or `pfet_g5v0d10v5`                                       |
 | `w`, `l`, `fingers`    | unit device: width of one finger, gate length, fingers (default 1)         |
+| `contacts`             | licons side by side in every source or drain column (default 2)            |
+| `strap_vias`           | vias across the met2 strap of a net that carries device current (default 3) |
+| `track_vias`           | vias across the met1 track of such a net (default 2)                       |
 | `bulk`                 | body net, also the net of every dummy terminal and of the inner guard ring |
 | `ports`                | subcircuit port order; every net must be a port                             |
 | `devices.X`            | device letter X with nets `d`, `g`, `s` and `units`                        |
@@ -49,6 +52,10 @@ Each file in `cells/` describes one array or one standalone ring. The keys of an
 In `abba` every row reads A B B A, repeated for more units, so both centroids meet in each row. `interdigitated` spreads the units of each device evenly over the left half of a row and mirrors it, so A = 2 and B = 4 give B A B B A B. `common_centroid` places two or more devices over two or more rows so that every device's gate centroid lies on the centre of the array. When each device divides evenly over the rows, every row is mirrored and the order moves on by one device from row to row, which gives ABBA over BAAB. Otherwise the array is point-symmetric about its centre (A = 2 and B = 6 on two rows give B A B B over B B A B), and at most one device may have an odd count, which takes the centre unit.
 
 An isolated array sits in its own p-well. From the inside out it has a p+ tap ring on the bulk net inside deep n-well, an n-well ring with n+ tap that reaches 1.03 um inside the deep n-well edge (nwell.6) and 0.4 um outside it (nwell.5), and an outer p+ substrate ring. Each p+ ring keeps 0.43 um from the n-well (hvdifftap.20), the n+ tap keeps 0.76 um from each p+ tap, and HVI covers every diffusion and tap by at least 0.18 um (hvdifftap.22). The outer ring is needed, because without it LVS cannot tell the isolated well from the substrate. Neither sign-off deck runs hvdifftap.20 or hvdifftap.22, so `taftile build` measures the five distances on every drawn cell and refuses one that breaks them. Deep n-well must keep 6.3 um from other deep n-well and 4.5 um from unrelated n-well, which whoever places the cells must hold.
+
+Every source and drain column of a unit is strapped over its whole length. Its licons sit at the licon pitch (0.34 um), two side by side unless `contacts` says otherwise, under a local interconnect strip, with mcons at their own pitch (0.36 um) over the same span, a metal 1 strap over all of them and a metal 2 drop beside the strap, tied to it by a via 1 array along its length. The drop runs down to the column's own track below the row and lands on it through a via array, crossing the tracks of other nets on metal 2. The mcons cannot sit on every licon, because mcon spacing (ct.2, 0.19 um) exceeds licon spacing (licon.2, 0.17 um), and licons moved to the mcon pitch are no longer merged into one contact region by the extraction (taftile characterisation, Section 6.1). A column of one licon across is extracted badly for the same reason, hence the default of two. `taftile build` measures every column of every drawn cell and refuses one whose licons are not all within 0.18 um of an mcon or whose licon array is not covered by metal 1 over its whole length.
+
+A net that is the drain or source of a device carries its current. Its track is `track_vias` vias high and its strap `strap_vias` vias wide, and the tracks of the gates and of a bulk net that only the dummies use are one via high. Every port is strapped on metal 2 from its lowest track to the top edge, once in a lane on each side of the units, with the ports that carry current nearest the units. The lanes lie outside the inner guard ring, whose left and right sides carry tap and local interconnect but no metal 1, so that the tracks cross them to the lanes. A bulk track ties to those sides through an mcon where it crosses them. A port that only an outer ring of an isolated array carries (its n-well and substrate nets) is strapped once, over the middle of the cell. The LEF view gives each port both of its pins.
 
 Every diffusion must lie within 14.915 um of a tap contact of its own well. Magic's latch-up rules (LU.2, LU.2.1 in deep n-well, LU.3 for p diffusion) grow the contact cuts on tap in squares by that distance, in steps that never cross an n-well edge, and `taftile build` measures the same figure on every drawn cell and refuses one past it. Where the guard ring alone is too far, the tiler draws tap strips on the bulk net between rows or between columns, joined to the ring at both ends, symmetric about the centre of the array and no more than the rule needs. Every row keeps its pattern, so the centroids do not move. A row strip carries tap, local interconnect and metal 1 like the ring. A column strip carries tap, contacts and local interconnect only, because the tracks cross it. The device implant and HVNTM are drawn per block of units between strips. The build prints the strips of each cell. An n array without a guard ring is refused with the key `guard_ring`, and a unit too large for any strip to reach with the key `w`.
 
@@ -69,42 +76,42 @@ The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of 
 
 | Cell              | Devices                                                             | Pattern                   | Ring      | Area (um2) |
 |-------------------|---------------------------------------------------------------------|---------------------------|-----------|-----------:|
-| `nmirror_abba`    | n mirror 1:1, 2 + 2 units of 5/2                                    | abba                      | substrate |     167.17 |
-| `pmirror_abba`    | p mirror 1:1, 2 + 2 units of 2 x 2.5/2                              | abba                      | n-well    |     219.77 |
-| `nmirror_1to2`    | n mirror 1:2, 2 + 4 units of 5/2                                    | interdigitated            | substrate |     218.46 |
-| `mos_resistor`    | MA and MB, 4 + 4 units of 3.75/1 (15/1 each), body VREF             | abba, 2 rows              | isolated  |     378.09 |
-| `mos_resistor_500`| MA and MB for 0.5 kOhm, 6 + 6 units of 4.25/1 (25.5/1 each), body VREF | abba, 3 rows          | isolated  |     536.13 |
-| `amp_input_pair`  | input amplifier p pair, 4 + 4 units of 4 x 5/4 (320 um2 of gate each) | common_centroid, 2 rows | n-well    |    2006.30 |
-| `comp_input_pair` | comparator p pair, 2 + 2 units of 2 x 5/1                           | abba                      | n-well    |     207.32 |
-| `diode_quad`      | M1 to M4, 2 units of 5/1 each                                        | common_centroid, 2 rows   | substrate |     262.84 |
-| `mode_switch_n`   | n half of both transmission gates, 2 + 2 units, and the inverter pull-down, all 5/0.5 | interdigitated | substrate | 112.30 |
-| `mode_switch_p`   | p half of both transmission gates, 2 + 2 units, and the inverter pull-up, all 5/0.5  | interdigitated | n-well    | 118.53 |
-| `mos_cap`         | gain node capacitor, 8 units of 5/4, gate on TOP                    | rows AAAA, AAAA           | substrate |     463.11 |
+| `nmirror_abba`    | n mirror 1:1, 2 + 2 units of 5/2                                    | abba                      | substrate |     273.10 |
+| `pmirror_abba`    | p mirror 1:1, 2 + 2 units of 2 x 2.5/2                              | abba                      | n-well    |     332.91 |
+| `nmirror_1to2`    | n mirror 1:2, 2 + 4 units of 5/2                                    | interdigitated            | substrate |     343.36 |
+| `mos_resistor`    | MA and MB, 4 + 4 units of 3.75/1 (15/1 each), body VREF, 8-via current straps | abba, 2 rows              | isolated  |    1051.40 |
+| `mos_resistor_500`| MA and MB for 0.5 kOhm, 6 + 6 units of 4.25/1 (25.5/1 each), body VREF, 8-via current straps | abba, 3 rows          | isolated  |    1509.40 |
+| `amp_input_pair`  | input amplifier p pair, 4 + 4 units of 4 x 5/4 (320 um2 of gate each) | common_centroid, 2 rows | n-well    |    2564.50 |
+| `comp_input_pair` | comparator p pair, 2 + 2 units of 2 x 5/1                           | abba                      | n-well    |     370.41 |
+| `diode_quad`      | M1 to M4, 2 units of 5/1 each                                        | common_centroid, 2 rows   | substrate |     568.92 |
+| `mode_switch_n`   | n half of both transmission gates, 2 + 2 units, and the inverter pull-down, all 5/0.5 | interdigitated | substrate | 300.53 |
+| `mode_switch_p`   | p half of both transmission gates, 2 + 2 units, and the inverter pull-up, all 5/0.5  | interdigitated | n-well    | 307.96 |
+| `mos_cap`         | gain node capacitor, 8 units of 5/4, gate on TOP                    | rows AAAA, AAAA           | substrate |     569.69 |
 | `ring_substrate`  | standalone ring on VSS around a 20 x 10 opening                     |                           | substrate |     240.69 |
 | `ring_nwell`      | standalone ring on VDD around a 20 x 10 opening                     |                           | n-well    |     264.00 |
-| `otra_sense_pair` | input cell sense pair, 16 + 16 units of 8 x 5/1 (640/1 each)         | common_centroid, 2 rows   | n-well    |    3653.10 |
-| `otra_sense_cascode` | cascodes of the sense drains, 4 + 4 units of 2 x 5/1             | abba, 2 rows              | n-well    |     384.03 |
-| `otra_amp_load`   | cascoded n load, 2 + 2 mirror and 4 + 4 cascode units of 10/8        | common_centroid, 2 rows   | substrate |    2106.80 |
-| `otra_vcs`        | gate bias diodes of the sense cascodes, 2 + 2 units of 5/4           | abba                      | n-well    |     323.18 |
-| `otra_nbias`      | n bias mirror from IBIAS, 22 units of 5/4                            | common_centroid, 2 rows   | substrate |    1391.90 |
-| `otra_pbias`      | p bias mirror, tails and diamond sources, 58 units of 5/4            | common_centroid, 2 rows   | n-well    |    3611.70 |
-| `otra_pdiodes`    | VCP diode, one unit of 3/4                                            | rows A                    | n-well    |     111.86 |
-| `otra_ndiode`     | VCN diode, 2 units of 1/4                                             | rows AA                   | substrate |      95.10 |
-| `otra_diamond_n`  | n inputs of the three diamonds, 2 + 2 + 2 units of 0.9/2             | common_centroid, 2 rows   | substrate |     185.01 |
-| `otra_diamond_p`  | p inputs of the three diamonds, 2 + 2 + 2 units of 1.8/4             | common_centroid, 2 rows   | n-well    |     359.81 |
-| `otra_follow_n`   | n followers of IP, IN and VO, 2 + 2 + 4 units of 5/1                 | common_centroid, 2 rows   | substrate |     273.01 |
-| `otra_follow_p`   | p followers of IP, IN and VO, 4 + 4 + 8 units of 5/1                 | common_centroid, 2 rows   | n-well    |     445.85 |
-| `otra_core_n`     | n side of the core, 13 devices of 4 x 5/4 units, k = 1/2             | common_centroid, 2 rows   | substrate |    9422.90 |
-| `otra_core_p`     | p side of the core, 13 devices of 2 x 5/1 units, k = 1/2             | common_centroid, 2 rows   | n-well    |    3244.60 |
+| `otra_sense_pair` | input cell sense pair, 16 + 16 units of 8 x 5/1 (640/1 each)         | common_centroid, 2 rows   | n-well    |    5301.20 |
+| `otra_sense_cascode` | cascodes of the sense drains, 4 + 4 units of 2 x 5/1             | abba, 2 rows              | n-well    |     739.55 |
+| `otra_amp_load`   | cascoded n load, 2 + 2 mirror and 4 + 4 cascode units of 10/8        | common_centroid, 2 rows   | substrate |    2803.80 |
+| `otra_vcs`        | gate bias diodes of the sense cascodes, 2 + 2 units of 5/4           | abba                      | n-well    |     497.23 |
+| `otra_nbias`      | n bias mirror from IBIAS, 22 units of 5/4                            | common_centroid, 2 rows   | substrate |    2476.90 |
+| `otra_pbias`      | p bias mirror, tails and diamond sources, 58 units of 5/4            | common_centroid, 2 rows   | n-well    |    5503.70 |
+| `otra_pdiodes`    | VCP diode, one unit of 3/4                                            | rows A                    | n-well    |     155.79 |
+| `otra_ndiode`     | VCN diode, 2 units of 1/4                                             | rows AA                   | substrate |     136.72 |
+| `otra_diamond_n`  | n inputs of the three diamonds, 2 + 2 + 2 units of 0.9/2             | common_centroid, 2 rows   | substrate |     417.66 |
+| `otra_diamond_p`  | p inputs of the three diamonds, 2 + 2 + 2 units of 1.8/4             | common_centroid, 2 rows   | n-well    |     642.26 |
+| `otra_follow_n`   | n followers of IP, IN and VO, 2 + 2 + 4 units of 5/1                 | common_centroid, 2 rows   | substrate |     785.93 |
+| `otra_follow_p`   | p followers of IP, IN and VO, 4 + 4 + 8 units of 5/1                 | common_centroid, 2 rows   | n-well    |    1056.20 |
+| `otra_core_n`     | n side of the core, 13 devices of 4 x 5/4 units, k = 1/2             | common_centroid, 2 rows   | substrate |   14389.00 |
+| `otra_core_p`     | p side of the core, 13 devices of 2 x 5/1 units, k = 1/2             | common_centroid, 2 rows   | n-well    |    6525.10 |
 
 Four large arrays from `tests/cases/descriptions/lu_*.toml` are built into `build/cases` and signed off with the cells, to hold the tap strips to the kit's DRC and LVS. They are listed below.
 
 | Cell                | Devices                                                           | Ring      | Strips                 | Area (um2) |
 |---------------------|-------------------------------------------------------------------|-----------|------------------------|-----------:|
-| `lu_nfet_substrate` | nfet, 4 + 4 + 12 units of 3 x 7/2, common_centroid, 4 rows        | substrate | one row strip          |    2333.60 |
-| `lu_pfet_nwell`     | the same array in pfet                                            | n-well    | one row strip          |    2361.80 |
-| `lu_nfet_isolated`  | the same nfet array in an isolated p-well                         | isolated  | one row strip          |    2861.20 |
-| `lu_columns`        | nfet mirror, 2 + 2 units of 4 x 32/2, abba, one row              | substrate | one column strip       |    2165.20 |
+| `lu_nfet_substrate` | nfet, 4 + 4 + 12 units of 3 x 7/2, common_centroid, 4 rows        | substrate | one row strip          |    3491.10 |
+| `lu_pfet_nwell`     | the same array in pfet                                            | n-well    | one row strip          |    3511.90 |
+| `lu_nfet_isolated`  | the same nfet array in an isolated p-well                         | isolated  | one row strip          |    4158.60 |
+| `lu_columns`        | nfet mirror, 2 + 2 units of 4 x 32/2, abba, one row              | substrate | two column strips      |    2807.50 |
 
 In `diode_quad` devices A to D are M1 to M4 (M1 drain and gate C, source IN; M2 drain and gate IP, source C; M3 drain and gate B, source IP; M4 drain and gate IN, source B). In the mode switch, A passes IIN to B while MODE is high, B passes IIN to C while MODE is low, and C belongs to the MODE inverter, whose output MODEB joins the two arrays.
 
@@ -112,11 +119,19 @@ The capacitance of `mos_cap` is a row of the signoff configuration (`gain_node_c
 
 | Corner  | Schematic (pF) | Extracted (pF) |
 |---------|---------------:|---------------:|
-| tt      |          0.471 |          0.494 |
-| ss_hot  |          0.468 |          0.491 |
-| ff_cold |          0.474 |          0.497 |
+| tt      |          0.471 |          0.504 |
+| ss_hot  |          0.468 |          0.501 |
+| ff_cold |          0.474 |          0.506 |
 
 A hand calculation from the kit's model (toxe = 11.6 nm, so Cox = 2.98 fF/um2, and an effective length of 3.87 um) gives 57.6 fF of channel and 2.8 fF of overlap a unit, 483 fF for eight units, 2.4 % above the schematic figure at tt. An operating point of one unit at tt (not kept in the project) gives 3.3 % less intrinsic gate capacitance than the hand figure, which is the model's charge-centroid correction. The kit varies the oxide thickness only in the overlap terms, so the corners spread the figure by about 1 %, and the row leaves room for a 4 % oxide tolerance and for bias drift around VREF.
+
+The resistance of the extracted MA/MB pairs is a pair of stretch rows (`pair_resistance_1k`, 990 to 1010 Ohm, and `pair_resistance_500`, 495 to 505 Ohm), measured by `benches/cells/mos_resistor.spice` and `mos_resistor_500.spice`. Each holds IP and IN at VREF, drives VO to VREF - 10 mV and VREF + 10 mV and gives R = 20 mV / ((iA - iB)(+10 mV) - (iA - iB)(-10 mV)), with VA and VB of the sizing table at the running corner. `benches/measure/sizing_corner.ctl` finds that corner by temperature and supply and, where ss and ff share them, by the VB of a replica of MB in the deck, and refuses a corner that the table does not hold. `benches/measure/pair_resistance.ctl` computes R. Both are tested by `benches/tests/test_pair.py`. The rows are out of reach with the present pairs (taftile characterisation, Section 6) and stand as stretch rows, because `signoff/pending` may hold no row of the project's own. The figures are listed below.
+
+| Corner  | 1k schematic (Ohm) | 1k extracted (Ohm) | 500 schematic (Ohm) | 500 extracted (Ohm) |
+|---------|-------------------:|-------------------:|--------------------:|--------------------:|
+| tt      |             1000.1 |             1022.4 |               500.0 |               510.2 |
+| ss_hot  |              998.5 |             1018.9 |               498.8 |               508.7 |
+| ff_cold |             1002.1 |             1026.5 |               501.5 |               512.0 |
 
 The standalone rings hold no device, and signoff's LVS refuses a schematic without one, so their LVS items stand in `signoff/pending` as tool rows. The cargo test `standalone_rings_are_closed_and_pinned` checks in their place that tap, local interconnect and metal 1 each close and that the pin's via lands on the ring.
 
