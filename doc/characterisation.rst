@@ -1808,3 +1808,113 @@ the rise within 0.4 %, so the whole excess is the wiring of the
 extracted netlist. Of the 12.3 Ohm of a mos_resistor device, about 8 Ohm is
 the K/w part of Section 6.1 for four units in parallel on each side, and the
 rest is the drops, tracks and lane straps.
+
+6.4  A longer pair
+------------------
+
+More gate width at the same W/L lowers the contact part of the wiring. The
+study benches/study/pair_length.py draws mos_resistor at L = 1, 2 and 3 um
+with 4 + 4 units of 3.75 L by L um, extracts each in a copy of the project,
+sets VB by a four-unit replica of MB at the sizing's 49.204 uA and VA by a
+sweep for 1000.00 Ohm on the schematic cell, and measures the extracted
+cell at that VA and VB. It was run as python3 benches/study/pair_length.py
+at tt and ff_cold only. The results are listed below, with r the mean
+source and drain wiring of a device and C the capacitance of each node to
+AC ground at 1 MHz on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - Corner
+     - NF
+     - r (Ohm)
+     - Excess (%)
+     - C(VO) (fF)
+     - C(IP) (fF)
+     - Cell area (um2)
+   * - 1
+     - tt
+     - 1.813
+     - 12.35
+     - 2.23
+     - 113.2
+     - 88.9
+     - 1051
+   * - 1
+     - ff_cold
+     - 1.980
+     - 12.35
+     - 2.43
+     - 109.8
+     - 87.0
+     - 1051
+   * - 2
+     - tt
+     - 1.856
+     - 8.63
+     - 1.59
+     - 309.0
+     - 163.2
+     - 1551
+   * - 2
+     - ff_cold
+     - 2.036
+     - 8.63
+     - 1.74
+     - 300.9
+     - 160.4
+     - 1551
+   * - 3
+     - tt
+     - 1.824
+     - 7.98
+     - 1.44
+     - 554.5
+     - 288.1
+     - 2141
+   * - 3
+     - ff_cold
+     - 1.992
+     - 7.98
+     - 1.57
+     - 542.0
+     - 284.6
+     - 2141
+
+NF r/R from these figures agrees with the simulated excess within 0.02
+points in every row. The contact part falls as 1/W, but about 2 Ohm a
+terminal of drops, tracks, vias and lane straps does not, and it grows as
+the cell grows, so L = 3 um still leaves the pair 1.44 % high at tt for 4.9
+times the capacitance on VO. A longer pair is therefore no fix on its own,
+and the ss_hot and 4.5 V corners, the triode, supply, noise and mismatch
+checks of the sizing, and every rectifier bench were not run for it. A VB
+replica under the study's header reads 0.5 mV above the table at ff_cold,
+from the simulator's compatibility setting, which the sizing does not use.
+
+6.5  Cells
+----------
+
+The straps, the two licons across and the lanes grow every array. The
+areas of signoff's run on the committed cells are given in the cell table
+of the taftile README (Section 4). Against the cells before this work, all arrays together grew
+from 30804 to 50128 um2 (1.63 times), from 1.23 times (mos_cap) to 2.88
+times (otra_follow_n). The lanes cost most in the small cells with many
+ports that carry current, and mos_resistor (2.78 times) and
+mos_resistor_500 (2.82 times) carry the wider current straps and tracks
+that their descriptions ask for. The standalone rings did not change.
+
+Every cell and latch-up case passes signoff's drc, pex and lef, and lvs
+but for the two standalone rings (tool rows, as before). make check-layout
+passes on all 31, and the faults abba_to_aabb, guard_ring_cut, ma_width_half
+and m3_open each fail their item in signoff run signoff/taftile.toml. The
+latch-up case lu_columns now takes two column strips, because its units
+are 1.7 um wider. The extracted capacitance of mos_cap rose by about 2 %, to
+0.504 pF at tt, 0.501 pF at ss_hot and 0.506 pF at ff_cold (signoff sim
+capbench), inside the 0.45 to 0.55 pF of gain_node_cap.
+
+The tiler measures the columns of every drawn cell (Section 6.1, finding
+44). Its first run found the strap ends of eight cells 10 to 110 nm short of
+their licon arrays, where the licon array reached past the mcons, and a
+strap narrower than a three-licon array. Both were mended in the tiler
+before any cell was signed off.

@@ -72,14 +72,16 @@ class LayoutCases(unittest.TestCase):
     def test_centroid_spread_from_unit_pitch(self):
         """AABB puts A on units 1 and 2 and B on units 3 and 4 of a row, so
         the centroids lie two unit pitches apart. The unit of mos_resistor
-        is one finger of L = 1 um with a contacted strip of 0.055 + 0.17 +
-        0.06 = 0.285 um each side, so its diffusion is 1.57 um wide, and
-        units sit 0.30 um apart (difftap.2 for 5 V diffusion): a pitch of
-        1.87 um and a spread of 3.74 um. A lies left of B."""
+        is one finger of L = 1 um with a contacted strip of 0.055 + 0.51
+        (two licons and their space) + 0.06 = 0.625 um each side, so its
+        diffusion is 2.25 um wide, and units sit 0.30 um apart (difftap.2
+        for 5 V diffusion): a pitch of 2.55 um and a spread of 5.10 um. A
+        lies left of B."""
         description = tomllib.loads((ROOT / "cells" / "mos_resistor.toml").read_text())
         self.assertEqual(description["l"], 1.0)
         self.assertEqual(description.get("fingers", 1), 1)
-        pitch_nm = (2 * (55 + 170 + 60) + 1000) + 300
+        self.assertEqual(description.get("contacts", 2), 2)
+        pitch_nm = (2 * (55 + 2 * 170 + 170 + 60) + 1000) + 300
         _, output = self.results["ma_mb_aabb"]
         for row in (1, 2):
             match = re.search(rf"centroid: row {row} A \(([0-9.]+), [0-9.]+\) B \(([0-9.]+), [0-9.]+\) spread ([0-9.]+) nm", output)

@@ -42,14 +42,14 @@ name   = "a_left_of_b"
 cell   = "nmirror_abba"
 move   = [{ row = 1, slots = [1, 4], dx = -6 }]
 expect = ["centroid"]
-shows  = ['row 1 A \(9\.3490, .* B \(9\.3550, .* spread 6\.0 nm']
+shows  = ['row 1 A \(13\.7940, .* B \(13\.8000, .* spread 6\.0 nm']
 
 [[case]]
 name   = "b_left_of_a"
 cell   = "nmirror_abba"
 move   = [{ row = 1, slots = [1, 4], dx = 6 }]
 expect = ["centroid"]
-shows  = ['row 1 A \(9\.3610, .* B \(9\.3550, .* spread 6\.0 nm']
+shows  = ['row 1 A \(13\.8060, .* B \(13\.8000, .* spread 6\.0 nm']
 
 [[case]]
 name   = "row_1_worse"
@@ -141,7 +141,7 @@ name   = "isolated_inner_ring_cut"
 cell   = "mos_resistor"
 cut    = { ring = 0, side = "top" }
 expect = ["ring"]
-shows  = ['the tap shape at \(2\.815, 2\.815\) .* not a closed ring']
+shows  = ['the tap shape at \(11\.405, 2\.815\) .* not a closed ring']
 
 [[case]]
 name         = "isolated_without_deep_nwell"
