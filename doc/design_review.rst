@@ -462,13 +462,14 @@ test or run that must show each fix.
        about 60 Ohm um of licon contact and diffusion, 4 Ohm a terminal of a
        15 um device, which NF = 1.8 turns into about 1.5 % before any metal.
      - Major
-     - Not fixed here. Metal cannot lower that part, and only more gate
-       width at the same W/L (a longer L) or a tuning replica drawn with the
-       same columns can. Both re-size or re-tune the pair and move every
-       rectifier row, so they belong to the rectifier layout work. The two
-       rows stand as out of reach with three recorded attempts, and the
-       low-level error row keeps its 10 % limit with the pair about 2.2 to
-       2.4 % high.
+     - Not fixed here. Metal cannot lower the contact part, and a longer
+       pair at the same W/L still reads +1.44 % at L = 3 um, with 4.9 times
+       the capacitance on VO. A tuning replica drawn with the same columns
+       would carry the same wiring and take it out of R, but it changes the
+       VA source of the rectifier, so it belongs to the rectifier layout
+       work. The two rows stand as out of reach with three recorded
+       attempts, and the low-level error row keeps its 10 % limit with the
+       pair about 2.2 to 2.4 % high.
      - pair_resistance_1k and pair_resistance_500 with their attempt
        records, taftile characterisation, Sections 6.2 to 6.4.
    * - 43
