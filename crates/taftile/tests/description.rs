@@ -118,6 +118,48 @@ fn zero_fingers() {
 }
 
 // ----------------------------------------------------------------------------
+// Contacts and current wiring
+// ----------------------------------------------------------------------------
+
+/// good_mirror.toml with one more line after `fingers`.
+fn with_line(line: &str) -> Result<cell::Description, description::DescriptionError> {
+    let path = case("good_mirror.toml");
+    let text = std::fs::read_to_string(&path).expect("good_mirror.toml").replace("fingers = 1\n", &format!("fingers = 1\n{line}\n"));
+    description::parse(&path, &text)
+}
+
+#[test]
+fn contacts_and_vias_default() {
+    let description = loads("good_mirror.toml");
+    assert_eq!((description.contacts, description.strap_vias, description.track_vias), (2, 3, 2));
+}
+
+#[test]
+fn contacts_and_vias_either_side_of_their_limits() {
+    for (key, most) in [("contacts", 8), ("strap_vias", 12), ("track_vias", 12)] {
+        for count in [1, most] {
+            let description = with_line(&format!("{key} = {count}")).unwrap_or_else(|error| panic!("{error}"));
+            let found = match key {
+                "contacts" => description.contacts,
+                "strap_vias" => description.strap_vias,
+                _ => description.track_vias,
+            };
+            assert_eq!(found, count as usize, "{key}");
+        }
+        for count in [0, most + 1, -1] {
+            let text = with_line(&format!("{key} = {count}")).err().unwrap_or_else(|| panic!("{key} = {count} loaded")).to_string();
+            assert!(text.contains(&format!("`{key}`")) && text.contains(&format!("from 1 to {most}")), "{text}");
+        }
+    }
+}
+
+#[test]
+fn contacts_garbled() {
+    let text = with_line("contacts = \"two\"").err().expect("a string count must fail").to_string();
+    assert!(text.contains("good_mirror.toml"), "{text}");
+}
+
+// ----------------------------------------------------------------------------
 // Kit limits
 // ----------------------------------------------------------------------------
 

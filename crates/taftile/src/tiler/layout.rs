@@ -1,5 +1,5 @@
 // ============================================================================
-// layout.rs : unit devices, tiler, tracks, straps and guard rings
+// layout.rs : arrays with their tracks, strap lanes and rings
 // ============================================================================
 
 use std::collections::{BTreeMap, BTreeSet};

@@ -24,6 +24,10 @@ const MCON_OVERHANG: i64 = (MCON_PITCH - LICON_PITCH) / 2;
 /// The column strap runs below the diffusion to one metal 1 space from the
 /// nearest track, so that a short unit still holds a via.
 pub const COLUMN_STRAP_BOTTOM: i64 = -(TRACK_CLEARANCE - MET1_SPACE);
+/// Farthest that a column's strap and drop reach past its licon array in x:
+/// the mcon overhang with metal 1 around it, or half of what a via needs
+/// beyond a single licon.
+const STRAP_OVERHANG: i64 = 45;
 
 const _: () = {
     assert!(LICON_TO_GATE + LICON_SIZE + DIFF_ENCLOSE_LICON_ONE >= DIFF_PAST_GATE);
@@ -36,6 +40,14 @@ const _: () = {
     assert!(MCON_SIZE == LICON_SIZE);
     assert!(COLUMN_STRAP_BOTTOM + 2 * MET1_ENCLOSE_VIA1_ONE + VIA1_SIZE
         <= (G5V0D10V5_MIN_W + LICON_SIZE) / 2 + MET1_ENCLOSE_MCON_ONE);
+    assert!(STRAP_OVERHANG >= MCON_OVERHANG + MET1_ENCLOSE_MCON);
+    assert!(2 * STRAP_OVERHANG + LICON_SIZE >= VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1);
+    assert!(2 * STRAP_OVERHANG + LICON_SIZE >= VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1);
+    // Straps and drops of two columns of a unit, and of two neighbours
+    assert!(G5V0D10V5_MIN_L + 2 * LICON_TO_GATE - 2 * STRAP_OVERHANG >= MET1_SPACE);
+    assert!(G5V0D10V5_MIN_L + 2 * LICON_TO_GATE - 2 * STRAP_OVERHANG >= MET2_SPACE);
+    assert!(MV_DIFF_SPACE + 2 * DIFF_ENCLOSE_LICON_ONE - 2 * STRAP_OVERHANG >= MET1_SPACE);
+    assert!(MV_DIFF_SPACE + 2 * DIFF_ENCLOSE_LICON_ONE - 2 * STRAP_OVERHANG >= MET2_SPACE);
 };
 
 /// Geometry of one unit device, relative to the lower-left corner of its
