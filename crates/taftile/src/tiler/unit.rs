@@ -182,8 +182,9 @@ pub fn track_vias(x0: i64, x1: i64, track: Track) -> Vec<Rect> {
 
 /// Draw one unit with its diffusion's lower-left corner at (ox, oy). Each
 /// source or drain column is strapped on local interconnect and metal 1
-/// over its whole length, with an mcon on every licon, and drops on metal 2
-/// to its track in `column_tracks`. The gate rises to `gate_track`.
+/// over its whole length, with mcons at their own pitch over its licons,
+/// and drops on metal 2 to its track in `column_tracks`. The gate rises to
+/// `gate_track`.
 pub fn draw_unit(drawing: &mut Drawing, frame: &UnitFrame, ox: i64, oy: i64, column_tracks: &[Track], gate_track: i64) {
     let at = |rect: Rect| rect.shift(ox, oy);
 
