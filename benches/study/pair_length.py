@@ -11,7 +11,6 @@
 # build/study/pair_length/LN. The extraction runs in a copy of the project in
 # /tmp/pair_length_LN, because signoff reads its paths from the root.
 
-import os
 import re
 import shutil
 import struct
@@ -194,19 +193,7 @@ def cell_box(path):
 
 def run(folder, deck):
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(side.SPICEINIT)
-    (folder / "deck.spice").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                                timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except (OSError, subprocess.TimeoutExpired) as error:
-        fail(f"ngspice did not run: {error}")
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line]
-    if result.returncode != 0 or errors or "pair length done" not in log:
-        fail(f"ngspice failed (exit {result.returncode}), see {(folder / 'deck.log').relative_to(ROOT)}\n"
-             + "\n".join(errors or log.splitlines()[-20:]))
+    side.run_deck(folder, deck, "pair length done")
 
 
 def columns(path, names, rows=None):

@@ -266,20 +266,25 @@ def simulate(cell, corner_name, corner, va, vb):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(deck(cell, corner_name, corner, va, vb, folder))
+    run_deck(folder, deck(cell, corner_name, corner, va, vb, folder), "side by side done")
+    return {copy: pair_resistance(drain_points(folder / f"{copy}.txt"), copy) for copy in ("schematic", "extracted")}
 
+
+def run_deck(folder, text, done):
+    """Run one deck in `folder` on one thread and fail unless its log ends with `done` and holds no error."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+                                timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except (OSError, subprocess.TimeoutExpired) as error:
         fail(f"ngspice did not run: {error}")
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line]
-    if result.returncode != 0 or errors or "side by side done" not in log:
+    if result.returncode != 0 or errors or done not in log:
         fail(f"ngspice failed (exit {result.returncode}), see {(folder / 'deck.log').relative_to(ROOT)}\n"
              + "\n".join(errors or log.splitlines()[-20:]))
-    return {copy: pair_resistance(drain_points(folder / f"{copy}.txt"), copy) for copy in ("schematic", "extracted")}
 
 
 # ----------------------------------------------------------------------------
