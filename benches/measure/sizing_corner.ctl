@@ -14,7 +14,8 @@
 *   measure_vb                 VB of the bench's replica of MB (V)
 *
 * The corner must match in temperature and supply. Where two corners do (ss
-* and ff at -40 C), the one whose VB lies nearest the replica's is taken, and
+* and ff at -40 C, or at 125 C and 4.5 V), the one whose VB lies nearest the
+* replica's is taken, and
 * it must lie within measure_vb_tolerance (V, default 5 mV), so that a
 * process that the table does not hold is refused rather than given another
 * corner's VA. Sets measure_va and measure_vb_table and prints

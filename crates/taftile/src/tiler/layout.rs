@@ -25,6 +25,7 @@ const TRACK_OVERHANG: i64 = 200;
 // Rules that the fixed dimensions above meet by construction
 const _: () = {
     assert!(TRACK_OVERHANG >= MET1_ENCLOSE_VIA1_ONE);
+    assert!(MV_NDIFF_TO_PTAP >= MV_DIFF_TO_TAP);
     assert!(TRACK_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON && TRACK_WIDTH >= MET1_WIDTH);
     assert!(TRACK_PITCH - VIA1_SIZE >= VIA1_SPACE);
     assert!(STRAP_WIDTH >= MET2_WIDTH);

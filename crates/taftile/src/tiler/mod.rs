@@ -21,8 +21,9 @@ use std::path::{Path, PathBuf};
 use cell::{CellDescription, RingKind};
 
 /// Refuse a drawn cell that breaks a well or tap rule which the sign-off
-/// decks do not run, or a latch-up rule. An isolated array must yield every
-/// well figure.
+/// decks do not run, a latch-up rule, or the strapping of its source and
+/// drain columns. An isolated array must yield every well figure, and an
+/// array its columns.
 pub fn well_rules(description: &CellDescription, cell: &layout::Cell) -> Result<(), String> {
     let fail = |message: String| format!("{}: cell {}: {message}", description.file().display(), description.name());
     let figures = measure::measure(&cell.drawing).map_err(fail)?;

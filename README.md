@@ -125,7 +125,7 @@ The capacitance of `mos_cap` is a row of the signoff configuration (`gain_node_c
 
 A hand calculation from the kit's model (toxe = 11.6 nm, so Cox = 2.98 fF/um2, and an effective length of 3.87 um) gives 57.6 fF of channel and 2.8 fF of overlap a unit, 483 fF for eight units, 2.4 % above the schematic figure at tt. An operating point of one unit at tt (not kept in the project) gives 3.3 % less intrinsic gate capacitance than the hand figure, which is the model's charge-centroid correction. The kit varies the oxide thickness only in the overlap terms, so the corners spread the figure by about 1 %, and the row leaves room for a 4 % oxide tolerance and for bias drift around VREF.
 
-The resistance of the extracted MA/MB pairs is a pair of stretch rows (`pair_resistance_1k`, 990 to 1010 Ohm, and `pair_resistance_500`, 495 to 505 Ohm), measured by `benches/cells/mos_resistor.spice` and `mos_resistor_500.spice`. Each holds IP and IN at VREF, drives VO to VREF - 10 mV and VREF + 10 mV and gives R = 20 mV / ((iA - iB)(+10 mV) - (iA - iB)(-10 mV)), with VA and VB of the sizing table at the running corner. `benches/measure/sizing_corner.ctl` finds that corner by temperature and supply and, where ss and ff share them, by the VB of a replica of MB in the deck, and refuses a corner that the table does not hold. `benches/measure/pair_resistance.ctl` computes R. Both are tested by `benches/tests/test_pair.py`. The rows are out of reach with the present pairs (taftile characterisation, Section 6) and stand as stretch rows, because `signoff/pending` may hold no row of the project's own. The figures are listed below.
+The resistance of the extracted MA/MB pairs is a pair of stretch rows (`pair_resistance_1k`, 990 to 1010 Ohm, and `pair_resistance_500`, 495 to 505 Ohm), measured by `benches/cells/mos_resistor.spice` and `mos_resistor_500.spice`. Each holds IP and IN at VREF, drives VO to VREF - 10 mV and VREF + 10 mV and gives R = 20 mV / ((iA - iB)(+10 mV) - (iA - iB)(-10 mV)), with VA and VB of the sizing table at the running corner. The two decks share their control steps in `benches/include/pair_bench.ctl`. `benches/measure/sizing_corner.ctl` finds that corner by temperature and supply and, where ss and ff share them, by the VB of a replica of MB in the deck, and refuses a corner that the table does not hold. `benches/measure/pair_resistance.ctl` computes R. Both are tested by `benches/tests/test_pair.py`. The rows are out of reach with the present pairs (taftile characterisation, Section 6) and stand as stretch rows, because `signoff/pending` may hold no row of the project's own. The figures are listed below.
 
 | Corner  | 1k schematic (Ohm) | 1k extracted (Ohm) | 500 schematic (Ohm) | 500 extracted (Ohm) |
 |---------|-------------------:|-------------------:|--------------------:|--------------------:|
