@@ -13,12 +13,14 @@ NETLIST := build/xschem
 CELLS   := $(wildcard cells/*.toml)
 CASES   := $(wildcard tests/cases/descriptions/lu_*.toml)
 BLOCKS  := $(wildcard tests/cases/floorplans/*.toml)
+PLANS   := $(wildcard floorplans/*.toml)
+BLOCKOUT := build/blocks
 TOPS    := otra_rect
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
-.PHONY: all cells cases sizing sizing-check symbols check-symbols netlists check-layout mc star-report test signoff clean
+.PHONY: all cells cases blocks extracted sizing sizing-check symbols check-symbols netlists check-layout mc star-report test signoff clean
 
-all: cells cases sizing-check netlists
+all: cells cases blocks sizing-check netlists extracted
 
 # ----------------------------------------------------------------------------
 # Compiler and cells
@@ -37,6 +39,18 @@ cells: $(TAFTILE) $(CELLS)
 cases: $(TAFTILE) $(CASES) $(BLOCKS) cells
 	$(TAFTILE) build --out $(CASEOUT) $(CASES)
 	$(TAFTILE) assemble --out $(CASEOUT) --cells $(BUILD) $(BLOCKS)
+
+# The rectifier, floorplans/otra_rect.toml, assembled from the same cells.
+blocks: $(TAFTILE) $(PLANS) cells
+	$(TAFTILE) assemble --out $(BLOCKOUT) --cells $(BUILD) $(PLANS)
+
+# The spec rows simulate signoff's rc netlist of the rectifier with VDD and
+# VSS made single nodes (extracted in signoff/taftile.toml), because the
+# rails' wiring makes the full netlist too slow to simulate in CI. With
+# lumped empty, signoff extracts the full netlist instead of reading it.
+extracted: blocks netlists
+	signoff extract -D lumped= signoff/taftile.toml otra_rect --to $(BLOCKOUT)/full
+	python3 benches/netlist/lump_rails.py $(BLOCKOUT)/full/otra_rect.spice $(BLOCKOUT)/otra_rect.rc.spice --rail VDD --rail VSS
 
 # ----------------------------------------------------------------------------
 # Sizing of the MA/MB pair
@@ -92,8 +106,9 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch xschem/
 # Each report goes to build/layout_check, and only the lines of a failing
 # cell are printed. The target reads the cells, cases and blocks that make
 # has built and does not rebuild them, so its output names no cell that
-# passes. Each block (build/cases/NAME.gds of tests/cases/floorplans/NAME.toml)
-# is checked instance by instance against the descriptions in cells.
+# passes. Each block (build/cases/NAME.gds of tests/cases/floorplans/NAME.toml
+# and build/blocks/NAME.gds of floorplans/NAME.toml) is checked instance by
+# instance against the descriptions in cells.
 check-layout:
 	@mkdir -p $(REPORTS)
 	@status=0; failed=0; \
@@ -107,14 +122,15 @@ check-layout:
 	done; \
 	echo "layout check: $$failed of $(words $(CELLS) $(CASES)) cells fail, reports in $(REPORTS)"; \
 	failed=0; \
-	for floorplan in $(BLOCKS); do \
+	for entry in $(BLOCKS:%=%:$(CASEOUT)) $(PLANS:%=%:$(BLOCKOUT)); do \
+	  floorplan=$${entry%%:*}; folder=$${entry#*:}; \
 	  name=$$(basename $$floorplan .toml); \
-	  if ! $(PYTHON) checks/layout_check.py --block $(CASEOUT)/$$name.gds cells > $(REPORTS)/$$name.txt 2>&1; then \
+	  if ! $(PYTHON) checks/layout_check.py --block $$folder/$$name.gds cells > $(REPORTS)/$$name.txt 2>&1; then \
 	    grep -v ' pass$$' $(REPORTS)/$$name.txt; \
 	    status=1; failed=$$((failed + 1)); \
 	  fi; \
 	done; \
-	echo "layout check: $$failed of $(words $(BLOCKS)) blocks fail, reports in $(REPORTS)"; \
+	echo "layout check: $$failed of $(words $(BLOCKS) $(PLANS)) blocks fail, reports in $(REPORTS)"; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
@@ -169,6 +185,7 @@ test: cells cases
 	python3 benches/tests/test_step.py
 	python3 benches/tests/test_noise.py
 	python3 benches/tests/test_pair.py
+	python3 benches/tests/test_lump_rails.py
 	$(PYTHON) benches/tests/test_star_resistance.py
 
 signoff: cells

@@ -472,6 +472,35 @@ fn sense_pin_has_a_track_of_its_own() {
     assert!(columns(&sense).iter().any(|x| *x > xc.x0), "XC lands on the sense track");
 }
 
+/// A port that senses its star leaves the block on the sense track, which
+/// takes the star column alone, and the main track keeps every pin.
+#[test]
+fn port_senses_its_star_on_the_sense_track() {
+    let plan = plan_star().text().replace("sense = \"XC.VDD\"", "sense = \"port\"");
+    let path = std::env::temp_dir().join(format!("taftile_plan_{}/port_sense.toml", std::process::id()));
+    std::fs::create_dir_all(path.parent().expect("folder")).expect("folder");
+    std::fs::write(&path, &plan).expect("plan");
+    let (_, _, block) = taftile::assembly::plan(&path, library()).unwrap_or_else(|error| panic!("{error}"));
+    let tracks: Vec<Rect> = block.wires.iter().filter(|wire| wire.layer.number == 70 && wire.layer.datatype == 20).map(|wire| wire.rect).collect();
+    assert_eq!(tracks.len(), 2, "a main and a sense track");
+    let (main, sense) = if tracks[0].y0 < tracks[1].y0 { (tracks[0], tracks[1]) } else { (tracks[1], tracks[0]) };
+    assert_eq!(sense.height(), 800);
+    let (_, pin) = block.ports.iter().find(|(name, _)| name == "VDD").expect("VDD port");
+    assert_eq!((pin.y0, pin.y1), (sense.y0, sense.y1), "the port leaves on the sense track");
+    assert_eq!(sense.x0, 0, "the sense track reaches the left edge");
+    assert!(main.x0 > 0, "the main track stays inside the block");
+    let star = &block.stars[0];
+    let on = |track: &Rect| pads(&block).into_iter().filter(|pad| pad.rect.y0 == track.y0).map(|pad| pad.rect.center_x()).collect::<Vec<_>>();
+    assert_eq!(on(&sense), vec![star.x], "only the star column lands on the sense track");
+    assert_eq!(on(&main).len(), 3, "every pin lands on the main track");
+
+    let inner = plan.replace("ports = [\"VDD\"]", "ports = []");
+    assert!(inner != plan, "{plan}");
+    std::fs::write(&path, inner).expect("plan");
+    let error = taftile::assembly::plan(&path, library()).map(|_| ()).expect_err("no port").to_string();
+    assert!(error.contains("key `stars.VDD.sense`") && error.contains("no block port"), "{error}");
+}
+
 #[test]
 fn refused_set_writes_nothing() {
     let good = Plan::new().row(&[("XA", "ring_nwell", false, 0.0)]).write("good");

@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 
 use crate::assembly::columns::{assign_levels, spread, Column, Crowded};
-use crate::assembly::floorplan::{Connection, Floorplan, FloorplanError, NetClass, PinName};
+use crate::assembly::floorplan::{Connection, Floorplan, FloorplanError, NetClass, PinName, Sense};
 use crate::assembly::gaps::{allows, edges, need, side_index, Side};
 use crate::assembly::library::LibraryCell;
 use crate::assembly::metal::*;
@@ -178,11 +178,12 @@ fn columns_of(floorplan: &Floorplan, instance: &Instance, cell: &LibraryCell) ->
 // ----------------------------------------------------------------------------
 
 fn star_sense(floorplan: &Floorplan, column: &Column) -> bool {
-    floorplan.stars.get(&column.net).is_some_and(|star| star.sense == column.pin)
+    floorplan.stars.get(&column.net).is_some_and(|star| star.sense.is(&column.pin))
 }
 
 /// Whether a column lands on a track: its net's main track, or the sense
-/// track for the sense pin and the star point's column.
+/// track for the sense pin and the star point's column. A port that senses
+/// its star leaves on the sense track, which then takes the star column only.
 fn lands(floorplan: &Floorplan, points: &BTreeMap<String, usize>, index: usize, column: &Column, track: &Track) -> bool {
     track.net == column.net
         && (track.sense == star_sense(floorplan, column) || (track.sense && points.get(&column.net) == Some(&index)))
@@ -195,7 +196,7 @@ fn star_columns(floorplan: &Floorplan, columns: &[Column]) -> BTreeMap<String, u
     for (net, star) in &floorplan.stars {
         let others: Vec<i64> = columns
             .iter()
-            .filter(|column| &column.net == net && column.pin != star.point && column.pin != star.sense)
+            .filter(|column| &column.net == net && column.pin != star.point && !star.sense.is(&column.pin))
             .map(|column| column.centre)
             .collect();
         let middle = if others.is_empty() { 0 } else { others.iter().sum::<i64>() / others.len() as i64 };
@@ -236,7 +237,11 @@ fn route_channel(floorplan: &Floorplan, row: usize, columns: Vec<Column>, top: i
     nets.sort_by(|a, b| b.0.cmp(&a.0).then(a.1.cmp(&b.1)));
     let mut order: Vec<(String, NetClass, bool)> = nets.iter().map(|(class, _, net)| (net.clone(), *class, false)).collect();
     for (net, star) in &floorplan.stars {
-        if columns.iter().any(|column| column.pin == star.sense) {
+        let sensed = match &star.sense {
+            Sense::Pin(pin) => columns.iter().any(|column| &column.pin == pin),
+            Sense::Port => columns.iter().any(|column| column.pin == star.point),
+        };
+        if sensed {
             order.push((net.clone(), NetClass::Signal, true));
         }
     }
@@ -416,7 +421,8 @@ pub fn build(floorplan: &Floorplan, cells: &BTreeMap<String, LibraryCell>) -> Re
         }
     }
 
-    // Tracks reach their trunks, and each port's lowest track the left edge
+    // Tracks reach their trunks, and each port's lowest track the left edge,
+    // or its sense track where the port senses its star
     let mut wires = Vec::new();
     for (x, width, net) in &trunks {
         let (x0, x1) = (x - width / 2, x - width / 2 + width);
@@ -440,11 +446,12 @@ pub fn build(floorplan: &Floorplan, cells: &BTreeMap<String, LibraryCell>) -> Re
     }
     let mut ports = Vec::new();
     for port in &floorplan.ports {
+        let sensed = floorplan.stars.get(port).is_some_and(|star| star.sense == Sense::Port);
         let track = channels
             .iter_mut()
             .flat_map(|channel| channel.tracks.iter_mut())
-            .find(|track| &track.net == port && !track.sense)
-            .expect("every port has a pin, so a track");
+            .find(|track| &track.net == port && track.sense == sensed)
+            .expect("every port has a pin, so a track, and a sensing port its sense track");
         track.cover(0, PORT_LENGTH);
         ports.push((port.clone(), Rect::new(0, track.y0, PORT_LENGTH, track.y1)));
     }

@@ -84,11 +84,36 @@ pub struct Placement {
     pub gap: i64,
 }
 
-/// The meeting point of a star net and its pin that senses it.
+/// What senses a star net at its star point on a track of its own.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Sense {
+    /// A pin of the net, such as a sense pair's gate.
+    Pin(PinName),
+    /// The block port of the net, written `port`: the port leaves the block
+    /// on the sense track, so the figure at the port is the star point's.
+    Port,
+}
+
+impl Sense {
+    pub fn is(&self, pin: &PinName) -> bool {
+        matches!(self, Sense::Pin(own) if own == pin)
+    }
+}
+
+impl fmt::Display for Sense {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Sense::Pin(pin) => write!(formatter, "{pin}"),
+            Sense::Port => write!(formatter, "port"),
+        }
+    }
+}
+
+/// The meeting point of a star net and what senses it.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Star {
     pub point: PinName,
-    pub sense: PinName,
+    pub sense: Sense,
 }
 
 /// What an instance port connects to.
@@ -190,6 +215,9 @@ struct RawStar {
     point: Option<String>,
     sense: Option<String>,
 }
+
+/// The sense of a star net that its block port takes.
+const PORT_SENSE: &str = "port";
 
 fn is_identifier(text: &str) -> bool {
     let mut characters = text.chars();
@@ -328,7 +356,10 @@ pub fn parse(path: &Path, text: &str) -> Result<Floorplan, FloorplanError> {
     let mut stars = BTreeMap::new();
     for (net, star) in &raw.stars {
         let point = pin(&format!("stars.{net}.point"), &star.point, "star point")?;
-        let sense = pin(&format!("stars.{net}.sense"), &star.sense, "sense pin")?;
+        let sense = match star.sense.as_deref() {
+            Some(PORT_SENSE) => Sense::Port,
+            _ => Sense::Pin(pin(&format!("stars.{net}.sense"), &star.sense, "sense pin")?),
+        };
         stars.insert(net.clone(), Star { point, sense });
     }
 
@@ -375,12 +406,20 @@ fn check_nets(floorplan: &Floorplan) -> Result<(), FloorplanError> {
         if floorplan.classes.get(net) != Some(&NetClass::Star) {
             return Err(floorplan.fail(&format!("stars.{net}"), "the net is not in the star class".to_string()));
         }
-        for (key, pin) in [("point", &star.point), ("sense", &star.sense)] {
+        let mut named = vec![("point", &star.point)];
+        match &star.sense {
+            Sense::Pin(pin) => named.push(("sense", pin)),
+            Sense::Port if !floorplan.ports.contains(net) => {
+                return Err(floorplan.fail(&format!("stars.{net}.sense"), format!("net `{net}` is no block port, so no port can sense it")));
+            }
+            Sense::Port => {}
+        }
+        for (key, pin) in named {
             if floorplan.net_of(pin) != Some(net.as_str()) {
                 return Err(floorplan.fail(&format!("stars.{net}.{key}"), format!("{pin} is no pin of net `{net}`")));
             }
         }
-        if star.point == star.sense {
+        if star.sense.is(&star.point) {
             return Err(floorplan.fail(&format!("stars.{net}.sense"), "the sense pin is the star point itself".to_string()));
         }
         let rows: BTreeSet<usize> = pins[net].iter().map(|pin| row_of[pin.instance.as_str()]).collect();
