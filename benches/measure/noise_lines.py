@@ -13,46 +13,84 @@ BAND = (1e3, 1e6)
 SOURCE_NOISE = 10e-6
 MODES = (1, 2)
 
-# Blocks by instance path
-BLOCKS = [
-    ("sense pairs",            r"xdut\.xotra\.xsense[pn]\."),
-    ("sense cascodes",         r"xdut\.xotra\.xcasc[pn]\."),
-    ("amplifier loads",        r"xdut\.xotra\.xload[pn]\."),
-    ("diamonds and followers", r"xdut\.xotra\.x(diam|follow)[np]\."),
-    ("core, n mirrors",        r"xdut\.xotra\.xcoren\."),
-    ("core, p mirrors",        r"xdut\.xotra\.xcorep\."),
-    ("bias",                   r"xdut\.xotra\.x(nbias|pbias|vcs|pdiodes|ndiode)\."),
-    ("capacitors",             r"xdut\.xotra\.xc(c[pn]2?|z\d+)\."),
-    ("MA and MB",              r"xdut\.xpair\."),
-    ("diodes M1 to M4",        r"xdut\.xquad\."),
-    ("mode switch",            r"xdut\.xsw[np]\."),
-    ("other, in the DUT",      r"xdut\."),
-    ("servo, disconnected",    r"(xservo_|rservo)"),
-    ("VB replica, disconnected", r"xreplica"),
-    ("input shunt and clamps", r"(rshunt|dclamp_)"),
-    ("output load",            r"rload"),
-    ("other, in the bench",    r""),
+DUT = "xdut"
+
+
+class Failure(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+def nets(text):
+    return frozenset(text.split())
+
+
+def otra(text):
+    return frozenset("xotra_" + name for name in text.split())
+
+
+ANY = None
+SAME = "same"
+
+# Devices of the DUT are placed by the nets on their terminals, as otra_rect
+# names them (xotra_NAME inside the OTRA). Every node is cut at its double
+# underscore, because the extraction splits each net into pieces NET__PIECE.
+# The extraction also gives drain and source in either order, so the last
+# column holds for them either way round. SAME is the gate's own net. A
+# device must fit the rows of exactly one block.
+RULES = [
+    # block                    gate                          drain, source
+    ("sense pairs",            nets("vref ip in"),           (otra("tailp tailn"), ANY)),
+    ("sense cascodes",         otra("vcsp vcsn"),            (otra("dap dbp dan dbn"), ANY)),
+    ("amplifier loads",        otra("dlp dln dlsp dlsn"),    (ANY, ANY)),
+    ("diamonds and followers", otra("gp gn z"),              (otra("ap an a3 bp bn b3"), ANY)),
+    ("diamonds and followers", otra("ap an a3 bp bn b3"),    (ANY, ANY)),
+    ("core, n mirrors",        ANY,                          (otra("nan nbn nap nbp nmp nai nbi"), ANY)),
+    ("core, p mirrors",        ANY,                          (otra("pan pbn pap pbp pmp pai pbi"), ANY)),
+    ("bias",                   nets("ibias") | otra("pb"),   (ANY, ANY)),
+    ("bias",                   otra("vcp vcn vcsp vcsn"),    (SAME, ANY)),
+    ("capacitors",             otra("gp gn z"),              (nets("vss"), nets("vss"))),
+    ("MA and MB",              nets("va vb"),                (ANY, ANY)),
+    ("diodes M1 to M4",        nets("b c ip in"),            (SAME, nets("b c ip in"))),
+    ("mode switch",            ANY,                          (nets("iin"), nets("b c"))),
+    ("MODE inverter",          nets("mode"),                 (nets("modeb"), ANY)),
+    ("dummies",                ANY,                          (SAME, SAME)),
 ]
+
+# A wiring resistor of the extraction joins two pieces of one net, and its
+# line is counted as wiring noise of that net.
+WIRING = re.compile(r"rw\d+$")
+WIRING_BLOCK = "wiring"
 
 # The MODE inverter only drives the gates of the transmission gates, so its
 # lines are left out of the figure. Its pull-down, fully on with MODE high,
 # reads nan there.
-EXCLUDED = re.compile(r"xdut\.xsw[np]\.xc\d+(\.|$)")
+EXCLUDED_BLOCK = "MODE inverter"
 
 # Transmission gates are fully on in their mode, where the kit's model gives
 # the nfet a negative channel noise.
-SWITCHES = re.compile(r"xdut\.xsw[np]\.x[ab]\d+(\.|$)")
+SWITCH_BLOCK = "mode switch"
+
+# Bench devices by instance path
+BENCH = [
+    ("servo, disconnected",      r"(xservo_|rservo)"),
+    ("VB replica, disconnected", r"xreplica"),
+    ("input shunt and clamps",   r"(rshunt|dclamp_)"),
+    ("output load",              r"rload"),
+]
+
+BLOCK_ORDER = list(dict.fromkeys(
+    [label for label, _, _ in RULES if label != EXCLUDED_BLOCK] + [WIRING_BLOCK] + [label for label, _ in BENCH]))
 
 GENERATORS = {"rd", "rs", "rg", "id", "1overf", "igs", "igd", "igb", "corl",
               "rbps", "rbpd", "rbpb", "rbsb", "rbdb", "thermal"}
 
 # Kit subcircuits that carry noise lines, and primitives that do
-NOISY_SUBCIRCUIT = re.compile(r"fet")
+KIT_FET = re.compile(r"sky130_fd_pr__[np]fet_")
 NOISY_PRIMITIVES = "rdmq"
-
-
-class Failure(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -127,8 +165,14 @@ def read_raw(path):
 
 
 # ----------------------------------------------------------------------------
-# Expected devices from the netlist of the run
+# Devices of the run's netlist
 # ----------------------------------------------------------------------------
+
+class Place:
+    def __init__(self, block, net=None):
+        self.block = block
+        self.net = net
+
 
 def netlist_lines(path):
     joined, in_control = [], False
@@ -150,43 +194,149 @@ def netlist_lines(path):
     return [line.lower() for line in joined]
 
 
-def expected_devices(folder):
-    """Instance paths of every noisy device, from the netlists in the run folder."""
-    subcircuits, top, current = {}, [], None
+def read_netlists(folder):
+    """Subcircuits by name as (ports, elements), and the top-level elements."""
     files = sorted(list(folder.glob("*.sp")) + list(folder.glob("*.spice")))
     if not files:
         raise Failure(f"no netlist in {folder}")
+    subcircuits, top_level = {}, []
     for path in files:
+        current = None
         for line in netlist_lines(path):
             fields = line.split()
             if fields[0] == ".subckt":
-                current = subcircuits.setdefault(fields[1], [])
+                if current is not None or len(fields) < 2:
+                    raise Failure(f"{path.name}: unreadable line '{line}'")
+                if fields[1] in subcircuits:
+                    raise Failure(f"{path.name}: subcircuit {fields[1]} is defined twice")
+                ports = [field for field in fields[2:] if "=" not in field and field != "params:"]
+                current = subcircuits[fields[1]] = (ports, [])
             elif fields[0] == ".ends":
+                if current is None:
+                    raise Failure(f"{path.name}: .ends outside a subcircuit")
                 current = None
             elif not fields[0].startswith("."):
-                (top if current is None else current).append(fields)
-    devices = set()
+                (top_level if current is None else current[1]).append((path.name, line))
+        if current is not None:
+            raise Failure(f"{path.name}: a subcircuit has no .ends")
+    return subcircuits, top_level
 
-    def expand(elements, prefix, depth):
+
+def fits(allowed, net, gate):
+    if allowed is ANY:
+        return True
+    if allowed is SAME:
+        return net == gate
+    return net in allowed
+
+
+def device_blocks(drain, gate, source):
+    blocks = []
+    for label, gates, (first, second) in RULES:
+        if gates is not ANY and gate not in gates:
+            continue
+        if any(fits(first, one, gate) and fits(second, other, gate) for one, other in ((drain, source), (source, drain))):
+            blocks.append(label)
+    return sorted(set(blocks))
+
+
+def expected_devices(folder):
+    """Every noisy device of the run's netlists by instance path, with its place."""
+    subcircuits, top_level = read_netlists(folder)
+    placed, unplaced = {}, []
+
+    def unreadable(source, line):
+        return Failure(f"{source}: unreadable line '{line}'")
+
+    def split(line):
+        fields = line.split()
+        nodes = [field for field in fields[1:] if "=" not in field]
+        return fields[0], nodes
+
+    # Bench, by instance path
+    def bench(elements, prefix, depth):
         if depth > 20:
             raise Failure("the netlist nests deeper than 20 levels")
-        for fields in elements:
-            name = fields[0]
+        for source, line in elements:
+            name, nodes = split(line)
             path = prefix + name
+            if name == DUT and not prefix:
+                if len(nodes) < 2 or nodes[-1] not in subcircuits:
+                    raise Failure(f"no netlist of the run defines the subcircuit of {DUT} ('{line}')")
+                ports = subcircuits[nodes[-1]][0]
+                if len(nodes) - 1 != len(ports):
+                    raise unreadable(source, line)
+                dut(nodes[-1], {port: port for port in ports}, "", DUT + ".", depth + 1)
+                continue
             if name[0] == "x":
-                nodes = [field for field in fields[1:] if "=" not in field]
-                model = nodes[-1] if nodes else ""
-                if model in subcircuits:
-                    expand(subcircuits[model], path + ".", depth + 1)
-                elif NOISY_SUBCIRCUIT.search(model):
-                    devices.add(path)
-            elif name[0] in NOISY_PRIMITIVES:
-                devices.add(path)
+                if len(nodes) < 2:
+                    raise unreadable(source, line)
+                if nodes[-1] in subcircuits:
+                    bench(subcircuits[nodes[-1]][1], path + ".", depth + 1)
+                    continue
+                if not KIT_FET.match(nodes[-1]):
+                    raise Failure(f"{source}: {path} is an instance of {nodes[-1]}, which no netlist of the run defines")
+            elif name[0] not in NOISY_PRIMITIVES:
+                continue
+            label = next((label for label, pattern in BENCH if re.match(pattern, path)), None)
+            if label is None:
+                unplaced.append(f"cannot place {path}, a bench device outside the blocks")
+            else:
+                placed[path] = Place(label)
 
-    expand(top, "", 0)
-    if not devices:
-        raise Failure(f"no noisy device in the netlists of {folder}")
-    return devices
+    # DUT, by terminal nets
+    def dut(model, nets, prefix, path, depth):
+        if depth > 20:
+            raise Failure("the netlist nests deeper than 20 levels")
+        for source, line in subcircuits[model][1]:
+            name, nodes = split(line)
+            device = path + name
+
+            def net(node):
+                cut = node.partition("__")[0]
+                if not cut:
+                    raise Failure(f"{source}: node {node} of {device} names no net")
+                return nets.get(cut, prefix + cut)
+
+            if name[0] == "x":
+                if len(nodes) < 2:
+                    raise unreadable(source, line)
+                terminals, kind = nodes[:-1], nodes[-1]
+                if kind in subcircuits:
+                    ports = subcircuits[kind][0]
+                    if len(terminals) != len(ports):
+                        raise unreadable(source, line)
+                    dut(kind, dict(zip(ports, map(net, terminals))), prefix + name + "_", device + ".", depth + 1)
+                    continue
+                if not KIT_FET.match(kind):
+                    raise Failure(f"{source}: {device} is an instance of {kind}, which no netlist of the run defines")
+                if len(terminals) != 4:
+                    raise unreadable(source, line)
+                drain, gate, channel_source = (net(node) for node in terminals[:3])
+                blocks = device_blocks(drain, gate, channel_source)
+                if len(blocks) == 1:
+                    placed[device] = Place(blocks[0])
+                else:
+                    fitted = f"fits {' and '.join(blocks)}" if blocks else "fits no block"
+                    unplaced.append(f"cannot place {device}, gate on {gate}, drain and source on {drain} and {channel_source}, {fitted}")
+            elif name[0] == "r":
+                if len(nodes) < 3:
+                    raise unreadable(source, line)
+                first, second = net(nodes[0]), net(nodes[1])
+                if WIRING.match(name) and first == second:
+                    placed[device] = Place(WIRING_BLOCK, first)
+                else:
+                    unplaced.append(f"cannot place {device}, a resistor from {first} to {second}")
+            elif name[0] in NOISY_PRIMITIVES:
+                unplaced.append(f"cannot place {device}, a primitive of the DUT outside the blocks")
+
+    bench(top_level, "", 0)
+    if unplaced:
+        shown = unplaced[:10] + ([f"and {len(unplaced) - 10} more"] if len(unplaced) > 10 else [])
+        raise Failure("\n".join(shown))
+    if not any(path.startswith(DUT + ".") for path in placed):
+        raise Failure(f"no noisy device of {DUT} in the netlists of {folder}")
+    return placed
 
 
 # ----------------------------------------------------------------------------
@@ -194,10 +344,18 @@ def expected_devices(folder):
 # ----------------------------------------------------------------------------
 
 def device_path(name):
-    """Instance path of a device vector, onoise_total.m.PATH or onoise_total_PATH."""
+    """Instance path of a device vector, onoise_total.m.PATH or onoise_total_[r.]PATH."""
     if name.startswith("onoise_total."):
         return name[len("onoise_total."):].partition(".")[2]
-    return name[len("onoise_total_"):]
+    rest = name[len("onoise_total_"):]
+    found = re.match(r"[a-z]\.(.+)$", rest)
+    return found.group(1) if found else rest
+
+
+def owner_of(path, expected):
+    while path and path not in expected:
+        path = path.rpartition(".")[0]
+    return path or None
 
 
 def group_lines(table):
@@ -218,50 +376,55 @@ def group_lines(table):
     return devices
 
 
-def block_of(path):
-    return next(label for label, pattern in BLOCKS if re.match(pattern, path))
+def listed(paths):
+    shown = ", ".join(paths[:10])
+    return shown + (f" and {len(paths) - 10} more" if len(paths) > 10 else "")
 
 
 def judge(table, expected, mode):
-    """Counted output noise by block (V2), and the notes printed with it."""
+    """Counted output noise by block and by wired net (V2), and the notes printed with it."""
     if "onoise_total" not in table:
         raise Failure(f"mode {mode}: the noise table has no onoise_total")
     grand = table["onoise_total"][0]
     devices = group_lines(table)
-    paths = {}
+    paths, seen = {}, set()
     for name in devices:
-        path = device_path(name)
-        owner = next((device for device in expected if path == device or path.startswith(device + ".")), None)
+        owner = owner_of(device_path(name), expected)
         if owner is None:
             raise Failure(f"mode {mode}: {name} is no device of the netlist")
+        if owner in seen:
+            raise Failure(f"mode {mode}: two sets of noise lines for {owner}")
         paths[name] = owner
-    missing = sorted(expected - set(paths.values()))
+        seen.add(owner)
+    missing = sorted(set(expected) - seen)
     if missing:
-        raise Failure(f"mode {mode}: no noise lines for {', '.join(missing)}")
+        raise Failure(f"mode {mode}: no noise lines for {listed(missing)}")
 
     # ngspice prints the square root of each integral, so a negative one
     # reads nan. A NaN anywhere would make onoise_total NaN, so with a finite
     # total every nan line is such a negative integral.
     signable = math.isfinite(grand)
-    blocks, excluded, negative, voided = {}, [], [], []
+    blocks, wiring, excluded, negative, voided = {}, {}, [], [], []
     for name in sorted(devices):
         total, lines = devices[name]
         path = paths[name]
-        if EXCLUDED.match(path):
+        place = expected[path]
+        if place.block == EXCLUDED_BLOCK:
             excluded.append((path, total))
             continue
         bad = sorted(generator for generator, value in lines.items() if not (math.isfinite(value) and value >= 0))
         counted = sum(value ** 2 for value in lines.values() if math.isfinite(value) and value >= 0)
         if bad:
             finite_negative = all(math.isfinite(lines[generator]) for generator in bad)
-            if SWITCHES.match(path) and (signable or finite_negative):
+            if place.block == SWITCH_BLOCK and (signable or finite_negative):
                 size = total ** 2 - counted if math.isfinite(total) else None
                 negative.append((path, bad, size))
             else:
                 voided.append((path, bad))
                 continue
-        label = block_of(path)
-        blocks[label] = blocks.get(label, 0.0) + counted
+        blocks[place.block] = blocks.get(place.block, 0.0) + counted
+        if place.net is not None:
+            wiring[place.net] = wiring.get(place.net, 0.0) + counted
 
     # Device totals against onoise_total
     if signable:
@@ -274,7 +437,7 @@ def judge(table, expected, mode):
             residual = 0.0
     else:
         residual = math.nan
-    return blocks, excluded, negative, voided, residual
+    return blocks, wiring, excluded, negative, voided, residual
 
 
 # ----------------------------------------------------------------------------
@@ -326,12 +489,15 @@ def measure(folder):
             raise Failure(f"mode {mode}: VO - VREF is {outputs[mode]} mV at +50 uA, on the wrong side")
         table = read_raw(folder / tables[mode])
         low, effective, sources = transfers(read_raw(folder / transfer_files[mode]), mode)
-        blocks, excluded, negative, voided, residual = judge(table, expected, mode)
+        blocks, wiring, excluded, negative, voided, residual = judge(table, expected, mode)
 
         print(f"noise of mode {mode}, VO - VREF {outputs[mode]:.2f} mV, transresistance {low:.1f} Ohm at 1 kHz and {effective:.1f} Ohm over the band")
-        for label, _ in BLOCKS:
+        for label in BLOCK_ORDER:
             if label in blocks:
                 print(f"  {label:<26} {math.sqrt(blocks[label]) / effective * 1e9:8.3f} nA")
+            if label == WIRING_BLOCK:
+                for net in sorted(wiring):
+                    print(f"    {net:<24} {math.sqrt(wiring[net]) / effective * 1e9:8.3f} nA")
         total = math.sqrt(sum(blocks.values())) / effective
         print(f"  {'sum of counted lines':<26} {total * 1e9:8.3f} nA")
         if "inoise_total" in table:
@@ -360,7 +526,8 @@ def main():
     try:
         results, failures = measure(folder)
     except Failure as failure:
-        print(f"noise_lines: {failure}", file=sys.stderr)
+        for line in str(failure).splitlines():
+            print(f"noise_lines: {line}", file=sys.stderr)
         return 1
     for mode, (total, sources) in sorted(results.items()):
         print(f"inoise_na = {total * 1e9:.4f}")

@@ -76,7 +76,7 @@ def tables(folder):
         table = noise_lines.read_raw(folder / names[mode])
         vectors = noise_lines.read_raw(folder / transfer_names[mode])
         _, effective, _ = noise_lines.transfers(vectors, mode)
-        blocks, _, _, voided, _ = noise_lines.judge(table, expected, mode)
+        blocks, _, _, _, voided, _ = noise_lines.judge(table, expected, mode)
         if voided:
             sys.exit(f"mode {mode}: the bench figure is void")
         result[mode] = (table, vectors, effective, math.sqrt(sum(blocks.values())))

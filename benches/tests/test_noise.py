@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# test_noise.py : noise line script on synthetic noise tables
+# test_noise.py : noise line script on synthetic tables and extracted lines
 # ============================================================================
 
 import math
@@ -103,16 +103,21 @@ def root(value):
     return math.sqrt(value) if value >= 0 else math.nan
 
 
-def table_vectors(devices, drop=()):
+def vector_name(path, kits):
+    """Total vector of a device as ngspice names it, and its generator separator."""
+    if path in kits:
+        return f"onoise_total.m.{path}.m{kits[path]}", "."
+    prefix, _, element = path.rpartition(".")
+    if prefix:
+        return f"onoise_total_{element[0]}.{path}", "_"
+    return f"onoise_total_{path}", "_"
+
+
+def table_vectors(devices, drop=(), kits=KITS):
     """noise2 vectors from signed V2 lines; math.nan stands for a model NaN."""
     vectors, grand = {}, 0.0
     for path, lines in devices.items():
-        if path in KITS:
-            name = f"onoise_total.m.{path}.m{KITS[path]}"
-            separator = "."
-        else:
-            name = f"onoise_total_{path}"
-            separator = "_"
+        name, separator = vector_name(path, kits)
         signed = sum(lines.values())
         grand += signed
         if path in drop:
@@ -189,8 +194,8 @@ class NoiseCase(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder, ignore_errors=True)
 
-    def table(self, mode, devices, drop=()):
-        write_table(self.folder / f"noise_m{mode}.raw", table_vectors(devices, drop))
+    def table(self, mode, devices, drop=(), kits=KITS):
+        write_table(self.folder / f"noise_m{mode}.raw", table_vectors(devices, drop, kits))
 
     def run_script(self):
         environment = dict(os.environ, SIGNOFF_DIR=str(self.folder))
@@ -435,6 +440,300 @@ class Inputs(NoiseCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertNotRegex(done.stdout, r"inoise_na")
 
+
+# ----------------------------------------------------------------------------
+# Extracted run folder
+# ----------------------------------------------------------------------------
+
+CUT = ROOT / "tests" / "cases" / "noise" / "otra_rect_cut.spice"
+STRAY = "xdut.x1307"
+
+# Places of the cut's devices, from the cells they were drawn in
+CUT_BLOCKS = {
+    "xdut.x0":   "bias",                   "xdut.x1":   "sense cascodes",
+    "xdut.x2":   "sense cascodes",         "xdut.x3":   "MA and MB",
+    "xdut.x4":   "diamonds and followers", "xdut.x6":   "sense pairs",
+    "xdut.x7":   "core, n mirrors",        "xdut.x8":   "dummies",
+    "xdut.x11":  "dummies",                "xdut.x14":  "core, p mirrors",
+    "xdut.x16":  "sense pairs",            "xdut.x24":  "amplifier loads",
+    "xdut.x27":  "bias",                   "xdut.x37":  "bias",
+    "xdut.x53":  "diodes M1 to M4",        "xdut.x90":  "capacitors",
+    "xdut.x98":  "MA and MB",              "xdut.x121": "diamonds and followers",
+    "xdut.x123": "capacitors",             "xdut.x185": "dummies",
+    "xdut.x386": "mode switch",            "xdut.x468": "mode switch",
+}
+INVERTER = ("xdut.x204", "xdut.x399")
+CUT_WIRES = {
+    "xdut.rw0": "vb", "xdut.rw1": "vb", "xdut.rw2": "vb", "xdut.rw3": "vb", "xdut.rw4": "vb",
+    "xdut.rw83125": "ip", "xdut.rw83127": "ip", "xdut.rw84483": "b",
+    "xdut.rw87934": "xotra_tailp", "xdut.rw87935": "xotra_tailp",
+}
+CUT_KITS = {f"xdut.{name.lower()}": model for name, model in
+            re.findall(r"^(X\d+) .*?(sky130_fd_pr__[np]fet_g5v0d10v5)", CUT.read_text(), re.M)}
+CUT_KITS.update({"xservo_a_high1": KIT_N, "xreplica1": KIT_N})
+BLOCK_LINE = re.compile(r"^  (\S.*?) +(\d+\.\d+) nA$", re.M)
+NET_LINE = re.compile(r"^    (\S+) +(\d+\.\d+) nA$", re.M)
+
+
+def cut_netlist(stray=False, replace=None, add=()):
+    """The cut as cells.spice; replace maps the first word of a line to its new line, or None."""
+    lines = []
+    for line in CUT.read_text().splitlines():
+        name = line.split()[0].lower() if line.strip() else ""
+        if name == STRAY.partition(".")[2] and not stray:
+            continue
+        if name == ".ends":
+            lines += list(add)
+        if replace and name in replace:
+            line = replace[name]
+        if line is not None:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def cut_line(name):
+    return next(line for line in CUT.read_text().splitlines() if line.split() and line.split()[0].lower() == name)
+
+
+def cut_devices():
+    """Lines of the cut and the bench, every DUT device with its own power."""
+    paths = sorted(CUT_BLOCKS) + list(INVERTER) + sorted(CUT_WIRES)
+    devices = {path: lines_for(1e-6 * (index + 1), "thermal" if path in CUT_WIRES else "id")
+               for index, path in enumerate(paths)}
+    devices["xservo_a_high1"] = lines_for(0.0)
+    devices["xreplica1"] = lines_for(0.0)
+    devices["rshunt"] = lines_for(1e-7, "thermal")
+    devices["rload"] = lines_for(2e-7, "thermal")
+    return devices
+
+
+def power(lines):
+    return sum(lines.values())
+
+
+def input_na(volts_squared):
+    return math.sqrt(volts_squared) / TRANSRESISTANCE * 1e9
+
+
+def printed(output, mode):
+    """Block and wired-net figures (nA) printed for one mode."""
+    section = output.split(f"noise of mode {mode},")[1].split("noise of mode")[0]
+    return ({found[1]: float(found[2]) for found in BLOCK_LINE.finditer(section)},
+            {found[1]: float(found[2]) for found in NET_LINE.finditer(section)})
+
+
+class ExtractedCase(NoiseCase):
+    def setUp(self):
+        super().setUp()
+        (self.folder / "cells.spice").write_text(cut_netlist())
+        for mode in (1, 2):
+            self.table(mode, cut_devices())
+
+    def table(self, mode, devices, drop=(), kits=CUT_KITS):
+        super().table(mode, devices, drop, kits)
+
+
+# ----------------------------------------------------------------------------
+# Placement on the extracted netlist
+# ----------------------------------------------------------------------------
+
+class Placement(ExtractedCase):
+    def test_the_cut_covers_every_device(self):
+        self.assertEqual(set(CUT_KITS) - {"xservo_a_high1", "xreplica1"},
+                         set(CUT_BLOCKS) | set(INVERTER) | {STRAY})
+        wires = {f"xdut.{name.lower()}" for name in re.findall(r"^(Rw\d+) ", CUT.read_text(), re.M)}
+        self.assertEqual(wires, set(CUT_WIRES))
+
+    def test_each_block_rule(self):
+        devices = cut_devices()
+        run = self.run_script()
+        self.assertClean(run)
+        expected = {}
+        for path, block in list(CUT_BLOCKS.items()) + [(path, "wiring") for path in CUT_WIRES]:
+            expected[block] = expected.get(block, 0.0) + power(devices[path])
+        expected["servo, disconnected"] = expected["VB replica, disconnected"] = 0.0
+        expected["input shunt and clamps"] = power(devices["rshunt"])
+        expected["output load"] = power(devices["rload"])
+        expected["sum of counted lines"] = sum(expected.values())
+        expected["inoise_total of ngspice"] = expected["sum of counted lines"] + sum(power(devices[path]) for path in INVERTER)
+        figures = sorted(input_na(value) for value in expected.values() if value)
+        self.assertGreater(min(high - low for low, high in zip(figures, figures[1:])), 0.05)
+        blocks, _ = printed(run.output, 1)
+        self.assertEqual(set(blocks), set(expected))
+        for block, value in expected.items():
+            with self.subTest(block=block):
+                self.assertAlmostEqual(blocks[block], input_na(value), places=2)
+        self.assertAlmostEqual(run.values("inoise_m1_na")[0], input_na(expected["sum of counted lines"]), places=3)
+
+    def test_drain_and_source_in_either_order(self):
+        # X1 and X2 are cascodes of one side, drain and source the other way round
+        devices = {path: {name: 0.0 for name in lines} for path, lines in cut_devices().items()}
+        devices["xdut.x1"] = lines_for(3e-6)
+        devices["xdut.x2"] = lines_for(4e-6)
+        self.table(1, devices)
+        run = self.run_script()
+        self.assertClean(run)
+        blocks, _ = printed(run.output, 1)
+        self.assertAlmostEqual(blocks["sense cascodes"], input_na(25e-12), places=3)
+
+    def test_nodes_without_a_piece(self):
+        # X16 holds xotra_dbn, X24 xotra_dln twice and Rw0 the port node VB
+        devices = {path: {name: 0.0 for name in lines} for path, lines in cut_devices().items()}
+        devices["xdut.x16"] = lines_for(3e-6)
+        devices["xdut.x24"] = lines_for(4e-6)
+        devices["xdut.rw0"] = lines_for(5e-6, "thermal")
+        self.table(1, devices)
+        run = self.run_script()
+        self.assertClean(run)
+        blocks, nets = printed(run.output, 1)
+        self.assertAlmostEqual(blocks["sense pairs"], 3.0, places=3)
+        self.assertAlmostEqual(blocks["amplifier loads"], 4.0, places=3)
+        self.assertAlmostEqual(nets["vb"], 5.0, places=3)
+
+    def test_wiring_goes_to_its_net(self):
+        devices = cut_devices()
+        run = self.run_script()
+        self.assertClean(run)
+        blocks, nets = printed(run.output, 1)
+        expected = {}
+        for path, net in CUT_WIRES.items():
+            expected[net] = expected.get(net, 0.0) + power(devices[path])
+        self.assertEqual(set(nets), set(expected))
+        figures = sorted(input_na(value) for value in expected.values())
+        self.assertGreater(min(high - low for low, high in zip(figures, figures[1:])), 0.05)
+        for net, value in expected.items():
+            self.assertAlmostEqual(nets[net], input_na(value), places=2)
+        self.assertAlmostEqual(blocks["wiring"], input_na(sum(expected.values())), places=2)
+
+    def test_unequal_nets_in_both_orders(self):
+        for vb, ip in ((6.0, 2.0), (2.0, 6.0)):
+            with self.subTest(vb=vb):
+                devices = cut_devices()
+                for path, net in CUT_WIRES.items():
+                    devices[path] = lines_for(0.0, "thermal")
+                devices["xdut.rw2"] = lines_for(vb * 1e-6, "thermal")
+                devices["xdut.rw83127"] = lines_for(ip * 1e-6, "thermal")
+                self.table(1, devices)
+                run = self.run_script()
+                self.assertClean(run)
+                blocks, nets = printed(run.output, 1)
+                self.assertAlmostEqual(nets["vb"], vb, places=3)
+                self.assertAlmostEqual(nets["ip"], ip, places=3)
+                self.assertAlmostEqual(blocks["wiring"], math.hypot(vb, ip), places=3)
+
+    def test_inverter_is_excluded(self):
+        devices = cut_devices()
+        devices["xdut.x399"] = {"id": -1e-18, "1overf": 1e-20}
+        self.table(1, devices)
+        run = self.run_script()
+        self.assertClean(run)
+        self.assertIn("excluded, outside the signal path: xdut.x399 (nan V)", run.output)
+        self.assertIn("excluded, outside the signal path: xdut.x204 (", run.output)
+        counted = sum(power(lines) for path, lines in devices.items() if path not in INVERTER)
+        self.assertAlmostEqual(run.values("inoise_m1_na")[0], input_na(counted), places=3)
+
+    def test_negative_switch_line_counts_as_zero(self):
+        devices = cut_devices()
+        kept = devices["xdut.x386"]["1overf"]
+        devices["xdut.x386"]["id"] = -0.5 * kept
+        self.table(1, devices)
+        run = self.run_script()
+        self.assertClean(run)
+        self.assertRegex(run.output, r"negative, counted as zero: xdut\.x386 id, -\d")
+        blocks, _ = printed(run.output, 1)
+        self.assertAlmostEqual(blocks["mode switch"], input_na(kept + power(devices["xdut.x468"])), places=3)
+        counted = sum(power(lines) for path, lines in devices.items() if path not in INVERTER) - devices["xdut.x386"]["id"]
+        self.assertAlmostEqual(run.values("inoise_m1_na")[0], input_na(counted), places=3)
+
+    def test_negative_line_of_a_wire_voids(self):
+        devices = cut_devices()
+        devices["xdut.rw84483"]["thermal"] = -1e-18
+        self.table(2, devices)
+        run = self.run_script()
+        self.assertFails(run, r"mode 2: figure void", printed=["inoise_na", "inoise_m1_na"])
+        self.assertIn("nan or negative line in the signal path: xdut.rw84483 thermal", run.output)
+
+    def test_missing_wire_line(self):
+        self.table(1, cut_devices(), drop=("xdut.rw3",))
+        self.assertFails(self.run_script(), r"mode 1: no noise lines for xdut\.rw3$")
+
+
+# ----------------------------------------------------------------------------
+# Lines that cannot be placed
+# ----------------------------------------------------------------------------
+
+class Unplaced(ExtractedCase):
+    def test_stray_device_of_the_cut(self):
+        (self.folder / "cells.spice").write_text(cut_netlist(stray=True))
+        devices = dict(cut_devices(), **{STRAY: lines_for(1e-6)})
+        for mode in (1, 2):
+            self.table(mode, devices)
+        run = self.run_script()
+        self.assertFails(run, r"cannot place xdut\.x1307, gate on xotra_vcn, drain and source on xotra_dap and vss, fits no block")
+
+    def test_device_that_fits_two_blocks(self):
+        line = "X1308 xotra_vcsp__a_1987_17008t3 xotra_vcsp__a_1987_17008t2 xotra_dap__a_1862_17034t38 VDD__label0xt397 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1"
+        (self.folder / "cells.spice").write_text(cut_netlist(add=[line]))
+        self.assertFails(self.run_script(), r"cannot place xdut\.x1308, .* fits bias and sense cascodes")
+
+    def test_resistors_off_the_wiring(self):
+        cases = {
+            "two nets": ("Rw90193 VB__label6xn0 VA__label5xt2 12.5", r"cannot place xdut\.rw90193, a resistor from vb to va"),
+            "not a wire": ("R1 VB__label6xn0 VB__label6xt0 12.5", r"cannot place xdut\.r1, a resistor from vb to vb"),
+        }
+        for label, (line, cause) in cases.items():
+            with self.subTest(label=label):
+                (self.folder / "cells.spice").write_text(cut_netlist(add=[line]))
+                self.assertFails(self.run_script(), cause)
+
+    def test_bench_device_outside_the_blocks(self):
+        deck = DECK.replace("rload vo vref 100k\n", "rload vo vref 100k\nrextra vo vref 1meg\n")
+        (self.folder / "run.sp").write_text(deck)
+        self.assertFails(self.run_script(), r"cannot place rextra, a bench device")
+
+    def test_each_unplaced_line_is_named(self):
+        lines = [f"Rw{90193 + index} VB__label6xn0 VA__label5xt2 12.5" for index in range(12)]
+        (self.folder / "cells.spice").write_text(cut_netlist(stray=True, add=lines))
+        run = self.run_script()
+        self.assertFails(run, r"cannot place xdut\.x1307")
+        self.assertEqual(len(re.findall(r"^noise_lines: cannot place", run.output, re.M)), 10)
+        self.assertIn("noise_lines: and 3 more", run.output)
+
+
+# ----------------------------------------------------------------------------
+# Garbled and missing netlists
+# ----------------------------------------------------------------------------
+
+class Netlists(ExtractedCase):
+    def test_garbled_lines(self):
+        fields = cut_line("x6").split()
+        cases = {
+            "device without two nodes": (dict(replace={"x6": " ".join(fields[:3] + fields[5:])}), r"unreadable line 'x6 "),
+            "device without its model": (dict(replace={"x6": " ".join(fields[:5])}), r"xdut\.x6 is an instance of vdd__label0xt176"),
+            "resistor without a node": (dict(replace={"rw2": "Rw2 VB__label6xn0 740.323"}), r"unreadable line 'rw2 "),
+            "node without a net": (dict(replace={"x8": cut_line("x8").replace("VSS__label1xt577", "__label1xt577")}),
+                                   r"node __label1xt577 of xdut\.x8 names no net"),
+            "no .ends": (dict(replace={".ends": None}), r"a subcircuit has no \.ends"),
+            "stray .ends": (dict(add=[".ends otra_rect"]), r"\.ends outside a subcircuit"),
+        }
+        for label, (change, cause) in cases.items():
+            with self.subTest(label=label):
+                (self.folder / "cells.spice").write_text(cut_netlist(**change))
+                self.assertFails(self.run_script(), cause)
+
+    def test_missing_cells(self):
+        for label, text in (("removed", None), ("empty", ""), ("binary", "\x00\x01\x02 otra_rect \xff\n")):
+            with self.subTest(label=label):
+                path = self.folder / "cells.spice"
+                if text is None:
+                    path.unlink(missing_ok=True)
+                else:
+                    path.write_text(text)
+                self.assertFails(self.run_script(), r"no netlist of the run defines the subcircuit of xdut")
+
+    def test_missing_deck(self):
+        (self.folder / "run.sp").unlink()
+        self.assertFails(self.run_script(), r"no noisy device of xdut")
 
 if __name__ == "__main__":
     unittest.main()

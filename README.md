@@ -246,9 +246,9 @@ MODE starts at VDD and is set to 0 V by `alter` for the second run of one sessio
 
 The offset rows run `zero` over 40 mismatch samples with signoff's fixed seeds at each corner. `make mc SAMPLES=300` (with `MC_JOBS=4` and `MC_CORNERS` to set) runs more samples and one run without mismatch through `signoff sim` into `build/mc` and writes the table `build/mc/offset.md` with `benches/mc/offset_table.py`, about 15 CPU-seconds a sample.
 
-The noise bench copies the settled VA and VB of the servo and the replica onto noiseless sources that drive the DUT alone, so that the figure holds the rectifier's own noise. `benches/measure/noise_lines.py`, run by signoff after each run, integrates every device's line of the noise2 table, refers it to the input by the transresistance over the band and prints `inoise_na` for each mode. It excludes the MODE inverter by name, counts a negative line of a signal-path switch as zero, prints both, and gives no figure when any other device reads nan or negative. `va_noise_na` and `vb_noise_na` are what 10 uV rms of source noise on VA or VB, spread over the band, would add at the input.
+The noise bench copies the settled VA and VB of the servo and the replica onto noiseless sources that drive the DUT alone, so that the figure holds the rectifier's own noise. `benches/measure/noise_lines.py`, run by signoff after each run, integrates every device's line of the noise2 table, refers it to the input by the transresistance over the band and prints `inoise_na` for each mode. It reads the simulated netlist from the run's folder (`run.sp` and `cells.spice`) and places each device of the DUT in a block by the nets on its terminals, with every node cut at its double underscore, so that the schematic and the extracted netlist fall into the same blocks. The rules are tabulated at the top of the script, and dummies, with every terminal on one net, form a block of their own. A wiring resistor of the extraction (Rw) counts as wiring noise of its net, and bench devices are placed by instance name. The MODE inverter (gate on MODE, drain on MODEB) is excluded, a negative line of a switch (drain and source on IIN and B or C) counts as zero, and both are printed. The mode gives no figure when any other device reads nan or negative, and the run gives none when a line of the netlist cannot be read or a device or resistor fits no block or more than one. `va_noise_na` and `vb_noise_na` are what 10 uV rms of source noise on VA or VB, spread over the band, would add at the input.
 
-`make test` runs the tests of the measurement scripts on synthetic inputs: `benches/tests/test_measure.py`, `test_step.py`, `test_noise.py`, `test_offset_table.py`, `test_pair.py` and `test_star_resistance.py`.
+`make test` runs the tests of the measurement scripts on synthetic inputs: `benches/tests/test_measure.py`, `test_step.py`, `test_noise.py`, `test_offset_table.py`, `test_pair.py` and `test_star_resistance.py`. `test_noise.py` also places the lines of `tests/cases/noise/otra_rect_cut.spice`, a few dozen lines cut from the extracted `otra_rect`.
 
 The planted faults `ma_width_half` (the tiler draws and netlists device A of the MOS resistor arrays at half width) and `m3_open` (M3's source on a private net of the diode quad) must fail `spec:low_level_error` and `spec:asymmetry_mode1`.
 
