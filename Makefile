@@ -16,7 +16,7 @@ BLOCKS  := $(wildcard tests/cases/floorplans/*.toml)
 TOPS    := otra_rect
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
-.PHONY: all cells cases sizing sizing-check symbols check-symbols netlists check-layout mc star-report test signoff clean
+.PHONY: all cells cases sizing sizing-check symbols check-symbols netlists check-layout mc star-report star-report-otra_rect test signoff clean
 
 all: cells cases sizing-check netlists
 
@@ -143,7 +143,7 @@ mc: cells netlists
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Star point resistance of the star test block
+# Star point resistance of the star test block and the rectifier
 # ----------------------------------------------------------------------------
 
 # Runs outside CI. The study reads signoff's extraction of star_row and the
@@ -154,6 +154,18 @@ star-report: cases
 	signoff extract signoff/taftile.toml star_row
 	$(PYTHON) benches/study/star_resistance.py build/extracted/star_row.spice $(STAR_RC) \
 	  $(CASEOUT)/star_row.placement --floorplan tests/cases/floorplans/star_row.toml --gds $(CASEOUT)/star_row.gds
+
+# The rectifier's block, build/blocks/otra_rect.gds of floorplans/otra_rect.toml,
+# is read in the same way and its IP and IN routes compared. The target does
+# not assemble the block, and the study fails on any input it cannot read.
+RECT_NETLIST ?= build/extracted/otra_rect.spice
+RECT_RC      ?= build/signoff/taftile.extract.otra_rect/cells/otra_rect/rc/flat.res.ext
+RECT_BLOCK   ?= build/blocks/otra_rect
+
+star-report-otra_rect:
+	signoff extract signoff/taftile.toml otra_rect
+	$(PYTHON) benches/study/star_resistance.py $(RECT_NETLIST) $(RECT_RC) $(RECT_BLOCK).placement \
+	  --floorplan floorplans/otra_rect.toml --gds $(RECT_BLOCK).gds --pair IP IN
 
 # ----------------------------------------------------------------------------
 # Tests and signoff

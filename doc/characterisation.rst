@@ -2075,3 +2075,233 @@ track of its own (finding 47).
      - 21.13
      - 57.00
 
+7.4  Star routes of otra_rect
+-----------------------------
+
+The bottom row of otra_rect holds the IP sense pair (xsensep), otra_follow_p
+(xfollowp), the MA/MB pair (xpair), the diode quad (xquad), otra_follow_n
+(xfollown) and the IN sense pair (xsensen). IP, IN and VO are star nets
+whose star points lie on columns of xpair. The sense pins of IP and IN are
+the gates of the sense pairs (xsensep.X and xsensen.X). VO is sensed by its
+block port (sense = "port" in floorplans/otra_rect.toml), which leaves the
+block on the sense track of VO, and that track takes only the star column,
+so the port sees the star point. IP and IN are no block ports, and signoff's
+netlist names them ip and in.
+
+The study of Section 7.2 was run on this block as ::
+
+    $PYTHON_EXE benches/study/star_resistance.py otra_rect.spice flat.res.ext \
+        otra_rect.placement --floorplan otra_rect.toml --gds otra_rect.gds --pair IP IN
+
+in a folder holding copies of signoff's extraction of otra_rect
+(build/extracted/otra_rect.spice and the flat.res.ext that signoff extract
+leaves in its rc folder) with the block's placement, layout and floorplan.
+make star-report-otra_rect extracts the block with signoff extract
+signoff/taftile.toml otra_rect and runs the same study. Every resistance is
+at signoff's nominal resistance, because signoff sets no resistance corner.
+
+The netlist keeps the star node of IP but not those of IN and VO, so every
+figure is solved on Magic's network in the res.ext, and the netlist agrees
+with that network within 0.02 % from each star pin to every other pin. The
+via2 array under each star point joins a node of the main track and a node
+of the star column at the same place. The node of the main track is taken
+as the star point, so the routes to xpair and to the sense end include the
+array (24 cuts, 0.142 Ohm). A pin is the net's device terminals inside one
+instance's outline, shorted together, as in Section 7.2. The outline figure
+shorts every node of the net inside that instance's outline as well, so it
+leaves out the cell's own wiring. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Pin
+     - Role
+     - To the terminals (Ohm)
+     - To the outline (Ohm)
+   * - IP
+     - xpair.IP
+     - star
+     - 6.263
+     - 0.909
+   * - IP
+     - xquad.IP
+     -
+     - 7.547
+     - 2.276
+   * - IP
+     - xfollowp.IP
+     -
+     - 13.027
+     - 3.334
+   * - IP
+     - xfollown.IP
+     -
+     - 12.663
+     - 3.549
+   * - IP
+     - xsensep.X
+     - sense
+     - 33.669
+     - 16.660
+   * - IN
+     - xpair.IN
+     - star
+     - 6.241
+     - 0.953
+   * - IN
+     - xquad.IN
+     -
+     - 7.547
+     - 2.327
+   * - IN
+     - xfollowp.IN
+     -
+     - 13.400
+     - 3.591
+   * - IN
+     - xfollown.IN
+     -
+     - 12.813
+     - 3.684
+   * - IN
+     - xsensen.X
+     - sense
+     - 33.120
+     - 16.102
+   * - VO
+     - xpair.VO
+     - star
+     - 3.834
+     - 0.995
+   * - VO
+     - xfollowp.VO
+     -
+     - 9.186
+     - 3.843
+   * - VO
+     - xfollown.VO
+     -
+     - 8.640
+     - 3.831
+   * - VO
+     - block port
+     - sense
+     - 21.681
+     -
+
+The matching routes of IP and IN differ as listed below, on the figures to
+the terminals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - IP (Ohm)
+     - IN (Ohm)
+     - IP less IN (Ohm)
+   * - Star pin, xpair
+     - 6.263
+     - 6.241
+     - 0.021
+   * - xquad
+     - 7.547
+     - 7.547
+     - -0.001
+   * - xfollowp
+     - 13.027
+     - 13.400
+     - -0.374
+   * - xfollown
+     - 12.663
+     - 12.813
+     - -0.151
+   * - Sense pin, xsensep or xsensen
+     - 33.669
+     - 33.120
+     - 0.549
+
+The routes to the sense ends carry no DC current, because the sense pins
+are gates and VO is read at the port. The study also drives 1 A from each
+other pin into the star pin and gives the voltage at the sense end less the
+star pin's own route. This sense error is -0.077 Ohm for xquad.IP
+and -0.079 Ohm for xquad.IN, no route exceeds 0.414 Ohm (xfollowp.VO), and
+every error is negative because the sense end leaves from the column side
+of the via array. The IP route from the star point to the first
+column of xsensep.X on the sense track was worked by hand as in Section
+7.2. It holds 24 via2 cuts under the star point (0.142 Ohm), 35.600 um of
+met2 2.50 um wide (1.780 Ohm), 12 cuts at the sense track (0.284 Ohm) and
+71.585 um of met3 0.80 um wide (4.206 Ohm). The sum of 6.412 Ohm is within
+0.1 % of the 6.408 Ohm that Magic's network gives between the same two
+nodes.
+
+The wiring budget of the rectifier (taftile architecture, Section 1.5) was
+judged on these figures with R = 1 kOhm and the gA/G, gB/G and NF of the
+15/1 pair at ff_cold (1.485, 0.485, 1.970) and ss_hot (1.326, 0.326, 1.651)
+from MOS resistor sizing, Section 3. The asymmetry term r/R takes the sense
+error of the diode quad's route, which is the resistance that carries the
+diode current between the sense end and the node where the routes of the
+diodes and the pair meet. The terms inside the loop take the routes from the
+star point to the outline of xpair: NF r/R on VO, (gA/G)^2 r/R on IP, which
+is MA's own route, and (gB/G)^2 r/R on IN, which is MB's. They are added with
+one sign as a bound. The low-level row adds gA Rx at 6 Ohm from MOS resistor
+sizing, Section 7. None of the terms depends on the signal level, so they
+hold at 10 uA. The terms are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Figure used
+     - ff_cold (%)
+     - ss_hot (%)
+     - Budget (%)
+     - Result
+   * - Asymmetry, r/R
+     - sense error of xquad.IP, 0.077 Ohm, and of xquad.IN, 0.079 Ohm
+     - 0.008
+     - 0.008
+     - 0.2
+     - within
+   * - NF r/R
+     - xpair.VO to its outline, 0.995 Ohm
+     - 0.196
+     - 0.164
+     -
+     -
+   * - (gA/G)^2 r/R
+     - xpair.IP to its outline, 0.909 Ohm
+     - 0.200
+     - 0.160
+     -
+     -
+   * - (gB/G)^2 r/R
+     - xpair.IN to its outline, 0.953 Ohm
+     - 0.022
+     - 0.010
+     -
+     -
+   * - gA Rx
+     - Rx = 6 Ohm
+     - 0.89
+     - 0.80
+     -
+     -
+   * - Low-level sum
+     - the four terms above
+     - 1.31
+     - 1.13
+     - 1.5
+     - within
+
+The sense errors of IP and IN differ by 0.002 Ohm, so the two half-waves
+see nearly the same term. The largest sense error of any route, 0.414 Ohm,
+would still give only 0.041 % if it carried the diode current. The outline
+figures start at the main track's node, while the sense ends see the
+column side of the via array, so they are high by the sense errors above.
+The figures to the terminals add the pair's own straps, 2.8 Ohm on VO and
+5.3 to 5.4 Ohm on IP and IN. With them the terms inside the loop would
+come to 2.28 % at ff_cold and 1.80 % at ss_hot, and the low-level sum to
+3.17 % and 2.60 %, beyond its 1.5 %. Those straps belong to the extracted
+pair, whose R Section 6.2 gives 1.9 to 2.4 % above the schematic's, and they
+are not counted a second time here.

@@ -19,14 +19,16 @@ VSS = "VSS"
 [nets.XB]
 P   = "P"
 Q   = "Q"
+R   = "R"
 VSS = "VSS"
 
 [nets.XC]
 P   = "P"
+R   = "R"
 VSS = "VSS"
 
 [classes]
-star   = ["P", "Q"]
+star   = ["P", "Q", "R"]
 supply = ["VSS"]
 
 [stars.P]
@@ -36,3 +38,7 @@ sense = "XC.P"
 [stars.Q]
 point = "XA.Q"
 sense = "XB.Q"
+
+[stars.R]
+point = "XC.R"
+sense = "XB.R"

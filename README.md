@@ -252,4 +252,4 @@ The noise bench copies the settled VA and VB of the servo and the replica onto n
 
 The planted faults `ma_width_half` (the tiler draws and netlists device A of the MOS resistor arrays at half width) and `m3_open` (M3's source on a private net of the diode quad) must fail `spec:low_level_error` and `spec:asymmetry_mode1`.
 
-The studies behind taftile characterisation, Sections 3 and 4, run outside CI. `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples. `python3 benches/study/offset_lines.py CORNER [SAMPLES]` builds the offset budget device by device, `python3 benches/study/noise_checks.py [CORNER]` compares the noise bench with 4kT(gA + gB) and a trnoise transient, and `python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]` compares the step overshoot with the loop's phase margin. The studies behind Section 6 take the pair cells after `make cells`: `python3 benches/study/column_extraction.py [CONTACTS ...]` extracts one unit's columns at several widths, `python3 benches/study/pair_side_by_side.py CELL CORNER` (after `signoff extract signoff/taftile.toml mos_resistor mos_resistor_500`) simulates the schematic and extracted pair in one deck beside the hand figure NF r/R, and `python3 benches/study/pair_length.py` draws and measures the 1 kOhm pair at L = 1, 2 and 3 um. `make star-report` extracts `star_row` with `signoff extract` and runs `benches/study/star_resistance.py`, which gives the resistance from each star point to every pin of its net and works one route by hand (taftile characterisation, Section 7). `python3 benches/study/assembly_probe.py` assembles the large OTRA arrays in four rows, signs the block off and prints the height of each channel.
+The studies behind taftile characterisation, Sections 3 and 4, run outside CI. `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples. `python3 benches/study/offset_lines.py CORNER [SAMPLES]` builds the offset budget device by device, `python3 benches/study/noise_checks.py [CORNER]` compares the noise bench with 4kT(gA + gB) and a trnoise transient, and `python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]` compares the step overshoot with the loop's phase margin. The studies behind Section 6 take the pair cells after `make cells`: `python3 benches/study/column_extraction.py [CONTACTS ...]` extracts one unit's columns at several widths, `python3 benches/study/pair_side_by_side.py CELL CORNER` (after `signoff extract signoff/taftile.toml mos_resistor mos_resistor_500`) simulates the schematic and extracted pair in one deck beside the hand figure NF r/R, and `python3 benches/study/pair_length.py` draws and measures the 1 kOhm pair at L = 1, 2 and 3 um. `make star-report` extracts `star_row` with `signoff extract` and runs `benches/study/star_resistance.py`, which gives the resistance from each star point to every pin of its net and works one route by hand (taftile characterisation, Section 7). `make star-report-otra_rect` does the same for the rectifier's block and compares the IP and IN routes (Section 7.4). `python3 benches/study/assembly_probe.py` assembles the large OTRA arrays in four rows, signs the block off and prints the height of each channel.
