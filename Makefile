@@ -18,7 +18,7 @@ BLOCKOUT := build/blocks
 TOPS    := otra_rect
 SOURCES := Cargo.toml Cargo.lock crates/taftile/Cargo.toml $(shell find crates/taftile/src -name "*.rs")
 
-.PHONY: all cells cases blocks extracted sizing sizing-check symbols check-symbols netlists check-layout mc star-report test signoff clean
+.PHONY: all cells cases blocks extracted sizing sizing-check symbols check-symbols netlists check-layout mc star-report star-report-otra_rect test signoff clean
 
 all: cells cases blocks sizing-check netlists extracted
 
@@ -159,7 +159,7 @@ mc: cells netlists
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Star point resistance of the star test block
+# Star point resistance of the star test block and the rectifier
 # ----------------------------------------------------------------------------
 
 # Runs outside CI. The study reads signoff's extraction of star_row and the
@@ -170,6 +170,16 @@ star-report: cases
 	signoff extract signoff/taftile.toml star_row
 	$(PYTHON) benches/study/star_resistance.py build/extracted/star_row.spice $(STAR_RC) \
 	  $(CASEOUT)/star_row.placement --floorplan tests/cases/floorplans/star_row.toml --gds $(CASEOUT)/star_row.gds
+
+# The rectifier's block is read in the same way from the full rc netlist
+# that make extracted leaves, and its IP and IN routes compared.
+RECT_NETLIST ?= $(BLOCKOUT)/full/otra_rect.spice
+RECT_RC      ?= build/signoff/taftile.extract.otra_rect/cells/otra_rect/rc/flat.res.ext
+RECT_BLOCK   ?= $(BLOCKOUT)/otra_rect
+
+star-report-otra_rect: extracted
+	$(PYTHON) benches/study/star_resistance.py $(RECT_NETLIST) $(RECT_RC) $(RECT_BLOCK).placement \
+	  --floorplan floorplans/otra_rect.toml --gds $(RECT_BLOCK).gds --pair IP IN
 
 # ----------------------------------------------------------------------------
 # Tests and signoff
