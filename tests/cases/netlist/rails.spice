@@ -3,6 +3,8 @@
 .subckt blk VDD VSS A
 X0 A__p1 A__p2 VSS__t1 VSS__t2 sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=5 l=1
 X1 A__p2 A__p1 VDD__t1 VDD__t2 sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=5 l=1
+X2 VSS__t1 VSS__t2 VSS VSS__t1 sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=5 l=1
+X3 A__p1 VSS__t2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=5 l=1
 Rw0 VSS VSS__t1 2.5
 Rw1 VSS__t1 VSS__t2 1.5
 Rw2 VDD VDD__t1 3.0
