@@ -404,7 +404,8 @@ pub fn build(floorplan: &Floorplan, cells: &BTreeMap<String, LibraryCell>) -> Re
     let row_width = rows.iter().flatten().map(|instance| instance.x + instance.width).max().unwrap_or(0);
     let snap = |value: i64| value.div_euclid(crate::tiler::rules::GRID) * crate::tiler::rules::GRID;
     for index in 0..trunks.len() {
-        let least = if index == 0 { trunks[0].1 / 2 } else { trunks[index - 1].0 + (trunks[index - 1].1 + trunks[index].1) / 2 + WIDE_SPACE };
+        // The first trunk keeps its tracks' ends right of the block's edge
+        let least = if index == 0 { trunks[0].1 / 2 + TRACK_END } else { trunks[index - 1].0 + (trunks[index - 1].1 + trunks[index].1) / 2 + WIDE_SPACE };
         trunks[index].0 = snap(trunks[index].0.max(least));
     }
     for index in (0..trunks.len()).rev() {
@@ -416,7 +417,7 @@ pub fn build(floorplan: &Floorplan, cells: &BTreeMap<String, LibraryCell>) -> Re
         trunks[index].0 = snap(trunks[index].0.min(most));
     }
     for pair in trunks.windows(2) {
-        if pair[1].0 - pair[0].0 < (pair[0].1 + pair[1].1) / 2 + WIDE_SPACE || pair[0].0 < pair[0].1 / 2 {
+        if pair[1].0 - pair[0].0 < (pair[0].1 + pair[1].1) / 2 + WIDE_SPACE || pair[0].0 < pair[0].1 / 2 + TRACK_END {
             return Err(floorplan.fail("row", format!("the block is too narrow for the trunks of {} and {}", pair[0].2, pair[1].2)));
         }
     }
