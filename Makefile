@@ -196,6 +196,7 @@ test: cells cases
 	python3 benches/tests/test_noise.py
 	python3 benches/tests/test_pair.py
 	python3 benches/tests/test_lump_rails.py
+	python3 benches/tests/test_passive_crossing.py
 	$(PYTHON) benches/tests/test_star_resistance.py
 
 signoff: cells

@@ -14,9 +14,10 @@ made them. The diode table of the taftile architecture, Section 1.1, was
 worked through against equations (2) and (3) of Full-Phase Operation
 Transresistance-Mode Precision Full-Wave Rectifier Designs Using Single
 Operational Transresistance Amplifier, Section 2, and found correct in
-signs, conducting diodes and MODE polarity. No run has been made on an
-extracted layout of otra_rect yet. The findings are listed below with the
-test or run that must show each fix.
+signs, conducting diodes and MODE polarity. Since the layout of otra_rect
+was assembled, its rows are judged on the extracted block (taftile
+characterisation, Section 8). The findings are listed below with the test
+or run that must show each fix.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +83,9 @@ test or run that must show each fix.
        own, the star is joined with via arrays, and the budget keeps 0.2 %
        for the remaining wiring.
      - tran100k asymmetry on the schematic, taftile characterisation,
-       Section 3.3. The extracted run and the 10 Ohm probe are not built
-       yet, because the rectifier layout is not assembled.
+       Section 3.3, and on the extracted otra_rect at the three CI corners,
+       Section 8.5. The star routes of the extracted block, Section 7.4.
+       The 10 Ohm probe was not run.
    * - 6
      - Patching ABBA over BAAB to AABB over BBAA puts both centroids at
        (1.5, 0.5), so a check over the whole array passes. Cells written as
@@ -242,8 +244,10 @@ test or run that must show each fix.
      - Major
      - The VO pin is taken at the pair's common drain on a wire of its own,
        and the budget carries each route with its multiplier.
-     - Not built yet, because the floorplan of otra_rect is not drawn. The
-       multipliers are in the sizing. taftile characterisation, Section 1.5.
+     - tran10u (low_level_error) on the extracted otra_rect at the three CI
+       corners, taftile characterisation, Section 8.5, and the VO and pair
+       routes with their multipliers, Section 7.4. The 10 Ohm probe was not
+       run. The multipliers are in the sizing, Section 1.5.
    * - 21
      - A sense pair drawn like amp_input_pair (16 units of 5/4, 320 um2) at
        20 uA a device gives 14.1 uV rms at ss 125 C, more than 90 % white,
@@ -446,9 +450,10 @@ test or run that must show each fix.
      - Each node is mapped to its net by cutting at the double underscore,
        the MODE inverter and the switches are found by their terminal nets,
        and Rw lines count as wiring noise of their net.
-     - The measurement's tests on a fixture cut from an extracted netlist,
-       and the noise row on the extracted otra_rect. Not built yet, because
-       the rectifier layout is not assembled.
+     - benches/tests/test_noise.py on tests/cases/noise/otra_rect_cut.spice,
+       cut from the extracted otra_rect, with a line that cannot be placed,
+       and the noise row on the extracted otra_rect at the three CI
+       corners, taftile characterisation, Section 8.5.
    * - 41
      - A CI ceiling of 2.7 times the schematic's 2147 CPU-seconds is
        96.6 core-minutes for the spec phase alone, against 80 for the whole
@@ -457,9 +462,9 @@ test or run that must show each fix.
      - The ceiling comes from the 80 core-minutes. The spec phase may cost
        about 1.8 times its schematic figure, and the block's checks and
        fault runs fit in the remaining 16 core-minutes.
-     - Each bench's extracted cost against its schematic cost, and the whole
-       CI time under taskset on two CPUs. Not built yet, because the
-       rectifier layout is not assembled.
+     - Each bench's extracted cost against its schematic cost, taftile
+       characterisation, Section 8.3, and the whole CI time under taskset on
+       two CPUs, Section 8.6. The 1.8 times do not hold (finding 49).
    * - 42
      - With every column strapped, the extracted pairs still read 1022.4 and
        510.2 Ohm at tt (1026.5 and 512.0 Ohm at ff_cold) against 990 to 1010
@@ -541,6 +546,7 @@ test or run that must show each fix.
      - None yet. Nets whose spans in a channel do not overlap could share a
        track, and the otra_rect floorplan can keep the rows with many ports
        short; both belong to the rectifier's floorplan.
-     - benches/study/assembly_probe.py, and the area of otra_rect when it is
-       assembled.
+     - benches/study/assembly_probe.py, and otra_rect, whose five channels
+       take 150.5 um of its 289.0 um (taftile characterisation,
+       Section 8.1).
 

@@ -81,22 +81,6 @@ N 1620 1920 1620 2000 {lab=Z}
 N 1480 1920 1620 1920 {lab=Z}
 N 1680 2060 1680 2100 {lab=VSS}
 N 1540 2100 1680 2100 {lab=VSS}
-N 1760 1920 1760 2000 {lab=Z}
-N 1620 1920 1760 1920 {lab=Z}
-N 1820 2060 1820 2100 {lab=VSS}
-N 1680 2100 1820 2100 {lab=VSS}
-N 1900 1920 1900 2000 {lab=Z}
-N 1760 1920 1900 1920 {lab=Z}
-N 1960 2060 1960 2100 {lab=VSS}
-N 1820 2100 1960 2100 {lab=VSS}
-N 2040 1920 2040 2000 {lab=Z}
-N 1900 1920 2040 1920 {lab=Z}
-N 2100 2060 2100 2100 {lab=VSS}
-N 1960 2100 2100 2100 {lab=VSS}
-N 2180 1920 2180 2000 {lab=Z}
-N 2040 1920 2180 1920 {lab=Z}
-N 2240 2060 2240 2100 {lab=VSS}
-N 2100 2100 2240 2100 {lab=VSS}
 N 700 390 760 390 {lab=DLSP}
 N 700 410 760 410 {lab=GSP}
 N 700 790 760 790 {lab=DLSN}
@@ -304,9 +288,5 @@ C {mos_cap.sym} 1260 2000 0 0 {name=xcz10}
 C {mos_cap.sym} 1400 2000 0 0 {name=xcz11}
 C {mos_cap.sym} 1540 2000 0 0 {name=xcz12}
 C {mos_cap.sym} 1680 2000 0 0 {name=xcz13}
-C {mos_cap.sym} 1820 2000 0 0 {name=xcz14}
-C {mos_cap.sym} 1960 2000 0 0 {name=xcz15}
-C {mos_cap.sym} 2100 2000 0 0 {name=xcz16}
-C {mos_cap.sym} 2240 2000 0 0 {name=xcz17}
 C {lab_pin.sym} -60 1920 0 0 {name=l131 lab=Z}
 C {lab_pin.sym} 0 2100 0 0 {name=l132 lab=VSS}

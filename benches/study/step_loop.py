@@ -12,7 +12,7 @@ Outside CI.
     python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]
 
 CORNER is tt, ss_hot, ff_cold or one of the crossings ss_cold (-40 C) and
-ff_hot_4v5 (125 C, 4.5 V). Z_CAPS keeps only that many of the seventeen
+ff_hot_4v5 (125 C, 4.5 V). Z_CAPS keeps only that many of the thirteen
 mos_cap cells on Z, to compare at a loop that overshoots. STOP_US runs the
 step longer than the bench's 1.4 us, for a loop that rings longer, with the
 level windows kept at 200 ns. The schematic netlist
@@ -31,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {"tt": ("tt", 27, 5.0), "ss_hot": ("ss", 125, 5.0), "ff_cold": ("ff", -40, 5.0),
            "ss_cold": ("ss", -40, 5.0), "ff_hot_4v5": ("ff", 125, 4.5)}
 CURRENTS = (10e-6, 60e-6)
-Z_CAPS = 17
+Z_CAPS = 13
 BENCH_SUPPLY = ".param vdd=5.0"
 BENCH_PERIOD = "set measure_period = 1.4u"
 BENCH_TRAN = "tran 1n 1.4u 0 1n"
