@@ -44,13 +44,16 @@ cases: $(TAFTILE) $(CASES) $(BLOCKS) cells
 blocks: $(TAFTILE) $(PLANS) cells
 	$(TAFTILE) assemble --out $(BLOCKOUT) --cells $(BUILD) $(PLANS)
 
-# The spec rows simulate signoff's rc netlist of the rectifier with VDD and
-# VSS made single nodes (extracted in signoff/taftile.toml), because the
-# rails' wiring makes the full netlist too slow to simulate in CI. With
-# lumped empty, signoff extracts the full netlist instead of reading it.
+# The spec rows simulate signoff's rc netlist of the rectifier reduced to
+# the wiring of the star and current nets of its floorplan (extracted in
+# signoff/taftile.toml), because the full netlist costs ten times the
+# schematic's simulation time and more. With reduced empty, signoff extracts
+# the full netlist instead of reading the reduced one.
+KEPT := ip in VO IIN b c xotra_dpp xotra_dpn xotra_dnp xotra_dnn xotra_inv1 xotra_inv2
+
 extracted: blocks netlists
-	signoff extract -D lumped= signoff/taftile.toml otra_rect --to $(BLOCKOUT)/full
-	python3 benches/netlist/lump_rails.py $(BLOCKOUT)/full/otra_rect.spice $(BLOCKOUT)/otra_rect.rc.spice --rail VDD --rail VSS
+	signoff extract -D reduced= signoff/taftile.toml otra_rect --to $(BLOCKOUT)/full
+	python3 benches/netlist/reduce_rc.py $(BLOCKOUT)/full/otra_rect.spice $(BLOCKOUT)/otra_rect.rc.spice $(KEPT:%=--keep %)
 
 # ----------------------------------------------------------------------------
 # Sizing of the MA/MB pair
@@ -195,7 +198,7 @@ test: cells cases
 	python3 benches/tests/test_step.py
 	python3 benches/tests/test_noise.py
 	python3 benches/tests/test_pair.py
-	python3 benches/tests/test_lump_rails.py
+	python3 benches/tests/test_reduce_rc.py
 	python3 benches/tests/test_passive_crossing.py
 	$(PYTHON) benches/tests/test_star_resistance.py
 

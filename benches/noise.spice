@@ -6,6 +6,10 @@ Rectifier input-referred noise at +50 uA
 .param vdd=5.0
 .param input_dc=50u
 
+* ngspice's .noise refuses the KLU solver that signoff/taftile.toml selects
+* for every deck, so this deck goes back to Sparse 1.3.
+.options sparse
+
 .include include/sizing.spice
 .include include/rectifier_bench.spice
 
