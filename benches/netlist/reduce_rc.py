@@ -16,6 +16,17 @@
 # joined nets only are merged where model, w, l and terminal nets agree, into
 # one instance with m and mult set to their count (mult scales the kit's
 # mismatch, m the current), with the mean of their junction sizes.
+#
+# Merging keeps the mismatch sigma of the group's current but not its mean:
+# a unit in weak inversion carries more current on average under mismatch
+# than without, and one merged instance draws a threshold spread sqrt(n)
+# times smaller, so it loses most of that shift. A group therefore stays
+# device by device where a device written as it was, of the same model, w
+# and l, shares a gate, drain or source net with it that is no port of the
+# subcircuit (the other half of a pair, a mirror or a stack), so that the two
+# halves of a matched pair are drawn alike. This is repeated until no more
+# groups are split. A device with drain and source on one net is a
+# capacitor, carries no current and is merged whatever its neighbours.
 
 import argparse
 import sys
@@ -35,6 +46,15 @@ def net_of(node):
     return net
 
 
+def partnered(key, single, ports):
+    """Whether a device written as it was matches the group and shares a net with it."""
+    model, width, length, gate, _bulk, ends = key
+    if ends[0] == ends[1]:
+        return False
+    nets = {net_of(gate), *(net_of(end) for end in ends)} - ports
+    return any((other[0], other[1], other[2]) == (model, width, length) and other[3] & nets for other in single)
+
+
 def reduce(text, keep, source):
     lines = text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
@@ -48,7 +68,8 @@ def reduce(text, keep, source):
     def node(token):
         return token if net_of(token) in keep else net_of(token)
 
-    body, seen, merged, counts = [], set(), {}, {"resistors": 0, "capacitors": 0, "dummies": 0, "merged": 0}
+    body, seen, merged, single = [], set(), {}, []
+    counts = {"resistors": 0, "capacitors": 0, "dummies": 0, "merged": 0, "split": 0}
     for number, line in enumerate(lines[head + 1:ends[0]], start=head + 2):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -87,12 +108,16 @@ def reduce(text, keep, source):
             if len(set(terminals)) == 1 and net_of(nodes[0]) not in keep:
                 counts["dummies"] += 1
                 continue
+            written = " ".join([fields[0], *terminals, model] + [f"{name}={value}" for name, value in parameters.items()])
             if any(net_of(terminal) in keep for terminal in nodes[:4]):
-                body.append(" ".join([fields[0], *terminals, model] + [f"{name}={value}" for name, value in parameters.items()]))
+                body.append(written)
+                if net_of(nodes[0]) != net_of(nodes[2]):
+                    single.append((model, parameters["w"], parameters["l"], {net_of(terminal) for terminal in nodes[:3]}))
                 continue
             drain, gate, channel_source, bulk = terminals
             key = (model, parameters["w"], parameters["l"], gate, bulk, tuple(sorted((drain, channel_source))))
-            group = merged.setdefault(key, {"name": fields[0], "terminals": terminals, "sizes": []})
+            group = merged.setdefault(key, {"name": fields[0], "terminals": terminals, "sizes": [], "lines": []})
+            group["lines"].append(written)
             try:
                 group["sizes"].append([float(parameters[name]) for name in JUNCTIONS])
             except ValueError:
@@ -103,6 +128,16 @@ def reduce(text, keep, source):
     missing = sorted(set(keep) - seen)
     if missing:
         raise Failure(f"{source}: no piece of {' '.join(missing)}, which is to be kept")
+    ports = set(lines[head].split()[2:])
+    while True:
+        split = [key for key in merged if partnered(key, single, ports)]
+        if not split:
+            break
+        for key in split:
+            group = merged.pop(key)
+            body.extend(group["lines"])
+            counts["split"] += len(group["lines"])
+            single.extend((key[0], key[1], key[2], {net_of(terminal) for terminal in group["terminals"][:3]}) for _ in group["lines"])
     for (model, width, length, *_), group in merged.items():
         count = len(group["sizes"])
         means = [sum(sizes[index] for sizes in group["sizes"]) / count for index in range(len(JUNCTIONS))]
@@ -139,7 +174,7 @@ def main(argv=None):
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text("\n".join(text))
     print(f"reduce_rc: {counts['resistors']} resistors, {counts['capacitors']} capacitors and {counts['dummies']} dummies dropped, "
-          f"{counts['merged']} devices merged into {instances}")
+          f"{counts['merged']} devices merged into {instances}, {counts['split']} kept device by device beside a partner")
     print(f"reduce_rc: wrote {arguments.out}, {len(body)} elements")
     return 0
 

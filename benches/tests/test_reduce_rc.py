@@ -61,6 +61,29 @@ class ReduceRc(unittest.TestCase):
         self.assertAlmostEqual(float(sizes["ps"]), 5.0)
         self.assertEqual(dict(field.split("=") for field in found["X5"][6:])["m"], "1", "another length is another device")
 
+    def test_partner_of_a_written_device_is_not_merged(self):
+        found = elements(run(CASE.read_text())[1])
+        self.assertEqual(found["X7"][1:5], ["D2", "VDD", "T", "VSS"])
+        self.assertEqual(found["X8"][1:5], ["T", "VDD", "D2", "VSS"])
+        for name in ("X7", "X8"):
+            self.assertNotIn("m", dict(field.split("=") for field in found[name][6:]), name)
+
+    def test_split_reaches_the_stack_of_a_split_group(self):
+        found = elements(run(CASE.read_text())[1])
+        self.assertEqual(found["X9"][1:5], ["VDD", "BIAS", "D2", "VSS"])
+        self.assertEqual(found["X10"][1:5], ["D2", "BIAS", "VDD", "VSS"])
+
+    def test_group_that_shares_only_ports_merges(self):
+        found = elements(run(CASE.read_text())[1])
+        self.assertEqual(dict(field.split("=") for field in found["X11"][6:])["m"], "2")
+        self.assertNotIn("X12", found)
+
+    def test_capacitor_merges_beside_a_partner(self):
+        found = elements(run(CASE.read_text())[1])
+        self.assertEqual(found["X13"][1:5], ["VSS", "T", "VSS", "VSS"])
+        self.assertEqual(dict(field.split("=") for field in found["X13"][6:])["m"], "2")
+        self.assertNotIn("X14", found)
+
     def test_nothing_kept_joins_every_net(self):
         status, text = run(CASE.read_text(), keep=())
         self.assertEqual(status, 0)
