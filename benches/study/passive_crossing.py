@@ -9,6 +9,11 @@
 #
 #     python3 benches/study/passive_crossing.py RUN_FOLDER OUT_FOLDER low|high
 #
+# ngspice reads the kit's models right only in its hsa compatibility mode,
+# which signoff sets in the .spiceinit of its spice folder (three levels
+# above a run folder); that file is copied beside the new deck, and a run
+# folder without it is refused.
+#
 # The kit's rescap corners move metal sheet resistance by 11.2 % (met1,
 # met2) to 13.4 % (met3, met4) and local interconnect by 14.9 %, and give no
 # corner for wiring capacitance, so both are scaled by 15 % here.
@@ -64,6 +69,9 @@ def main(argv):
         for name in ("run.sp", "cells.spice"):
             if not (run / name).is_file():
                 raise Failure(f"no {name} in {run}")
+        spiceinit = run.resolve().parents[2] / "spice" / ".spiceinit"
+        if not spiceinit.is_file() or "ngbehavior=hsa" not in spiceinit.read_text(errors="replace"):
+            raise Failure(f"no .spiceinit with ngbehavior=hsa in {spiceinit.parent}, the spice folder of the signoff run")
         cells, counts = scale_netlist((run / "cells.spice").read_text(), SCALE[corner])
         deck = retarget_deck((run / "run.sp").read_text(), corner)
     except Failure as failure:
@@ -73,6 +81,7 @@ def main(argv):
         shutil.rmtree(out)
     out.mkdir(parents=True)
     (out / "cells.spice").write_text(cells)
+    shutil.copy(spiceinit, out / ".spiceinit")
     (out / "run.sp").write_text(deck)
     print(f"passive_crossing: {counts['R']} Rw and {counts['C']} Cw scaled by {SCALE[corner]}, rescap {RESCAP[corner]}")
     log = out / "run.log"

@@ -50,6 +50,18 @@ class PassiveCrossing(unittest.TestCase):
             self.assertEqual(passive_crossing.main([folder, str(Path(folder) / "out"), "low"]), 1)
             self.assertEqual(passive_crossing.main([folder, str(Path(folder) / "out"), "nominal"]), 2)
 
+    def test_run_folder_without_the_spiceinit_of_its_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder) / "spec" / "tran100k" / "tt"
+            run.mkdir(parents=True)
+            (run / "run.sp").write_text(".include /kit/rescap/res_high__cap_high.spice\n")
+            (run / "cells.spice").write_text(NETLIST)
+            self.assertEqual(passive_crossing.main([str(run), str(Path(folder) / "out"), "low"]), 1)
+            (Path(folder) / "spice").mkdir()
+            (Path(folder) / "spice" / ".spiceinit").write_text("set ng_nomodcheck\n")
+            self.assertEqual(passive_crossing.main([str(run), str(Path(folder) / "out"), "low"]), 1)
+            self.assertFalse((Path(folder) / "out").exists())
+
 
 if __name__ == "__main__":
     unittest.main()
