@@ -550,3 +550,60 @@ or run that must show each fix.
        take 150.5 um of its 289.0 um (taftile characterisation,
        Section 8.1).
 
+   * - 48
+     - The wiring capacitance of the extracted otra_rect rings the loop.
+       With the schematic's nine Z capacitors the step bench overshoots by
+       28.28 to 34.26 % in mode 1 against 20 %, and the 1 MHz peak rises
+       10.55 % at tt against 10 %; removing all wiring capacitors brings
+       the overshoot back to 0.016 %.
+     - Major
+     - Thirteen mos_cap cells on Z (6.5 pF) instead of nine. Seventeen cured
+       the step but moved the 1 MHz peak of mode 2 down by up to 14.73 %.
+     - The step and peak_at_1mhz rows on the extracted otra_rect at the
+       three CI corners, and the probes of taftile characterisation,
+       Section 8.4.
+   * - 49
+     - The plan lets the spec phase cost about 1.8 times its schematic
+       figure on the extracted netlist (finding 41), but signoff's rc
+       netlist of otra_rect, with 143787 wiring resistors on 8093 nodes,
+       costs about 60 times the schematic with KLU, and more than 270
+       times with ngspice's default solver.
+     - Major
+     - The benches simulate a reduced netlist (benches/netlist/reduce_rc.py)
+       that keeps every wiring capacitor and the wiring of the star and
+       current nets, joins every other net into one node and merges like
+       devices, with KLU. The 1.8 times still do not hold, and the reason
+       is the reduced netlist's cost, not a bench's length.
+     - The reduced netlist against the full one at tt, and each bench's
+       cost against the schematic's, taftile characterisation, Sections 8.2
+       and 8.3; CI time, Section 8.6.
+   * - 50
+     - The assembler ran a met3 track 0.1 um beyond its outermost pad, and
+       with a pad at the block's left edge the track began at x = -0.1 um,
+       outside the LEF's SIZE.
+     - Minor
+     - The first trunk now keeps half its width and the track's end from
+       the left edge, and the first cell of every row of
+       floorplans/otra_rect.toml keeps 0.5 um from it. A floorplan that
+       puts a pad at the left edge is still not refused by the assembler.
+     - signoff's lef check on otra_rect in every run; no cargo test of the
+       left-edge case, which is listed as open.
+   * - 51
+     - The first reduced netlist merged the 128 VREF-gated units of each
+       sense pair into one instance while their IP- and IN-gated halves,
+       on kept nets, stayed device by device. Over 300 mismatch samples at
+       ss_hot it gave a mean offset of 0.48 mV and a sigma of 1.55 mV
+       (5.12 mV at mean plus three sigma) against 0.18 mV and 1.42 mV on
+       the schematic, with 0.22 mV without mismatch on both, and the offset
+       rows failed at 5.19 mV over their 40 samples. A unit in weak
+       inversion carries more current on average under mismatch than
+       without, and a merged instance, whose threshold spread is the
+       square root of n times smaller, loses most of that shift, on one
+       half of the pair only.
+     - Major
+     - reduce_rc.py keeps a group device by device where a device of the
+       same model and size, written as it was, shares an inner net with it,
+       and repeats until nothing more splits; capacitors are merged still.
+     - benches/tests/test_reduce_rc.py (a pair half, a stack, ports only, a
+       capacitor), and the offset rows over 40 and 300 samples on the new
+       netlist, taftile characterisation, Section 8.5.

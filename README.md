@@ -18,14 +18,14 @@ The main job and the tests each have one command.
 
 | Command     | What it does                                                                   |
 |-------------|--------------------------------------------------------------------------------|
-| `make`      | builds the compiler, writes every cell to `build/cells/NAME.{spice,gds,lef}` and the latch-up cases and test blocks to `build/cases`, reruns the sizing into `build/sizing` and netlists the schematics into `build/xschem` |
+| `make`      | builds the compiler, writes every cell to `build/cells/NAME.{spice,gds,lef}` and the latch-up cases and test blocks to `build/cases`, assembles the rectifier into `build/blocks`, reruns the sizing into `build/sizing`, netlists the schematics into `build/xschem`, and extracts the rectifier with `signoff extract` into the netlist that its benches simulate |
 | `make test` | runs the compiler's tests (`cargo test`), the symbol check and the tests of the layout check and of the bench measurements |
 
 `.ci/run` installs what it needs, runs both and `make check-layout`, then signs the cells off and prints `signoff/pending`. It prints the wall time of each phase and of each signoff check.
 
 ## 2. Tools
 
-The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout, xschem and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views, simulates the capacitor and pair benches on the extracted cells and the rectifier benches on the schematic at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
+The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout, xschem and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views, simulates the capacitor and pair benches on the extracted cells and the rectifier benches on the extracted rectifier at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
 
 ## 3. Cell descriptions
 
@@ -121,6 +121,8 @@ The two test blocks of the assembler (Section 5) are built into `build/cases` fr
 | `star_row`   | diode_quad, mos_resistor, otra_follow_p, otra_follow_n, mode_switch_n and mode_switch_p in one row, with the star nets IP, IN and VO | 14878.00 |
 | `three_rows` | nmirror_abba and a mirrored pmirror_abba, otra_ndiode and a mirrored otra_pdiodes, a mirrored nmirror_1to2, ring_nwell and mos_resistor 3.145 um from it, with BIAS in all three rows | 8596.60 |
 
+The rectifier itself, `otra_rect`, is assembled from `floorplans/otra_rect.toml` into `build/blocks` (Section 5) and signed off with the cells against `build/xschem/otra_rect.spice`. It holds the 38 primitive instances of the two schematics in five rows, measures 656.83 um by 289.01 um (189830 um2) and is described in taftile characterisation, Section 8.
+
 In `diode_quad` devices A to D are M1 to M4 (M1 drain and gate C, source IN; M2 drain and gate IP, source C; M3 drain and gate B, source IP; M4 drain and gate IN, source B). In the mode switch, A passes IIN to B while MODE is high, B passes IIN to C while MODE is low, and C belongs to the MODE inverter, whose output MODEB joins the two arrays.
 
 The capacitance of `mos_cap` is a row of the signoff configuration (`gain_node_cap`, 0.45 pF to 0.55 pF), measured by `benches/cells/mos_cap.spice` at 1 MHz with TOP at VREF. The table below gives it from `signoff sim signoff/taftile.toml capbench --corner CORNER`, on the schematic (`--schematic`) and on the extracted cell.
@@ -145,7 +147,7 @@ The standalone rings hold no device, and signoff's LVS refuses a schematic witho
 
 ## 5. Block assembly
 
-`taftile assemble --out DIR [--cells DIR] FLOORPLAN.toml...` places built cells (by default from `build/cells`, each as NAME.gds, NAME.lef and NAME.spice) in rows and routes them on met2 to met4. For each floorplan it writes `DIR/NAME.gds` with the cells as unchanged subcells, `DIR/NAME.lef` with every port on met3 at the left edge and all other metal under OBS, `DIR/NAME.spice` with the block's subcircuit of cell instances, and `DIR/NAME.placement` with the instance outlines and star points in um for scripts. `make` assembles the test blocks `star_row` and `three_rows` of `tests/cases/floorplans` into `build/cases`, and signoff holds both to DRC, LVS against their own netlists, extraction and the LEF check. A floorplan has the keys below.
+`taftile assemble --out DIR [--cells DIR] FLOORPLAN.toml...` places built cells (by default from `build/cells`, each as NAME.gds, NAME.lef and NAME.spice) in rows and routes them on met2 to met4. For each floorplan it writes `DIR/NAME.gds` with the cells as unchanged subcells, `DIR/NAME.lef` with every port on met3 at the left edge and all other metal under OBS, `DIR/NAME.spice` with the block's subcircuit of cell instances, and `DIR/NAME.placement` with the instance outlines and star points in um for scripts. `make` assembles the rectifier of `floorplans/otra_rect.toml` into `build/blocks` and the test blocks `star_row` and `three_rows` of `tests/cases/floorplans` into `build/cases`. signoff holds the rectifier to DRC, LVS against `build/xschem/otra_rect.spice`, extraction and the LEF check, and the test blocks to the same checks against their own netlists. A floorplan has the keys below.
 
 | Key                 | Meaning                                                                                   |
 |---------------------|-------------------------------------------------------------------------------------------|
@@ -153,7 +155,7 @@ The standalone rings hold no device, and signoff's LVS refuses a schematic witho
 | `[[row]] instances` | rows from the bottom up, each from the left: `name` (starts with X), `cell`, `mirror` (about the vertical axis, default false) and `gap` (um before the instance, from the previous one or the left edge, default 0) |
 | `[nets.INSTANCE]`   | the net of every port of the instance's cell, or `"open"` for a port the schematic leaves open |
 | `[classes]`         | lists of nets by width class, `signal`, `current`, `star` and `supply`; every net has one   |
-| `[stars.NET]`       | `point` and `sense` of each star net, each a pin written INSTANCE.PORT                     |
+| `[stars.NET]`       | `point` and `sense` of each star net, each a pin written INSTANCE.PORT; `sense = "port"` lets the net's block port sense the star point |
 
 Cells are placed bottom-aligned in each row. Above each row lies a channel. Every pin shape of a connected port rises on met2 above its cell edge, jogs on met2 where its pad needs room, and rises as a column to its net's own met3 track, where it lands through a via 2 array of at least 2 x 2 cuts on a pad that spans the track. Columns stay above their own cell, and neighbouring pads keep 0.82 um between the centres of two narrow columns (a 0.68 um pad and the met2 spacing, design review finding 38). A wide pin moves as little as it can, so current pins mostly rise straight. A net with tracks in several channels joins them by a met4 trunk at an x of its own, through via 3 arrays, and each port's lowest track runs to the left edge, where its pin and label lie. A column on a current, star or supply net is widened to a full pad before its via. Track heights and trunk widths are listed below, with 0.4 um between tracks and between trunks.
 
@@ -164,7 +166,7 @@ Cells are placed bottom-aligned in each row. Above each row lies a channel. Ever
 | star    | 1.6                  | the pin's width, at least 0.68       |
 | supply  | 2.0                  | the pin's width, at least 0.68       |
 
-A star net has a main track that takes every pin but the sense pin, and the star point is where it meets the column of the star pin's lane nearest the net's other pins. That column rises on to a sense track of its own, 0.8 um high and above every other track of the channel, which also takes the sense pin. All pins of a star net must lie in one row.
+A star net has a main track that takes every pin but the sense pin, and the star point is where it meets the column of the star pin's lane nearest the net's other pins. That column rises on to a sense track of its own, 0.8 um high and above every other track of the channel, which also takes the sense pin. Where the sense is the block port, the sense track takes the star column alone and leaves the block as the port, so that the port reads the star point and not a point of the main track that carries current. All pins of a star net must lie in one row.
 
 The gap between two cells is judged from the layers at their facing edges, whatever their nets, because neither sign-off deck knows nets (design review finding 39). For every rule below, the gap must reach the rule's spacing less the depth of each layer behind its edge. Where the layers of every rule that would need a gap reach both edges and merge, the cells may also abut. A row is placed above the channel below it and above every cell of the row below by the largest need of any pair of their top and bottom edges.
 
@@ -185,7 +187,7 @@ The gap between two cells is judged from the layers at their facing edges, whate
 
 mos_resistor's deep n-well lies 1.355 um inside its edges, so it keeps 3.145 um to a cell whose n-well reaches the facing edge: the sides of ring_nwell and the top and bottom of every p array (`three_rows` places it so). The arrays' lanes lie outside their rings, so their n-wells sit 3.46 um to 13.46 um inside their sides, and HVI, which covers every cell, sets the gap beside them: 0 or at least 0.7 um. mos_resistor abuts otra_follow_p in `star_row`. Most arrays carry metal 1 to their side edges and need the 0.7 um.
 
-A floorplan that cannot be built is refused with the file and the key at fault, and nothing is written: an unknown cell or port, a port without a net, a net with one pin that is no block port, a net without a class, two pins of different nets that need one column, a pad that breaks the met2 spacing, a gap under a rule of the table, a cell that draws above met2 or has a pin that does not reach its top edge, and a star net without its star point or sense pin, or with pins in several rows. The tests are in `crates/taftile/tests/assembly.rs`.
+A floorplan that cannot be built is refused with the file and the key at fault, and nothing is written: an unknown cell or port, a port without a net, a net with one pin that is no block port, a net without a class, two pins of different nets that need one column, a pad that breaks the met2 spacing, a gap under a rule of the table, a cell that draws above met2 or has a pin that does not reach its top edge, and a star net without its star point or sense pin, or with pins in several rows. Each track ends 0.1 um beyond its outermost pad, and the first trunk keeps that room from the left edge. A pad at the block's left edge would put a track's end outside the LEF's SIZE, which the assembler does not refuse, so the first cell of every row of `floorplans/otra_rect.toml` keeps 0.5 um from that edge. The tests are in `crates/taftile/tests/assembly.rs`.
 
 ## 6. Layout check
 
@@ -242,14 +244,16 @@ The rectifier benches share `benches/include/rectifier_bench.spice`. It feeds `o
 | `noise`    | .noise at +50 uA DC, 1 kHz to 1 MHz, both modes | `inoise_na`, with `va_noise_na` and `vb_noise_na`  |
 | `step`     | 10 uA to 60 uA with a 2 ns edge, both modes  | `overshoot_pct`, `overshoot_m1_pct`, `overshoot_m2_pct` |
 
+The benches run on the extracted rectifier. signoff's rc netlist of `otra_rect` costs ten times the schematic's simulation time and more, so `make extracted` extracts it with `signoff extract` (the variable `reduced` set empty, which makes signoff extract rather than read) into `build/blocks/full` and reduces it with `benches/netlist/reduce_rc.py` into `build/blocks/otra_rect.rc.spice`, which `signoff/taftile.toml` names as the cell's extracted netlist and which signoff matches against the schematic. The reduced netlist keeps every wiring capacitor and the wiring resistance of the floorplan's star and current nets (IP, IN, VO, IIN, B, C, the followers' drains and the core's INV1 and INV2). Every other net becomes one node, the devices with all four terminals on one such net are dropped, and the devices on such nets only are merged where model, size and nets agree, with `m` and `mult` set to their count, so that the kit's mismatch scales with the merged area. A group stays device by device where a device of the same size that is written as it was shares an inner net with it (the VREF half of a sense pair beside its IP half, a mirror, a stack), because one merged instance loses the mean shift that mismatch gives a unit in weak inversion and would bias the offset (design review finding 51); capacitors (drain and source on one net) are always merged. Every deck runs with the KLU solver and without gmin stepping (`[spice]` in `signoff/taftile.toml`), except that `noise` sets ngspice's sparse solver, because .noise refuses KLU. The reduction and its cost are set out in taftile characterisation, Section 8.
+
 MODE starts at VDD and is set to 0 V by `alter` for the second run of one session. The transient benches simulate two input periods and measure the second with the scripts in `benches/measure`, which are kept apart from the stimulus. A bench sets `sourcepath` to that folder and, after each `tran`, sets `vout`, `isupply` and the `measure_*` variables before it sources a script. A measurement that cannot be made prints `measure error:`, prints no figure and ends ngspice with exit code 1. A half-wave that is missing or of the wrong sign is read as 0 V with a `measure warning:` line, so that its figure fails the row, and a run with both half-waves of the wrong sign is refused.
 
 The offset rows run `zero` over 40 mismatch samples with signoff's fixed seeds at each corner. `make mc SAMPLES=300` (with `MC_JOBS=4` and `MC_CORNERS` to set) runs more samples and one run without mismatch through `signoff sim` into `build/mc` and writes the table `build/mc/offset.md` with `benches/mc/offset_table.py`, about 15 CPU-seconds a sample.
 
 The noise bench copies the settled VA and VB of the servo and the replica onto noiseless sources that drive the DUT alone, so that the figure holds the rectifier's own noise. `benches/measure/noise_lines.py`, run by signoff after each run, integrates every device's line of the noise2 table, refers it to the input by the transresistance over the band and prints `inoise_na` for each mode. It reads the simulated netlist from the run's folder (`run.sp` and `cells.spice`) and places each device of the DUT in a block by the nets on its terminals, with every node cut at its double underscore, so that the schematic and the extracted netlist fall into the same blocks. The rules are tabulated at the top of the script, and dummies, with every terminal on one net, form a block of their own. A wiring resistor of the extraction (Rw) counts as wiring noise of its net, and bench devices are placed by instance name. The MODE inverter (gate on MODE, drain on MODEB) is excluded, a negative line of a switch (drain and source on IIN and B or C) counts as zero, and both are printed. The mode gives no figure when any other device reads nan or negative, and the run gives none when a line of the netlist cannot be read or a device or resistor fits no block or more than one. `va_noise_na` and `vb_noise_na` are what 10 uV rms of source noise on VA or VB, spread over the band, would add at the input.
 
-`make test` runs the tests of the measurement scripts on synthetic inputs: `benches/tests/test_measure.py`, `test_step.py`, `test_noise.py`, `test_offset_table.py`, `test_pair.py` and `test_star_resistance.py`. `test_noise.py` also places the lines of `tests/cases/noise/otra_rect_cut.spice`, a few dozen lines cut from the extracted `otra_rect`.
+`make test` runs the tests of the measurement scripts on synthetic inputs: `benches/tests/test_measure.py`, `test_step.py`, `test_noise.py`, `test_offset_table.py`, `test_pair.py`, `test_star_resistance.py`, `test_reduce_rc.py` (on `tests/cases/netlist/reduce.spice`) and `test_passive_crossing.py`. `test_noise.py` also places the lines of `tests/cases/noise/otra_rect_cut.spice`, a few dozen lines cut from the extracted `otra_rect`.
 
-The planted faults `ma_width_half` (the tiler draws and netlists device A of the MOS resistor arrays at half width) and `m3_open` (M3's source on a private net of the diode quad) must fail `spec:low_level_error` and `spec:asymmetry_mode1`.
+The planted faults `ma_width_half` (the tiler draws and netlists device A of the MOS resistor arrays at half width) and `m3_open` (M3's source on a private net of the diode quad, left open in the floorplan) must fail `spec:low_level_error` and `spec:asymmetry_mode1`. Both rebuild the cells, reassemble and extract the rectifier (`make cells blocks extracted`), so that each row is judged on the extracted netlist of the faulty layout.
 
-The studies behind taftile characterisation, Sections 3 and 4, run outside CI. `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples. `python3 benches/study/offset_lines.py CORNER [SAMPLES]` builds the offset budget device by device, `python3 benches/study/noise_checks.py [CORNER]` compares the noise bench with 4kT(gA + gB) and a trnoise transient, and `python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]` compares the step overshoot with the loop's phase margin. The studies behind Section 6 take the pair cells after `make cells`: `python3 benches/study/column_extraction.py [CONTACTS ...]` extracts one unit's columns at several widths, `python3 benches/study/pair_side_by_side.py CELL CORNER` (after `signoff extract signoff/taftile.toml mos_resistor mos_resistor_500`) simulates the schematic and extracted pair in one deck beside the hand figure NF r/R, and `python3 benches/study/pair_length.py` draws and measures the 1 kOhm pair at L = 1, 2 and 3 um. `make star-report` extracts `star_row` with `signoff extract` and runs `benches/study/star_resistance.py`, which gives the resistance from each star point to every pin of its net and works one route by hand (taftile characterisation, Section 7). `make star-report-otra_rect` does the same for the rectifier's block and compares the IP and IN routes (Section 7.4). `python3 benches/study/assembly_probe.py` assembles the large OTRA arrays in four rows, signs the block off and prints the height of each channel.
+The studies behind taftile characterisation, Sections 3 and 4, run outside CI. `python3 benches/study/otra_noise.py CORNER MODE` integrates each device's noise on the schematic, and `python3 benches/study/otra_offset.py pairs|circuit CORNER [SAMPLES]` draws the sense pair and load, or the whole schematic at zero input, over mismatch samples. `python3 benches/study/offset_lines.py CORNER [SAMPLES]` builds the offset budget device by device, `python3 benches/study/noise_checks.py [CORNER]` compares the noise bench with 4kT(gA + gB) and a trnoise transient, and `python3 benches/study/step_loop.py CORNER [Z_CAPS [STOP_US]]` compares the step overshoot with the loop's phase margin. The studies behind Section 6 take the pair cells after `make cells`: `python3 benches/study/column_extraction.py [CONTACTS ...]` extracts one unit's columns at several widths, `python3 benches/study/pair_side_by_side.py CELL CORNER` (after `signoff extract signoff/taftile.toml mos_resistor mos_resistor_500`) simulates the schematic and extracted pair in one deck beside the hand figure NF r/R, and `python3 benches/study/pair_length.py` draws and measures the 1 kOhm pair at L = 1, 2 and 3 um. `make star-report` extracts `star_row` with `signoff extract` and runs `benches/study/star_resistance.py`, which gives the resistance from each star point to every pin of its net and works one route by hand (taftile characterisation, Section 7). `make star-report-otra_rect` does the same for the rectifier's block and compares the IP and IN routes (Section 7.4). `python3 benches/study/assembly_probe.py` assembles the large OTRA arrays in four rows, signs the block off and prints the height of each channel. `python3 benches/study/passive_crossing.py RUN_FOLDER OUT_FOLDER low|high` reruns a finished `signoff sim` run of the extracted rectifier with its wiring resistors and capacitors scaled to the other passive corner (Section 8.7).
