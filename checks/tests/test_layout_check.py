@@ -160,7 +160,7 @@ class CannotRun(unittest.TestCase):
             result = run_make(f"BUILD={folder}", f"REPORTS={folder}/reports")
         self.assertNotEqual(result.returncode, 0, result.stdout)
         cells = len(list((ROOT / "cells").glob("*.toml"))) + len(list((ROOT / "tests" / "cases" / "descriptions").glob("lu_*.toml")))
-        blocks = len(list((ROOT / "tests" / "cases" / "floorplans").glob("*.toml")))
+        blocks = len(list((ROOT / "tests" / "cases" / "floorplans").glob("*.toml"))) + len(list((ROOT / "floorplans").glob("*.toml")))
         self.assertIn("ring_nwell.gds: no such GDS", result.stdout)
         self.assertIn(f"layout check: 1 of {cells} cells fail", result.stdout)
         self.assertRegex(result.stdout, rf"layout check: [0-9]+ of {blocks} blocks fail")
@@ -199,7 +199,7 @@ class BlockCases(unittest.TestCase):
             if name != "absent_row":
                 shutil.copy(self.folder / name / f"{name}.gds", built / f"{name}.gds")
         listed = " ".join(str(floorplans / f"{name}.toml") for name in ("pair_row", "ring_cut_in_first", "absent_row"))
-        result = run_make("CELLS=", "CASES=", f"BLOCKS={listed}", f"CASEOUT={built}", f"REPORTS={self.folder}/reports")
+        result = run_make("CELLS=", "CASES=", "PLANS=", f"BLOCKS={listed}", f"CASEOUT={built}", f"REPORTS={self.folder}/reports")
         self.assertNotEqual(result.returncode, 0, result.stdout)
         self.assertIn("absent_row.gds: no such GDS", result.stdout)
         self.assertRegex(result.stdout, r"mode_switch_n at \(0\.000, 0\.000\) ring: .* FAIL")
@@ -207,13 +207,13 @@ class BlockCases(unittest.TestCase):
         self.assertIn("layout check: 0 of 0 cells fail", result.stdout)
         self.assertIn("layout check: 2 of 3 blocks fail", result.stdout)
 
-        result = run_make("CELLS=", "CASES=", f"BLOCKS={floorplans / 'pair_row.toml'}", f"CASEOUT={built}",
+        result = run_make("CELLS=", "CASES=", "PLANS=", f"BLOCKS={floorplans / 'pair_row.toml'}", f"CASEOUT={built}",
                           f"REPORTS={self.folder}/reports")
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertIn("layout check: 0 of 1 blocks fail", result.stdout)
 
     def test_make_target_without_floorplans(self):
-        result = run_make("CELLS=", "CASES=", "BLOCKS=", f"REPORTS={self.folder}/reports")
+        result = run_make("CELLS=", "CASES=", "BLOCKS=", "PLANS=", f"REPORTS={self.folder}/reports")
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertIn("layout check: 0 of 0 blocks fail", result.stdout)
 
