@@ -7,8 +7,8 @@ built around a single OTRA, four MOS diodes and the MOS resistor pair MA/MB
 from nfet_g5v0d10v5 and pfet_g5v0d10v5 on a 5 V supply with VREF at 2.5 V.
 The figures below come from runs of the kit's devices, of the generated
 cells and of the otra_rect schematic, and each names the run that produced
-it. The layout of otra_rect is not assembled yet, so no figure comes from
-its extracted netlist. The assembler's two test blocks are in Section 7. The findings that these runs settle are listed under
+it. The assembler's two test blocks are in Section 7, and the layout of
+otra_rect, with its rows on the extracted netlist, in Section 8. The findings that these runs settle are listed under
 the same numbers in the taftile design review.
 
 
@@ -2088,17 +2088,24 @@ block on the sense track of VO, and that track takes only the star column,
 so the port sees the star point. IP and IN are no block ports, and signoff's
 netlist names them ip and in.
 
-The study of Section 7.2 was run on this block as ::
+The study of Section 7.2 was first run on the block's first layout (nine Z
+capacitors) as ::
 
     $PYTHON_EXE benches/study/star_resistance.py otra_rect.spice flat.res.ext \
         otra_rect.placement --floorplan otra_rect.toml --gds otra_rect.gds --pair IP IN
 
-in a folder holding copies of signoff's extraction of otra_rect
-(build/extracted/otra_rect.spice and the flat.res.ext that signoff extract
-leaves in its rc folder) with the block's placement, layout and floorplan.
-make star-report-otra_rect extracts the block with signoff extract
-signoff/taftile.toml otra_rect and runs the same study. Every resistance is
-at signoff's nominal resistance, because signoff sets no resistance corner.
+in a folder holding copies of signoff's extraction of otra_rect and the
+flat.res.ext that signoff extract leaves in its rc folder, with the block's
+placement, layout and floorplan. make star-report-otra_rect runs the same
+study on the full rc netlist that make extracted leaves in
+build/blocks/full. Run on the final layout (thirteen Z capacitors, commit
+9682d58), it gave every figure of this section again but one: the VO
+port's sense route reads 21.710 Ohm against 21.681 Ohm on the first
+layout, because the first cell of each row now keeps 0.5 um from the left
+edge (commit 2c6c4ab) and the port's track runs 0.5 um further to it
+(0.8 um of met3, about 0.03 Ohm). The table gives the final figure. The
+added capacitors lie in rows 1 and 4, and no other route of row 0 moved. Every resistance is at signoff's nominal resistance, because signoff
+sets no resistance corner.
 
 The netlist keeps the star node of IP but not those of IN and VO, so every
 figure is solved on Magic's network in the res.ext, and the netlist agrees
@@ -2187,7 +2194,7 @@ leaves out the cell's own wiring. The results are listed below.
    * - VO
      - block port
      - sense
-     - 21.681
+     - 21.710
      -
 
 The matching routes of IP and IN differ as listed below, on the figures to
@@ -2305,3 +2312,621 @@ come to 2.28 % at ff_cold and 1.80 % at ss_hot, and the low-level sum to
 3.17 % and 2.60 %, beyond its 1.5 %. Those straps belong to the extracted
 pair, whose R Section 6.2 gives 1.9 to 2.4 % above the schematic's, and they
 are not counted a second time here.
+
+
+8  otra_rect after extraction
+=============================
+
+The rectifier is assembled from floorplans/otra_rect.toml by the assembler
+of Section 7, signed off with the cells and simulated on its extracted
+netlist by every binding row. This section gives the block, the netlist
+that the benches simulate, their cost against the schematic, the stability
+change that the wiring forced, the rows on both netlists and the crossings.
+Two whole runs of signoff run signoff/taftile.toml, each after make on eight
+cores, are named below: run 4 at commit fbeaa72, on the merged netlist of
+Section 8.2, and run 5 at commit 9682d58, on the netlist that signoff now
+simulates, with gmin stepping left out (Section 8.3). Run 5 passed drc,
+lvs, pex, lef and the faults (4 of 4), and every binding row but
+behavioural_model, whose bench is not built.
+
+
+8.1  Floorplan and sign-off
+---------------------------
+
+The floorplan places the 38 primitive instances of otra_rect.sch and
+otra.sch (thirteen mos_cap cells on Z, Section 8.4) in five rows, from the
+bottom up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 15 15
+
+   * - Row
+     - Instances, from the left
+     - Row height (um)
+     - Channel above (um)
+   * - 0
+     - xsensep, xfollowp, xpair, xquad, xfollown, xsensen (mirrored)
+     - 26.80
+     - 54.22
+   * - 1
+     - xcascp, xloadp, xccp, xccp2, xcz1, xcz2, xswn, xswp, xcz3, xcz4,
+       xccn2, xccn, xloadn (mirrored), xcascn (mirrored)
+     - 32.28
+     - 32.36
+   * - 2
+     - xcoren, xcorep
+     - 36.49
+     - 26.76
+   * - 3
+     - xnbias, xvcs, xpdiodes, xdiamn, xcz5 to xcz9, xdiamp, xndiode,
+       xpbias
+     - 27.24
+     - 31.74
+   * - 4
+     - xcz10 to xcz13
+     - 15.72
+     - 5.40
+
+Row 0 holds mos_resistor, diode_quad, otra_follow_n and otra_follow_p with
+the two sense pairs at its ends, so that IP and IN are short stars on
+xpair, whose sense pins are the sense pairs' gates (Section 7.4). The IP
+side (xsensep, xfollowp) and the IN side (xfollown, xsensen) stand left and
+right of xpair and xquad, and row 1 repeats the order with the cascodes, the
+amplifier loads and the compensation capacitors of each side, the IN side
+mirrored, so that each path of the IP side has its counterpart on the IN
+side at a like distance. The star points of IP and IN lie 2.64 um apart on
+xpair (placement file). VO is taken at the pair's common drain and sensed by
+its block port on its own track (Section 7.4).
+
+The block measures 656.83 um by 289.01 um, 189830 um2. The cells take
+138.5 um of the height and the five channels 150.5 um (finding 47). The
+rectifier_area stretch row (at most 40000 um2) is unmet: the two sense
+pairs alone are 258.7 um wide each, and a second floorplan with the sense
+pairs in rows of their own was not tried.
+
+In runs 4 and 5 the block passed drc, lvs against
+build/xschem/otra_rect.spice (pins and device sizes, no black box), pex and
+the LEF check with the cells, and in the CI run of Section 8.6 make
+check-layout found every placed array of the block as its description
+draws it. The wiring
+resistance of the IP, IN and VO routes against the budget of the taftile
+architecture, Section 1.5, is in Section 7.4.
+
+
+8.2  The simulated netlist
+--------------------------
+
+signoff's rc extraction of otra_rect (signoff extract with the variable
+reduced set empty, at the final layout) holds 1403 devices, 143787 wiring
+resistors, 89919 of them on VDD and VSS, and 3283 wiring capacitors of
+16.9 pF in all, on 8093 nodes. The cells' own wiring carries most of that
+capacitance: 13.0 pF against 3.6 pF on the block's routes, taken from the
+first layout with nine Z capacitors.
+
+On that netlist ngspice's default solver did not finish the zero bench at tt
+(two operating points) in 18 minutes. With KLU it took 221 s, against 3.9 s
+for the schematic, and tran100k at tt took 730.6 s against 12.3 s, each
+alone on a quiet machine with the first layout's nine Z capacitors. That is about 60 times the schematic, far beyond
+the 1.8 times of the taftile architecture, Section 6.2 (finding 49). Three
+reductions were tried, each written by a script from signoff's netlist:
+
+- Rails lumped (commit a57a338): every net but the star and current nets
+  of the floorplan becomes one node, so its wiring resistors go and its
+  wiring capacitors move to that node, and dummies with all four terminals
+  on one such net are dropped. zero at tt took 49 s.
+- Merged (commit fbeaa72): as above, and the devices on joined nets only
+  are merged where model, size and terminal nets agree, into one instance
+  with m and mult set to their count (the kit's mismatch divides by the
+  square root of mult). zero at tt took about 14 s. 605 devices went into
+  50 instances, among them the 128 VREF-gated units of each sense pair,
+  whose IP- and IN-gated halves stay device by device on the kept nets.
+  That biased the offset (finding 51): 300 mismatch samples of zero at
+  ss_hot (signoff sim ... zero --corner ss_hot --samples 300) gave a mean
+  of 0.48 mV and a sigma of 1.55 mV, 5.12 mV at mean plus three sigma,
+  against 0.18, 1.42 and 4.44 mV on the schematic (Section 4.1), while
+  both give 0.22 mV without mismatch. A unit in weak inversion carries more
+  current on average under mismatch than without, and the merged instance
+  keeps little of that shift, on one half of the pair only.
+- Partners apart (the netlist that signoff now simulates,
+  benches/netlist/reduce_rc.py): as the merged one, but a group stays
+  device by device where a device of the same model and size, written as
+  it was, shares an inner net with it, repeated until nothing more splits,
+  so that both halves of each sense pair, the core's mirror copies and the
+  stacks above them are drawn unit by unit. Capacitors (drain and source
+  on one net) are merged still. At the final layout it drops 97342
+  resistors and 222 dummies, merges 263 devices into 35 instances, keeps
+  342 device by device beside a partner, and holds 6419 elements. Beside
+  the merged netlist, two runs at once, its zero deck at tt took 40 s
+  against 23 s with gmin stepping, and about 20 s without it
+  (Section 8.3).
+
+The netlist keeps every wiring capacitor and the wiring resistance of IP,
+IN, VO, IIN, B, C, the four follower drains and the core's INV1 and INV2.
+make extracted writes it from signoff's netlist, and signoff's lvs matches
+it against the schematic. Every deck runs with KLU (option klu under
+[spice] of signoff/taftile.toml) but noise, because ngspice's .noise
+refuses KLU; benches/noise.spice sets the sparse solver of its own.
+
+The reduced netlist was checked against signoff's full rc netlist (signoff
+sim -D reduced= ... --samples 0, which extracts the block again and
+simulates that netlist, with the same [spice] options): zero, tran100k
+and tran10u at tt, tran100k at ss_hot and ff_cold as well, and step and
+tran1m at tt by ngspice on copies of their folders, because signoff ended
+them after its 30 minutes. This is the longer run against which the
+reduction is judged; noise was not run on the full netlist. A tenth of each row's margin is taken from the full
+netlist's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 16 14
+
+   * - Figure
+     - Full netlist
+     - Reduced (run 5)
+     - Difference
+     - A tenth of the margin
+   * - offset_m1_mv, zero, tt, no mismatch
+     - 0.1451
+     - 0.1462
+     - 0.0011
+     - 0.06
+   * - supply_m1_ua, zero, tt
+     - 267.33
+     - 267.64
+     - 0.31
+     - 23
+   * - asymmetry_m1_pct, tran100k, tt, ss_hot, ff_cold
+     - 0.003, 0.076, 0.072
+     - 0.017, 0.058, 0.101
+     - at most 0.029
+     - 0.19
+   * - asymmetry_m2_pct, tran100k, tt, ss_hot, ff_cold
+     - 0.424, 0.373, 0.620
+     - 0.150, 0.180, 0.268
+     - 0.19 to 0.35
+     - 0.14 to 0.16
+   * - supply_ua, tran100k, tt, ss_hot, ff_cold
+     - 412.9, 413.1, 435.1
+     - 413.3, 413.5, 435.8
+     - at most 0.7
+     - 6.5 to 8.7
+   * - peak_error_pct, tran10u, tt, four values
+     - 3.577, 3.473, 0.854, 0.827
+     - 3.600, 3.489, 0.858, 0.876
+     - at most 0.049
+     - 0.64
+
+step and tran1m on the full netlist at tt, run by ngspice on copies of
+their folders with no time-out, had not finished after 55 minutes when this
+section was written, so the step overshoot and the 1 MHz peak have no
+full-netlist figure here. The nearest check of the wiring resistance that
+the reduced netlist drops is a probe of Section 8.4 on the rails-lumped
+netlist with nine Z capacitors: the step overshoot read 28.28 % with its
+wiring resistors and 29.58 % with all of them shorted.
+
+Every figure above agrees within a tenth of its margin but asymmetry_mode2,
+which the reduced netlist reads 0.19 to 0.35 points low at every corner
+(finding 53). The cause is the wiring of VDD: the reduced netlist with VDD
+kept as well (reduce_rc.py ... --keep VDD, a probe on a copy of the run-5
+tran100k folder at tt) gives 0.0055 and 0.4186 % against the full
+netlist's 0.0027 and 0.4243 %. The supply current of the followers and the
+core differs between the half-waves of mode 2, and its drop along VDD
+shifts the sources of the p devices unequally. The same probe on the zero
+bench took twice the time of the reduced netlist (63 s against 31 s, one
+sample at tt), which would add about 40 CPU minutes to each CI run, so VDD
+stays joined and the full netlist's figures are the extracted figures of
+asymmetry_mode2 in Section 8.5. A probe with VSS kept did not converge
+without gmin stepping and was not pursued. The full netlist costs 17 to
+21 times the reduced one: under five or six runs at once, zero took 368 s,
+tran100k 986 s and tran10u 690 s, and step and tran1m did not finish
+within signoff's 30 minutes.
+
+
+8.3  Cost of the benches
+------------------------
+
+Each bench's cost was measured on both netlists on this machine, as the
+wall time of each run (from its deck to its last log line, one ngspice
+thread a run), with about eight runs at once on eight cores, as signoff run
+starts them. The extracted figures come from run 5; the schematic ones from
+signoff sim ... --schematic at the three corners, with the same [spice]
+options and nine to ten runs at once. The offset rows run zero once a
+sample, and tran1m runs at the three corners and at tt at 25, 50 and 75 C
+for the temperature_drift stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 12 20
+
+   * - Bench
+     - Runs in CI
+     - Schematic (s a run)
+     - Extracted (s a run)
+     - Ratio
+     - Extracted in CI (core-min)
+   * - zero
+     - 120
+     - 9.6
+     - 20.8
+     - 2.2
+     - 41.6
+   * - tran100k
+     - 3
+     - 17.3
+     - 47.1
+     - 2.7
+     - 2.4
+   * - tran10u
+     - 3
+     - 15.2
+     - 39.9
+     - 2.6
+     - 2.0
+   * - tran1m
+     - 6
+     - 35.8
+     - 82.7
+     - 2.3
+     - 8.3
+   * - noise
+     - 3
+     - 61.7
+     - 186.7
+     - 3.0
+     - 9.3
+   * - step
+     - 3
+     - 29.9
+     - 73.5
+     - 2.5
+     - 3.7
+   * - All benches
+     - 138
+     - 1739 in all
+     - 4034 in all
+     - 2.3
+     - 67.2
+
+The spec phase costs 2.3 times the schematic's, not the 1.8 times of the
+taftile architecture, Section 6.2 (finding 49). Run 5 as a whole, with drc,
+lvs, pex, lef and the faults, took 12 min 39 s of wall time and 75.9 CPU
+minutes, within the 80 core-minutes; its spec phase took 605 s of wall
+time. No bench was shortened: the zero bench is 62 % of the cost, its two
+operating points are the figures of two rows, and the reduction of the
+netlist (Section 8.2) stands in for a shorter bench, with the full netlist
+as the longer run.
+
+Every operating point of every rectifier bench failed ngspice's plain
+iteration, dynamic and true gmin stepping, and then converged by source
+stepping. With gmin stepping left out (option gminsteps=0 under [spice])
+ngspice goes from the plain iteration to source stepping at once. On the
+zero deck of one tt sample, alone beside three other runs, that took 19.5 s
+instead of 48.1 s, with the same figures to six digits. The run-5 decks of
+each bench at tt, rerun with gmin stepping (ngspice on copies of the run
+folders, about twelve runs at once, so a heavier load than run 5's), took
+1.9 to 3.4 times as long and gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure at tt
+     - Without gmin stepping (run 5)
+     - With gmin stepping
+     - A tenth of the margin
+   * - asymmetry_m2_pct (tran100k)
+     - 0.1497
+     - 0.1612
+     - 0.185
+   * - peak_error_pct, mode 2 (tran10u)
+     - 0.8578
+     - 0.8698
+     - 0.91
+   * - peak_change_pct, mode 1 (tran1m)
+     - 3.1649
+     - 3.1647
+     - 0.68
+   * - overshoot_m2_pct (step)
+     - 0.5166
+     - 0.5163
+     - 1.95
+   * - offset_m2_mv, sample 1 (zero)
+     - -0.43507
+     - -0.43506
+     - 0.06
+   * - inoise_na, mode 1 (noise)
+     - 17.5424
+     - 17.5424
+     - 0.25
+
+Leaving out gmin stepping makes the operating point less robust. On the
+schematic, sample 39 of zero at ss_hot then fails (source stepping and
+ngspice's transient fallback both fail), where gmin stepping converges and
+gives 0.096 mV. On the extracted netlist no run has failed: 120 zero samples
+in run 5, 300 more at ss_hot (Section 8.5) and every other bench at the
+three corners and at the crossings. A run that fails voids its row, so such
+a failure would show in CI and not pass unseen.
+
+
+8.4  Stability of the extracted loop
+------------------------------------
+
+With the nine Z capacitors of the schematic (4.5 pF), the first extracted
+block overshot by 28.28, 34.26 and 28.73 % in mode 1 of the step bench at
+tt, ss_hot and ff_cold against the row's 20 %, and the 1 MHz peak rose
+10.55 % at tt against 10 % (rails-lumped netlist, commit a57a338; the
+schematic gives 0.017, 4.48 and 0.012 %, Section 4.3). The cause was sought
+by removing groups of wiring capacitors from a copy of the tt run folder,
+or shorting every wiring resistor, and rerunning the step bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Wiring capacitors removed
+     - overshoot m1 at tt (%)
+   * - none
+     - 28.28
+   * - all
+     - 0.016
+   * - none, every wiring resistor shorted instead
+     - 29.58
+   * - those on IP and IN
+     - 14.48
+   * - those on the bias nets
+     - 6.57
+   * - the couplings between signal nets
+     - 10.28
+   * - those on GP and GN
+     - 37.13
+   * - those on Z
+     - 49.83
+
+The wiring adds poles at the sense and bias nodes that the schematic does
+not have, and lowers the phase margin. The capacitance already on Z and on
+GP and GN helps, since removing it makes the overshoot worse, so the fix is
+more dominant-pole capacitance on Z. A probe capacitor added on Z gave, at
+tt in mode 1, 15.68 % for 1 pF, 12.26 % for 2 pF (8.31 % at ss_hot),
+8.84 % for 3 pF, 4.69 % for 4 pF and 1.44 % for 6 pF. Each added
+picofarad moves the 1 MHz peak down as well. With 17 mos_cap cells (8.5 pF,
+commit eb2f8d0) the step rows read 4.31, 5.52 and 5.72 %, but the 1 MHz
+peak of mode 2 fell by up to 14.73 % against the row's 10 %. Thirteen cells
+(6.5 pF, commit b93a817 on) balance the two rows: in run 4 the step and
+peak_at_1mhz rows both pass at all three corners (Section 8.5).
+benches/study/step_loop.py takes the count of Z capacitors
+(Z_CAPS = 13 in its default). The case is finding 48 of the taftile design
+review.
+
+
+8.5  Rows on the schematic and after extraction
+-----------------------------------------------
+
+Each binding row is listed below with the worst figure at each CI corner on
+the schematic (S) and on the extracted otra_rect (E). E comes from run 5.
+S comes from signoff sim signoff/taftile.toml tran100k tran10u tran1m noise
+step --schematic --corner CORNER with the thirteen Z capacitors; the offset
+rows' S is the 40-sample figure of Section 4.1 (mean minus and plus three
+sigma), which the Z capacitors do not touch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row (limit)
+     - tt S
+     - tt E
+     - ss_hot S
+     - ss_hot E
+     - ff_cold S
+     - ff_cold E
+   * - asymmetry_mode1 (2 %)
+     - 0.089
+     - 0.017
+     - 0.070
+     - 0.058
+     - 0.116
+     - 0.101
+   * - asymmetry_mode2 (2 %)
+     - 0.163
+     - 0.150
+     - 0.045
+     - 0.180
+     - 0.278
+     - 0.268
+   * - asymmetry_mode2, full rc netlist (Section 8.2)
+     -
+     - 0.424
+     -
+     - 0.373
+     -
+     - 0.620
+   * - offset_mode1 and 2 (5 mV)
+     - -3.19, 3.52
+     - -3.63, 4.43
+     - -3.35, 3.79
+     - -3.98, 4.83
+     - -3.15, 3.46
+     - -3.45, 4.32
+   * - low_level_error (10 %)
+     - 1.38
+     - 3.60
+     - 2.13
+     - 4.02
+     - 1.29
+     - 4.46
+   * - peak_at_1mhz (10 %)
+     - 8.07
+     - 7.20
+     - 7.18
+     - 7.62
+     - 8.05
+     - 8.54
+   * - supply_current (500 uA)
+     - 411.5
+     - 413.3
+     - 412.6
+     - 413.5
+     - 432.9
+     - 435.8
+   * - input_noise (20 nA)
+     - 17.37
+     - 17.54
+     - 19.14
+     - 19.90
+     - 16.60
+     - 16.77
+   * - step_overshoot (20 %)
+     - 0.018
+     - 12.00
+     - 0.011
+     - 7.99
+     - 0.012
+     - 15.43
+
+Every row passes after extraction, and none of them is left in
+signoff/pending. The figures that moved most:
+
+- low_level_error doubles or more, to 3.60 to 4.46 % against 1.29 to
+  2.13 %, because the extracted pair's resistance lies 2 to 2.5 % above the
+  schematic's (Section 6.2) and the wiring of IP, IN and VO adds its terms
+  (Section 7.4).
+- step_overshoot rises from nearly nothing to 8 to 15 % in mode 1, the
+  wiring's poles on the loop that the thirteen Z capacitors hold in check
+  (Section 8.4).
+- input_noise rises by 0.76 nA at ss_hot to 19.90 nA, 0.10 nA under its
+  limit. The wiring's own lines are 1.99 and 1.72 nA there
+  (noise_lines.py, post.log of the run), and mode 1 at ss_hot is the
+  tightest row of the block.
+- The offset rows read 4.43 to 4.83 mV against 3.46 to 3.79 mV. Their
+  40-sample statistic is a draw. 300 samples of zero at ss_hot on the same
+  netlist (signoff sim signoff/taftile.toml zero --corner ss_hot --samples
+  300, seeds 1 to 300) give a mean of 0.25 mV and a sigma of 1.62 mV,
+  5.10 mV at mean plus three sigma, against 0.18, 1.42 and 4.44 mV on the
+  schematic (Section 4.1). So after extraction the offset at ss_hot is
+  0.10 mV over its limit on 300 samples while the row, on its 40 samples,
+  passes with 0.17 mV to spare (finding 52). Without mismatch the two
+  netlists agree: 0.219 mV at ss_hot and 0.146 mV at tt extracted,
+  0.209 and 0.142 mV on the schematic.
+- asymmetry_mode2 reads 0.15 to 0.27 % on the reduced netlist that CI
+  simulates and 0.37 to 0.62 % on the full one, whose VDD wiring the
+  reduced netlist joins (Section 8.2, finding 53); both are far under 2 %.
+- peak_at_1mhz moves by less than 1 point either way.
+
+The merged netlist of run 4 gave the same figures within 0.03 points but for
+the offset (5.19 mV at ss_hot, Section 8.2) and step_overshoot (11.77, 7.88
+and 15.12 % in mode 1).
+
+The faults of run 5 were caught on the extracted netlist of their faulty
+layout: ma_width_half by low_level_error (484.9 % at ff_cold, all twelve
+values from 206.8 % up) and m3_open by asymmetry_mode1 (189.5 % at ss_hot,
+all three corners from 177.2 % up).
+
+
+8.6  CI time
+------------
+
+.ci/run was run on a clean clone of commit 503ddf1 with an empty HOME under
+taskset on two CPUs (taskset -c 0,1), while full-netlist runs of Section 8.2
+and short probes used other cores of the machine. It passed in 54 min 24 s
+(SIGNOFF OPEN, with pending rows only), with the phases below, in seconds
+of wall time as .ci/run prints them. signoff runs some checks side by side,
+so its checks add up to more than its phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Phase or check
+     - Wall time (s)
+   * - install
+     - 1.5
+   * - build (make)
+     - 174.1
+   * - layout_check (make check-layout)
+     - 13.7
+   * - tests (make test)
+     - 272.3
+   * - signoff, whole
+     - 2801.5
+   * - signoff drc
+     - 79.1
+   * - signoff lvs
+     - 240.6
+   * - signoff pex
+     - 297.5
+   * - signoff lef
+     - 11.6
+   * - signoff spec
+     - 2498.2
+   * - signoff faults
+     - 302.0
+   * - total
+     - 3263
+
+The spec phase is three quarters of the run. Its runs took, from their
+folders, 24.5 s for each of the 120 zero samples, 56.2 s for tran100k,
+46.7 s for tran10u, 94.4 s for tran1m, 232.0 s for noise and 76.4 s for
+step, 4740 CPU seconds in all; the zero samples alone are 2936 of them. A
+first run on the clean clone of commit 3329400 failed in the tests phase,
+because the layout check's tests did not yet expect the rectifier's
+floorplan in make check-layout (fixed in 503ddf1). The margin to the 60
+minutes is about 6 minutes, and a bench or sample added to the spec phase
+would use it up. Each operating point of the zero bench costs about 2300
+Newton iterations of source stepping (ngspice's rusage, one tt sample), 9 s
+of a run's 20 s. Probes on copies of that deck showed the plain iteration
+failing on the DUT with VA and VB held by sources (1976 iterations) and on
+the servo and replica without the DUT (643), and neither a .nodeset of VA
+and VB, a lower itl1, nor a DC sweep of MODE in eight steps (21936
+iterations) made it cheaper.
+
+
+8.7  Crossings on the extracted netlist
+---------------------------------------
+
+tran100k and zero (without mismatch) were run once on the extracted
+otra_rect, outside CI, at the two transistor crossings with signoff sim
+signoff/taftile.toml tran100k zero --samples 0, at ss_hot with temp = -40
+and at ff_cold with temp = 125 and vdd = 4.5. signoff sim sets the kit's
+passive corner with the transistor corner and leaves the extracted wiring
+at its nominal values, so the passive crossings were run with
+python3 benches/study/passive_crossing.py on copies of finished run folders:
+the ss_hot decks of tran100k (run 5) and of zero (signoff sim ... zero
+--corner ss_hot --samples 0) with every wiring resistor and capacitor
+scaled by 0.85 and the kit's res_low__cap_low, and the ff_cold decks with
+1.15 and res_high__cap_high. The study copies signoff's .spiceinit beside
+each deck; an earlier version ran ngspice without it, so that the kit's
+models were read outside their hsa mode, and its figures are not used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - Asymmetry m1, m2 (%)
+     - supply_ua m1, m2
+     - offset (mV)
+   * - ss, -40 C, 5.0 V
+     - 0.089, 0.368
+     - 369.2, 430.2
+     - 0.140
+   * - ff, 125 C, 4.5 V
+     - 0.106, 0.176
+     - 394.5, 415.0
+     - 0.378
+   * - ss_hot, wiring and rescap low
+     - 0.043, 0.145
+     - 394.2, 413.3
+     - 0.217
+   * - ff_cold, wiring and rescap high
+     - 0.105, 0.278
+     - 371.5, 436.2
+     - 0.120
+
+All held. On the schematic the two transistor crossings gave 0.119 and
+0.354 % and 0.023 and 0.047 % of asymmetry (Section 3.4), and without
+mismatch 0.138 and 0.368 mV of offset (Section 4.1). The passive crossings
+move the asymmetry by at most 0.035 points from the ss_hot and ff_cold
+figures of run 5 (0.058, 0.180 and 0.101, 0.268 %) and the offset by
+2 uV. tran10u, noise and step were not run at the crossings on the
+extracted netlist.

@@ -572,8 +572,11 @@ or run that must show each fix.
      - The benches simulate a reduced netlist (benches/netlist/reduce_rc.py)
        that keeps every wiring capacitor and the wiring of the star and
        current nets, joins every other net into one node and merges like
-       devices, with KLU. The 1.8 times still do not hold, and the reason
-       is the reduced netlist's cost, not a bench's length.
+       devices (finding 51), with KLU and without gmin stepping. The spec
+       phase then costs 2.3 times the schematic's, 67 of the whole run's
+       76 CPU minutes; the 1.8 times do not hold, and no bench was
+       shortened. Without gmin stepping one schematic sample at ss_hot no
+       longer converges; no extracted run has failed.
      - The reduced netlist against the full one at tt, and each bench's
        cost against the schematic's, taftile characterisation, Sections 8.2
        and 8.3; CI time, Section 8.6.
@@ -607,3 +610,33 @@ or run that must show each fix.
      - benches/tests/test_reduce_rc.py (a pair half, a stack, ports only, a
        capacitor), and the offset rows over 40 and 300 samples on the new
        netlist, taftile characterisation, Section 8.5.
+   * - 52
+     - After extraction the offset at ss_hot leaves no margin: 300 samples
+       of zero on the extracted otra_rect give 5.10 mV at mean plus three
+       sigma (sigma 1.62 mV) against 5 mV, where the schematic gave 4.44 mV
+       (sigma 1.42 mV). The rows, on their 40 samples, read 4.83 mV and
+       pass.
+     - Major
+     - None yet. The largest lines are the core's p mirrors and the sense
+       pairs (taftile characterisation, Section 4.1); longer p core units
+       at the same W/L would quarter that line's variance, but add gate
+       capacitance on the loop that the Z capacitors balance (finding 48),
+       and the block was not redrawn in this work.
+     - The 300-sample run at ss_hot, taftile characterisation, Section 8.5;
+       the offset rows in every CI run.
+   * - 53
+     - The reduced netlist that CI simulates joins VDD into one node, and so
+       reads asymmetry_mode2 0.19 to 0.35 points under signoff's full rc
+       netlist (0.150, 0.180 and 0.268 % against 0.424, 0.373 and 0.620 %
+       at tt, ss_hot and ff_cold), more than a tenth of the row's margin.
+       The followers' and the core's supply current differs between the
+       half-waves of mode 2, and its drop along VDD shifts the p devices'
+       sources unequally.
+     - Minor
+     - None in CI: keeping VDD's wiring reproduces the full figure
+       (0.4186 % at tt) but doubles the zero bench's time, about 40 CPU
+       minutes a CI run. The full netlist's figures stand as the extracted
+       figures of the row, which passes on both with at least 1.38 points
+       to spare.
+     - tran100k on the full netlist at the three CI corners and the VDD
+       probe, taftile characterisation, Section 8.2.

@@ -244,7 +244,7 @@ The rectifier benches share `benches/include/rectifier_bench.spice`. It feeds `o
 | `noise`    | .noise at +50 uA DC, 1 kHz to 1 MHz, both modes | `inoise_na`, with `va_noise_na` and `vb_noise_na`  |
 | `step`     | 10 uA to 60 uA with a 2 ns edge, both modes  | `overshoot_pct`, `overshoot_m1_pct`, `overshoot_m2_pct` |
 
-The benches run on the extracted rectifier. signoff's rc netlist of `otra_rect` costs ten times the schematic's simulation time and more, so `make extracted` extracts it with `signoff extract` (the variable `reduced` set empty, which makes signoff extract rather than read) into `build/blocks/full` and reduces it with `benches/netlist/reduce_rc.py` into `build/blocks/otra_rect.rc.spice`, which `signoff/taftile.toml` names as the cell's extracted netlist and which signoff matches against the schematic. The reduced netlist keeps every wiring capacitor and the wiring resistance of the floorplan's star and current nets (IP, IN, VO, IIN, B, C, the followers' drains and the core's INV1 and INV2). Every other net becomes one node, the devices with all four terminals on one such net are dropped, and the devices on such nets only are merged where model, size and nets agree, with `m` and `mult` set to their count, so that the kit's mismatch scales with the merged area. A group stays device by device where a device of the same size that is written as it was shares an inner net with it (the VREF half of a sense pair beside its IP half, a mirror, a stack), because one merged instance loses the mean shift that mismatch gives a unit in weak inversion and would bias the offset (design review finding 51); capacitors (drain and source on one net) are always merged. Every deck runs with the KLU solver and without gmin stepping (`[spice]` in `signoff/taftile.toml`), except that `noise` sets ngspice's sparse solver, because .noise refuses KLU. The reduction and its cost are set out in taftile characterisation, Section 8.
+The benches run on the extracted rectifier. signoff's rc netlist of `otra_rect` costs ten times the schematic's simulation time and more, so `make extracted` extracts it with `signoff extract` (the variable `reduced` set empty, which makes signoff extract rather than read) into `build/blocks/full` and reduces it with `benches/netlist/reduce_rc.py` into `build/blocks/otra_rect.rc.spice`, which `signoff/taftile.toml` names as the cell's extracted netlist and which signoff matches against the schematic. The reduced netlist keeps every wiring capacitor and the wiring resistance of the floorplan's star and current nets (IP, IN, VO, IIN, B, C, the followers' drains and the core's INV1 and INV2). Every other net becomes one node, the devices with all four terminals on one such net are dropped, and the devices on such nets only are merged where model, size and nets agree, with `m` and `mult` set to their count, so that the kit's mismatch scales with the merged area. A group stays device by device where a device of the same size that is written as it was shares an inner net with it (the VREF half of a sense pair beside its IP half, a mirror, a stack), because one merged instance loses the mean shift that mismatch gives a unit in weak inversion and would bias the offset (design review finding 51); capacitors (drain and source on one net) are always merged. Checked against signoff's full rc netlist, the reduced one gives every figure within a tenth of its row's margin but asymmetry_mode2, which it reads 0.19 to 0.35 points low because it joins VDD (design review finding 53). Every deck runs with the KLU solver and without gmin stepping (`[spice]` in `signoff/taftile.toml`), except that `noise` sets ngspice's sparse solver, because .noise refuses KLU. The reduction and its cost are set out in taftile characterisation, Section 8.
 
 MODE starts at VDD and is set to 0 V by `alter` for the second run of one session. The transient benches simulate two input periods and measure the second with the scripts in `benches/measure`, which are kept apart from the stimulus. A bench sets `sourcepath` to that folder and, after each `tran`, sets `vout`, `isupply` and the `measure_*` variables before it sources a script. A measurement that cannot be made prints `measure error:`, prints no figure and ends ngspice with exit code 1. A half-wave that is missing or of the wrong sign is read as 0 V with a `measure warning:` line, so that its figure fails the row, and a run with both half-waves of the wrong sign is refused.
 
