@@ -1936,7 +1936,9 @@ signoff extract signoff/taftile.toml star_row on the blocks of commit
 ---------------------------
 
 Both blocks pass signoff's drc, lvs against their own netlists, pex and
-lef. star_row covers 14878 um2 and three_rows 8596.6 um2. In star_row
+lef. star_row covered 14878 um2 and three_rows 8596.6 um2 in that run;
+since diode_quad keeps 0.5 um from the left edge (design review finding
+50), star_row's LEF gives 190.61 um by 78.22 um, 14909.5 um2. In star_row
 mos_resistor abuts otra_follow_p, whose n-well lies 6.98 um inside its
 side edge, so no well rule sets a gap there and HVI merges (design review
 finding 45). In three_rows mos_resistor sits 3.145 um from ring_nwell,

@@ -586,11 +586,14 @@ or run that must show each fix.
        outside the LEF's SIZE.
      - Minor
      - The first trunk now keeps half its width and the track's end from
-       the left edge, and the first cell of every row of
-       floorplans/otra_rect.toml keeps 0.5 um from it. A floorplan that
-       puts a pad at the left edge is still not refused by the assembler.
-     - signoff's lef check on otra_rect in every run; no cargo test of the
-       left-edge case, which is listed as open.
+       the left edge, the first cell of every row of
+       floorplans/otra_rect.toml keeps 0.5 um from it, and the assembler
+       refuses a floorplan whose wiring begins left of the edge. That
+       refusal found the same fault in the test block star_row, whose
+       diode_quad now keeps 0.5 um from the edge too.
+     - The cargo test wiring_left_of_the_block_edge_is_refused (the gap
+       that brings the track to the edge, and one grid step less), and
+       signoff's lef check on otra_rect and star_row in every run.
    * - 51
      - The first reduced netlist merged the 128 VREF-gated units of each
        sense pair into one instance while their IP- and IN-gated halves,

@@ -388,23 +388,53 @@ fn pins_of_two_nets_in_one_column_are_refused() {
     refused(Plan::new().row(&[("XA", "nmirror_abba", false, 0.0)]).build_with("one_column", &cells), "row[0]", "need one column");
 }
 
-/// A wide pin moved onto the left edge of mos_resistor, abutting
-/// otra_follow_p, puts its column against the pad of follow_p's outer pin,
-/// which no spread inside a cell can part.
-#[test]
-fn pads_under_the_met2_spacing_are_refused() {
-    let cells = edited_library("pad_spacing", "mos_resistor", |base| {
+/// A library whose mos_resistor has its wide pin moved onto its left edge.
+fn resistor_pin_at_left_edge(test: &str) -> PathBuf {
+    edited_library(test, "mos_resistor", |base| {
         let path = base.with_extension("lef");
         let text = std::fs::read_to_string(&path).expect("lef");
         let old = "RECT 9.495 3.665 11.995 26.800";
         assert!(text.contains(old), "{}: no `{old}`", path.display());
         std::fs::write(&path, text.replacen(old, "RECT 0.000 3.665 2.500 26.800", 1)).expect("lef");
-    });
-    let plan = |gap: f64| Plan::new().row(&[("XF", "otra_follow_p", false, 0.0), ("XR", "mos_resistor", false, gap)]);
+    })
+}
+
+/// A wide pin moved onto the left edge of mos_resistor, abutting
+/// otra_follow_p, puts its column against the pad of follow_p's outer pin,
+/// which no spread inside a cell can part.
+#[test]
+fn pads_under_the_met2_spacing_are_refused() {
+    let cells = resistor_pin_at_left_edge("pad_spacing");
+    // follow_p keeps its outer pad's track inside the block's left edge
+    let plan = |gap: f64| Plan::new().row(&[("XF", "otra_follow_p", false, 0.5), ("XR", "mos_resistor", false, gap)]);
     refused(plan(0.0).build_with("pad_spacing", &cells), "row[0]", "under the met2 spacing");
 
     // The same pair 0.7 um apart keeps the spacing
     plan(0.7).build_with("pad_spacing_gap", &cells).unwrap_or_else(|error| panic!("{error}"));
+}
+
+/// A wide pin moved onto the left edge of mos_resistor puts its pad, and
+/// the met3 track that reaches 0.1 um beyond the pad, at the block's left
+/// edge (design review finding 50). The first cell's gap that brings the
+/// leftmost wiring to x = 0 builds, one grid step less is refused.
+#[test]
+fn wiring_left_of_the_block_edge_is_refused() {
+    let cells = resistor_pin_at_left_edge("left_edge");
+    let plan = |gap: f64| Plan::new().row(&[("XR", "mos_resistor", false, gap)]);
+    refused(plan(0.0).build_with("left_edge_abut", &cells), "row", "outside the block");
+
+    // With a 1 um gap the leftmost pad's track begins TRACK_END left of the
+    // pad; the ports' pins begin at x = 0 in every block
+    let block = plan(1.0).build_with("left_edge_wide", &cells).unwrap_or_else(|error| panic!("{error}"));
+    let pad = pads(&block).iter().map(|wire| wire.rect.x0).min().expect("pads");
+    let track = pad - taftile::assembly::metal::TRACK_END;
+    assert!(track > 0 && track < 1000, "the leftmost track begins at {track} nm, within the 1 um gap");
+    assert_eq!(block.wires.iter().map(|wire| wire.rect.x0).min(), Some(0), "the ports begin at the edge");
+    let limit = (1000 - track) as f64 / 1000.0;
+    let block = plan(limit).build_with("left_edge_limit", &cells).unwrap_or_else(|error| panic!("{error}"));
+    let pad = pads(&block).iter().map(|wire| wire.rect.x0).min().expect("pads");
+    assert_eq!(pad, taftile::assembly::metal::TRACK_END, "at a gap of {limit} um the leftmost track begins at the edge");
+    refused(plan(limit - 0.005).build_with("left_edge_short", &cells), "row", "outside the block");
 }
 
 #[test]

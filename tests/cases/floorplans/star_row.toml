@@ -2,6 +2,8 @@
 # star_row.toml : star nets IP, IN and VO in one row
 # ============================================================================
 # mos_resistor sits at its least gap to otra_follow_p, an n-well cell.
+# diode_quad keeps 0.5 um from the left edge, so that the met3 track beyond
+# its outer pad stays inside the block (design review finding 50).
 
 ports = [
   "IP", "IN", "VO", "B", "C", "IIN", "MODE", "MODEB", "VA", "VB", "VREF",
@@ -10,7 +12,7 @@ ports = [
 
 [[row]]
 instances = [
-  { name = "XD",  cell = "diode_quad" },
+  { name = "XD",  cell = "diode_quad",    gap = 0.5 },
   { name = "XR",  cell = "mos_resistor",  gap = 0.7 },
   { name = "XFP", cell = "otra_follow_p", gap = 0.0 },
   { name = "XFN", cell = "otra_follow_n", gap = 0.7 },

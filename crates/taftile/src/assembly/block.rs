@@ -475,6 +475,21 @@ pub fn build(floorplan: &Floorplan, cells: &BTreeMap<String, LibraryCell>) -> Re
         }
     }
 
+    // Nothing is drawn left of the block's edge, where its LEF begins
+    // (design review finding 50)
+    if let Some(wire) = wires.iter().filter(|wire| wire.rect.x0 < 0).min_by_key(|wire| wire.rect.x0) {
+        return Err(floorplan.fail(
+            "row",
+            format!(
+                "wiring of {} on layer {}/{} begins at x = {} um, outside the block; move the first cell of its row right",
+                wire.net,
+                wire.layer.number,
+                wire.layer.datatype,
+                um(wire.rect.x0)
+            ),
+        ));
+    }
+
     let width = wires.iter().map(|wire| wire.rect.x1).chain([row_width]).max().unwrap_or(0);
     let height = channels.last().map(|channel| channel.top).unwrap_or(0);
     Ok(Block { name: floorplan.name.clone(), width, height, instances: rows.into_iter().flatten().collect(), wires, ports, stars })

@@ -118,7 +118,7 @@ The two test blocks of the assembler (Section 5) are built into `build/cases` fr
 
 | Block        | Cells                                                                                                  | Area (um2) |
 |--------------|--------------------------------------------------------------------------------------------------------|-----------:|
-| `star_row`   | diode_quad, mos_resistor, otra_follow_p, otra_follow_n, mode_switch_n and mode_switch_p in one row, with the star nets IP, IN and VO | 14878.00 |
+| `star_row`   | diode_quad, mos_resistor, otra_follow_p, otra_follow_n, mode_switch_n and mode_switch_p in one row, with the star nets IP, IN and VO | 14909.51 |
 | `three_rows` | nmirror_abba and a mirrored pmirror_abba, otra_ndiode and a mirrored otra_pdiodes, a mirrored nmirror_1to2, ring_nwell and mos_resistor 3.145 um from it, with BIAS in all three rows | 8596.60 |
 
 The rectifier itself, `otra_rect`, is assembled from `floorplans/otra_rect.toml` into `build/blocks` (Section 5) and signed off with the cells against `build/xschem/otra_rect.spice`. It holds the 38 primitive instances of the two schematics in five rows, measures 656.83 um by 289.01 um (189830 um2) and is described in taftile characterisation, Section 8.
@@ -187,7 +187,7 @@ The gap between two cells is judged from the layers at their facing edges, whate
 
 mos_resistor's deep n-well lies 1.355 um inside its edges, so it keeps 3.145 um to a cell whose n-well reaches the facing edge: the sides of ring_nwell and the top and bottom of every p array (`three_rows` places it so). The arrays' lanes lie outside their rings, so their n-wells sit 3.46 um to 13.46 um inside their sides, and HVI, which covers every cell, sets the gap beside them: 0 or at least 0.7 um. mos_resistor abuts otra_follow_p in `star_row`. Most arrays carry metal 1 to their side edges and need the 0.7 um.
 
-A floorplan that cannot be built is refused with the file and the key at fault, and nothing is written: an unknown cell or port, a port without a net, a net with one pin that is no block port, a net without a class, two pins of different nets that need one column, a pad that breaks the met2 spacing, a gap under a rule of the table, a cell that draws above met2 or has a pin that does not reach its top edge, and a star net without its star point or sense pin, or with pins in several rows. Each track ends 0.1 um beyond its outermost pad, and the first trunk keeps that room from the left edge. A pad at the block's left edge would put a track's end outside the LEF's SIZE, which the assembler does not refuse, so the first cell of every row of `floorplans/otra_rect.toml` keeps 0.5 um from that edge. The tests are in `crates/taftile/tests/assembly.rs`.
+A floorplan that cannot be built is refused with the file and the key at fault, and nothing is written: an unknown cell or port, a port without a net, a net with one pin that is no block port, a net without a class, two pins of different nets that need one column, a pad that breaks the met2 spacing, a gap under a rule of the table, a cell that draws above met2 or has a pin that does not reach its top edge, a star net without its star point or sense pin, or with pins in several rows, and wiring that begins left of the block's edge. Each track ends 0.1 um beyond its outermost pad, and the first trunk keeps that room from the left edge. A pad at the left edge would put a track's end outside the LEF's SIZE, so the first cell of every row of `floorplans/otra_rect.toml`, and diode_quad in `star_row`, keeps 0.5 um from that edge. The tests are in `crates/taftile/tests/assembly.rs`.
 
 ## 6. Layout check
 
