@@ -1936,9 +1936,11 @@ signoff extract signoff/taftile.toml star_row on the blocks of commit
 ---------------------------
 
 Both blocks pass signoff's drc, lvs against their own netlists, pex and
-lef. star_row covered 14878 um2 and three_rows 8596.6 um2 in that run;
-since diode_quad keeps 0.5 um from the left edge (design review finding
-50), star_row's LEF gives 190.61 um by 78.22 um, 14909.5 um2. In star_row
+lef. star_row covered 14878 um2 and three_rows 8596.6 um2 in that run.
+The LEFs that make wrote at commit c761787, where diode_quad keeps 0.5 um
+from the left edge (design review finding 50), give star_row 190.61 um by
+78.22 um (14909.5 um2) and three_rows 99.775 um by 84.56 um (8437.0 um2),
+as signoff's area figures in the CI run of that commit do. In star_row
 mos_resistor abuts otra_follow_p, whose n-well lies 6.98 um inside its
 side edge, so no well rule sets a gap there and HVI merges (design review
 finding 45). In three_rows mos_resistor sits 3.145 um from ring_nwell,
@@ -2642,6 +2644,10 @@ folders, about twelve runs at once, so a heavier load than run 5's), took
      - 17.5424
      - 0.25
 
+The changes are of the size of the spread between runs (Section 8.5): the
+CI run of commit c761787, without gmin stepping, read asymmetry_m2_pct
+0.1612 at tt.
+
 Leaving out gmin stepping makes the operating point less robust. On the
 schematic, sample 39 of zero at ss_hot then fails (source stepping and
 ngspice's transient fallback both fail), where gmin stepping converges and
@@ -2649,6 +2655,43 @@ gives 0.096 mV. On the extracted netlist no run has failed: 120 zero samples
 in run 5, 300 more at ss_hot (Section 8.5) and every other bench at the
 three corners and at the crossings. A run that fails voids its row, so such
 a failure would show in CI and not pass unseen.
+
+In the CI run of commit c761787 (Section 8.6) source stepping failed on
+the mode-2 operating point of three tt samples of zero (4, 31 and 35), and
+ngspice took it from its transient fallback, which signoff notes. Those
+three run folders, rerun by ngspice with gmin stepping, converged by source
+stepping after gmin stepping had failed, and gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - tt sample
+     - offset_m2_mv, fallback
+     - offset_m2_mv, gmin stepping
+     - supply_m2_ua, fallback
+     - supply_m2_ua, gmin stepping
+   * - 4
+     - -1.28248
+     - -1.28482
+     - 259.063
+     - 262.242
+   * - 31
+     - 1.66012
+     - 1.65750
+     - 266.776
+     - 264.059
+   * - 35
+     - -0.97620
+     - -0.97190
+     - 202.633
+     - 270.603
+
+VO had settled to within 0.005 mV, a hundredth of the offset rows' margin
+at tt (0.57 mV), but the supply current of sample 35 is 68 uA short, so the fallback
+leaves a bias node unsettled. The zero bench's supply current is no row's
+figure, and no ss_hot or ff_cold sample fell back. The weakness stands:
+a sample whose fallback left VO unsettled would pass unseen.
 
 
 8.4  Stability of the extracted loop
@@ -2815,6 +2858,18 @@ signoff/pending. The figures that moved most:
   reduced netlist joins (Section 8.2, finding 53); both are far under 2 %.
 - peak_at_1mhz moves by less than 1 point either way.
 
+The CI run of commit c761787 (Section 8.6), on the same layout, gave the
+same figures within 0.02 points: asymmetry_mode1 0.011, 0.058 and 0.099 %,
+asymmetry_mode2 0.161, 0.166 and 0.252 %, low_level_error 3.60, 4.02 and
+4.39 % and peak_at_1mhz 7.20, 7.61 and 8.55 % at tt, ss_hot and ff_cold,
+with the offset, supply, noise and step rows as in run 5 to the digits
+shown. The cause of the spread is not known, and run 5's folders were not
+kept. Two rc extractions of the layout at commit c761787 (the CI run's and
+one by make extracted) name the seven inner nodes of IIN in different
+orders, a permutation of names only, but the CI run's tran100k deck at tt
+gave the same asymmetry to six digits with either netlist. The spread is
+under a hundredth of each row's margin.
+
 The merged netlist of run 4 gave the same figures within 0.03 points but for
 the offset (5.19 mV at ss_hot, Section 8.2) and step_overshoot (11.77, 7.88
 and 15.12 % in mode 1).
@@ -2828,59 +2883,106 @@ all three corners from 177.2 % up).
 8.6  CI time
 ------------
 
-.ci/run was run on a clean clone of commit 503ddf1 with an empty HOME under
-taskset on two CPUs (taskset -c 0,1), while full-netlist runs of Section 8.2
-and short probes used other cores of the machine. It passed in 54 min 24 s
-(SIGNOFF OPEN, with pending rows only), with the phases below, in seconds
-of wall time as .ci/run prints them. signoff runs some checks side by side,
-so its checks add up to more than its phase.
+.ci/run was run on clean clones with an empty HOME under taskset on two
+CPUs (taskset -c 0,1): on commit 503ddf1 while full-netlist runs of Section
+8.2 and short probes used other cores of the machine, and on commit c761787
+with the machine otherwise idle. Both passed (SIGNOFF OPEN, with pending
+rows only), in 54 min 24 s and 25 min 5 s. The phases are below, in
+seconds of wall time as .ci/run prints them. signoff runs some checks side
+by side, so its checks add up to more than its phase.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 20 20
 
    * - Phase or check
-     - Wall time (s)
+     - 503ddf1, loaded (s)
+     - c761787, idle (s)
    * - install
      - 1.5
+     - 1.2
    * - build (make)
      - 174.1
+     - 110.4
    * - layout_check (make check-layout)
      - 13.7
+     - 8.3
    * - tests (make test)
      - 272.3
+     - 132.0
    * - signoff, whole
      - 2801.5
+     - 1252.2
    * - signoff drc
      - 79.1
+     - 62.7
    * - signoff lvs
      - 240.6
+     - 111.1
    * - signoff pex
      - 297.5
+     - 129.3
    * - signoff lef
      - 11.6
+     - 6.9
    * - signoff spec
      - 2498.2
+     - 1066.4
    * - signoff faults
      - 302.0
+     - 185.1
    * - total
      - 3263
+     - 1505
 
-The spec phase is three quarters of the run. Its runs took, from their
-folders, 24.5 s for each of the 120 zero samples, 56.2 s for tran100k,
-46.7 s for tran10u, 94.4 s for tran1m, 232.0 s for noise and 76.4 s for
-step, 4740 CPU seconds in all; the zero samples alone are 2936 of them. A
-first run on the clean clone of commit 3329400 failed in the tests phase,
+The spec phase is most of the run. Its runs took, from their folders, the
+times below (s a run). The loaded run's cores shared the machine with
+single-threaded ngspice runs on the other six, which more than doubled the
+zero and noise runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 28 28
+
+   * - Bench
+     - Runs
+     - 503ddf1, loaded
+     - c761787, idle
+   * - zero
+     - 120
+     - 24.5
+     - 8.8
+   * - tran100k
+     - 3
+     - 56.2
+     - 61.0
+   * - tran10u
+     - 3
+     - 46.7
+     - 20.1
+   * - tran1m
+     - 6
+     - 94.4
+     - 45.1
+   * - noise
+     - 3
+     - 232.0
+     - 115.4
+   * - step
+     - 3
+     - 76.4
+     - 44.7
+
+A first run on the clean clone of commit 3329400 failed in the tests phase,
 because the layout check's tests did not yet expect the rectifier's
-floorplan in make check-layout (fixed in 503ddf1). The margin to the 60
-minutes is about 6 minutes, and a bench or sample added to the spec phase
-would use it up. Each operating point of the zero bench costs about 2300
-Newton iterations of source stepping (ngspice's rusage, one tt sample), 9 s
-of a run's 20 s. Probes on copies of that deck showed the plain iteration
-failing on the DUT with VA and VB held by sources (1976 iterations) and on
-the servo and replica without the DUT (643), and neither a .nodeset of VA
-and VB, a lower itl1, nor a DC sweep of MODE in eight steps (21936
-iterations) made it cheaper.
+floorplan in make check-layout (fixed in 503ddf1). The loaded run left
+about 6 minutes to the 60, the idle one 35. Each operating point of the
+zero bench costs about 2300 Newton iterations of source stepping
+(ngspice's rusage, one tt sample), 9 s of a loaded run's 20 s. Probes on
+copies of that deck showed the plain iteration failing on the DUT with VA
+and VB held by sources (1976 iterations) and on the servo and replica
+without the DUT (643), and neither a .nodeset of VA and VB, a lower itl1,
+nor a DC sweep of MODE in eight steps (21936 iterations) made it cheaper.
 
 
 8.7  Crossings on the extracted netlist

@@ -576,7 +576,10 @@ or run that must show each fix.
        phase then costs 2.3 times the schematic's, 67 of the whole run's
        76 CPU minutes; the 1.8 times do not hold, and no bench was
        shortened. Without gmin stepping one schematic sample at ss_hot no
-       longer converges; no extracted run has failed.
+       longer converges. No extracted run has failed, but three tt samples
+       of zero take mode 2's operating point from ngspice's transient
+       fallback, with VO within 0.005 mV of gmin stepping's and a bias
+       node unsettled; that weakness is open.
      - The reduced netlist against the full one at tt, and each bench's
        cost against the schematic's, taftile characterisation, Sections 8.2
        and 8.3; CI time, Section 8.6.

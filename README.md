@@ -119,7 +119,7 @@ The two test blocks of the assembler (Section 5) are built into `build/cases` fr
 | Block        | Cells                                                                                                  | Area (um2) |
 |--------------|--------------------------------------------------------------------------------------------------------|-----------:|
 | `star_row`   | diode_quad, mos_resistor, otra_follow_p, otra_follow_n, mode_switch_n and mode_switch_p in one row, with the star nets IP, IN and VO | 14909.51 |
-| `three_rows` | nmirror_abba and a mirrored pmirror_abba, otra_ndiode and a mirrored otra_pdiodes, a mirrored nmirror_1to2, ring_nwell and mos_resistor 3.145 um from it, with BIAS in all three rows | 8596.60 |
+| `three_rows` | nmirror_abba and a mirrored pmirror_abba, otra_ndiode and a mirrored otra_pdiodes, a mirrored nmirror_1to2, ring_nwell and mos_resistor 3.145 um from it, with BIAS in all three rows | 8436.97 |
 
 The rectifier itself, `otra_rect`, is assembled from `floorplans/otra_rect.toml` into `build/blocks` (Section 5) and signed off with the cells against `build/xschem/otra_rect.spice`. It holds the 38 primitive instances of the two schematics in five rows, measures 656.83 um by 289.01 um (189830 um2) and is described in taftile characterisation, Section 8.
 
