@@ -2402,9 +2402,12 @@ architecture, Section 1.5, is in Section 7.4.
 --------------------------
 
 signoff's rc extraction of otra_rect (signoff extract with the variable
-reduced set empty, at the final layout) holds 1403 devices, 143787 wiring
+reduced set empty, at the final layout) holds 1355 devices, 99589 wiring
 resistors, 89919 of them on VDD and VSS, and 3283 wiring capacitors of
-16.9 pF in all, on 8093 nodes. The cells' own wiring carries most of that
+16.7 pF in all, on 7280 nodes (counted on the netlists of make extracted
+at commit c761787 and of the CI run of commit 6bfc144, which agree). An
+earlier count, which gave 1403 devices, 143787 resistors and 8093 nodes,
+could not be reproduced. The cells' own wiring carries most of that
 capacitance: 13.0 pF against 3.6 pF on the block's routes, taken from the
 first layout with nine Z capacitors.
 
@@ -2438,9 +2441,10 @@ reductions were tried, each written by a script from signoff's netlist:
   it was, shares an inner net with it, repeated until nothing more splits,
   so that both halves of each sense pair, the core's mirror copies and the
   stacks above them are drawn unit by unit. Capacitors (drain and source
-  on one net) are merged still. At the final layout it drops 97342
+  on one net) are merged still. At the final layout it drops 97336
   resistors and 222 dummies, merges 263 devices into 35 instances, keeps
-  342 device by device beside a partner, and holds 6419 elements. Beside
+  342 device by device beside a partner, and holds 6441 elements (make
+  extracted and the CI runs at commits c761787 and 6bfc144). Beside
   the merged netlist, two runs at once, its zero deck at tt took 40 s
   against 23 s with gmin stepping, and about 20 s without it
   (Section 8.3).

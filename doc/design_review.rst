@@ -565,7 +565,7 @@ or run that must show each fix.
    * - 49
      - The plan lets the spec phase cost about 1.8 times its schematic
        figure on the extracted netlist (finding 41), but signoff's rc
-       netlist of otra_rect, with 143787 wiring resistors on 8093 nodes,
+       netlist of otra_rect, with 99589 wiring resistors on 7280 nodes,
        costs about 60 times the schematic with KLU, and more than 270
        times with ngspice's default solver.
      - Major
