@@ -2402,12 +2402,14 @@ architecture, Section 1.5, is in Section 7.4.
 --------------------------
 
 signoff's rc extraction of otra_rect (signoff extract with the variable
-reduced set empty, at the final layout) holds 1355 devices, 99589 wiring
-resistors, 89919 of them on VDD and VSS, and 3283 wiring capacitors of
-16.7 pF in all, on 7280 nodes (counted on the netlists of make extracted
-at commit c761787 and of the CI run of commit 6bfc144, which agree). An
-earlier count, which gave 1403 devices, 143787 resistors and 8093 nodes,
-could not be reproduced. The cells' own wiring carries most of that
+reduced set empty, at the final layout) holds 1355 devices, 99589 or
+99599 wiring resistors, 89919 of them on VDD and VSS, and 3283 wiring
+capacitors of 16.7 pF in all, on 7277 to 7280 nodes. These counts come
+from three extractions of the same GDS (make extracted at commit c761787
+and the CI runs of commits 6bfc144 and 3fe2c68), which differ, because the
+extraction is not repeatable (Section 8.5). An earlier count, which gave
+1403 devices, 143787 resistors and 8093 nodes, could not be reproduced.
+The cells' own wiring carries most of that
 capacitance: 13.0 pF against 3.6 pF on the block's routes, taken from the
 first layout with nine Z capacitors.
 
@@ -2441,10 +2443,10 @@ reductions were tried, each written by a script from signoff's netlist:
   it was, shares an inner net with it, repeated until nothing more splits,
   so that both halves of each sense pair, the core's mirror copies and the
   stacks above them are drawn unit by unit. Capacitors (drain and source
-  on one net) are merged still. At the final layout it drops 97336
-  resistors and 222 dummies, merges 263 devices into 35 instances, keeps
-  342 device by device beside a partner, and holds 6441 elements (make
-  extracted and the CI runs at commits c761787 and 6bfc144). Beside
+  on one net) are merged still. At the final layout it drops 97336 or
+  97342 resistors and 222 dummies, merges 263 devices into 35 instances,
+  keeps 342 device by device beside a partner, and holds 6441 or 6445
+  elements (the same three extractions). Beside
   the merged netlist, two runs at once, its zero deck at tt took 40 s
   against 23 s with gmin stepping, and about 20 s without it
   (Section 8.3).
@@ -2862,17 +2864,44 @@ signoff/pending. The figures that moved most:
   reduced netlist joins (Section 8.2, finding 53); both are far under 2 %.
 - peak_at_1mhz moves by less than 1 point either way.
 
-The CI run of commit c761787 (Section 8.6), on the same layout, gave the
-same figures within 0.02 points: asymmetry_mode1 0.011, 0.058 and 0.099 %,
-asymmetry_mode2 0.161, 0.166 and 0.252 %, low_level_error 3.60, 4.02 and
-4.39 % and peak_at_1mhz 7.20, 7.61 and 8.55 % at tt, ss_hot and ff_cold,
-with the offset, supply, noise and step rows as in run 5 to the digits
-shown. The cause of the spread is not known, and run 5's folders were not
-kept. Two rc extractions of the layout at commit c761787 (the CI run's and
-one by make extracted) name the seven inner nodes of IIN in different
-orders, a permutation of names only, but the CI run's tran100k deck at tt
-gave the same asymmetry to six digits with either netlist. The spread is
-under a hundredth of each row's margin.
+The extraction is not repeatable. Three CI runs on the final layout
+(Section 8.6) extracted the same GDS into 99589 wiring resistors (commits
+c761787 and 6bfc144, whose figures agree to six digits) and 99599 (commit
+3fe2c68), with the resistances of the rails and of VO spread differently,
+and the transient rows moved with the netlist. The worst figures at tt,
+ss_hot and ff_cold are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - Run 5
+     - CI, c761787 and 6bfc144
+     - CI, 3fe2c68
+   * - asymmetry_mode1 (%)
+     - 0.017, 0.058, 0.101
+     - 0.011, 0.058, 0.099
+     - 0.017, 0.058, 0.097
+   * - asymmetry_mode2 (%)
+     - 0.150, 0.180, 0.268
+     - 0.161, 0.166, 0.252
+     - 0.161, 0.166, 0.258
+   * - low_level_error (%)
+     - 3.60, 4.02, 4.46
+     - 3.60, 4.02, 4.39
+     - 3.60, 4.02, 4.52
+   * - peak_at_1mhz (%)
+     - 7.20, 7.62, 8.54
+     - 7.20, 7.61, 8.55
+     - 7.20, 7.61, 8.55
+
+The offset, supply, noise and step rows agree within 0.01 of the table
+above in all four runs. The widest spread is that of low_level_error at
+ff_cold, 4.39 to 4.52 %, under a fortieth of its margin. Two of these
+extractions also name the seven inner nodes of IIN in different orders,
+and that renaming alone, with the rest of the netlist kept, gave the same
+tran100k asymmetry at tt to six digits.
 
 The merged netlist of run 4 gave the same figures within 0.03 points but for
 the offset (5.19 mV at ss_hot, Section 8.2) and step_overshoot (11.77, 7.88

@@ -565,8 +565,8 @@ or run that must show each fix.
    * - 49
      - The plan lets the spec phase cost about 1.8 times its schematic
        figure on the extracted netlist (finding 41), but signoff's rc
-       netlist of otra_rect, with 99589 wiring resistors on 7280 nodes,
-       costs about 60 times the schematic with KLU, and more than 270
+       netlist of otra_rect, with about 99600 wiring resistors on 7280
+       nodes, costs about 60 times the schematic with KLU, and more than 270
        times with ngspice's default solver.
      - Major
      - The benches simulate a reduced netlist (benches/netlist/reduce_rc.py)
