@@ -507,12 +507,13 @@ diamond's n and p followers meet at the input node, and their drain currents
 are sensed by diode-connected mirrors in the core. The core copies the IN
 cell's follower currents into Z with gain k = 1/2 through wide-swing
 cascoded mirrors, and the IP cell's through a second 1:1 mirror that inverts
-them. Nine mos_cap cells (4.2 pF) load Z, and a second diamond buffers Z
-onto VO. Everything is biased from IBIAS (10 uA) through otra_nbias and
+them. Thirteen mos_cap cells (6.5 pF, Section 8.4) load Z, and a third
+diamond buffers Z onto VO. Everything is biased from IBIAS (10 uA) through otra_nbias and
 otra_pbias.
 
 The new cells are listed below. Each passes signoff drc, lvs, pex and lef
-and make check-layout. Areas are the CELL.area_um2 figures of signoff.
+and make check-layout. Areas are the CELL.area_um2 figures of signoff's run 6
+(Section 8).
 
 .. list-table::
    :header-rows: 1
@@ -523,34 +524,35 @@ and make check-layout. Areas are the CELL.area_um2 figures of signoff.
      - Area (um2)
    * - otra_sense_pair
      - pfet, 16 + 16 units of 8 x 5/1, common centroid
-     - 3653.1
+     - 5301.2
    * - otra_sense_cascode
      - pfet, 4 + 4 units of 2 x 5/1, abba
-     - 384.0
+     - 739.6
    * - otra_amp_load
      - nfet, 2 + 2 mirror and 4 + 4 cascode units of 10/8
-     - 2106.8
+     - 2803.8
    * - otra_vcs
      - pfet, the two sense cascode gate diodes, 5/4
-     - 323.2
+     - 497.2
    * - otra_diamond_n, otra_diamond_p
-     - n and p inputs of the three diamonds, 0.9/2 and 1.8/4
-     - 185.0, 359.8
+     - n and p inputs of the three diamonds, 4 units of 0.9/2 and of 1.8/4
+       each
+     - 569.3, 914.2
    * - otra_follow_n, otra_follow_p
      - followers of both input cells and of the buffer, 5/1
-     - 273.0, 445.9
+     - 785.9, 1317.4
    * - otra_core_n
      - nfet, 4 x 5/4 units, both cells' sensors, copies and cascodes
-     - 9422.9
+     - 14389.1
    * - otra_core_p
      - pfet, 2 x 5/1 units, the same for the p side
-     - 3244.6
+     - 6525.1
    * - otra_nbias, otra_pbias
      - bias mirrors from IBIAS, 2.5 uA a unit
-     - 1391.9, 3611.7
+     - 2930.5, 5938.1
    * - otra_ndiode, otra_pdiodes
      - VCN and VCP diodes of the core cascodes
-     - 95.1, 111.9
+     - 136.7, 155.8
 
 3.1  Budgets
 ------------
@@ -577,10 +579,10 @@ tran100k in mode 2.
      - 132.0
      - 132.5
      - 131.9
-   * - Three diamonds, 5 uA in each input device
-     - 30.0
-     - 30.0
-     - 30.0
+   * - Three diamonds, 10 uA in each input device
+     - 60.0
+     - 60.0
+     - 60.0
    * - Input cell followers and their sensors
      - 21.2
      - 40.2
@@ -590,13 +592,13 @@ tran100k in mode 2.
      - 40.2
      - 8.4
    * - Buffer output
-     - 22.0
-     - 41.5
-     - 8.9
+     - 31.0
+     - 57.0
+     - 12.8
    * - Total at the operating point
-     - 267.8
-     - 325.7
-     - 229.2
+     - 307.0
+     - 371.7
+     - 263.6
 
 The class-AB quiescent follows the diamonds' translinear loop, whose n and p
 devices see a different body bias from the followers, so it spreads by 4.8
@@ -608,7 +610,8 @@ is given with the bench results in Section 3.3.
 The noise table integrates every device's contribution in ngspice's noise2
 plot from 1 kHz to 1 MHz at +50 uA DC and refers it to the input by the
 transresistance at that point (python3 benches/study/otra_noise.py CORNER
-MODE on the schematic netlist). The MODE inverter (devices C of the mode
+MODE on the schematic netlist, with the diamonds and buffer of
+Section 8.4). The MODE inverter (devices C of the mode
 switch arrays) is excluded by name, and no signal-path device gave a
 negative or nan line. VA and VB are held by noiseless sources here.
 
@@ -622,53 +625,53 @@ negative or nan line. VA and VB are held by noiseless sources here.
      - ff_cold, mode 1
      - ff_cold, mode 2
    * - Sense pairs
-     - 9.24
+     - 9.25
      - 9.09
      - 6.45
      - 6.42
    * - Amplifier loads
-     - 7.69
+     - 7.70
      - 7.56
-     - 6.00
+     - 6.01
      - 5.99
    * - Core, n mirrors
-     - 9.88
-     - 8.11
-     - 9.33
+     - 9.89
+     - 8.12
+     - 9.34
      - 6.19
    * - Core, p mirrors
-     - 7.54
+     - 7.55
      - 6.74
-     - 7.67
+     - 7.69
      - 6.11
    * - MA and MB
-     - 5.78
+     - 5.79
      - 5.93
-     - 6.02
-     - 6.44
+     - 6.03
+     - 6.45
    * - Bias
-     - 4.30
-     - 2.35
-     - 2.58
-     - 1.25
+     - 4.58
+     - 2.60
+     - 3.34
+     - 1.28
    * - Diamonds, followers and sense cascodes
-     - 1.62
-     - 1.62
-     - 1.06
-     - 1.54
+     - 1.57
+     - 1.58
+     - 1.23
+     - 1.52
    * - Total (inoise_total)
-     - 18.81
-     - 17.16
-     - 16.36
+     - 18.89
+     - 17.19
+     - 16.54
      - 14.09
 
-The table closes under the 20 nA row by 1.2 nA at ss_hot in mode 1, which is
+The table closes under the 20 nA row by 1.1 nA at ss_hot in mode 1, which is
 little. The core lines are the channel noise of the sensors, which carry the
 whole signal current and are referred to the input through 1 + 1/k, and the
 load lines are half flicker. The MA/MB line agrees with the sizing table's
-channel share (5.6 nA budget, 5.8 to 6.4 nA here, flicker included). The
+channel share (5.6 nA budget, 5.8 to 6.5 nA here, flicker included). The
 1 GOhm bench shunt adds 4 pA. The noise bench of the specification, with the
-VA and VB source lines of finding 25, gives the same figures within 0.03 nA
+VA and VB source lines of finding 25, gives the same figures within 0.04 nA
 (Section 4.2).
 
 The offset table takes the input cell's lines from a mismatch run of the
@@ -784,8 +787,8 @@ current with 1 GOhm to VREF and clamps 0.5 V beyond each rail, 2 pF in
 parallel with 100 kOhm to VREF, VB from four diode-connected 3.75/1 um units
 at 49.2 uA, and VA from a limited servo that holds a replica of MA and MB at
 1 kOhm between VREF + 10 mV and VREF - 10 mV. The figures below come from
-signoff run signoff/taftile.toml --only spec on the schematic
-(spec/values.csv of that run). Largest values are given where a row prints
+signoff sim signoff/taftile.toml tran100k tran10u tran1m --schematic with
+the diamonds and buffer of Section 8.4 (spec/values.csv of that run). Largest values are given where a row prints
 several.
 
 .. list-table::
@@ -798,29 +801,29 @@ several.
      - ff_cold
      - Limit
    * - asymmetry_m1_pct
-     - 0.086
-     - 0.077
-     - 0.133
+     - 0.082
+     - 0.064
+     - 0.124
      - 2
    * - asymmetry_m2_pct
-     - 0.158
-     - 0.036
-     - 0.279
+     - 0.087
+     - 0.027
+     - 0.186
      - 2
    * - supply_ua, mode 1 and mode 2
-     - 372.9, 411.5
-     - 394.1, 412.7
-     - 371.0, 433.0
+     - 405.5, 445.7
+     - 430.8, 457.1
+     - 402.1, 464.2
      - 500
    * - tran10u peak_error_pct, largest
      - 1.41
      - 2.09
-     - 1.36
+     - 1.33
      - 10
    * - tran1m peak_change_pct, largest
-     - 4.21
-     - 3.75
-     - 4.37
+     - 4.66
+     - 3.46
+     - 5.13
      - 10
    * - va_applied (V), sizing table's VA
      - 4.0805, 4.0804
@@ -829,11 +832,11 @@ several.
      -
 
 The servo's VA agrees with the sizing table within 0.003 % at all three
-corners. The clamps carry 6 pA and the shunt at most 1.9 nA. The 100 uA
+corners. The clamps carry 12 pA and the shunt at most 1.9 nA. The 100 uA
 peaks lie 1 to 6 % above 100 mV because the pair's resistance at 100 mV
 exceeds its value at 10 mV, where the servo sets it (finding 18), so the
-stretch row temperature_drift (1 MHz peak against 100 mV) misses with 2.54 %
-at tt and 25 C. Each kind of figure was computed a second time from the
+stretch row temperature_drift (1 MHz peak against 100 mV) reads 0.95,
+0.93 and 1.12 % at tt and 25, 50 and 75 C, over its 1 % at 75 C. Each kind of figure was computed a second time from the
 samples of one tt run written with wrdata, in Python: the asymmetry, the
 supply mean and the peak errors agreed to five digits and the peak changes
 to 0.0004 %, the rounding of the stored reference peaks.
@@ -842,7 +845,8 @@ to 0.0004 %, the rounding of the stored reference peaks.
 --------------
 
 tran100k was run once on the schematic at the two crossings with signoff sim
-signoff/taftile.toml tran100k --schematic, at ss_hot with temp = -40 and at
+signoff/taftile.toml tran100k --schematic, with the diamonds and buffer of
+Section 8.4, at ss_hot with temp = -40 and at
 ff_cold with temp = 125 and vdd = 4.5. tran10u was run at ss_hot with
 vdd = 4.5, the headroom corner of finding 23. All held, as listed below. The
 passive corners do not act on the schematic, whose only capacitors are MOS
@@ -857,12 +861,12 @@ devices, so that crossing waits for the extracted netlist.
      - supply_ua m1, m2
      - VA applied (V)
    * - ss, -40 C, 5.0 V
-     - 0.119, 0.354
-     - 368.8, 427.6
+     - 0.120, 0.267
+     - 399.7, 458.7
      - 3.9844
    * - ff, 125 C, 4.5 V
-     - 0.023, 0.047
-     - 394.4, 414.2
+     - 0.029, 0.047
+     - 430.8, 458.4
      - 4.0560
    * - ss, 125 C, 4.5 V (tran10u)
      - peak error 3.68 % largest
@@ -883,11 +887,11 @@ are listed below.
      - Run or test
    * - 1
      - tran100k on the schematic at the three corners and both crossings:
-       the half-wave peaks differ by at most 0.35 % (Sections 3.3 and 3.4).
+       the half-wave peaks differ by at most 0.27 % (Sections 3.3 and 3.4).
        dcsweep is not written yet.
    * - 2
-     - tran100k supply_ua in both modes: 433.0 uA at ff_cold in mode 2 and
-       at most 433.0 uA at the CI corners (Section 3.3), and the supply
+     - tran100k supply_ua in both modes: 464.2 uA at ff_cold in mode 2 and
+       at most 464.2 uA at the CI corners (Section 3.3), and the supply
        table of Section 3.1.
    * - 4
      - tran10u in both modes at the three corners, largest error 2.09 %
@@ -1087,8 +1091,8 @@ reads nan, while onoise_total stays finite. The switches of the signal path
 read exactly zero, because they lie in series with the ideal input source.
 No signal-path device read nan or a negative line at any corner or crossing.
 
-The figures of signoff sim signoff/taftile.toml noise --schematic are listed
-below, with the input-referred noise that 10 uV rms of source noise on VA or
+The figures of signoff sim signoff/taftile.toml noise --schematic, with the
+diamonds and buffer of Section 8.4, are listed below, with the input-referred noise that 10 uV rms of source noise on VA or
 on VB, spread evenly over the band, would add. The datasheet will state that
 limit for the VA and VB sources (finding 25).
 
@@ -1102,27 +1106,27 @@ limit for the VA and VB sources (finding 25).
      - VB line m1, m2 (nA)
      - VA, VB applied (V)
    * - tt
-     - 17.08, 14.71
+     - 17.26, 14.71
      - 0.86, 0.85
      - 0.93, 0.96
      - 4.0804, 3.5313
    * - ss_hot
-     - 18.82, 17.16
+     - 18.91, 17.19
      - 0.48, 0.47
      - 0.57, 0.58
      - 4.4485, 3.5076
    * - ff_cold
-     - 16.37, 14.12
+     - 16.57, 14.13
      - 1.36, 1.35
      - 1.41, 1.45
      - 3.8885, 3.5357
    * - ss, -40 C
-     - 16.47, 14.01
-     - 1.28, 1.27
-     - 1.34, 1.39
+     - 16.68, 14.03
+     - 1.29, 1.27
+     - 1.35, 1.39
      - 3.9844, 3.6116
    * - ff, 125 C, 4.5 V
-     - 18.91, 17.29
+     - 18.99, 17.32
      - 0.52, 0.51
      - 0.61, 0.62
      - 4.0560, 3.1773
@@ -1147,19 +1151,19 @@ mirrors is set against the core.
      - 6.1
      - 5.80
      - 5.94
-     - 6.03
+     - 6.05
      - 6.47
    * - Sense pairs
      -
-     - 9.25
+     - 9.26
      - 9.09
-     - 6.45
+     - 6.47
      - 6.44
    * - Amplifier loads
      -
-     - 7.69
+     - 7.71
      - 7.56
-     - 6.01
+     - 6.03
      - 6.01
    * - Sense cascodes
      -
@@ -1169,55 +1173,55 @@ mirrors is set against the core.
      - 0.39
    * - Input node, the three lines above
      - 9.4
-     - 12.04
+     - 12.06
      - 11.83
+     - 8.85
      - 8.82
-     - 8.81
    * - Core, n mirrors
      -
-     - 9.89
-     - 8.11
-     - 9.34
+     - 9.90
+     - 8.12
+     - 9.36
      - 6.21
    * - Core, p mirrors
      -
-     - 7.55
+     - 7.56
      - 6.74
-     - 7.68
-     - 6.12
+     - 7.71
+     - 6.13
    * - Core, both
      - 12.0
-     - 12.44
+     - 12.46
      - 10.55
-     - 12.09
-     - 8.72
+     - 12.12
+     - 8.73
    * - Bias
      -
-     - 4.30
-     - 2.35
-     - 2.58
-     - 1.26
+     - 4.58
+     - 2.60
+     - 3.34
+     - 1.29
    * - Diamonds and followers
      -
-     - 1.56
-     - 1.56
-     - 0.99
-     - 1.49
+     - 1.51
+     - 1.52
+     - 1.17
+     - 1.48
    * - Load, capacitors, diodes, shunt, clamps, switch
      -
+     - 0.04
      - 0.03
      - 0.03
-     - 0.02
      - 0.02
    * - Total (inoise_na)
      - 16.5
-     - 18.82
-     - 17.16
-     - 16.37
-     - 14.12
+     - 18.91
+     - 17.19
+     - 16.57
+     - 14.13
 
-The bench gives the figures of the study in Section 3.1 within 0.03 nA. The
-row holds by 1.18 nA at ss_hot in mode 1. The input node line lies over the
+The bench gives the figures of the study in Section 3.1 within 0.04 nA. The
+row holds by 1.09 nA at ss_hot in mode 1. The input node line lies over the
 plan's at ss_hot (12.0 against 9.4 nA) and under it at ff_cold (8.8 nA), and
 the core stays near its 12.0 nA line at k = 1/2 where the plan had k = 0.3
 (finding 32).
@@ -1241,7 +1245,8 @@ to 200 ns and the level after it over 1.0 to 1.2 us after the edge, refuses
 a window that spans more than 0.5 % of the change, and prints the largest
 excursion beyond the level after, in the mode's direction, in percent of the
 change. The figures below come from signoff sim signoff/taftile.toml step
---schematic at each corner and at the two crossings.
+--schematic at each corner and at the two crossings, with the diamonds and
+buffer of Section 8.4.
 
 .. list-table::
    :header-rows: 1
@@ -1254,9 +1259,9 @@ change. The figures below come from signoff sim signoff/taftile.toml step
    * - tt
      - 0.017, 0.000
      - 10.14 to 60.88
-     - -9.87 to -61.41
+     - -9.87 to -61.42
    * - ss_hot
-     - 4.48, 0.000
+     - 0.011, 0.000
      - 10.20 to 60.55
      - -9.79 to -60.88
    * - ff_cold
@@ -1264,37 +1269,42 @@ change. The figures below come from signoff sim signoff/taftile.toml step
      - 10.14 to 61.57
      - -9.92 to -62.08
    * - ss, -40 C
-     - 0.011, 0.007
-     -
-     -
+     - 0.012, 0.007
+     - 10.11 to 61.28
+     - -9.87 to -61.81
    * - ff, 125 C, 4.5 V
-     - 10.28, 0.000
-     -
-     -
+     - 0.009, 0.000
+     - 10.38 to 60.92
+     - -9.66 to -60.93
 
 The overshoot was compared with the loop's phase margin (python3
 benches/study/step_loop.py CORNER). The study breaks the loop at the OTRA's
 output, finds the loop gain by Middlebrook's double injection (checked first
 on a toy loop of known gain) and turns the phase margin into the overshoot
-of a second-order loop. In mode 1 at 60 uA the loop crosses over at 4.10 MHz
-with 57.9 degrees at ff 125 C on 4.5 V (10.6 % estimated, 10.28 % measured)
-and at 4.18 MHz with 63.6 degrees at ss_hot (5.8 % estimated, 4.48 %
-measured). Mode 2 has 70 to 84 degrees and overshoots by less than 0.02 %.
-The overshoot of the schematic was computed a second time in Python from the
-ss_hot waveform (4.478 %).
+of a second-order loop. With the diamonds and buffer of Section 8.4 the
+loop crosses over at 2.9 to 3.5 MHz with 66 to 77 degrees on the
+schematic, the least at ff 125 C on 4.5 V in mode 1 at 60 uA (3.14 MHz,
+66.2 degrees, 3.85 % estimated, 0.009 % measured), and at ss_hot with 70.6
+to 72.9 degrees (1.13 % estimated at most, 0.011 % measured). The
+estimate is an upper bound at these margins. On the schematic drawn before
+that change the loop crossed over at 4.10 MHz with 57.9 degrees at ff
+125 C on 4.5 V (10.6 % estimated, 10.28 % measured), and the overshoot of
+that schematic at ss_hot was computed a second time in Python from its
+waveform (4.478 % against the bench's 4.48 %).
 
-The loop crosses over at 2.2 to 4.8 MHz, not at the plan's k/(2 pi R Cz) of
-about 19 MHz, because the core's mirrors add poles near 10 MHz. In mode 2
-the step first moves VO 58 to 85 % of the change against its direction (up
-to 43 mV at ff_cold), because the edge reaches the 2 pF load through MA
-before the input cell takes the current (finding 36). undershoot_m2_pct of
-the step bench reads 63.1, 60.3 and 75.1 % at tt, ss_hot and ff_cold,
-and 84.5 and 57.6 % at the crossings. A 20 ns edge halves the kick. Mode 1
-settles with a tail of about 1.7 us at tt that leaves 0.2 % of the change,
-so the level after the step reads that much short and the overshoot reads
-high by as much. With fewer mos_cap cells on Z (a study change only) the
-second-order estimate falls short of the bench, at 4 to 5 cells by a factor
-of 1.3 to 4.3, so the estimate is no bound below about 50 degrees.
+The loop crosses over far below the plan's k/(2 pi R Cz), because the
+buffer drives the pair's conductance gA + gB through its own 1/gm, so that
+VO follows Z by only 0.21 to 0.24 (Section 8.4). In mode 2 the step first
+moves VO 45 to 70 % of the change against its direction, because the edge
+reaches the 2 pF load through MA before the input cell takes the current
+(finding 36). undershoot_m2_pct of the step bench reads 48.7, 46.7 and
+60.4 % at tt, ss_hot and ff_cold, and 69.1 and 44.5 % at the crossings. A
+20 ns edge halves the kick. Mode 1 settles with a tail of about 1.7 us at
+tt that leaves 0.2 % of the change, so the level after the step reads that
+much short and the overshoot reads high by as much. With fewer mos_cap
+cells on Z (a study change only) the second-order estimate fell short of
+the bench, at 4 to 5 cells by a factor of 1.3 to 4.3, so the estimate is no
+bound below about 50 degrees.
 
 4.4  Planted faults
 -------------------
@@ -1392,7 +1402,7 @@ The runs of this section that cover earlier findings are listed below.
        10 uV rms of source noise, 0.47 to 1.45 nA (Section 4.2).
    * - 33
      - The step bench at the three corners and both crossings: at most
-       10.28 % overshoot, at ff 125 C on 4.5 V in mode 1 (Section 4.3).
+       0.017 % overshoot on the schematic (Section 4.3).
 
 Findings 5 and 20 still wait for the layout and its extraction, and the
 offset, noise and step rows for the extracted netlist.
@@ -1937,10 +1947,11 @@ signoff extract signoff/taftile.toml star_row on the blocks of commit
 
 Both blocks pass signoff's drc, lvs against their own netlists, pex and
 lef. star_row covered 14878 um2 and three_rows 8596.6 um2 in that run.
-The LEFs that make wrote at commit c761787, where diode_quad keeps 0.5 um
-from the left edge (design review finding 50), give star_row 190.61 um by
-78.22 um (14909.5 um2) and three_rows 99.775 um by 84.56 um (8437.0 um2),
-as signoff's area figures in the CI run of that commit do. In star_row
+The LEFs that make writes, where diode_quad keeps 0.5 um from the left
+edge (design review finding 50), give star_row 200.81 um by 78.22 um
+(15707.4 um2, with the 24 units of otra_follow_p of finding 54) and
+three_rows 99.775 um by 84.56 um (8437.0 um2), as signoff's area figures
+do. In star_row
 mos_resistor abuts otra_follow_p, whose n-well lies 6.98 um inside its
 side edge, so no well rule sets a gap there and HVI merges (design review
 finding 45). In three_rows mos_resistor sits 3.145 um from ring_nwell,
@@ -2326,12 +2337,14 @@ of Section 7, signed off with the cells and simulated on its extracted
 netlist by every binding row. This section gives the block, the netlist
 that the benches simulate, their cost against the schematic, the stability
 change that the wiring forced, the rows on both netlists and the crossings.
-Two whole runs of signoff run signoff/taftile.toml, each after make on eight
-cores, are named below: run 4 at commit fbeaa72, on the merged netlist of
-Section 8.2, and run 5 at commit 9682d58, on the netlist that signoff now
-simulates, with gmin stepping left out (Section 8.3). Run 5 passed drc,
-lvs, pex, lef and the faults (4 of 4), and every binding row but
-behavioural_model, whose bench is not built.
+Three whole runs of signoff run signoff/taftile.toml, each after make on
+eight cores, are named below: run 4 at commit fbeaa72, on the merged
+netlist of Section 8.2, run 5 at commit 9682d58, on the reduced netlist
+that signoff now simulates, with gmin stepping left out (Section 8.3), and
+run 6 on the layout with the diamonds and buffer of Section 8.4, with the
+fourth corner ss_cold_4v5. Run 6 passed drc, lvs, pex, lef and the faults
+(4 of 4), and every binding row but the offset rows at ss_hot
+(Section 8.5) and behavioural_model, whose bench is not built.
 
 
 8.1  Floorplan and sign-off
@@ -2363,12 +2376,12 @@ bottom up:
      - 36.49
      - 26.76
    * - 3
-     - xnbias, xvcs, xpdiodes, xdiamn, xcz5 to xcz9, xdiamp, xndiode,
+     - xnbias, xvcs, xpdiodes, xdiamn, xcz5 to xcz7, xdiamp, xndiode,
        xpbias
      - 27.24
      - 31.74
    * - 4
-     - xcz10 to xcz13
+     - xcz10 to xcz13, xcz8, xcz9
      - 15.72
      - 5.40
 
@@ -2383,7 +2396,7 @@ side at a like distance. The star points of IP and IN lie 2.64 um apart on
 xpair (placement file). VO is taken at the pair's common drain and sensed by
 its block port on its own track (Section 7.4).
 
-The block measures 656.83 um by 289.01 um, 189830 um2. The cells take
+The block measures 667.03 um by 289.01 um, 192778 um2. The cells take
 138.5 um of the height and the five channels 150.5 um (finding 47). The
 rectifier_area stretch row (at most 40000 um2) is unmet: the two sense
 pairs alone are 258.7 um wide each, and a second floorplan with the sense
@@ -2402,14 +2415,13 @@ architecture, Section 1.5, is in Section 7.4.
 --------------------------
 
 signoff's rc extraction of otra_rect (signoff extract with the variable
-reduced set empty, at the final layout) holds 1355 devices, 99589 or
-99599 wiring resistors, 89919 of them on VDD and VSS, and 3283 wiring
-capacitors of 16.7 pF in all, on 7277 to 7280 nodes. These counts come
-from three extractions of the same GDS (make extracted at commit c761787
-and the CI runs of commits 6bfc144 and 3fe2c68), which differ, because the
-extraction is not repeatable (Section 8.5). An earlier count, which gave
-1403 devices, 143787 resistors and 8093 nodes, could not be reproduced.
-The cells' own wiring carries most of that
+reduced set empty) holds 1387 devices, 80390 wiring resistors, 70483 of
+them on VDD and VSS, and 3283 wiring capacitors of 17.1 pF in all, on
+7202 nodes, counted on two extractions of the layout with the diamonds of
+Section 8.4. The layout before that change gave 1355 devices and 99589 or
+99599 wiring resistors in three extractions of one GDS, which differed
+because the extraction is not repeatable (Section 8.5). The figures of
+cost below come from that earlier layout. The cells' own wiring carries most of that
 capacitance: 13.0 pF against 3.6 pF on the block's routes, taken from the
 first layout with nine Z capacitors.
 
@@ -2443,10 +2455,9 @@ reductions were tried, each written by a script from signoff's netlist:
   it was, shares an inner net with it, repeated until nothing more splits,
   so that both halves of each sense pair, the core's mirror copies and the
   stacks above them are drawn unit by unit. Capacitors (drain and source
-  on one net) are merged still. At the final layout it drops 97336 or
-  97342 resistors and 222 dummies, merges 263 devices into 35 instances,
-  keeps 342 device by device beside a partner, and holds 6441 or 6445
-  elements (the same three extractions). Beside
+  on one net) are merged still. On the present layout it drops 78105
+  resistors and 222 dummies, merges 287 devices into 35 instances, keeps
+  342 device by device beside a partner, and holds 6481 elements. Beside
   the merged netlist, two runs at once, its zero deck at tt took 40 s
   against 23 s with gmin stepping, and about 20 s without it
   (Section 8.3).
@@ -2744,25 +2755,85 @@ picofarad moves the 1 MHz peak down as well. With 17 mos_cap cells (8.5 pF,
 commit eb2f8d0) the step rows read 4.31, 5.52 and 5.72 %, but the 1 MHz
 peak of mode 2 fell by up to 14.73 % against the row's 10 %. Thirteen cells
 (6.5 pF, commit b93a817 on) balance the two rows: in run 4 the step and
-peak_at_1mhz rows both pass at all three corners (Section 8.5).
+peak_at_1mhz rows both passed at all three corners, and in run 6 at all
+four (Section 8.5).
 benches/study/step_loop.py takes the count of Z capacitors
 (Z_CAPS = 13 in its default). The case is finding 48 of the taftile design
 review.
+
+The wiring took the damping of the input cells' own loops as well (sense
+pair, G, diamond, follower, back to IP or IN). At ss_cold_4v5 (ss devices
+at -40 C on 4.5 V), with IIN held at -10 uA in mode 2, a 1 uA pulse of
+30 ns left a ring near 14.5 MHz on VO that fell only from 3.0 to 1.8 mV
+peak to peak over 0.5 us, and the small-signal transresistance from IIN to
+VO peaked at 40.9 kOhm near 14.8 MHz against 1.02 kOhm at 100 kHz. The
+schematic peaks at 2.3 kOhm near 26 MHz there. tran10u read 16.67 % and
+tran1m 11.65 % in mode 1 and 10.29 % in mode 2 (finding 54). These are
+probes on copies of the signoff sim run folders at that corner, with the
+decks kept outside the project, as are the removals below. Removing the
+wiring capacitors of one group of nets at a time gave the following peaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Wiring capacitors removed
+     - Peak of VO/IIN (kOhm)
+   * - none
+     - 40.9
+   * - those on the diamond outputs AP, BP, AN and BN
+     - 3.3
+   * - those on BP and BN alone
+     - 2.9
+   * - those on AP and AN alone
+     - 13.6
+   * - those on GP and GN
+     - 6.7
+   * - those on IP and IN
+     - 8.2
+   * - those between BP, BN and the tails
+     - 14.0
+   * - those on VO
+     - 28.9
+
+Each of AP, BP, AN and BN carries 255 to 370 fF of wiring from the
+diamonds in row 3 to the followers in row 0, and each diamond input device
+drove it through its own 1/gm at 5 uA. The diamonds and their bias units
+are now doubled (4 units of 0.9/2 um and 1.8/4 um for each diamond, fed by
+4 units of otra_nbias and otra_pbias), so that every diamond carries
+10 uA at the same current density and the followers' class-AB quiescent
+stays as it was. The peak then reads 3.97 kOhm and the pulse's ring falls
+under 10 uV within 0.5 us. One more picofarad on each G damped the ring as
+well, but it slowed the input cells inside the main loop, so that the step
+overshoot rose to 22.5 % and the 1 MHz peak of mode 1 to 20 %.
+
+The main loop crosses over at only 1.6 to 2.2 MHz at ss_cold_4v5, because
+the buffer drives the pair's conductance gA + gB through its own 1/gm: with
+Z broken at the buffer's diamond, VO follows Z by 0.24 in mode 1 and 0.15
+in mode 2 at IIN = 50 uA, and the core passes k = 0.50 from IIN to Z in
+every mode and half-wave up to 3 MHz. Mode 2, where the buffer's p follower
+sinks iA + iB, therefore has the lower loop gain, and its 1 MHz peak fell
+10 to 12 % under the 100 kHz one at ss_cold_4v5, on the schematic as well.
+The buffer's p follower is now 16 units of 5/1 um instead of 8, and VO
+follows Z by 0.21 in mode 2. The two changes together cost 31.3 uA of
+supply at ff_cold (Section 8.5).
 
 
 8.5  Rows on the schematic and after extraction
 -----------------------------------------------
 
-Each binding row is listed below with the worst figure at each CI corner on
-the schematic (S) and on the extracted otra_rect (E). E comes from run 5.
-S comes from signoff sim signoff/taftile.toml tran100k tran10u tran1m noise
-step --schematic --corner CORNER with the thirteen Z capacitors; the offset
-rows' S is the 40-sample figure of Section 4.1 (mean minus and plus three
-sigma), which the Z capacitors do not touch.
+Each binding row is listed below with the worst figure at each corner of
+signoff/taftile.toml on the schematic (S) and on the extracted otra_rect
+(E), with the diamonds and the buffer's p follower of Section 8.4. E comes
+from run 6, signoff run signoff/taftile.toml after make on eight cores at
+the commit that brought that change. S comes from signoff sim
+signoff/taftile.toml tran100k tran10u tran1m noise step zero --schematic at
+each corner. The offset rows give mean minus and plus three sigma of their
+40 samples, and ss_cold_4v5 is not among their corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 20 10 10 10 10 10 10 10 10
 
    * - Row (limit)
      - tt S
@@ -2771,146 +2842,127 @@ sigma), which the Z capacitors do not touch.
      - ss_hot E
      - ff_cold S
      - ff_cold E
+     - ss_cold_4v5 S
+     - ss_cold_4v5 E
    * - asymmetry_mode1 (2 %)
-     - 0.089
-     - 0.017
-     - 0.070
-     - 0.058
-     - 0.116
-     - 0.101
+     - 0.082
+     - 0.000
+     - 0.064
+     - 0.076
+     - 0.124
+     - 0.099
+     - 0.094
+     - 0.077
    * - asymmetry_mode2 (2 %)
-     - 0.163
-     - 0.150
-     - 0.045
-     - 0.180
-     - 0.278
-     - 0.268
-   * - asymmetry_mode2, full rc netlist (Section 8.2)
-     -
-     - 0.424
-     -
-     - 0.373
-     -
-     - 0.620
+     - 0.087
+     - 0.077
+     - 0.027
+     - 0.087
+     - 0.186
+     - 0.197
+     - 0.516
+     - 0.541
    * - offset_mode1 and 2 (5 mV)
-     - -3.19, 3.52
-     - -3.63, 4.43
-     - -3.35, 3.79
-     - -3.98, 4.83
-     - -3.15, 3.46
-     - -3.45, 4.32
+     - -3.13, 3.68
+     - -4.30, 4.44
+     - -3.37, 3.98
+     - -4.78, 5.11
+     - -2.95, 3.53
+     - -3.79, 3.81
+     -
+     -
    * - low_level_error (10 %)
-     - 1.38
+     - 1.41
      - 3.60
-     - 2.13
-     - 4.02
-     - 1.29
-     - 4.46
+     - 2.09
+     - 4.05
+     - 1.33
+     - 3.58
+     - 2.30
+     - 4.21
    * - peak_at_1mhz (10 %)
-     - 8.07
-     - 7.20
-     - 7.18
-     - 7.62
-     - 8.05
-     - 8.54
+     - 4.66
+     - 6.17
+     - 3.46
+     - 2.62
+     - 5.13
+     - 6.15
+     - 5.92
+     - 8.93
    * - supply_current (500 uA)
-     - 411.5
-     - 413.3
-     - 412.6
-     - 413.5
-     - 432.9
-     - 435.8
+     - 445.7
+     - 447.5
+     - 457.1
+     - 457.7
+     - 464.2
+     - 467.1
+     - 454.6
+     - 457.3
    * - input_noise (20 nA)
-     - 17.37
-     - 17.54
-     - 19.14
-     - 19.90
-     - 16.60
-     - 16.77
+     - 17.26
+     - 17.44
+     - 18.91
+     - 19.64
+     - 16.57
+     - 16.76
+     - 16.74
+     - 16.95
    * - step_overshoot (20 %)
-     - 0.018
-     - 12.00
+     - 0.017
+     - 0.56
      - 0.011
-     - 7.99
+     - 13.03
      - 0.012
-     - 15.43
+     - 0.024
+     - 0.230
+     - 2.78
 
-Every row passes after extraction, and none of them is left in
-signoff/pending. The figures that moved most:
+Every row but the offset passes after extraction at the four corners. The
+offset rows fail at ss_hot, where mean plus three sigma of their 40 samples
+reads 5.11 mV against 5 mV, and stand in signoff/pending. The figures that
+differ most between the two netlists:
 
-- low_level_error doubles or more, to 3.60 to 4.46 % against 1.29 to
-  2.13 %, because the extracted pair's resistance lies 2 to 2.5 % above the
-  schematic's (Section 6.2) and the wiring of IP, IN and VO adds its terms
+- The offset at ss_hot has no margin after extraction (finding 52). The
+  samples are drawn device by device in netlist order, so a layout with
+  other devices draws other samples. 300 samples of zero at ss_hot on the
+  netlist of run 6 (signoff sim signoff/taftile.toml zero --corner ss_hot
+  --samples 300, seeds 1 to 300) give a mean of 0.30 mV and a sigma of
+  1.43 mV, 4.60 mV at mean plus three sigma, and the first 40 of them are
+  the row's. On the layout before the change of Section 8.4 the same
+  command gave 5.10 mV (sigma 1.62 mV) while the row read 4.83 mV. Adding
+  the devices of that change at the end of the old netlist, which keeps
+  the draw of every other device, moved the row's 40-sample figure at
+  ss_hot from 4.827 to 4.836 mV, so the change itself leaves the offset as
+  it was. Without mismatch the two netlists agree: 0.223 mV at ss_hot and
+  0.149 mV at tt extracted, 0.208 and 0.141 mV on the schematic.
+- low_level_error reads 3.6 to 4.2 % against 1.3 to 2.3 %, because the
+  extracted pair's resistance lies 2 to 2.5 % above the schematic's
+  (Section 6.2) and the wiring of IP, IN and VO adds its terms
   (Section 7.4).
-- step_overshoot rises from nearly nothing to 8 to 15 % in mode 1, the
-  wiring's poles on the loop that the thirteen Z capacitors hold in check
-  (Section 8.4).
-- input_noise rises by 0.76 nA at ss_hot to 19.90 nA, 0.10 nA under its
-  limit. The wiring's own lines are 1.99 and 1.72 nA there
-  (noise_lines.py, post.log of the run), and mode 1 at ss_hot is the
-  tightest row of the block.
-- The offset rows read 4.43 to 4.83 mV against 3.46 to 3.79 mV. Their
-  40-sample statistic is a draw. 300 samples of zero at ss_hot on the same
-  netlist (signoff sim signoff/taftile.toml zero --corner ss_hot --samples
-  300, seeds 1 to 300) give a mean of 0.25 mV and a sigma of 1.62 mV,
-  5.10 mV at mean plus three sigma, against 0.18, 1.42 and 4.44 mV on the
-  schematic (Section 4.1). So after extraction the offset at ss_hot is
-  0.10 mV over its limit on 300 samples while the row, on its 40 samples,
-  passes with 0.17 mV to spare (finding 52). Without mismatch the two
-  netlists agree: 0.219 mV at ss_hot and 0.146 mV at tt extracted,
-  0.209 and 0.142 mV on the schematic.
-- asymmetry_mode2 reads 0.15 to 0.27 % on the reduced netlist that CI
-  simulates and 0.37 to 0.62 % on the full one, whose VDD wiring the
-  reduced netlist joins (Section 8.2, finding 53); both are far under 2 %.
-- peak_at_1mhz moves by less than 1 point either way.
+- step_overshoot reaches 13.03 % at ss_hot in mode 2, where the buffer's
+  wider p follower raised the loop gain, against nearly nothing on the
+  schematic (Section 8.4).
+- input_noise rises by 0.73 nA at ss_hot to 19.64 nA, 0.36 nA under its
+  limit, and mode 1 at ss_hot is the tightest row of the block after the
+  offset.
+- asymmetry_mode2 reads up to 0.54 % at ss_cold_4v5 on both netlists. The
+  reduced netlist that CI simulates joins VDD and reads this row low by
+  0.19 to 0.35 points on the layout before the change (finding 53).
 
-The extraction is not repeatable. Three CI runs on the final layout
-(Section 8.6) extracted the same GDS into 99589 wiring resistors (commits
-c761787 and 6bfc144, whose figures agree to six digits) and 99599 (commit
-3fe2c68), with the resistances of the rails and of VO spread differently,
-and the transient rows moved with the netlist. The worst figures at tt,
-ss_hot and ff_cold are listed below.
+The extraction is not repeatable. On the layout before the change, three
+CI runs extracted the same GDS into 99589 or 99599 wiring resistors, with
+the resistances of the rails and of VO spread differently, and
+low_level_error at ff_cold moved from 4.39 to 4.52 % with the netlist, the
+widest spread of any row and under a fortieth of its margin. Two
+extractions of this layout (make, and signoff extract a second time) gave
+1387 devices and 80390 wiring resistors each, with the same values, and
+differed only in the names of the inner nodes of IIN, as two of the earlier
+ones did.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - Row
-     - Run 5
-     - CI, c761787 and 6bfc144
-     - CI, 3fe2c68
-   * - asymmetry_mode1 (%)
-     - 0.017, 0.058, 0.101
-     - 0.011, 0.058, 0.099
-     - 0.017, 0.058, 0.097
-   * - asymmetry_mode2 (%)
-     - 0.150, 0.180, 0.268
-     - 0.161, 0.166, 0.252
-     - 0.161, 0.166, 0.258
-   * - low_level_error (%)
-     - 3.60, 4.02, 4.46
-     - 3.60, 4.02, 4.39
-     - 3.60, 4.02, 4.52
-   * - peak_at_1mhz (%)
-     - 7.20, 7.62, 8.54
-     - 7.20, 7.61, 8.55
-     - 7.20, 7.61, 8.55
-
-The offset, supply, noise and step rows agree within 0.01 of the table
-above in all four runs. The widest spread is that of low_level_error at
-ff_cold, 4.39 to 4.52 %, under a fortieth of its margin. Two of these
-extractions also name the seven inner nodes of IIN in different orders,
-and that renaming alone, with the rest of the netlist kept, gave the same
-tran100k asymmetry at tt to six digits.
-
-The merged netlist of run 4 gave the same figures within 0.03 points but for
-the offset (5.19 mV at ss_hot, Section 8.2) and step_overshoot (11.77, 7.88
-and 15.12 % in mode 1).
-
-The faults of run 5 were caught on the extracted netlist of their faulty
-layout: ma_width_half by low_level_error (484.9 % at ff_cold, all twelve
-values from 206.8 % up) and m3_open by asymmetry_mode1 (189.5 % at ss_hot,
-all three corners from 177.2 % up).
+The faults of run 6 were caught on the extracted netlist of their faulty
+layout: ma_width_half by low_level_error (604.1 % at ss_cold_4v5, all
+sixteen values from 207.0 % up) and m3_open by asymmetry_mode1 (185.0 % at
+tt, all four corners from 178.0 % up).
 
 
 8.6  CI time
@@ -3021,49 +3073,82 @@ nor a DC sweep of MODE in eight steps (21936 iterations) made it cheaper.
 8.7  Crossings on the extracted netlist
 ---------------------------------------
 
-tran100k and zero (without mismatch) were run once on the extracted
-otra_rect, outside CI, at the two transistor crossings with signoff sim
-signoff/taftile.toml tran100k zero --samples 0, at ss_hot with temp = -40
-and at ff_cold with temp = 125 and vdd = 4.5. signoff sim sets the kit's
-passive corner with the transistor corner and leaves the extracted wiring
-at its nominal values, so the passive crossings were run with
-python3 benches/study/passive_crossing.py on copies of finished run folders:
-the ss_hot decks of tran100k (run 5) and of zero (signoff sim ... zero
---corner ss_hot --samples 0) with every wiring resistor and capacitor
-scaled by 0.85 and the kit's res_low__cap_low, and the ff_cold decks with
-1.15 and res_high__cap_high. The study copies signoff's .spiceinit beside
-each deck; an earlier version ran ngspice without it, so that the kit's
-models were read outside their hsa mode, and its figures are not used.
+Slow devices at -40 C on 4.5 V are a corner of signoff/taftile.toml
+(ss_cold_4v5), so every row without corners of its own is held there in
+CI (Section 8.5). The other crossings ran once outside CI on the extracted
+otra_rect of this layout. The two transistor crossings ran every rectifier
+bench with signoff sim and a configuration that includes
+signoff/taftile.toml and adds them as corners (ss at -40 C on 5.0 V with
+res and cap high, ff at 125 C on 4.5 V with res and cap low), zero without
+mismatch. signoff sim sets the kit's passive corner with the transistor
+corner and gives the extracted wiring at its nominal values, so the passive
+crossings were run with python3 benches/study/passive_crossing.py on copies
+of finished run folders: the ss_hot decks of tran100k, tran10u and zero
+with every wiring resistor and capacitor scaled by 0.85 and the kit's
+res_low__cap_low, and the ff_cold decks with 1.15 and res_high__cap_high.
+The study copies signoff's .spiceinit beside each deck.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 30 14 14 14 14 14
 
-   * - Crossing
-     - Asymmetry m1, m2 (%)
-     - supply_ua m1, m2
-     - offset (mV)
-   * - ss, -40 C, 5.0 V
-     - 0.089, 0.368
-     - 369.2, 430.2
-     - 0.140
-   * - ff, 125 C, 4.5 V
-     - 0.106, 0.176
-     - 394.5, 415.0
-     - 0.378
-   * - ss_hot, wiring and rescap low
-     - 0.043, 0.145
-     - 394.2, 413.3
-     - 0.217
-   * - ff_cold, wiring and rescap high
-     - 0.105, 0.278
-     - 371.5, 436.2
-     - 0.120
+   * - Row (worst, limit)
+     - ss, -40 C, 5.0 V
+     - ff, 125 C, 4.5 V
+     - ss_hot, wiring low
+     - ff_cold, wiring high
+     - Limit
+   * - asymmetry_mode1 (%)
+     - 0.090
+     - 0.111
+     - 0.054
+     - 0.100
+     - 2
+   * - asymmetry_mode2 (%)
+     - 0.275
+     - 0.066
+     - 0.078
+     - 0.194
+     - 2
+   * - supply_current (uA)
+     - 461.4
+     - 459.0
+     - 457.6
+     - 467.6
+     - 500
+   * - low_level_error (%)
+     - 3.44
+     - 5.90
+     - 3.74
+     - 3.93
+     - 10
+   * - peak_at_1mhz (%)
+     - 6.13
+     - 2.88
+     -
+     -
+     - 10
+   * - input_noise (nA)
+     - 16.88
+     - 19.74
+     -
+     -
+     - 20
+   * - step_overshoot (%)
+     - 0.34
+     - 13.28
+     -
+     -
+     - 20
+   * - offset without mismatch (mV)
+     - 0.141
+     - 0.382
+     - 0.221
+     - 0.121
+     -
 
-All held. On the schematic the two transistor crossings gave 0.119 and
-0.354 % and 0.023 and 0.047 % of asymmetry (Section 3.4), and without
-mismatch 0.138 and 0.368 mV of offset (Section 4.1). The passive crossings
-move the asymmetry by at most 0.035 points from the ss_hot and ff_cold
-figures of run 5 (0.058, 0.180 and 0.101, 0.268 %) and the offset by
-2 uV. tran10u, noise and step were not run at the crossings on the
-extracted netlist.
+All held. input_noise at ff 125 C on 4.5 V is the tightest figure, 0.26 nA
+under its limit; before the diamond change of Section 8.4 it read 20.02 nA
+there, over it, and tran10u read 14.53 % at ss, -40 C, 5.0 V. The passive
+crossings move the asymmetry by at most 0.021 points from the ss_hot and
+ff_cold figures of Section 8.5 and the offset by 2 uV.

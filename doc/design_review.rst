@@ -646,3 +646,10 @@ or run that must show each fix.
        to spare.
      - tran100k on the full netlist at the three CI corners and the VDD
        probe, taftile characterisation, Section 8.2.
+   * - 54
+     - At ss, -40 C, 4.5 V the extracted input cells rang near 14.5 MHz
+       (low_level_error 16.7 %).
+     - Major
+     - Diamonds and their bias doubled against AP and BP wiring, buffer p
+       follower doubled.
+     - Corner ss_cold_4v5 in CI, taftile characterisation, Section 8.4.

@@ -25,7 +25,7 @@ The main job and the tests each have one command.
 
 ## 2. Tools
 
-The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout, xschem and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views, simulates the capacitor and pair benches on the extracted cells and the rectifier benches on the extracted rectifier at the three corners. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
+The project needs the Rust toolchain (cargo), Magic, Netgen, KLayout, xschem and ngspice with the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. `signoff run signoff/taftile.toml` runs the PDK's DRC and LVS, extracts parasitics, checks the LEF views, simulates the capacitor and pair benches on the extracted cells and the rectifier benches on the extracted rectifier. The rectifier's rows hold at the specification's three corners (tt, ss_hot, ff_cold) and at a fourth of the project's own, `ss_cold_4v5` (ss devices at -40 C on 4.5 V), and the pair rows at the first three, because the sizing table holds no VA for the fourth. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part that is not built yet.
 
 ## 3. Cell descriptions
 
@@ -94,14 +94,14 @@ The signed-off cells are listed below. Areas are the `CELL.area_um2` figures of 
 | `otra_sense_cascode` | cascodes of the sense drains, 4 + 4 units of 2 x 5/1             | abba, 2 rows              | n-well    |     739.55 |
 | `otra_amp_load`   | cascoded n load, 2 + 2 mirror and 4 + 4 cascode units of 10/8        | common_centroid, 2 rows   | substrate |    2803.80 |
 | `otra_vcs`        | gate bias diodes of the sense cascodes, 2 + 2 units of 5/4           | abba                      | n-well    |     497.23 |
-| `otra_nbias`      | n bias mirror from IBIAS, 22 units of 5/4                            | common_centroid, 2 rows   | substrate |    2476.90 |
-| `otra_pbias`      | p bias mirror, tails and diamond sources, 58 units of 5/4            | common_centroid, 2 rows   | n-well    |    5503.70 |
+| `otra_nbias`      | n bias mirror from IBIAS, 28 units of 5/4                            | common_centroid, 2 rows   | substrate |    2930.48 |
+| `otra_pbias`      | p bias mirror, tails and diamond sources, 72 units of 5/4            | common_centroid, 2 rows   | n-well    |    5938.08 |
 | `otra_pdiodes`    | VCP diode, one unit of 3/4                                            | rows A                    | n-well    |     155.79 |
 | `otra_ndiode`     | VCN diode, 2 units of 1/4                                             | rows AA                   | substrate |     136.72 |
-| `otra_diamond_n`  | n inputs of the three diamonds, 2 + 2 + 2 units of 0.9/2             | common_centroid, 2 rows   | substrate |     417.66 |
-| `otra_diamond_p`  | p inputs of the three diamonds, 2 + 2 + 2 units of 1.8/4             | common_centroid, 2 rows   | n-well    |     642.26 |
+| `otra_diamond_n`  | n inputs of the three diamonds, 4 + 4 + 4 units of 0.9/2             | common_centroid, 2 rows   | substrate |     569.32 |
+| `otra_diamond_p`  | p inputs of the three diamonds, 4 + 4 + 4 units of 1.8/4             | common_centroid, 2 rows   | n-well    |     914.15 |
 | `otra_follow_n`   | n followers of IP, IN and VO, 2 + 2 + 4 units of 5/1                 | common_centroid, 2 rows   | substrate |     785.93 |
-| `otra_follow_p`   | p followers of IP, IN and VO, 4 + 4 + 8 units of 5/1                 | common_centroid, 2 rows   | n-well    |    1056.20 |
+| `otra_follow_p`   | p followers of IP, IN and VO, 4 + 4 + 16 units of 5/1                | common_centroid, 2 rows   | n-well    |    1317.38 |
 | `otra_core_n`     | n side of the core, 13 devices of 4 x 5/4 units, k = 1/2             | common_centroid, 2 rows   | substrate |   14389.00 |
 | `otra_core_p`     | p side of the core, 13 devices of 2 x 5/1 units, k = 1/2             | common_centroid, 2 rows   | n-well    |    6525.10 |
 
@@ -118,20 +118,21 @@ The two test blocks of the assembler (Section 5) are built into `build/cases` fr
 
 | Block        | Cells                                                                                                  | Area (um2) |
 |--------------|--------------------------------------------------------------------------------------------------------|-----------:|
-| `star_row`   | diode_quad, mos_resistor, otra_follow_p, otra_follow_n, mode_switch_n and mode_switch_p in one row, with the star nets IP, IN and VO | 14909.51 |
+| `star_row`   | diode_quad, mos_resistor, otra_follow_p, otra_follow_n, mode_switch_n and mode_switch_p in one row, with the star nets IP, IN and VO | 15707.36 |
 | `three_rows` | nmirror_abba and a mirrored pmirror_abba, otra_ndiode and a mirrored otra_pdiodes, a mirrored nmirror_1to2, ring_nwell and mos_resistor 3.145 um from it, with BIAS in all three rows | 8436.97 |
 
-The rectifier itself, `otra_rect`, is assembled from `floorplans/otra_rect.toml` into `build/blocks` (Section 5) and signed off with the cells against `build/xschem/otra_rect.spice`. It holds the 38 primitive instances of the two schematics in five rows, measures 656.83 um by 289.01 um (189830 um2) and is described in taftile characterisation, Section 8.
+The rectifier itself, `otra_rect`, is assembled from `floorplans/otra_rect.toml` into `build/blocks` (Section 5) and signed off with the cells against `build/xschem/otra_rect.spice`. It holds the 38 primitive instances of the two schematics in five rows, measures 667.03 um by 289.01 um (192778 um2) and is described in taftile characterisation, Section 8.
 
 In `diode_quad` devices A to D are M1 to M4 (M1 drain and gate C, source IN; M2 drain and gate IP, source C; M3 drain and gate B, source IP; M4 drain and gate IN, source B). In the mode switch, A passes IIN to B while MODE is high, B passes IIN to C while MODE is low, and C belongs to the MODE inverter, whose output MODEB joins the two arrays.
 
 The capacitance of `mos_cap` is a row of the signoff configuration (`gain_node_cap`, 0.45 pF to 0.55 pF), measured by `benches/cells/mos_cap.spice` at 1 MHz with TOP at VREF. The table below gives it from `signoff sim signoff/taftile.toml capbench --corner CORNER`, on the schematic (`--schematic`) and on the extracted cell.
 
-| Corner  | Schematic (pF) | Extracted (pF) |
-|---------|---------------:|---------------:|
-| tt      |          0.471 |          0.504 |
-| ss_hot  |          0.468 |          0.501 |
-| ff_cold |          0.474 |          0.506 |
+| Corner      | Schematic (pF) | Extracted (pF) |
+|-------------|---------------:|---------------:|
+| tt          |          0.471 |          0.504 |
+| ss_hot      |          0.468 |          0.501 |
+| ff_cold     |          0.474 |          0.506 |
+| ss_cold_4v5 |          0.470 |          0.503 |
 
 A hand calculation from the kit's model (toxe = 11.6 nm, so Cox = 2.98 fF/um2, and an effective length of 3.87 um) gives 57.6 fF of channel and 2.8 fF of overlap a unit, 483 fF for eight units, 2.4 % above the schematic figure at tt. An operating point of one unit at tt (not kept in the project) gives 3.3 % less intrinsic gate capacitance than the hand figure, which is the model's charge-centroid correction. The kit varies the oxide thickness only in the overlap terms, so the corners spread the figure by about 1 %, and the row leaves room for a 4 % oxide tolerance and for bias drift around VREF.
 
