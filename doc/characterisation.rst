@@ -940,10 +940,8 @@ see the same draw). ``make mc SAMPLES=300`` runs the same bench through
 signoff sim and writes build/mc/offset.md with benches/mc/offset_table.py.
 
 The table below gives the 40 samples that CI judges (signoff sim
-signoff/taftile.toml zero --schematic at each corner) beside 300 samples.
-Those ran as the signoff sim commands of ``make mc SAMPLES=300``, started
-outside make with -j 2 and 3 next to other work, and
-benches/mc/offset_table.py made the table from their folders. The run
+signoff/taftile.toml zero --schematic at each corner) beside 300 samples,
+from ``make mc SAMPLES=300 MC_JOBS=8`` (build/mc/offset.md). The run
 without mismatch (signoff sim --samples 0) is the systematic part.
 
 .. list-table::
@@ -955,42 +953,46 @@ without mismatch (signoff sim --samples 0) is the systematic part.
      - ss_hot
      - ff_cold
    * - Without mismatch (systematic part)
-     - 0.142
-     - 0.209
+     - 0.141
+     - 0.208
      - 0.118
    * - Mean of 40 samples
-     - 0.166
-     - 0.221
-     - 0.154
+     - 0.274
+     - 0.308
+     - 0.290
    * - Sigma of 40 samples
-     - 1.118
-     - 1.191
-     - 1.102
+     - 1.135
+     - 1.225
+     - 1.081
    * - Mean plus three sigma, 40 samples (the row)
-     - 3.52
-     - 3.79
-     - 3.46
+     - 3.68
+     - 3.98
+     - 3.53
    * - Mean of 300 samples
-     - 0.101
-     - 0.180
-     - 0.062
+     - 0.049
+     - 0.098
+     - 0.051
    * - Sigma of 300 samples
-     - 1.286
-     - 1.421
-     - 1.181
+     - 1.247
+     - 1.372
+     - 1.141
    * - Mean plus three sigma, 300 samples
-     - 3.96
-     - 4.44
-     - 3.60
+     - 3.79
+     - 4.21
+     - 3.48
    * - Worst of 300 samples
-     - 3.79 (sample 12)
-     - -4.15 (sample 188)
-     - 3.87 (sample 12)
+     - -4.20 (sample 146)
+     - -4.64 (sample 146)
+     - 3.96 (sample 300)
 
-Both rows hold at every corner. The 40 samples of the CI rows read low: at
-ss_hot their sigma is 16 % under that of 300 samples, more than the 11 %
-that a 40-sample sigma scatters by, so the margin to state is the 300-sample
-one, 0.56 mV at ss_hot.
+Both rows hold at every corner on the schematic. The 40 samples of the CI
+rows read low: at ss_hot their sigma is 11 % under that of 300 samples, as
+much as a 40-sample sigma scatters by, so the margin to state is the
+300-sample one, 0.79 mV at ss_hot. The figures above come from the
+schematic with the diamonds and buffer of Section 8.4. The samples are
+drawn device by device in netlist order, so that change drew new samples:
+on the schematic before it, 300 samples gave 4.44 mV at ss_hot and the 40
+of the row 3.79 mV.
 
 The spread was compared once with a budget built device by device (python3
 benches/study/offset_lines.py CORNER 100). Each device of otra_rect gets a
@@ -2958,6 +2960,16 @@ extractions of this layout (make, and signoff extract a second time) gave
 1387 devices and 80390 wiring resistors each, with the same values, and
 differed only in the names of the inner nodes of IIN, as two of the earlier
 ones did.
+
+The rows hold with an ideal input source. tran1m was run again on copies
+of run 6's folders at tt, ss_hot and ff_cold with a capacitor from IIN to
+ground beside the bench's shunt. With 1 pF (shunt 1 GOhm) the largest
+peak_change_pct reads 6.74 % (tt), 4.31 % (ss_hot) and 6.41 % (ff_cold).
+With the shunt at 10 MOhm, 2 pF gives 14.58 % in mode 2 at ss_hot and
+6.52 % at ff_cold, and 5 pF gives 12.42 % in mode 2 at ss_hot and 15.74 %
+in mode 1 and 23.36 % in mode 2 at ff_cold, against 10 %. IIN swings by
+about 3 V at each zero crossing before the other diode conducts, and the
+capacitance delays that hand-over.
 
 The faults of run 6 were caught on the extracted netlist of their faulty
 layout: ma_width_half by low_level_error (604.1 % at ss_cold_4v5, all

@@ -234,7 +234,7 @@ The OTRA is drawn in `xschem/otra.sch` from the `otra_*` cells, `mos_cap` and it
 
 ## 9. Rectifier benches
 
-The rectifier benches share `benches/include/rectifier_bench.spice`. It feeds `otra_rect` from its own supply `vdd_dut` with VREF at vdd/2, draws IBIAS as 10 uA from `vdd_dut`, shunts IIN by 1 GOhm to VREF and clamps it 0.5 V beyond each rail, and loads VO with 2 pF and 100 kOhm to VREF. Each deck gives its own input source `iin` from VREF into IIN. VB comes from four diode-connected 3.75/1 um units at 49.2 uA (`vb_replica_current_1k`) with source and body on VREF. VA comes from a servo that holds a replica of MA and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV, limited to 0 V to VDD - 0.25 V and centred on the sizing table's VA. Every transient run prints `va_applied`, `vb_applied`, `servo_ua`, `replica_ua`, `clamp_ua` and `shunt_na` beside its figures. The benches are listed below.
+The rectifier benches share `benches/include/rectifier_bench.spice`. It feeds `otra_rect` from its own supply `vdd_dut` with VREF at vdd/2, draws IBIAS as 10 uA from `vdd_dut`, shunts IIN by 1 GOhm to VREF and clamps it 0.5 V beyond each rail, and loads VO with 2 pF and 100 kOhm to VREF. Each deck gives its own input source `iin` from VREF into IIN. The rows are specified with IIN driven by an ideal current source with 1 GOhm to VREF. Capacitance on IIN delays the diodes' hand-over at each zero crossing, which the input must slew across: with 1 pF from IIN to ground the 1 MHz row still holds at tt, ss_hot and ff_cold, but with 2 pF it fails in mode 2 at ss_hot, and with 5 pF in mode 1 at ff_cold as well (taftile characterisation, Section 8.5), so a source with more than about 1 pF on IIN misses that row. VB comes from four diode-connected 3.75/1 um units at 49.2 uA (`vb_replica_current_1k`) with source and body on VREF. VA comes from a servo that holds a replica of MA and MB at 1 kOhm between VREF + 10 mV and VREF - 10 mV, limited to 0 V to VDD - 0.25 V and centred on the sizing table's VA. Every transient run prints `va_applied`, `vb_applied`, `servo_ua`, `replica_ua`, `clamp_ua` and `shunt_na` beside its figures. The benches are listed below.
 
 | Bench      | Input                                        | Figures                                              |
 |------------|----------------------------------------------|------------------------------------------------------|
