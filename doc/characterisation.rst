@@ -1033,11 +1033,12 @@ below.
      - 1.388
      - 1.129
    * - Sigma of 300 samples
-     - 1.421
-     - 1.181
+     - 1.372
+     - 1.141
 
-The sum of the lines lies 2.3 % (ss_hot) and 4.4 % (ff_cold) below the
-300-sample sigma. The core's sensitivities agree with R/k: a current error
+The lines come from a run with the diamonds and buffer of Section 8.4,
+which left every line as it was. Their sum lies 1.2 % above (ss_hot) and
+1.1 % below (ff_cold) the 300-sample sigma. The core's sensitivities agree with R/k: a current error
 in one of the p copies that feed Z moves VO by 1980 V/A, against 2000 Ohm
 for R = 1 kOhm and k = 1/2. The sense devices on IN reach VO through 2650
 V/A at ss_hot and those on IP through 650 V/A, which is the pair's offset
@@ -1056,11 +1057,38 @@ figures cannot be drawn again either.
 
 The core's p mirrors carry the whole class-AB quiescent in 10/1 um units (4
 to 5 % current sigma a unit at 10 uA, ss_hot) and are the largest line at
-ss_hot, as Section 3.1 inferred from the residual. The lever is longer p
-core units at the same W/L: 40/4 um units would quarter their sigma but add
-sixteen times the gate capacitance to the core's nodes, whose poles already
-set the loop's crossover (Section 4.3). The rows hold with 0.56 mV to spare
-at ss_hot, so the core is left as drawn.
+ss_hot, as Section 3.1 inferred from the residual. After extraction the
+offset rows have no margin at ss_hot (Section 8.5, finding 52), and three
+changes were tried against it on the extracted netlist of run 6, each on
+the row's own 40 draws at ss_hot (5.11 mV at mean plus three sigma), by
+appending devices or changing sizes in a copy of the run folders:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 38
+
+   * - Change
+     - Offset (mV)
+     - Rows it breaks
+   * - Input cells' diamonds twice as wide at the same current, so that
+       the followers' quiescent halves
+     - 3.32
+     - step_overshoot up to 37.6 %, peak_at_1mhz up to 22.0 %
+   * - The same, 1.5 times as wide
+     - 3.77
+     - step_overshoot up to 25.2 %, peak_at_1mhz up to 17.1 %
+   * - Core p units at L = 4 um (W = 5 um)
+     - 3.64
+     - asymmetry_mode2 up to 15.5 % (ss_cold_4v5), 6.6 % at ff_cold
+   * - Core p units 7.5/1.5 um (the same W/L, 2.25 times the area)
+     - 4.20
+     - asymmetry_mode2 up to 5.3 % (ss, -40 C, 5.0 V), 3.9 % at ff_cold
+
+The followers' quiescent sets the input cells' speed. The core's p units
+at L = 1.5, 2 and 4 um lower the second half-wave of mode 2 at 100 kHz
+(109.0 to 101.9 mV at ff_cold with the 7.5/1.5 units), and the cause was
+not traced. None of the changes was drawn, and the offset rows stand in
+signoff/pending.
 
 The systematic part, 0.21 mV at ss_hot, is 0.01 mV over the 0.2 mV line of
 the low-level budget (taftile architecture, Section 1.5). The

@@ -617,17 +617,15 @@ or run that must show each fix.
        capacitor), and the offset rows over 40 and 300 samples on the new
        netlist, taftile characterisation, Section 8.5.
    * - 52
-     - After extraction the offset at ss_hot leaves no margin: 300 samples
-       of zero on the extracted otra_rect give 5.10 mV at mean plus three
-       sigma (sigma 1.62 mV) against 5 mV, where the schematic gave 4.44 mV
-       (sigma 1.42 mV). The rows, on their 40 samples, read 4.83 mV and
-       pass.
+     - After extraction the offset at ss_hot leaves no margin: the rows'
+       40 samples read 5.11 mV at mean plus three sigma against 5 mV, and
+       300 samples 4.60 mV (5.10 mV on the layout before finding 54, whose
+       devices drew other samples), where the schematic gives 4.21 mV.
      - Major
-     - None yet. The largest lines are the core's p mirrors and the sense
-       pairs (taftile characterisation, Section 4.1); longer p core units
-       at the same W/L would quarter that line's variance, but add gate
-       capacitance on the loop that the Z capacitors balance (finding 48),
-       and the block was not redrawn in this work.
+     - None yet. Wider input diamonds (less follower quiescent) and longer
+       core p units each broke other rows on the extracted netlist
+       (taftile characterisation, Section 4.1); the rows stand in
+       signoff/pending.
      - The 300-sample run at ss_hot, taftile characterisation, Section 8.5;
        the offset rows in every CI run.
    * - 53
